@@ -1,0 +1,32 @@
+# eskewsampler build
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlist blocks test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Make xschem's user folder first: without it, runs that start together can exit with no netlist.
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o $(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+clean:
+	rm -rf build
+
+# Block testbenches at typical, one run folder each, for the designer's own checks
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+
+blocks: netlist $(addprefix block-,$(BLOCK_BENCHES))
+
+block-%: netlist
+	@mkdir -p build/blocks/$*
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$*/
+	cd build/blocks/$* && PDK=ihp-sg13g2 ngspice -b ../../../benches/blocks/$*.sp > run.log 2>&1; \
+	  status=$$?; grep -E '^[A-Za-z_0-9]+ *= *[-+0-9.eE]+' run.log; exit $$status
