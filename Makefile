@@ -5,7 +5,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist blocks test clean
+.PHONY: all netlist blocks test whole signoff trim-repeat clean
 
 all: netlist
 
@@ -16,6 +16,20 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Whole circuit at typical: hold error, SFDR and power
+whole: netlist
+	signoff sim signoff/eskewsampler.toml whole --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlist
+	signoff run signoff/eskewsampler.toml
+
+# Two mid-code trim reads of one mismatch sample, which must agree
+trim-repeat: netlist
+	python3 -m eskewsampler.repeat build/trim-repeat
 
 clean:
 	rm -rf build

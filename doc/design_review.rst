@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases through it and reported only faults that they could show. The plan carries each
+fix. A second reading of the plan and the specification added R2-1 and R2-2. The table keeps
+each case, its severity, the fix, and the run that covers it with its latest result. Figures come
+from the schematic (first cut, typical corner) unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - DR-1
+     - serious
+     - A NAND after the flip-flops races its two inputs at channel k's edge, so the tracking
+       neighbour's gate dips by about 0.3 V at ss_cold and kicks 25 to 50 mV into the input.
+     - A one-hot token ring T, and per channel a master/slave driver whose D is T[k] or
+       T[k-1]. Its own output inverters drive the switch, and no gate follows it.
+     - ``whole`` prints ``s_dip_mv`` and ``bbm_ps`` at every corner. RESULT_DR1
+   * - DR-2
+     - serious
+     - The ring left reset two edges after power-down fell, inside the receiver's start-up. A
+       runt edge that reaches one cell but not the next doubles or loses the token for good.
+     - esk_rstsync holds the ring for 8 CK edges after PD falls, and esk_tokfix feeds cell 0
+       from NOR(T[0..6]), so any token state becomes one-hot within 7 edges.
+     - ``wake`` checks that every gate pulses once every 8 ns. The block testbench
+       ``ring_recover`` starts the ring from all-zero and two-hot states. RESULT_DR2
+   * - DR-3
+     - serious
+     - A 2 uA diode cannot hold VBP and VBU against the release kick: 2 mV of output error
+       takes 39 to 76 ns against the 40 ns row.
+     - A replica at the same current density holds VBP and VBU in power-down, and a
+       full-strength diode branch with bypass capacitance is on while PD is low.
+     - ``wake`` at trim codes 0 and 127 and both full scales, every corner, prints
+       ``vbp_error_mv`` and ``vbu_error_mv`` at the first sampling edge. RESULT_DR3
+   * - DR-4
+     - serious
+     - Follower headroom at ss_cold and +FS summed to 1.075 V of 1.08 V, so the current source
+       entered triode at every positive peak (a 48 dB spur).
+     - The PD switch sits in the follower's drain. The trim DAC sinks current from the
+       follower source, so it costs no headroom. VSD,sat of the source at most 0.10 V, VSG at
+       most 0.60 V, sampled-node capacitance at most 160 fF, Ron at most 225 ohm.
+     - ``whole`` prints ``vsd_min_mv`` and ``sfdr_db``, and ``wake`` prints ``vsd_min_mv`` at
+       +FS with codes 0 and 127. RESULT_DR4
+   * - DR-5
+     - serious
+     - A skew budget of 1.44 ps RMS a channel exceeds the 2 ps row in 22 % of 8-sample runs.
+     - Driver at most 1.0 ps and switch bandwidth at most 0.6 ps, 1.17 ps in all.
+     - ``skew`` with 8 mismatch samples. The 100-sample record is not run yet (corner and
+       mismatch closing). RESULT_DR5
+   * - DR-6
+     - serious
+     - Six trim bits cannot hold both the step and the range over the follower's gm spread.
+     - Seven bits a channel (TRIM[55:0]), LSB 0.25 to 0.5 mV, range at least +-12 mV.
+     - ``trim`` prints ``lsb_min_mv``, ``lsb_max_mv`` and ``range_min_mv``. The DC run of codes 0,
+       1, 126 and 127 at the crossings is not run yet. RESULT_DR6
+   * - DR-7
+     - serious
+     - Runs shorter than wake-up read samples while the bias settled, which moved a sine fit by
+       up to 0.67 ps.
+     - Every transient releases PD at 5 ns and no figure uses a sample before 50 ns. A trim read
+       fails unless its last two rounds agree within 0.05 mV.
+     - The decks and ``eskewsampler.record``. The nominal skew floor is RESULT_DR7.
+   * - DR-8
+     - serious
+     - In the bandwidth bench a stopped clock leaves CK mid-rail and the latches half open, so a
+       switch gate at 0.8 V about triples Ron.
+     - CLKP - CLKN is held at +0.3 V, the latches get .nodeset, and the run fails unless S[0]
+       and S[1] are within 20 mV of VDD, the rest within 20 mV of VSS and CK at a rail.
+     - ``bw``. The test ``test_bw_check_on_the_transistor_ring`` runs the held state with
+       CLKP = CLKN (refused) and with +0.3 V (accepted). RESULT_DR8
+   * - DR-9
+     - serious
+     - An 8-read trim search took CI to about 50 minutes before faults.
+     - Four reads a channel, faults aimed at short benches, each bench timed.
+     - ``doc/bench_times.rst`` records each bench's time at tt and the CI run's wall time.
+   * - DR-10
+     - minor
+     - Outputs were promised 3 ns after the sampling edge, when a 0.25 V step is still 2 to
+       8 mV off.
+     - Outputs settle within 0.5 mV from 5 ns, and ``whole`` reads them 5.5 ns after the edge.
+     - ``whole`` at every corner. RESULT_DR10
+   * - DR-11
+     - minor
+     - ``wake_ns`` compared each channel with its own late samples, so a frozen ring would pass.
+     - The run fails unless both full scales differ by the channel's gain and every gate pulses
+       once every 8 ns.
+     - ``test_wake_refuses_a_frozen_ring`` and ``test_wake_refuses_full_scales_that_do_not_differ``
+       pass.
+   * - DR-12
+     - minor
+     - The SNDR stretch budget had no line for gain mismatch.
+     - A 0.2 % gain-mismatch line.
+     - The model bench will print each family of spurs. Not built yet (listed in
+       ``signoff/pending``).
+   * - R2-1
+     - serious
+     - The sfdr row is meant extracted, but ``whole`` includes the schematic esk_pair, so an
+       extracted core that costs 3 dB at ss_cold would still print the schematic figure.
+     - Once esk_pair is drawn, ``whole`` includes its extracted netlist in all four placements
+       at every corner and fails when that netlist is missing. Until then the sfdr figure is
+       a schematic one and says so.
+     - Not built yet: the drawn core is listed in ``signoff/pending`` (``sfdr_extracted``).
+   * - R2-2
+     - serious
+     - SYNC had no defined phase or source. Pulsed while T[0] is high, it would lead channel 0's
+       sampling edge by 2 ns, so an ADC would read 3.5 ns after sampling instead of 5.5 ns.
+     - esk_ctrl derives SYNC from a ring token, re-clocked so that its rising edge follows
+       channel 0's sampling edge by a fixed delay with a stated range, and a transistor run that
+       includes esk_ctrl checks it against S[0].
+     - Not built yet: esk_ctrl is listed in ``signoff/pending`` (``esk_ctrl_sync``).

@@ -1,0 +1,1 @@
+"""eskewsampler: measurement, trim and bench scripts"""

@@ -1,0 +1,198 @@
+"""Waveform and spectrum measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """Raised when a record is missing, garbled or too short to measure."""
+
+
+# Tables written by ngspice's wrdata
+
+def read_table(path, required=(), min_rows=2):
+    """Read a wrdata table (wr_singlescale, wr_vecnames) into a dict of arrays."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from error
+    if len(lines) < 1 + min_rows:
+        raise MeasureError(f"{path}: fewer than {min_rows} data rows")
+    names = [name.lower() for name in lines[0]]
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: not a number ({error})") from error
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    table = {name: data[:, column] for column, name in enumerate(names)}
+    if "time" in table and np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    missing = [name for name in required if name.lower() not in table]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    return table
+
+
+# Edges and samples
+
+def crossings(time, value, level, direction):
+    """Times at which value crosses level, rising or falling, by linear interpolation."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"direction must be rise or fall, not {direction!r}")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float) - level
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more points")
+    before, after = value[:-1], value[1:]
+    if direction == "rise":
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    share = before[index] / (before[index] - after[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample_at(time, value, instants):
+    """Values at the given instants, by linear interpolation inside the record."""
+    time = np.asarray(time, dtype=float)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError(
+            f"instants {instants.min():.4g} to {instants.max():.4g} s lie outside the record "
+            f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    return np.interp(instants, time, np.asarray(value, dtype=float))
+
+
+def edge_pairs(falls, rises, window):
+    """Pair each fall with the first rise that follows it within window; returns the gaps."""
+    rises = np.sort(np.asarray(rises, dtype=float))
+    gaps = []
+    for fall in np.asarray(falls, dtype=float):
+        near = rises[(rises > fall - window) & (rises < fall + window)]
+        if near.size == 0:
+            raise MeasureError(f"no rising edge within {window:.3g} s of the fall at {fall:.4g} s")
+        gaps.append(near[0] - fall)
+    return np.array(gaps)
+
+
+def lowest_near(time, value, instants, window):
+    """Lowest value within +-window of each instant."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    lows = []
+    for instant in np.asarray(instants, dtype=float):
+        inside = (time >= instant - window) & (time <= instant + window)
+        if not np.any(inside):
+            raise MeasureError(f"no points within {window:.3g} s of {instant:.4g} s")
+        lows.append(value[inside].min())
+    return np.array(lows)
+
+
+# Sine fits at a known frequency
+
+def fit_sine(instants, values, frequency):
+    """Least-squares fit of a sin(wt) + b cos(wt) + c; returns amplitude, phase, offset, residuals."""
+    instants = np.asarray(instants, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if instants.shape != values.shape or instants.size < 4:
+        raise MeasureError("a sine fit needs four or more samples with their instants")
+    if frequency <= 0:
+        raise MeasureError("the frequency must be positive")
+    omega = 2 * math.pi * frequency
+    basis = np.column_stack([np.sin(omega * instants), np.cos(omega * instants), np.ones_like(instants)])
+    (a, b, c), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    residuals = values - basis @ np.array([a, b, c])
+    return math.hypot(a, b), math.atan2(b, a), c, residuals
+
+
+def timing_skew(channel_instants, channel_values, frequency):
+    """Per-channel timing deviations (s, mean removed) from sine fits at a known frequency.
+
+    A channel that samples late sees a larger phase, so its deviation is positive.
+    """
+    phases = []
+    for instants, values in zip(channel_instants, channel_values):
+        amplitude, phase, _, _ = fit_sine(instants, values, frequency)
+        if amplitude <= 0:
+            raise MeasureError("a channel shows no tone")
+        phases.append(phase)
+    phases = np.unwrap(np.array(phases))
+    deviations = phases / (2 * math.pi * frequency)
+    return deviations - deviations.mean()
+
+
+def rms(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    return float(np.sqrt(np.mean(values ** 2)))
+
+
+# Spectra of coherent records
+
+def spectrum(samples):
+    """Single-sided amplitude spectrum of a coherent record, bins 0 to N/2."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 8:
+        raise MeasureError("a spectrum needs eight or more samples")
+    return np.abs(np.fft.rfft(samples)) / samples.size
+
+
+def tone_bin(cycles, count):
+    """Bin of a tone of the given cycles per record, folded into 0..count/2."""
+    folded = cycles % count
+    return int(min(folded, count - folded))
+
+
+def sfdr_db(samples, signal_bin):
+    """Fundamental against the largest other bin, DC left out."""
+    magnitude = spectrum(samples)
+    if not 0 < signal_bin < magnitude.size:
+        raise MeasureError(f"signal bin {signal_bin} lies outside 1..{magnitude.size - 1}")
+    others = np.delete(magnitude, [0, signal_bin])
+    spur = others.max()
+    if magnitude[signal_bin] <= 0:
+        raise MeasureError("no signal in its bin")
+    if spur <= 0:
+        return math.inf
+    return 20 * math.log10(magnitude[signal_bin] / spur)
+
+
+def sndr_db(samples, signal_bin):
+    """Fundamental against every other bin, DC left out."""
+    magnitude = spectrum(samples)
+    if not 0 < signal_bin < magnitude.size:
+        raise MeasureError(f"signal bin {signal_bin} lies outside 1..{magnitude.size - 1}")
+    power = magnitude ** 2
+    noise = power.sum() - power[0] - power[signal_bin]
+    if power[signal_bin] <= 0:
+        raise MeasureError("no signal in its bin")
+    if noise <= 0:
+        return math.inf
+    return 10 * math.log10(power[signal_bin] / noise)
+
+
+# Settling
+
+def settled_from(instants, errors, tolerance):
+    """First instant after which every error stays within tolerance; None if never."""
+    instants = np.asarray(instants, dtype=float)
+    errors = np.abs(np.asarray(errors, dtype=float))
+    if instants.shape != errors.shape or instants.size == 0:
+        raise MeasureError("settling needs samples with their instants")
+    order = np.argsort(instants)
+    instants, errors = instants[order], errors[order]
+    outside = np.nonzero(errors > tolerance)[0]
+    if outside.size == 0:
+        return float(instants[0])
+    if outside[-1] == instants.size - 1:
+        return None
+    return float(instants[outside[-1] + 1])

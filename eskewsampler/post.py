@@ -1,0 +1,199 @@
+"""Bench figures from the records that the decks write
+
+Run as `python3 -m eskewsampler.post BENCH [FOLDER]`; FOLDER defaults to $SIGNOFF_DIR.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (MeasureError, crossings, edge_pairs, fit_sine, lowest_near, read_table, rms,
+                      settled_from, sfdr_db, sndr_db, timing_skew, tone_bin)
+from .record import (CHANNELS, FIRST_SAMPLE, TONE_CYCLES, TONE_HZ, TONE_SAMPLES, TURN, channel_samples,
+                     check_turns, sampling_edges, time_average)
+
+GATES = [f"s{channel}" for channel in range(CHANNELS)]
+OUTPUTS = [f"out{channel}" for channel in range(CHANNELS)]
+SOURCES = [f"vsd{index}" for index in range(2 * CHANNELS)]
+
+EDGE_WINDOW = 450e-12
+DIP_WINDOW = 200e-12
+WAKE_TOLERANCE = 2e-3
+STEADY_AGREEMENT = 0.5e-3
+FULL_SCALE = 0.5
+GAIN_RANGE = (0.75, 1.0)
+WAKE_RUNS = {0: "+FS", 1: "-FS"}
+WAKE_CODES = [0, 127] * (CHANNELS // 2)
+SETTLE_TURNS = 2
+PD_SETTLE = 20e-9
+BW_RAIL = 20e-3
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def gate_figures(table, first):
+    """Break before make and the tracking neighbour's dip, over every sampling edge after first."""
+    vdd = float(np.mean(table["supply"]))
+    gaps, dips = [], []
+    for channel in range(CHANNELS):
+        falls = sampling_edges(table, channel)
+        falls = falls[falls >= first]
+        if falls.size == 0:
+            raise MeasureError(f"switch gate {channel} never falls after {first * 1e9:.0f} ns")
+        later = f"s{(channel + 2) % CHANNELS}"
+        rises = crossings(table["time"], table[later], 0.5, "rise")
+        falls_inside = falls[falls + EDGE_WINDOW < table["time"][-1]]
+        gaps.extend(edge_pairs(falls_inside, rises, EDGE_WINDOW))
+        neighbour = table[f"s{(channel + 1) % CHANNELS}"]
+        dips.extend(vdd - lowest_near(table["time"], neighbour, falls_inside, DIP_WINDOW))
+    return min(gaps), max(dips)
+
+
+def whole(folder):
+    table = read_table(folder / "whole.txt", ["time", "clk", "supply", "idd"] + GATES + OUTPUTS + SOURCES)
+    samples = channel_samples(table, count=TONE_SAMPLES)
+
+    # Fit one gain, delay and offset to every channel
+    instants = np.concatenate([pair[0] for pair in samples])
+    values = np.concatenate([pair[1] for pair in samples])
+    amplitude, _, _, residuals = fit_sine(instants, values, TONE_HZ)
+    report("hold_error_mv", np.max(np.abs(residuals)) * 1e3)
+
+    # Spectra of each channel and of the interleaved record
+    signal_bin = tone_bin(TONE_CYCLES, TONE_SAMPLES)
+    report("sfdr_db", min(sfdr_db(pair[1], signal_bin) for pair in samples))
+    order = np.argsort(instants)
+    report("sndr_db", sndr_db(values[order], tone_bin(TONE_CYCLES, values.size)))
+    report("gain", amplitude / (FULL_SCALE / 2))
+
+    # Supply power over whole turns
+    start = instants.min()
+    stop = start + TONE_SAMPLES * TURN
+    report("power_mw", float(np.mean(table["supply"])) * time_average(table["time"], table["idd"], start, stop) * 1e3)
+
+    # Switch gates and current-source headroom
+    gap, dip = gate_figures(table, FIRST_SAMPLE)
+    report("bbm_ps", gap * 1e12)
+    report("s_dip_mv", dip * 1e3)
+    late = table["time"] >= FIRST_SAMPLE
+    report("vsd_min_mv", min(table[name][late].min() for name in SOURCES) * 1e3)
+
+
+def skew(folder):
+    table = read_table(folder / "skew.txt", ["time", "clk"] + GATES + OUTPUTS)
+    samples = channel_samples(table, count=TONE_SAMPLES // 2)
+    deviations = timing_skew([pair[0] for pair in samples], [pair[1] for pair in samples], TONE_HZ)
+    report("skew_rms_ps", rms(deviations) * 1e12)
+    report("skew_max_ps", float(np.max(np.abs(deviations))) * 1e12)
+
+
+def wake_run(path):
+    """Wake-up time of one run, the steady state of each channel, and bias errors at the first sample."""
+    table = read_table(path, ["time", "clk", "power_down", "vbp", "vbu"] + GATES + OUTPUTS + SOURCES)
+    vdd = float(np.max(table["power_down"]))
+    releases = crossings(table["time"], table["power_down"], vdd / 2, "fall")
+    if releases.size != 1:
+        raise MeasureError(f"{path.name}: power-down falls {releases.size} times, once expected")
+    release = releases[0]
+    samples = channel_samples(table, first=release)
+    steady = []
+    for channel, (instants, values) in enumerate(samples):
+        if values.size < SETTLE_TURNS + 2:
+            raise MeasureError(f"{path.name}: channel {channel} took {values.size} samples after release")
+        tail = values[-SETTLE_TURNS:]
+        if np.ptp(tail) > STEADY_AGREEMENT:
+            raise MeasureError(f"{path.name}: channel {channel} still moves {np.ptp(tail) * 1e3:.2f} mV at the end")
+        steady.append(float(np.mean(tail)))
+    instants = np.concatenate([pair[0] for pair in samples])
+    errors = np.concatenate([pair[1] - level for pair, level in zip(samples, steady)])
+    settled = settled_from(instants, errors, WAKE_TOLERANCE)
+    if settled is None or settled > instants.max() - SETTLE_TURNS * TURN:
+        raise MeasureError(f"{path.name}: the samples never stay within {WAKE_TOLERANCE * 1e3:.0f} mV")
+    check_turns(table, instants.min())
+    first = instants.min()
+    index = np.searchsorted(table["time"], first)
+    vbp_error = abs(table["vbp"][index] - table["vbp"][-1])
+    vbu_error = abs(table["vbu"][index] - table["vbu"][-1])
+    late = table["time"] >= settled
+    headroom = min(table[name][late].min() for name in SOURCES)
+    return settled - release, steady, vbp_error, vbu_error, headroom
+
+
+def wake(folder):
+    results = {case: wake_run(folder / f"wake_{run}.txt") for run, case in WAKE_RUNS.items()}
+
+    # Both full scales must differ by the channel's gain, at either end code
+    gains = []
+    for channel in range(CHANNELS):
+        gain = (results["+FS"][1][channel] - results["-FS"][1][channel]) / FULL_SCALE
+        if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+            raise MeasureError(f"channel {channel} at code {WAKE_CODES[channel]}: "
+                               f"full scales differ by a gain of {gain:.3f}")
+        gains.append(gain)
+
+    report("wake_ns", max(result[0] for result in results.values()) * 1e9)
+    report("vbp_error_mv", max(result[2] for result in results.values()) * 1e3)
+    report("vbu_error_mv", max(result[3] for result in results.values()) * 1e3)
+    report("vsd_min_mv", results["+FS"][4] * 1e3)
+    report("gain_min", min(gains))
+
+
+def bw(folder):
+    state = read_table(folder / "bw_op.txt", ["ck", "supply"] + GATES, min_rows=1)
+    vdd = float(state["supply"][0])
+
+    # The latches must hold channel 0 and 1 tracking with the clock at a rail
+    for channel in range(CHANNELS):
+        level = float(state[f"s{channel}"][0])
+        target = vdd if channel in (0, 1) else 0.0
+        if abs(level - target) > BW_RAIL:
+            raise MeasureError(f"switch gate {channel} sits at {level:.3f} V, not within 20 mV of {target:.2f} V")
+    clock = float(state["ck"][0])
+    if min(abs(clock), abs(clock - vdd)) > BW_RAIL:
+        raise MeasureError(f"CK sits at {clock:.3f} V, not within 20 mV of a rail")
+
+    response = read_table(folder / "bw_ac.txt", ["frequency", "gain"])
+    frequency, gain = response["frequency"], response["gain"]
+    if gain[0] <= 0:
+        raise MeasureError("no response at the lowest frequency")
+    level_db = 20 * np.log10(gain / gain[0])
+    below = np.nonzero(level_db < -3.0)[0]
+    if below.size == 0:
+        raise MeasureError(f"the response stays within 3 dB up to {frequency[-1] / 1e9:.1f} GHz")
+    index = below[0]
+    share = (-3.0 - level_db[index - 1]) / (level_db[index] - level_db[index - 1])
+    corner = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+    report("bw_ghz", corner / 1e9)
+
+
+def pd(folder):
+    table = read_table(folder / "pd.txt", ["time", "idd"])
+    report("ipd_ua", time_average(table["time"], table["idd"], PD_SETTLE, table["time"][-1]) * 1e6)
+
+
+BENCHES = {"whole": whole, "skew": skew, "wake": wake, "bw": bw, "pd": pd}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m eskewsampler.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](Path(folder))
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

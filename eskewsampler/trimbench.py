@@ -1,0 +1,199 @@
+"""Production trim on the transistor circuit
+
+The tester is one ngspice session on the whole macro with its inputs shorted at common mode. It
+releases power-down at 5 ns and takes its first read after 50 ns. Each later read writes the new
+codes to the trim pins, as a tester does, runs the same transient on, and reads the last two rounds
+of samples taken after the codes settled. One transient keeps one mismatch draw across all reads.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .handrun import ROOT, log_errors
+from .measure import MeasureError, read_table
+from .record import CHANNELS, FIRST_SAMPLE, READ_DELAY, TURN, channel_samples
+from .trim import CODE_MAX, CODE_MIN, TesterError, TrimError, trim
+
+BITS = 7
+ROUNDS = 2
+AGREEMENT = 0.05e-3
+SETTLE = 3e-9
+STOP = 2e-6
+NEXT_READ = SETTLE + ROUNDS * TURN + READ_DELAY + 1e-9
+
+DECK = """* eskewsampler trim session
+.include {header}
+.include {netlist}
+.include {root}/spice/eskewsampler.spice
+.param tpd=5n pdop=1 vd=0 ain=0 fin=238.28125meg clkrun=1 clkdc=0
+.param {codes}
+.include {root}/benches/fixture.spice
+.save v(clkp) v(clkn) {saves}
+.end
+"""
+
+
+def first_read():
+    """End of the first read: two rounds after the first usable sample, read out."""
+    return FIRST_SAMPLE + ROUNDS * TURN + READ_DELAY + 1e-9
+
+
+def gate_nodes():
+    """Switch-gate node of each channel, as the top level names it."""
+    for channel in range(CHANNELS):
+        side = "a" if channel % 2 == 0 else "b"
+        yield channel, f"xdut.xpair{channel // 2}.s{side}"
+
+
+class Session:
+    """An ngspice process in pipe mode, one command at a time."""
+
+    def __init__(self, folder, startup=None):
+        environment = dict(os.environ)
+        if startup is not None:
+            environment.update(SPICE_USERINIT_DIR=str(Path(startup).resolve()), PDK="ihp-sg13g2")
+        self.log = open(folder / "session.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", "session.sp"], cwd=folder, env=environment, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.count = 0
+
+    def command(self, text):
+        self.count += 1
+        marker = f"command {self.count} done"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise TesterError(f"ngspice ended during '{text.splitlines()[0]}'")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        failures = log_errors("".join(lines))
+        if failures:
+            raise TesterError(f"ngspice: {failures[0]}")
+        return lines
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait()
+        self.log.close()
+
+
+class SpiceTester:
+    """The tester's side on ngspice: set eight codes, run on, return eight offsets in mV."""
+
+    def __init__(self, folder, header, netlist, startup=None):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.startup = startup
+        self.session = None
+        self.codes = None
+        self.round = 0
+        self.stop = 0.0
+
+    def set_codes(self, codes):
+        if len(codes) != CHANNELS or any(not CODE_MIN <= code <= CODE_MAX for code in codes):
+            raise TesterError(f"codes {codes} are not eight codes of 0 to 127")
+        self.codes = [int(code) for code in codes]
+
+    def start(self):
+        self.folder.mkdir(parents=True, exist_ok=True)
+        saves = ["v(vdd)"]
+        for channel, gate in gate_nodes():
+            saves += [f"v({gate})", f"v(outp{channel})", f"v(outn{channel})"]
+        (self.folder / "session.sp").write_text(DECK.format(
+            header=self.header, netlist=self.netlist, root=ROOT, saves=" ".join(saves),
+            codes=" ".join(f"code{channel}={code}" for channel, code in enumerate(self.codes))))
+        self.session = Session(self.folder, self.startup)
+        self.session.command("set norefvalue\nset wr_singlescale\nset wr_vecnames")
+
+    def write_codes(self):
+        lines = []
+        for channel, code in enumerate(self.codes):
+            for bit in range(BITS):
+                level = "$&vdd_level" if (code >> bit) & 1 else "0"
+                lines.append(f"alter @v.xcode{channel}.vb{bit}[dc]={level}")
+        self.session.command("let vdd_level = v(vdd)[0]\n" + "\n".join(lines))
+
+    def read_offsets(self):
+        if self.codes is None:
+            raise TesterError("no codes were set before a read")
+        self.round += 1
+        print(f"trim read {self.round}: codes {' '.join(map(str, self.codes))}", file=sys.stderr)
+
+        # Run on to the end of this read
+        if self.session is None:
+            self.start()
+            first = FIRST_SAMPLE
+            self.stop = first_read()
+            self.session.command(f"stop when time > {self.stop:.4e}")
+            self.session.command(f"tran 50p {STOP:.4e}")
+        else:
+            self.write_codes()
+            first = self.stop + SETTLE
+            self.stop += NEXT_READ
+            self.session.command(f"delete all\nstop when time > {self.stop:.4e}")
+            self.session.command("resume")
+
+        # Take each channel's last two samples, which must agree
+        record = self.folder / f"read{self.round}.txt"
+        lets = [f"let s{channel} = v({gate})\nlet out{channel} = v(outp{channel}) - v(outn{channel})"
+                for channel, gate in gate_nodes()]
+        columns = " ".join(f"s{channel} out{channel}" for channel in range(CHANNELS))
+        self.session.command("let clk = v(clkp) - v(clkn)\n" + "\n".join(lets) + f"\nwrdata {record.name} clk {columns}")
+        try:
+            samples = channel_samples(read_table(record, ["time", "clk"]), first=first)
+        except MeasureError as error:
+            raise TesterError(f"read {self.round}: {error}") from error
+        offsets = []
+        for channel, (_, values) in enumerate(samples):
+            if values.size < ROUNDS:
+                raise TesterError(f"read {self.round}: channel {channel} took {values.size} samples in the read")
+            spread = np.ptp(values[-ROUNDS:])
+            if spread > AGREEMENT:
+                raise TesterError(f"read {self.round}: channel {channel} moved {spread * 1e3:.3f} mV "
+                                  f"between its last two rounds")
+            offsets.append(float(np.mean(values[-ROUNDS:])) * 1e3)
+        return offsets
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+
+
+def main():
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as error:
+        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    tester = SpiceTester(Path(folder) / "session", header, netlist)
+    try:
+        result = trim(tester)
+    except (TesterError, TrimError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        tester.close()
+
+    print(f"trim codes: {' '.join(map(str, result.codes))}", file=sys.stderr)
+    print(f"offset_untrimmed_mv = {max(abs(value) for value in result.untrimmed_mv):.4g}")
+    print(f"offset_trimmed_mv = {max(abs(value) for value in result.offsets_mv):.4g}")
+    print(f"lsb_min_mv = {min(abs(value) for value in result.lsb_mv):.4g}")
+    print(f"lsb_max_mv = {max(abs(value) for value in result.lsb_mv):.4g}")
+    print(f"range_min_mv = {63.5 * min(abs(value) for value in result.lsb_mv):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

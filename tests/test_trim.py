@@ -1,0 +1,91 @@
+import math
+
+import pytest
+
+from eskewsampler.trim import CODE_MAX, CODE_MIN, TrimError, trim
+from eskewsampler import trim as trimming
+
+
+class SimulatedTester:
+    """Offsets of known sign and size, a step that follows the corner, rounded like a settled read."""
+
+    def __init__(self, offsets, lsb, zero_code=63.5):
+        self.offsets = offsets
+        self.lsb = lsb
+        self.zero_code = zero_code
+        self.codes = None
+        self.reads = 0
+
+    def set_codes(self, codes):
+        assert len(codes) == len(self.offsets)
+        assert all(CODE_MIN <= code <= CODE_MAX for code in codes)
+        self.codes = list(codes)
+
+    def read_offsets(self):
+        self.reads += 1
+        return [offset + step * (code - self.zero_code)
+                for offset, step, code in zip(self.offsets, self.lsb, self.codes)]
+
+
+OFFSETS = [0.3, -0.3, 11.0, -11.0, 0.0, 2.5, -6.2, 8.8]
+
+
+@pytest.mark.parametrize("corner_lsb", [0.25, 0.33, 0.5])
+def test_trim_reaches_half_a_step(corner_lsb):
+    tester = SimulatedTester(OFFSETS, [corner_lsb] * 8)
+    result = trim(tester)
+    assert tester.reads == 4
+    for offset, code, final in zip(OFFSETS, result.codes, result.offsets_mv):
+        assert abs(final) <= corner_lsb / 2 + 1e-9
+        assert code == pytest.approx(63.5 - offset / corner_lsb, abs=0.5 + 1e-9)
+    assert result.lsb_mv == pytest.approx([corner_lsb] * 8)
+
+
+def test_trim_with_a_step_of_each_sign_and_size_per_channel():
+    steps = [0.25, 0.5, -0.33, 0.41, -0.25, 0.3, 0.45, -0.5]
+    result = trim(SimulatedTester(OFFSETS, steps))
+    for step, final in zip(steps, result.offsets_mv):
+        assert abs(final) <= abs(step) / 2 + 1e-9
+
+
+def test_trim_signs_of_large_offsets():
+    result = trim(SimulatedTester([11.0, -11.0] * 4, [0.33] * 8))
+    assert result.codes[0] < 64 < result.codes[1]
+    assert result.untrimmed_mv[0] > 0 > result.untrimmed_mv[1]
+
+
+def test_trim_stops_at_both_ends_of_the_range():
+    result = trim(SimulatedTester([30.0, -30.0] + [0.0] * 6, [0.33] * 8))
+    assert result.codes[0] == CODE_MIN
+    assert result.codes[1] == CODE_MAX
+    assert result.offsets_mv[0] == pytest.approx(30.0 - 0.33 * 63.5)
+    assert result.offsets_mv[1] == pytest.approx(-30.0 + 0.33 * 63.5)
+
+
+class GarbledTester(SimulatedTester):
+    def __init__(self, garble):
+        super().__init__(OFFSETS, [0.33] * 8)
+        self.garble = garble
+
+    def read_offsets(self):
+        values = super().read_offsets()
+        return self.garble(values)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda values: values[:7], "7 offsets"),
+    (lambda values: values + [0.0], "9 offsets"),
+    (lambda values: None, "no offsets"),
+    (lambda values: ["0.1"] + values[1:], "not a number"),
+    (lambda values: [math.nan] + values[1:], "nan"),
+    (lambda values: values[:3] + [math.inf] + values[4:], "inf"),
+    (lambda values: [True] + values[1:], "not a number"),
+])
+def test_garbled_tester_data_raises(garble, message):
+    with pytest.raises(trimming.TesterError, match=message):
+        trim(GarbledTester(garble))
+
+
+def test_a_channel_that_does_not_move_raises():
+    with pytest.raises(TrimError, match="channel 2"):
+        trim(SimulatedTester(OFFSETS, [0.33, 0.33, 0.0, 0.33, 0.33, 0.33, 0.33, 0.33]))

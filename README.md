@@ -1,0 +1,92 @@
+# eskewsampler
+
+eskewsampler is an 8-way time-interleaved track-and-hold hard macro for IHP SG13G2. It samples a quasi-differential input at 1 GS/s, 125 MS/s a channel, and buffers each held sample into one of eight slower ADCs. It serves a pulsed LiDAR receiver that powers its front end down between laser shots, so it wakes from power-down to a settled first sample within tens of nanoseconds. A 1 GHz differential clock steps a one-hot token around a ring of eight driver cells. Each cell re-clocks its channel's track signal in a master/slave flip-flop whose own output inverters drive the sampling switch, so only the master clock edge sets a sampling instant. A channel tracks for two clock periods and holds for six.
+
+```
+             +-----------+  CK, CKB   +----------------------------------------------+
+CLKP/CLKN -->| esk_clkrx |----------->| ring of 8 x esk_drv                          |
+             +-----------+            |   token T[k] <= T[k-1]  (T[0] <= NOR T[0..6]) |
+PD --------> esk_rstsync: ring held ->|   S[k] <= T[k] or T[k-1], re-clocked         |
+   |         for 8 CK edges after PD  |   PD: T one-hot at T[0], every S cleared     |
+   |         +-----------+            +-----------------------+----------------------+
+IREF ------->| esk_bias  |-- VBP, VBU, VBN, EN                | S[0..7] (switch gates)
+             +-----------+            +-----------------------v----------------------+
+INP/INN ----------------------------->| 8 x esk_ch: NMOS switch, 100 fF cap_cmim,    |--> OUTP[k]/OUTN[k]
+TRIM[7k+6:7k] ----------------------->| PMOS follower + rppd, 7-bit trim DAC         |    to ADC k
+                                      +----------------------------------------------+
+drawn core (esk_pair) = 2 x esk_drv + 2 x esk_ch, placed four times in the macro
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+
+Run the whole circuit at the typical corner (prints SFDR, hold error and power, among others):
+
+```
+make whole
+```
+
+Run the tests:
+
+```
+python3 -m pytest -q tests
+```
+
+`make signoff` runs every bench at every corner, and `.ci/run` does what CI does.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | in | Input, common mode 0.25 V, 0.5 Vpp differential full scale (0.125 to 0.375 V a side). No termination in the macro. |
+| CLKP, CLKN | in | 1 GHz differential clock, common mode 0.6 to 0.8 V, at least 0.3 V amplitude a side |
+| PD | in | Power-down, active high, asynchronous CMOS level |
+| IREF | in | 2 uA reference current sunk by the macro. It flows in power-down too. |
+| TRIM[55:0] | in | Offset trim codes, seven bits a channel (TRIM[7k+6:7k] for channel k), static CMOS levels. Code 63 or 64 is nearest zero, and a higher code raises OUTP - OUTN. |
+| OUTP[7:0], OUTN[7:0] | out | Held outputs, one pair per ADC, each for a 0.5 pF load. Settled from 5 ns after the channel's sampling edge until its next track begins, 6 ns after it. |
+
+Channel k samples on the rising CK edge that moves the token from k+1 to k+2, and tracks again six edges later. In power-down every switch holds and no DC current flows but the reference and the bias replicas. In SPICE the buses are flat names (TRIM0 to TRIM55, OUTP0 to OUTP7, OUTN0 to OUTN7).
+
+## Design
+
+| Block | View | Function |
+|---|---|---|
+| esk_clkrx | xschem | NMOS differential pair with a PMOS mirror load and an inverter chain that gives CK and CKB. PD turns off its tail and holds CK low. |
+| esk_drv | xschem | One ring cell: a token flip-flop and the re-clocked master/slave switch driver, whose D is T[k] or T[k-1]. |
+| esk_tokfix | xschem | NOR of T[0..6] into cell 0, so any token state becomes one-hot within seven edges. T[7] carries an equal dummy load. |
+| esk_rstsync | SPICE, kit cells | Holds the ring until the 8th CK edge after PD falls. |
+| esk_sf | xschem | PMOS source follower in its own n-well, PMOS current source on VBP, power-down switch in the drain, rppd series resistor. |
+| esk_tdac | xschem | 7-bit binary trim DAC that steers NMOS unit sinks between the two follower sources. The total is constant. |
+| esk_bias | xschem | Sinks IREF and sets VBP, VBU and the receiver's tail bias. Replicas hold VBP and VBU in power-down and full-strength diodes return them at wake-up. |
+| esk_ch | SPICE | One channel: two switches, two hold capacitors, two followers and one DAC. |
+| esk_pair | SPICE | Two adjacent channels with their drivers, the core that will be drawn. |
+| eskewsampler | SPICE | The macro: receiver, bias, reset release, token fix and four pairs. |
+
+The leaf schematics are in `xschem/` with the reason for each size beside its device, and `make netlist` writes their netlists to `build/netlist/`. The levels above are in `spice/`.
+
+## Verification
+
+Each bench is a plain ngspice deck in `benches/` around the whole macro (`benches/fixture.spice` holds the 50 ohm sources, the terminations, the trim codes and the 0.5 pF loads). A Python post script in `eskewsampler/post.py` turns the deck's record into figures and refuses a missing or garbled record. The production trim procedure is `eskewsampler/trim.py`, and its bench `eskewsampler/trimbench.py` runs it against the transistor circuit.
+
+| Bench | Figures | Method |
+|---|---|---|
+| whole | hold_error_mv, sfdr_db, power_mw; also sndr_db, gain, bbm_ps, s_dip_mv, vsd_min_mv | Tone of 238.28125 MHz (61 cycles in 32 samples of a channel), 0.5 Vpp differential, 32 samples a channel, outputs read 5.5 ns after each sampling edge. One gain, delay and offset are fitted to all channels. |
+| skew | skew_rms_ps | The same tone, 16 samples a channel, a sine fit per channel at the known frequency. |
+| trim | offset_untrimmed_mv, offset_trimmed_mv; also the LSB and range | Four transients with the inputs shorted at 0.25 V: mid code, a probe code, the computed code, its neighbour. |
+| wake | wake_ns; also the bias errors at the first sample and vsd_min_mv | PD released at 30 ns, DC input at +FS and -FS, trim codes 0 and 127. |
+| bw | bw_ghz | Clock held with channels 0 and 1 tracking, .ac from the source EMF to channel 0's hold capacitors. |
+| pd | ipd_ua | PD held, clock running, supply and reference current averaged. |
+
+Every transient starts in power-down, releases it at 5 ns (30 ns in wake), and uses no sample taken before 50 ns.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, each failing case with its fix and the run that covers it.
+- `doc/bench_times.rst`: each bench's time and the CI run's wall time.
+- `doc/failures/`: a short note on each design failure met, with its cause and fix.
