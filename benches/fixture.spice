@@ -1,7 +1,8 @@
 * Bench fixture around the macro
 * Decks set tpd (power-down release), pdop (1 holds power-down at the operating point), vd (differential
 * input, V), ain (tone amplitude a side, V), fin (tone frequency), clkrun (1 runs the clock), clkdc
-* (differential clock offset, V) and code0 to code7.
+* (differential clock offset, V), clkpulses (clock periods before the clock stops high), tstep and vstep
+* (a differential input step and its time) and code0 to code7.
 
 .param vcm=0.25 vclkcm=0.7 vclkamp=0.3 iref=2u
 .param tclk=1n tclkedge=80p
@@ -33,8 +34,9 @@ vpd pd 0 dc {pdop*vdd} pwl(0 {vdd} {tpd} {vdd} {tpd+50p} 0)
 
 * clock: 50 ohm sources terminated at the pins to their common mode
 vclkcm clkcm 0 {vclkcm}
-vclkp clkp_emf 0 pulse({vclkcm+clkdc-2*vclkamp*clkrun} {vclkcm+clkdc+2*vclkamp*clkrun} 200p {tclkedge} {tclkedge} {tclk/2-tclkedge} {tclk})
-vclkn clkn_emf 0 pulse({vclkcm-clkdc+2*vclkamp*clkrun} {vclkcm-clkdc-2*vclkamp*clkrun} 200p {tclkedge} {tclkedge} {tclk/2-tclkedge} {tclk})
+* Each source idles high, so that a clock that stops after clkpulses periods holds CK high.
+vclkp clkp_emf 0 pulse({vclkcm+clkdc+2*vclkamp*clkrun} {vclkcm+clkdc-2*vclkamp*clkrun} 700p {tclkedge} {tclkedge} {tclk/2-tclkedge} {tclk} {clkpulses})
+vclkn clkn_emf 0 pulse({vclkcm-clkdc-2*vclkamp*clkrun} {vclkcm-clkdc+2*vclkamp*clkrun} 700p {tclkedge} {tclkedge} {tclk/2-tclkedge} {tclk} {clkpulses})
 rclkp clkp_emf clkp 50
 rclkn clkn_emf clkn 50
 rtclkp clkp clkcm 50
@@ -42,8 +44,10 @@ rtclkn clkn clkcm 50
 
 * input: 50 ohm sources terminated at the pins to the input common mode
 vincm incm 0 {vcm}
-vinp inp_emf 0 dc {vcm+vd} ac 1 sin({vcm+vd} {2*ain} {fin} 0 0 0)
-vinn inn_emf 0 dc {vcm-vd} ac 1 180 sin({vcm-vd} {2*ain} {fin} 0 0 180)
+vinp inp_tone 0 dc {vcm+vd} sin({vcm+vd} {2*ain} {fin} 0 0 0)
+vinn inn_tone 0 dc {vcm-vd} sin({vcm-vd} {2*ain} {fin} 0 0 180)
+vstepp inp_emf inp_tone pwl(0 0 {tstep} 0 {tstep+1p} {vstep})
+vstepn inn_emf inn_tone pwl(0 0 {tstep} 0 {tstep+1p} {-vstep})
 rinp inp_emf inp 50
 rinn inn_emf inn 50
 rtinp inp incm 50

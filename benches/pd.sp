@@ -1,6 +1,6 @@
 * eskewsampler power-down current: clock running, power-down held
 
-.param tpd=1 pdop=1 vd=0 ain=0 fin=238.28125meg clkrun=1 clkdc=0
+.param tpd=1 pdop=1 vd=0 ain=0 fin=238.28125meg clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
 .param code0=64 code1=64 code2=64 code3=64 code4=64 code5=64 code6=64 code7=64
 
 .include ../spice/eskewsampler.spice

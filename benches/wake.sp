@@ -1,6 +1,6 @@
 * eskewsampler wake-up: power-down released at 30 ns, DC input at both full scales, trim codes 0 and 127
 
-.param tpd=30n pdop=1 vd=0.25 ain=0 fin=238.28125meg clkrun=1 clkdc=0
+.param tpd=30n pdop=1 vd=0.25 ain=0 fin=238.28125meg clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
 * Even channels hold code 0 and odd ones code 127. The DAC's total, and so its load on VBU, is the
 * same at every code, so one run covers both ends of the range.
 .param code0=0 code1=127 code2=0 code3=127 code4=0 code5=127 code6=0 code7=127

@@ -37,7 +37,8 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        takes 39 to 76 ns against the 40 ns row.
      - A replica at the same current density holds VBP and VBU in power-down, and a
        full-strength diode branch with bypass capacitance is on while PD is low.
-     - ``wake`` at trim codes 0 and 127 and both full scales, every corner, prints
+     - ``wake`` at both full scales, every corner, with code 0 on even channels and 127 on odd
+       ones (the DAC's total, and so its load on VBU, is the same at every code), prints
        ``vbp_error_mv`` and ``vbu_error_mv`` at the first sampling edge. RESULT_DR3
    * - DR-4
      - serious
@@ -71,15 +72,19 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
      - serious
      - In the bandwidth bench a stopped clock leaves CK mid-rail and the latches half open, so a
        switch gate at 0.8 V about triples Ron.
-     - CLKP - CLKN is held at +0.3 V, the latches get .nodeset, and the run fails unless S[0]
-       and S[1] are within 20 mV of VDD, the rest within 20 mV of VSS and CK at a rail.
-     - ``bw``. The test ``test_bw_check_on_the_transistor_ring`` runs the held state with
-       CLKP = CLKN (refused) and with +0.3 V (accepted). RESULT_DR8
+     - The clock stops high and the static latches hold two adjacent channels in track. The run
+       fails unless those two gates are within 20 mV of VDD, the rest within 20 mV of VSS and CK
+       at a rail. The .nodeset of the plan did not hold in the whole macro, whose operating point
+       needs gmin stepping, so the bandwidth comes from a step response on the held state.
+     - ``bw``. The test ``test_bw_check_on_the_transistor_ring`` runs the bench with CLKP = CLKN
+       (refused) and with the clock stopped high (accepted, 6.9 GHz at tt). RESULT_DR8
    * - DR-9
      - serious
      - An 8-read trim search took CI to about 50 minutes before faults.
      - Four reads a channel, faults aimed at short benches, each bench timed.
-     - ``doc/bench_times.rst`` records each bench's time at tt and the CI run's wall time.
+     - The bench times (a document of this project) record each bench's time and the CI run's
+       wall time. The trim makes its four reads in one transient, about 150 ns a sample instead
+       of 288 ns.
    * - DR-10
      - minor
      - Outputs were promised 3 ns after the sampling edge, when a 0.25 V step is still 2 to

@@ -196,3 +196,37 @@ def settled_from(instants, errors, tolerance):
     if outside[-1] == instants.size - 1:
         return None
     return float(instants[outside[-1] + 1])
+
+
+# Frequency response from a step
+
+def step_bandwidth(time, stimulus, response, start, window, resolution=10e6, sample=0.25e-12):
+    """-3 dB frequency of response against stimulus, from a step at start, over window after it.
+
+    Both records are taken as changes from their values just before the step. The impulse responses
+    (their derivatives on a uniform grid) are zero-padded to the resolution asked and divided in
+    frequency, and the -3 dB point is found against the gain at DC.
+    """
+    time = np.asarray(time, dtype=float)
+    if start - 10 * sample < time[0] or start + window > time[-1]:
+        raise MeasureError("the step and its window do not lie inside the record")
+    grid = np.arange(start - 10 * sample, start + window, sample)
+    drive = np.interp(grid, time, np.asarray(stimulus, dtype=float))
+    output = np.interp(grid, time, np.asarray(response, dtype=float))
+    drive, output = drive - drive[0], output - output[0]
+    if abs(drive[-1]) <= 0:
+        raise MeasureError("the stimulus shows no step")
+    count = int(2 ** math.ceil(math.log2(1 / (resolution * sample))))
+    spectrum_in = np.fft.rfft(np.diff(drive), count)
+    spectrum_out = np.fft.rfft(np.diff(output), count)
+    gain = np.abs(spectrum_out / spectrum_in)
+    if gain[0] <= 0:
+        raise MeasureError("the response shows no step")
+    level_db = 20 * np.log10(gain / gain[0])
+    frequency = np.fft.rfftfreq(count, sample)
+    below = np.nonzero(level_db < -3.0)[0]
+    if below.size == 0 or frequency[below[0]] > 0.2 / sample:
+        raise MeasureError("the response stays within 3 dB over the frequencies that the grid resolves")
+    index = below[0]
+    share = (-3.0 - level_db[index - 1]) / (level_db[index] - level_db[index - 1])
+    return float(frequency[index - 1] + share * (frequency[index] - frequency[index - 1]))

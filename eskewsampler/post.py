@@ -11,13 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from .measure import (MeasureError, crossings, edge_pairs, fit_sine, lowest_near, read_table, rms,
-                      settled_from, sfdr_db, sndr_db, timing_skew, tone_bin)
+                      settled_from, sfdr_db, sndr_db, step_bandwidth, timing_skew, tone_bin)
 from .record import (CHANNELS, FIRST_SAMPLE, TONE_CYCLES, TONE_HZ, TONE_SAMPLES, TURN, channel_samples,
                      check_turns, sampling_edges, time_average)
 
 GATES = [f"s{channel}" for channel in range(CHANNELS)]
 OUTPUTS = [f"out{channel}" for channel in range(CHANNELS)]
 SOURCES = [f"vsd{index}" for index in range(2 * CHANNELS)]
+HOLDS = [f"hold{channel}" for channel in range(CHANNELS)]
 
 EDGE_WINDOW = 450e-12
 DIP_WINDOW = 200e-12
@@ -30,6 +31,8 @@ WAKE_CODES = [0, 127] * (CHANNELS // 2)
 SETTLE_TURNS = 2
 PD_SETTLE = 20e-9
 BW_RAIL = 20e-3
+BW_WINDOW = 1e-9
+STEP_SEEN = 5e-3
 
 
 def report(name, value, digits=4):
@@ -144,31 +147,32 @@ def wake(folder):
 
 
 def bw(folder):
-    state = read_table(folder / "bw_op.txt", ["ck", "supply"] + GATES, min_rows=1)
-    vdd = float(state["supply"][0])
+    table = read_table(folder / "bw.txt", ["time", "supply", "ck", "emf"] + GATES + HOLDS)
+    steps = crossings(table["time"], table["emf"], float(np.mean(table["emf"][:2])) + STEP_SEEN, "rise")
+    if steps.size != 1:
+        raise MeasureError(f"the input shows {steps.size} steps, one expected")
+    start = steps[0] - 2e-12
+    before = np.searchsorted(table["time"], start - 5e-12) - 1
+    vdd = float(table["supply"][before])
 
-    # The latches must hold channel 0 and 1 tracking with the clock at a rail
-    for channel in range(CHANNELS):
-        level = float(state[f"s{channel}"][0])
-        target = vdd if channel in (0, 1) else 0.0
-        if abs(level - target) > BW_RAIL:
-            raise MeasureError(f"switch gate {channel} sits at {level:.3f} V, not within 20 mV of {target:.2f} V")
-    clock = float(state["ck"][0])
+    # The latches must hold two adjacent channels tracking, with the clock at a rail
+    levels = [float(table[name][before]) for name in GATES]
+    tracking = [channel for channel, level in enumerate(levels) if abs(level - vdd) <= BW_RAIL]
+    holding = [channel for channel, level in enumerate(levels) if abs(level) <= BW_RAIL]
+    adjacent = len(tracking) == 2 and tracking[1] - tracking[0] in (1, CHANNELS - 1)
+    if not adjacent or len(holding) != CHANNELS - 2:
+        shown = ", ".join(f"{level:.3f}" for level in levels)
+        raise MeasureError(f"the switch gates sit at {shown} V, not two adjacent ones within 20 mV of "
+                           f"{vdd:.2f} V and the rest within 20 mV of 0 V")
+    clock = float(table["ck"][before])
     if min(abs(clock), abs(clock - vdd)) > BW_RAIL:
         raise MeasureError(f"CK sits at {clock:.3f} V, not within 20 mV of a rail")
 
-    response = read_table(folder / "bw_ac.txt", ["frequency", "gain"])
-    frequency, gain = response["frequency"], response["gain"]
-    if gain[0] <= 0:
-        raise MeasureError("no response at the lowest frequency")
-    level_db = 20 * np.log10(gain / gain[0])
-    below = np.nonzero(level_db < -3.0)[0]
-    if below.size == 0:
-        raise MeasureError(f"the response stays within 3 dB up to {frequency[-1] / 1e9:.1f} GHz")
-    index = below[0]
-    share = (-3.0 - level_db[index - 1]) / (level_db[index] - level_db[index - 1])
-    corner = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+    # Step response of the first tracking channel
+    channel = tracking[0] if tracking[1] - tracking[0] == 1 else tracking[1]
+    corner = step_bandwidth(table["time"], table["emf"], table[f"hold{channel}"], start, BW_WINDOW)
     report("bw_ghz", corner / 1e9)
+    report("bw_channel", channel)
 
 
 def pd(folder):

@@ -29,7 +29,7 @@ DECK = """* eskewsampler trim session
 .include {header}
 .include {netlist}
 .include {root}/spice/eskewsampler.spice
-.param tpd=5n pdop=1 vd=0 ain=0 fin=238.28125meg clkrun=1 clkdc=0
+.param tpd=5n pdop=1 vd=0 ain=0 fin=238.28125meg clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
 .param {codes}
 .include {root}/benches/fixture.spice
 .save v(clkp) v(clkn) {saves}

@@ -137,3 +137,19 @@ def test_read_table_refuses_garbled(tmp_path, text, message):
 def test_read_table_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="cannot read"):
         measure.read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("pole", [1.5e9, 4e9])
+def test_step_bandwidth_of_a_single_pole(pole):
+    time = np.arange(0, 2e-9, 0.2e-12)
+    stimulus = np.clip((time - 0.5e-9) / 1e-12, 0, 1)
+    response = 0.5 * (1 - np.exp(-np.clip(time - 0.5e-9, 0, None) * 2 * math.pi * pole))
+    assert measure.step_bandwidth(time, stimulus, response, 0.5e-9, 1.2e-9) == pytest.approx(pole, rel=0.02)
+
+
+def test_step_bandwidth_needs_a_step_inside_the_record():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(MeasureError, match="inside"):
+        measure.step_bandwidth(time, time, time, 0.9e-9, 0.5e-9)
+    with pytest.raises(MeasureError, match="no step"):
+        measure.step_bandwidth(time, 0 * time, time, 0.2e-9, 0.5e-9)

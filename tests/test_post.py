@@ -121,28 +121,42 @@ def test_wake_refuses_full_scales_that_do_not_differ(tmp_path, capsys):
     assert status == 1 and "gain" in err
 
 
-def bw_records(folder, levels, clock, pole=2e9):
-    names = ["ck", "supply"] + [f"s{k}" for k in range(8)]
-    write_table(folder / "bw_op.txt", dict(zip(names, [[clock], [1.2]] + [[level] for level in levels])))
-    frequency = np.logspace(8, math.log10(2e10), 91)
-    gain = 0.5 / np.sqrt(1 + (frequency / pole) ** 2)
-    write_table(folder / "bw_ac.txt", {"frequency": frequency, "gain": gain})
+def bw_record(folder, levels, clock, pole=2e9, start=22e-9):
+    time = np.concatenate([np.linspace(20e-9, start, 50, endpoint=False), start + np.arange(0, 1.2e-9, 0.5e-12)])
+    rise = np.clip((time - start) / 1e-12, 0, 1)
+    after = np.clip(time - start - 0.5e-12, 0, None)
+    table = {"time": time, "supply": np.full_like(time, 1.2), "ck": np.full_like(time, clock),
+             "emf": 0.02 * rise}
+    for channel, level in enumerate(levels):
+        table[f"s{channel}"] = np.full_like(time, level)
+        table[f"hold{channel}"] = 0.01 * (1 - np.exp(-after * 2 * math.pi * pole)) if level > 0.6 else 0 * time
+    write_table(folder / "bw.txt", table)
 
 
 def test_bw_of_a_single_pole(tmp_path, capsys):
-    bw_records(tmp_path, [1.2, 1.19] + [0.01] * 6, 1.2)
+    bw_record(tmp_path, [1.2, 1.19] + [0.01] * 6, 1.2)
     status, values, _ = figures(capsys, "bw", tmp_path)
     assert status == 0
-    assert values["bw_ghz"] == pytest.approx(2.0, rel=0.01)
+    assert values["bw_ghz"] == pytest.approx(2.0, rel=0.02)
+    assert values["bw_channel"] == 0
+
+
+def test_bw_takes_the_pair_across_the_ring_end(tmp_path, capsys):
+    bw_record(tmp_path, [1.2] + [0.0] * 6 + [1.2], 0.0, pole=3e9)
+    status, values, _ = figures(capsys, "bw", tmp_path)
+    assert status == 0
+    assert values["bw_channel"] == 7
+    assert values["bw_ghz"] == pytest.approx(3.0, rel=0.02)
 
 
 @pytest.mark.parametrize("levels, clock, message", [
-    ([0.8, 0.8] + [0.4] * 6, 0.6, "switch gate 0"),
-    ([1.2, 1.2, 0.0, 0.0, 0.0, 0.0, 0.05, 0.0], 1.2, "switch gate 6"),
+    ([0.8, 0.8] + [0.4] * 6, 0.6, "switch gates"),
+    ([1.2, 1.2, 0.0, 0.0, 0.0, 0.0, 0.05, 0.0], 1.2, "switch gates"),
+    ([1.2, 0.0, 1.2] + [0.0] * 5, 1.2, "switch gates"),
     ([1.2, 1.2] + [0.0] * 6, 0.6, "CK"),
 ])
 def test_bw_refuses_a_half_open_ring(tmp_path, capsys, levels, clock, message):
-    bw_records(tmp_path, levels, clock)
+    bw_record(tmp_path, levels, clock)
     status, values, err = figures(capsys, "bw", tmp_path)
     assert status == 1 and message in err
 

@@ -21,13 +21,13 @@ C {lab_pin.sym} 220 -130 0 1 {name=p11 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 180 -100 0 0 {name=p12 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 220 -70 0 1 {name=p13 sig_type=std_logic lab=TIN}
 C {lab_pin.sym} 220 -100 0 1 {name=p14 sig_type=std_logic lab=VSS}
-T {token master in: TM settles 420 ps before the edge at ss_cold} 140 -50 0 0 0.25 0.25 {}
+T {token master in: TM settles 440 ps before the edge at ss_cold} 140 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -100 0 0 {name=MTG1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 -130 0 1 {name=p15 sig_type=std_logic lab=TIN}
 C {lab_pin.sym} 600 -100 0 0 {name=p16 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 640 -70 0 1 {name=p17 sig_type=std_logic lab=TM}
 C {lab_pin.sym} 640 -100 0 1 {name=p18 sig_type=std_logic lab=VDD}
-T {token master in: TM settles 420 ps before the edge at ss_cold} 560 -50 0 0 0.25 0.25 {}
+T {token master in: TM settles 440 ps before the edge at ss_cold} 560 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -100 0 0 {name=MTMBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -130 0 1 {name=p19 sig_type=std_logic lab=TMB}
 C {lab_pin.sym} 1020 -100 0 0 {name=p20 sig_type=std_logic lab=TM}
@@ -57,25 +57,25 @@ C {lab_pin.sym} 1060 130 0 1 {name=p35 sig_type=std_logic lab=TSB}
 C {lab_pin.sym} 1020 160 0 0 {name=p36 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1060 190 0 1 {name=p37 sig_type=std_logic lab=TMB}
 C {lab_pin.sym} 1060 160 0 1 {name=p38 sig_type=std_logic lab=VSS}
-T {token slave in: CK to T 190 ps at ss_cold} 980 210 0 0 0.25 0.25 {}
+T {token slave in: CK to T 260 ps at ss_cold} 980 210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 160 0 0 {name=MTG2P l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 130 0 1 {name=p39 sig_type=std_logic lab=TMB}
 C {lab_pin.sym} 1440 160 0 0 {name=p40 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1480 190 0 1 {name=p41 sig_type=std_logic lab=TSB}
 C {lab_pin.sym} 1480 160 0 1 {name=p42 sig_type=std_logic lab=VDD}
-T {token slave in: CK to T 190 ps at ss_cold} 1400 210 0 0 0.25 0.25 {}
+T {token slave in: CK to T 260 ps at ss_cold} 1400 210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=MTN l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 390 0 1 {name=p43 sig_type=std_logic lab=T}
 C {lab_pin.sym} 180 420 0 0 {name=p44 sig_type=std_logic lab=TSB}
 C {lab_pin.sym} 220 450 0 1 {name=p45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 420 0 1 {name=p46 sig_type=std_logic lab=VSS}
-T {T fall into 25 fF of cells and 20 fF of ring wire} 140 470 0 0 0.25 0.25 {}
+T {T fall 200 ps at ss_cold into 25 fF of cells and 20 fF of wire} 140 470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 420 0 0 {name=MTP l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 390 0 1 {name=p47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 420 0 0 {name=p48 sig_type=std_logic lab=TSB}
 C {lab_pin.sym} 640 450 0 1 {name=p49 sig_type=std_logic lab=T}
 C {lab_pin.sym} 640 420 0 1 {name=p50 sig_type=std_logic lab=VDD}
-T {T rise into 45 fF, a quarter of MCLR} 560 470 0 0 0.25 0.25 {}
+T {T rise 200 ps at ss_cold, a quarter of MCLR} 560 470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 420 0 0 {name=MTKN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 390 0 1 {name=p51 sig_type=std_logic lab=TSB}
 C {lab_pin.sym} 1020 420 0 0 {name=p52 sig_type=std_logic lab=T}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 220 650 0 1 {name=p59 sig_type=std_logic lab=TSB}
 C {lab_pin.sym} 180 680 0 0 {name=p60 sig_type=std_logic lab=TSET}
 C {lab_pin.sym} 220 710 0 1 {name=p61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 680 0 1 {name=p62 sig_type=std_logic lab=VSS}
-T {slow set, 2.3 uA: 6 ns with the clock stopped, never in a half period} 140 730 0 0 0.25 0.25 {}
+T {slow set, 2.3 uA: about 8 ns with the clock stopped, never in a half period} 140 730 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 680 0 0 {name=MCLR l=0.13u w=5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 650 0 1 {name=p63 sig_type=std_logic lab=T}
 C {lab_pin.sym} 600 680 0 0 {name=p64 sig_type=std_logic lab=TCLR}
@@ -219,7 +219,7 @@ C {lab_pin.sym} 640 1950 0 1 {name=p143 sig_type=std_logic lab=S}
 C {lab_pin.sym} 600 1980 0 0 {name=p144 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 640 2010 0 1 {name=p145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 1980 0 1 {name=p146 sig_type=std_logic lab=VSS}
-T {pulls a tracking S low in 1 ns when power-down cuts the ring} 560 2030 0 0 0.25 0.25 {}
+T {pulls a tracking S below 10 % 1.8 ns after PD at ss_cold} 560 2030 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1040 1980 0 0 {name=CWCK model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1040 1950 0 0 {name=p147 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1040 2010 0 0 {name=p148 sig_type=std_logic lab=VSS}

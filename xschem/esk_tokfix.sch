@@ -147,7 +147,7 @@ C {lab_pin.sym} 640 1170 0 1 {name=p95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 1200 0 0 {name=p96 sig_type=std_logic lab=OCCUPIED}
 C {lab_pin.sym} 640 1230 0 1 {name=p97 sig_type=std_logic lab=TIN0}
 C {lab_pin.sym} 640 1200 0 1 {name=p98 sig_type=std_logic lab=VDD}
-T {TIN0 rise into cell 0 and 10 fF of wire} 560 1250 0 0 0.25 0.25 {}
+T {TIN0 rise: CK to TIN0 610 ps at ss_cold, TM0 settles 340 ps early} 560 1250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MT7N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 1 {name=p99 sig_type=std_logic lab=T7LOAD}
 C {lab_pin.sym} 1020 1200 0 0 {name=p100 sig_type=std_logic lab=T7}

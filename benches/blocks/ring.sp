@@ -10,7 +10,7 @@
 .param supply=1.2
 .temp 27
 
-* ring supply
+* supply the ring alone, so its current is the ring power
 vdd VDD 0 {supply}
 
 * release power-down at 5 ns and assert it again at 40.3 ns, mid-cycle
@@ -25,12 +25,12 @@ rckb CKBS CKB 50
 xwck CK 0 cparasitic C=100f
 xwckb CKB 0 cparasitic C=100f
 
-* ring hold and token repair
+* hold and repair the ring
 xrstsync CK PD RST VDD 0 esk_rstsync
 xtokfix T0 T1 T2 T3 T4 T5 T6 T7 TIN0 VDD 0 esk_tokfix
 xwrst RST 0 cparasitic C=30f
 
-* token wires along the ring and to the token repair
+* load each T with its wire along the ring and to the token repair
 xwt0 T0 0 cparasitic C=20f
 xwt1 T1 0 cparasitic C=20f
 xwt2 T2 0 cparasitic C=20f
@@ -40,7 +40,7 @@ xwt5 T5 0 cparasitic C=20f
 xwt6 T6 0 cparasitic C=20f
 xwt7 T7 0 cparasitic C=20f
 
-* the ring
+* wire the ring as in the macro
 xdrv0 CK CKB TIN0 T7 RST 0 RST T0 S0 VDD 0 esk_drv
 xdrv1 CK CKB T0 T0 0 RST RST T1 S1 VDD 0 esk_drv
 xdrv2 CK CKB T1 T1 0 RST RST T2 S2 VDD 0 esk_drv
@@ -50,7 +50,7 @@ xdrv5 CK CKB T4 T4 0 RST RST T5 S5 VDD 0 esk_drv
 xdrv6 CK CKB T5 T5 0 RST RST T6 S6 VDD 0 esk_drv
 xdrv7 CK CKB T6 T6 0 RST RST T7 S7 VDD 0 esk_drv
 
-* switch gate loads
+* load each S like its channel
 xls0 S0 0 cparasitic C=100f
 xls1 S1 0 cparasitic C=100f
 xls2 S2 0 cparasitic C=100f
@@ -68,15 +68,15 @@ save v(vdd) v(pd) v(ck) v(rst) v(tin0) v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6)
 echo "ring: transient to 56 ns"
 tran 20p 56n
 
-* thresholds from the supply
+* take thresholds from the supply
 let vsup = v(vdd)[0]
 let half = vsup/2
 let top = 0.9*vsup
 let bottom = 0.1*vsup
-* checks end before the second power-down
+* end the checks before the second power-down
 let tend = 40e-9
 
-* clock edges, 1 ns apart
+* find the clock edges
 let tck = vector(64)
 let nedge = 0
 let tx = 0
@@ -92,7 +92,7 @@ meas tran cktop when v(ck)=$&top rise=10 > /dev/null
 let ck_rise_ps = (cktop - ckbottom)*1e12
 echo "ck_rise_ps = $&ck_rise_ps"
 
-* edges from PD falling to RST falling
+* count edges from PD falling to RST falling
 meas tran tpd when v(pd)=$&half fall=1 > /dev/null
 meas tran trel when v(rst)=$&half fall=1 > /dev/null
 let release_edges = 0
@@ -131,7 +131,7 @@ while i lt nedge
   if tafter lt tend
     let edges = edges + 1
 
-    * token repair output, when it rises on this edge
+    * time the token repair output when it moves on this edge
     let tearly = tc + 0.02e-9
     meas tran tinb find v(tin0) at=$&tearly > /dev/null
     meas tran tina find v(tin0) at=$&tafter > /dev/null
@@ -147,6 +147,7 @@ while i lt nedge
       end
     end
 
+    * sort each S into falling, rising or tracking through this edge
     let nhigh = 0
     let nfall = 0
     let nrise = 0
@@ -184,7 +185,7 @@ while i lt nedge
       let k = k + 1
     end
 
-    * two S high after every edge; one falls and the one two cells on rises
+    * check two S high after every edge, one falling and the one two cells on rising
     if nhigh ne 2
       let onehot_errors = onehot_errors + 1
     end
@@ -208,7 +209,7 @@ while i lt nedge
 end
 echo "ring: $&edges edges checked after release"
 
-* first channel to sample after release
+* find the first channel to sample after release
 let first_sample = -1
 let tfirst = tend
 let k = 0
@@ -223,6 +224,7 @@ while k lt 8
 end
 echo "first_sample = $&first_sample"
 
+* report the edge figures
 echo "tin0_ps = $&tin0_ps"
 echo "delay_ps = $&delay_ps"
 echo "fall_ps = $&fall_ps"
@@ -231,7 +233,7 @@ echo "s_dip_mv = $&s_dip_mv"
 echo "s_pulses = $&s_pulses"
 echo "onehot_errors = $&onehot_errors"
 
-* ring supply in power-down, at start and 12 ns after the second power-down
+* average the supply in power-down, at start and 12 ns after the second power-down
 meas tran ipd avg i(vdd) from=1n to=4.5n > /dev/null
 let ipd_na = -ipd*1e9
 echo "ipd_na = $&ipd_na"
@@ -239,7 +241,7 @@ meas tran ipdagain avg i(vdd) from=52n to=56n > /dev/null
 let ipd_again_na = -ipdagain*1e9
 echo "ipd_again_na = $&ipd_again_na"
 
-* every S low 4.7 ns after the second power-down
+* check every S low 4.7 ns after the second power-down
 let s_high_in_pd = 0
 let k = 0
 while k lt 8
@@ -251,7 +253,7 @@ while k lt 8
 end
 echo "s_high_in_pd = $&s_high_in_pd"
 
-* ring supply over two turns
+* average the supply over two turns
 meas tran iring avg i(vdd) from=24n to=40n > /dev/null
 let power_uw = -iring*vsup*1e6
 echo "power_uw = $&power_uw"

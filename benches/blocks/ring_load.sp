@@ -12,22 +12,31 @@
 
 vdd VDD 0 {supply}
 
-* one edge on each input in turn, 40 ps ramps, CK low while TIN moves
-vck CK 0 PWL(0 0 1n 0 1.04n {supply} 2n {supply} 2.04n 0)
-vckb CKB 0 PWL(0 {supply} 1n {supply} 1.04n 0 2n 0 2.04n {supply})
-vtin TIN 0 PWL(0 0 2.5n 0 2.54n {supply})
-vtprev TPREV 0 PWL(0 0 3n 0 3.04n {supply})
-vrst RST 0 PWL(0 0 3.5n 0 3.54n {supply})
-vtset TSET 0 PWL(0 0 4n 0 4.04n {supply})
-vtclr TCLR 0 PWL(0 0 4.5n 0 4.54n {supply})
+* step each input in turn through 50 ohm with a 40 ps ramp, CK low while TIN moves
+vck CKS 0 PWL(0 0 1n 0 1.04n {supply} 2n {supply} 2.04n 0)
+vckb CKBS 0 PWL(0 {supply} 1n {supply} 1.04n 0 2n 0 2.04n {supply})
+vtin TINS 0 PWL(0 0 2.5n 0 2.54n {supply})
+vtprev TPREVS 0 PWL(0 0 3n 0 3.04n {supply})
+vrst RSTS 0 PWL(0 0 3.5n 0 3.54n {supply})
+vtset TSETS 0 PWL(0 0 4n 0 4.04n {supply})
+vtclr TCLRS 0 PWL(0 0 4.5n 0 4.54n {supply})
+rck CKS CK 50
+rckb CKBS CKB 50
+rtin TINS TIN 50
+rtprev TPREVS TPREV 50
+rrst RSTS RST 50
+rtset TSETS TSET 50
+rtclr TCLRS TCLR 50
 xdrv CK CKB TIN TPREV TSET TCLR RST T S VDD 0 esk_drv
 xls S 0 cparasitic C=100f
 
-* token repair input T0 and the reset release clock pin
-vt0 T0 0 PWL(0 0 1n 0 1.04n {supply})
+* step the token repair input T0 and the reset release clock pin
+vt0 T0S 0 PWL(0 0 1n 0 1.04n {supply})
+rt0 T0S T0 50
 xtokfix T0 0 0 0 0 0 0 0 TIN0 VDD 0 esk_tokfix
 vpd PD 0 0
-vrck RCK 0 PWL(0 0 1n 0 1.04n {supply} 2n {supply} 2.04n 0)
+vrck RCKS 0 PWL(0 0 1n 0 1.04n {supply} 2n {supply} 2.04n 0)
+rrck RCKS RCK 50
 xrstsync RCK PD RSTOUT VDD 0 esk_rstsync
 
 .option method=gear reltol=1e-4
@@ -37,7 +46,7 @@ set num_threads=1
 echo "ring_load: transient to 5 ns"
 tran 10p 5n
 
-* charge drawn on each rising edge, divided by the supply
+* divide the charge drawn on each rising edge by the supply
 let vsup = v(vdd)[0]
 meas tran qck integ i(vck) from=0.95n to=1.6n > /dev/null
 meas tran qckb integ i(vckb) from=1.95n to=2.6n > /dev/null
@@ -57,6 +66,7 @@ let c_tset_ff = -qtset/vsup*1e15
 let c_tclr_ff = -qtclr/vsup*1e15
 let c_tokfix_t_ff = -qt0/vsup*1e15
 let c_rstsync_ck_ff = -qrck/vsup*1e15
+* report the input capacitance
 echo "c_ck_ff = $&c_ck_ff"
 echo "c_ckb_ff = $&c_ckb_ff"
 echo "c_tin_ff = $&c_tin_ff"

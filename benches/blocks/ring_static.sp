@@ -10,7 +10,7 @@
 
 vdd VDD 0 {supply}
 
-* cell A: clock stopped low, set asserted at 1 ns
+* stop the clock low in cell A and assert the set at 1 ns
 vsetsrc SETS 0 PWL(0 0 1n 0 1.05n {supply})
 rset SETS TSETA 50
 vcka CKA 0 0
@@ -18,16 +18,16 @@ vckba CKBA 0 {supply}
 xcella CKA CKBA 0 0 TSETA 0 0 TA SA VDD 0 esk_drv
 xlsa SA 0 cparasitic C=100f
 
-* cell B: set held, 1 GHz clock running, token input low
+* run cell B at 1 GHz with the set held and the token input low
 vtsetb TSETB 0 {supply}
 vck CKS 0 PULSE(0 {supply} 1n 40p 40p 460p 1n)
 vckb CKBS 0 PULSE({supply} 0 1n 40p 40p 460p 1n)
-rck CKS CKB_P 50
-rckb CKBS CKBB_P 50
-xcellb CKB_P CKBB_P 0 0 TSETB 0 0 TB SB VDD 0 esk_drv
+rck CKS CKR 50
+rckb CKBS CKBR 50
+xcellb CKR CKBR 0 0 TSETB 0 0 TB SB VDD 0 esk_drv
 xlsb SB 0 cparasitic C=100f
 
-* cells C and D: clock stopped high and low, latches set for S high by .nodeset
+* stop the clock high in cell C and low in cell D, latches set for S high by .nodeset
 vckc CKC 0 {supply}
 vckbc CKBC 0 0
 xcellc CKC CKBC 0 0 0 0 0 TC SC VDD 0 esk_drv
@@ -40,6 +40,7 @@ xlsd SD 0 cparasitic C=100f
 .nodeset v(xcellc.tm)={supply} v(xcellc.tmb)=0 v(xcellc.tsb)=0 v(tc)={supply}
 .nodeset v(xcelld.ds)={supply} v(xcelld.sb)=0 v(sd)={supply} v(xcelld.tsb)=0 v(td)={supply}
 
+* start cells A and B without the token
 .ic v(ta)=0 v(xcella.tsb)={supply} v(tb)=0 v(xcellb.tsb)={supply}
 
 .option method=gear reltol=1e-4
@@ -48,22 +49,22 @@ xlsd SD 0 cparasitic C=100f
 set num_threads=1
 echo "ring_static: transient to 12 ns"
 tran 20p 12n
-let half = v(vdd)[0]/2
+let vsup = v(vdd)[0]
+let half = vsup/2
 
-* time from TSET to the token in cell A
-meas tran tsetup when v(tseta)=$&half rise=1 > /dev/null
+* time the set in cell A
+meas tran tsetrise when v(tseta)=$&half rise=1 > /dev/null
 let tx = 20e-9
 meas tran tx when v(ta)=$&half rise=1 > /dev/null
-let set_ns = (tx - tsetup)*1e9
+let set_ns = (tx - tsetrise)*1e9
 echo "set_ns = $&set_ns"
 
-* cell B must follow its clock: its token output stays low
+* check that cell B follows its clock and keeps its token output low
 meas tran tbmax max v(tb) from=2n to=12n > /dev/null
 let clocked_t_mv = tbmax*1e3
 echo "clocked_t_mv = $&clocked_t_mv"
 
-* cells C and D keep S high and the token with the clock stopped
-let vsup = v(vdd)[0]
+* check that cells C and D keep S and T high with the clock stopped
 meas tran scmin min v(sc) from=0 to=12n > /dev/null
 meas tran sdmin min v(sd) from=0 to=12n > /dev/null
 meas tran tcmin min v(tc) from=0 to=12n > /dev/null

@@ -78,9 +78,9 @@ Each bench is a plain ngspice deck in `benches/` around the whole macro (`benche
 |---|---|---|
 | whole | hold_error_mv, sfdr_db, power_mw; also sndr_db, gain, bbm_ps, s_dip_mv, vsd_min_mv | Tone of 238.28125 MHz (61 cycles in 32 samples of a channel), 0.5 Vpp differential, 32 samples a channel, outputs read 5.5 ns after each sampling edge. One gain, delay and offset are fitted to all channels. |
 | skew | skew_rms_ps | The same tone, 16 samples a channel, a sine fit per channel at the known frequency. |
-| trim | offset_untrimmed_mv, offset_trimmed_mv; also the LSB and range | Four transients with the inputs shorted at 0.25 V: mid code, a probe code, the computed code, its neighbour. |
-| wake | wake_ns; also the bias errors at the first sample and vsd_min_mv | PD released at 30 ns, DC input at +FS and -FS, trim codes 0 and 127. |
-| bw | bw_ghz | Clock held with channels 0 and 1 tracking, .ac from the source EMF to channel 0's hold capacitors. |
+| trim | offset_untrimmed_mv, offset_trimmed_mv; also the LSB and range | The production procedure with the inputs shorted at 0.25 V. It makes four reads (mid code, a probe code, the computed code, its neighbour) in one transient, writing the codes between reads as a tester does, and each read must agree with itself within 0.05 mV over its last two rounds. |
+| wake | wake_ns; also the bias errors at the first sample, vsd_min_mv and the smallest gain | PD released at 30 ns, DC input at +FS and -FS, trim code 0 on even channels and 127 on odd ones. The run fails unless both full scales differ by a gain of 0.75 to 1 in every channel and every gate pulses once every 8 ns. |
+| bw | bw_ghz | The clock stops high after 20 periods, so that the ring's static latches hold two adjacent channels in track. A 1 ps differential input step follows, and the bandwidth comes from the impulse responses of the tracking channel's hold capacitors and the source EMF. The run fails unless exactly two adjacent gates are within 20 mV of VDD, the rest within 20 mV of VSS and CK within 20 mV of a rail. |
 | pd | ipd_ua | PD held, clock running, supply and reference current averaged. |
 
 Every transient starts in power-down, releases it at 5 ns (30 ns in wake), and uses no sample taken before 50 ns.
