@@ -22,7 +22,7 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        neighbour's gate dips by about 0.3 V at ss_cold and kicks 25 to 50 mV into the input.
      - A one-hot token ring T, and per channel a master/slave driver whose D is T[k] or
        T[k-1]. Its own output inverters drive the switch, and no gate follows it.
-     - ``whole`` prints ``s_dip_mv`` and ``bbm_ps`` at every corner. RESULT_DR1
+     - ``whole`` prints ``s_dip_mv`` and ``bbm_ps`` at every corner. At tt, ss_cold and ff_hot the neighbour's dip was 7.9, 4.7 and 11.9 mV (limit 50) and break-before-make 218, 372 and 144 ps (limit 15).
    * - DR-2
      - serious
      - The ring left reset two edges after power-down fell, inside the receiver's start-up. A
@@ -30,7 +30,7 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
      - esk_rstsync holds the ring for 8 CK edges after PD falls, and esk_tokfix feeds cell 0
        from NOR(T[0..6]), so any token state becomes one-hot within 7 edges.
      - ``wake`` checks that every gate pulses once every 8 ns. The block testbench
-       ``ring_recover`` starts the ring from all-zero and two-hot states. RESULT_DR2
+       ``ring_recover`` starts the ring from all-zero and two-hot states. ``ring_recover`` made an empty ring one-hot after 1 edge and the worst two-hot state after 7, at tt, ss_cold and ff_hot. ``wake`` at ss_cold refused its run: channel 0's gate gives a 0.4 ns runt track pulse at release (listed in ``signoff/pending``). The release at four clock phases is not run yet.
    * - DR-3
      - serious
      - A 2 uA diode cannot hold VBP and VBU against the release kick: 2 mV of output error
@@ -39,7 +39,7 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        full-strength diode branch with bypass capacitance is on while PD is low.
      - ``wake`` at both full scales, every corner, with code 0 on even channels and 127 on odd
        ones (the DAC's total, and so its load on VBU, is the same at every code), prints
-       ``vbp_error_mv`` and ``vbu_error_mv`` at the first sampling edge. RESULT_DR3
+       ``vbp_error_mv`` and ``vbu_error_mv`` at the first sampling edge. VBP and VBU were 7.8 and 0.55 mV off at tt and 6.2 and 10.5 mV off at ff_hot at the first sampling edge, and the samples settled within 2 mV 18.2 and 17.2 ns after the release. ss_cold is open (see DR-2).
    * - DR-4
      - serious
      - Follower headroom at ss_cold and +FS summed to 1.075 V of 1.08 V, so the current source
@@ -48,26 +48,25 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        follower source, so it costs no headroom. VSD,sat of the source at most 0.10 V, VSG at
        most 0.60 V, sampled-node capacitance at most 160 fF, Ron at most 225 ohm.
      - ``whole`` prints ``vsd_min_mv`` and ``sfdr_db``, and ``wake`` prints ``vsd_min_mv`` at
-       +FS with codes 0 and 127. RESULT_DR4
+       +FS with codes 0 and 127. ``whole`` gave 370, 157 and 585 mV of VSD at tt, ss_cold and ff_hot, ``wake`` 340 mV (tt) and 543 mV (ff_hot) at +FS with both end codes, and the SFDR was 69.5, 56.0 and 48.6 dB.
    * - DR-5
      - serious
      - A skew budget of 1.44 ps RMS a channel exceeds the 2 ps row in 22 % of 8-sample runs.
      - Driver at most 1.0 ps and switch bandwidth at most 0.6 ps, 1.17 ps in all.
-     - ``skew`` with 8 mismatch samples. The 100-sample record is not run yet (corner and
-       mismatch closing). RESULT_DR5
+     - ``skew`` with 8 mismatch samples. The 100-sample record is not run yet. The 8 samples gave 0.88 to 1.53 ps.
    * - DR-6
      - serious
      - Six trim bits cannot hold both the step and the range over the follower's gm spread.
      - Seven bits a channel (TRIM[55:0]), LSB 0.25 to 0.5 mV, range at least +-12 mV.
      - ``trim`` prints ``lsb_min_mv``, ``lsb_max_mv`` and ``range_min_mv``. The DC run of codes 0,
-       1, 126 and 127 at the crossings is not run yet. RESULT_DR6
+       1, 126 and 127 at the crossings is not run yet. One mismatch sample gave an LSB of 0.30 to 0.31 mV and a range of at least +-18.8 mV. The channel's block testbench gave LSBs of 0.28, 0.33 and 0.36 mV and ranges of at least +-17.9 mV at ss_cold, tt and ff_hot, with every measured step positive.
    * - DR-7
      - serious
      - Runs shorter than wake-up read samples while the bias settled, which moved a sine fit by
        up to 0.67 ps.
      - Every transient releases PD at 5 ns and no figure uses a sample before 50 ns. A trim read
        fails unless its last two rounds agree within 0.05 mV.
-     - The decks and ``eskewsampler.record``. The nominal skew floor is RESULT_DR7.
+     - The decks and ``eskewsampler.record``. The nominal skew floor is 0.03 ps (a nominal tt run of ``whole``, first 16 samples a channel).
    * - DR-8
      - serious
      - In the bandwidth bench a stopped clock leaves CK mid-rail and the latches half open, so a
@@ -77,7 +76,7 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        at a rail. The .nodeset of the plan did not hold in the whole macro, whose operating point
        needs gmin stepping, so the bandwidth comes from a step response on the held state.
      - ``bw``. The test ``test_bw_check_on_the_transistor_ring`` runs the bench with CLKP = CLKN
-       (refused) and with the clock stopped high (accepted, 6.9 GHz at tt). RESULT_DR8
+       (refused) and with the clock stopped high (accepted, 6.9 GHz at tt). ``bw`` gave 5.8 GHz at ss_cold.
    * - DR-9
      - serious
      - An 8-read trim search took CI to about 50 minutes before faults.
@@ -90,7 +89,7 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
      - Outputs were promised 3 ns after the sampling edge, when a 0.25 V step is still 2 to
        8 mV off.
      - Outputs settle within 0.5 mV from 5 ns, and ``whole`` reads them 5.5 ns after the edge.
-     - ``whole`` at every corner. RESULT_DR10
+     - ``whole`` at every corner. At tt, ss_cold and ff_hot the neighbour's dip was 7.9, 4.7 and 11.9 mV (limit 50) and break-before-make 218, 372 and 144 ps (limit 15).0
    * - DR-11
      - minor
      - ``wake_ns`` compared each channel with its own late samples, so a frozen ring would pass.

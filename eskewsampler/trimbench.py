@@ -21,7 +21,7 @@ from .trim import CODE_MAX, CODE_MIN, TesterError, TrimError, trim
 BITS = 7
 ROUNDS = 2
 AGREEMENT = 0.05e-3
-SETTLE = 3e-9
+SETTLE = 11e-9
 STOP = 2e-6
 NEXT_READ = SETTLE + ROUNDS * TURN + READ_DELAY + 1e-9
 

@@ -1,0 +1,51 @@
+Bench times
+===========
+
+Each figure below is a wall time from one whole sign-off run of this configuration on 8 cores,
+with one ngspice thread a run and eight runs at a time, so every run shared the machine with seven
+others. The runs use the schematic netlists and the configuration's trtol of 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time a run
+     - Runs
+     - Minutes a run
+   * - whole
+     - 314 ns
+     - 3 corners
+     - 31 (tt), 27 (ss_cold), 32 (ff_hot)
+   * - skew
+     - 186 ns
+     - 8 mismatch samples at tt
+     - 18 to 19
+   * - trim
+     - about 174 ns (four reads in one transient)
+     - 8 mismatch samples at tt
+     - 15 for the one sample that ran whole, before a later read was given 8 ns more to settle
+   * - wake
+     - 2 x 120 ns
+     - 3 corners
+     - 18 to 20
+   * - bw
+     - 23 ns
+     - ss_cold
+     - 1
+   * - pd
+     - 60 ns
+     - tt
+     - 1
+   * - fault hold_cap_size (bw)
+     - 23 ns
+     - ss_cold
+     - 1.5
+
+The run took 54 minutes of wall time and 340 minutes of CPU time. Seven of its eight trim samples
+stopped early in that run, so a whole run takes about two hours of CPU time more, which the eight
+cores share. The whole bench is the longest single run, and it sets the floor of the wall time.
+About 760 transistors are simulated, and a nanosecond of the whole circuit costs 5 to 6 s of CPU
+time at trtol 1 (3.4 s with stand-in receiver and bias cells, 2.1 s at the default trtol, whose
+samples were 6 mV off).
+
+The CI run's own wall time is recorded at the end of its log (`CI wall time`).

@@ -19,7 +19,22 @@ drawn core (esk_pair) = 2 x esk_drv + 2 x esk_ch, placed four times in the macro
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic (no layout is drawn yet) in a whole sign-off run of `signoff/eskewsampler.toml` on this revision, with the bench named in the row. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+
+| Row | Specification's limit | Bench | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Held-sample error (function) | at most 8 mV | whole | 0.18 mV | 0.50 mV | 2.06 mV | met |
+| Single-channel SFDR | at least 48 dB, extracted | whole | 69.5 dB | 56.0 dB | 48.6 dB | met on the schematic; extracted not run |
+| Offset after trim | at most 1 mV, 8 samples | trim | 0.13 mV (one sample) | | | see note |
+| Offset before trim (printed) | | trim | 2.10 mV (one sample) | | | printed |
+| RMS skew | at most 2 ps, 8 samples | skew | 0.88 to 1.53 ps | | | met |
+| Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | refused | 17.2 ns | open: a runt track pulse at release at ss_cold |
+| Track bandwidth | at least 1.5 GHz, extracted, ss_cold | bw | | 5.8 GHz | | met on the schematic; extracted not run |
+| Active power | at most 30 mW | whole | 7.9 mW | | | met |
+| Interleaved SNDR (stretch) | at least 44 dB, model | model | | | | model not built |
+| Power-down current (stretch) | at most 10 uA | pd | 4.3 uA | | | met |
+
+The model, the control logic (READY, SYNC) and the drawn core are not built yet, and `signoff/pending` lists them with every other open item. The whole bench also prints, at tt, ss_cold and ff_hot: break-before-make 218, 372 and 144 ps (at least 15 ps), the tracking neighbour's dip 7.9, 4.7 and 11.9 mV (at most 50 mV), and the smallest VSD of a follower current source 370, 157 and 585 mV (at least 100 mV).
 
 ## Getting started
 
@@ -50,6 +65,7 @@ python3 -m pytest -q tests
 | IREF | in | 2 uA reference current sunk by the macro. It flows in power-down too. |
 | TRIM[55:0] | in | Offset trim codes, seven bits a channel (TRIM[7k+6:7k] for channel k), static CMOS levels. Code 63 or 64 is nearest zero, and a higher code raises OUTP - OUTN. |
 | OUTP[7:0], OUTN[7:0] | out | Held outputs, one pair per ADC, each for a 0.5 pF load. Settled from 5 ns after the channel's sampling edge until its next track begins, 6 ns after it. |
+| READY, SYNC | out | Not built yet (esk_ctrl). SYNC will be one pulse per ring turn taken from a ring token and re-clocked, so that its rising edge follows channel 0's sampling edge by a fixed delay with a stated range, and it will be checked against S[0] in a transistor run that includes esk_ctrl. READY will rise a fixed number of cycles after wake-up, no earlier than the measured wake-up time. |
 
 Channel k samples on the rising CK edge that moves the token from k+1 to k+2, and tracks again six edges later. In power-down every switch holds and no DC current flows but the reference and the bias replicas. In SPICE the buses are flat names (TRIM0 to TRIM55, OUTP0 to OUTP7, OUTN0 to OUTN7).
 
@@ -69,6 +85,10 @@ Channel k samples on the rising CK edge that moves the token from k+1 to k+2, an
 | eskewsampler | SPICE | The macro: receiver, bias, reset release, token fix and four pairs. |
 
 The leaf schematics are in `xschem/` with the reason for each size beside its device, and `make netlist` writes their netlists to `build/netlist/`. The levels above are in `spice/`.
+
+While RST is high every switch gate is held low through the driver's output stage, and cells 1 to 7 hold no token. Cell 0's set is deliberately weak (about 8 ns with the clock stopped), because a strong set fought the clock edge at ss_cold and left two tokens. While the clock runs under RST the token toggles in cell 0 alone, so the ring leaves reset one-hot at whatever clock phase RST falls, and channel 0 samples first at every corner. esk_tokfix repairs any state that an upset leaves.
+
+The trim DAC sinks its units from the follower sources rather than adding current to them, so it costs no headroom at the top of the follower stack. Its NMOS and PMOS steering switches share each bit's gate, so the DAC needs no inverters.
 
 ## Verification
 
