@@ -1,9 +1,9 @@
 Bench times
 ===========
 
-Each figure below is a wall time from one whole sign-off run of this configuration on 8 cores,
-with one ngspice thread a run and eight runs at a time, so every run shared the machine with seven
-others. The runs use the schematic netlists and the configuration's trtol of 1.
+Each figure below is a wall time from the CI run of this revision on 8 cores, with one ngspice
+thread a run and eight runs at a time, so every run shared the machine with seven others. The runs
+use the schematic netlists and the configuration's trtol of 1.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ others. The runs use the schematic netlists and the configuration's trtol of 1.
    * - trim
      - about 174 ns (four reads in one transient)
      - 8 mismatch samples at tt
-     - 15 for the one sample that ran whole, before a later read was given 8 ns more to settle
+     - 16 to 17
    * - wake
      - 2 x 120 ns
      - 3 corners
@@ -41,11 +41,10 @@ others. The runs use the schematic netlists and the configuration's trtol of 1.
      - ss_cold
      - 1.5
 
-The run took 54 minutes of wall time and 340 minutes of CPU time. Seven of its eight trim samples
-stopped early in that run, so a whole run takes about two hours of CPU time more, which the eight
-cores share. The whole bench is the longest single run, and it sets the floor of the wall time.
+The sign-off took 68 minutes of the CI run's 71 (tests 2, netlists and installs under 1). The whole bench is the longest single
+run, and it sets the floor of the wall time.
 About 760 transistors are simulated, and a nanosecond of the whole circuit costs 5 to 6 s of CPU
 time at trtol 1 (3.4 s with stand-in receiver and bias cells, 2.1 s at the default trtol, whose
 samples were 6 mV off).
 
-The CI run's own wall time is recorded at the end of its log (`CI wall time`).
+The CI run prints its own wall time on its last line (`CI wall time`).

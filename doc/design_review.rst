@@ -59,7 +59,7 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
      - Six trim bits cannot hold both the step and the range over the follower's gm spread.
      - Seven bits a channel (TRIM[55:0]), LSB 0.25 to 0.5 mV, range at least +-12 mV.
      - ``trim`` prints ``lsb_min_mv``, ``lsb_max_mv`` and ``range_min_mv``. The DC run of codes 0,
-       1, 126 and 127 at the crossings is not run yet. One mismatch sample gave an LSB of 0.30 to 0.31 mV and a range of at least +-18.8 mV. The channel's block testbench gave LSBs of 0.28, 0.33 and 0.36 mV and ranges of at least +-17.9 mV at ss_cold, tt and ff_hot, with every measured step positive.
+       1, 126 and 127 at the crossings is not run yet. The 8 mismatch samples gave LSBs of 0.28 to 0.32 mV and ranges of at least +-18.1 mV. The channel's block testbench gave LSBs of 0.28, 0.33 and 0.36 mV and ranges of at least +-17.9 mV at ss_cold, tt and ff_hot, with every measured step positive.
    * - DR-7
      - serious
      - Runs shorter than wake-up read samples while the bias settled, which moved a sine fit by
@@ -113,8 +113,8 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
      - Not built yet: the drawn core is listed in ``signoff/pending`` (``sfdr_extracted``).
    * - R2-2
      - serious
-     - SYNC had no defined phase or source. Pulsed while T[0] is high, it would lead channel 0's
-       sampling edge by 2 ns, so an ADC would read 3.5 ns after sampling instead of 5.5 ns.
+     - SYNC had no defined phase or source. Pulsed while T[0] is high, it would come 2 ns before
+       channel 0's sampling edge, so an ADC would read 3.5 ns after sampling instead of 5.5 ns.
      - esk_ctrl derives SYNC from a ring token, re-clocked so that its rising edge follows
        channel 0's sampling edge by a fixed delay with a stated range, and a transistor run that
        includes esk_ctrl checks it against S[0].

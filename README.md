@@ -19,14 +19,14 @@ drawn core (esk_pair) = 2 x esk_drv + 2 x esk_ch, placed four times in the macro
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet) in a whole sign-off run of `signoff/eskewsampler.toml` on this revision, with the bench named in the row. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Every figure comes from the schematic (no layout is drawn yet) in the CI run's whole sign-off of `signoff/eskewsampler.toml` on this revision, with the bench named in the row. A figure over mismatch samples gives the range of the eight samples' worst channels. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Specification's limit | Bench | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | Held-sample error (function) | at most 8 mV | whole | 0.18 mV | 0.50 mV | 2.06 mV | met |
 | Single-channel SFDR | at least 48 dB, extracted | whole | 69.5 dB | 56.0 dB | 48.6 dB | met on the schematic; extracted not run |
-| Offset after trim | at most 1 mV, 8 samples | trim | 0.13 mV (one sample) | | | see note |
-| Offset before trim (printed) | | trim | 2.10 mV (one sample) | | | printed |
+| Offset after trim | at most 1 mV, 8 samples | trim | 0.13 to 0.15 mV | | | met |
+| Offset before trim (printed) | | trim | 2.1 to 5.8 mV | | | printed |
 | RMS skew | at most 2 ps, 8 samples | skew | 0.88 to 1.53 ps | | | met |
 | Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | refused | 17.2 ns | open: a runt track pulse at release at ss_cold |
 | Track bandwidth | at least 1.5 GHz, extracted, ss_cold | bw | | 5.8 GHz | | met on the schematic; extracted not run |
@@ -34,7 +34,7 @@ Every figure comes from the schematic (no layout is drawn yet) in a whole sign-o
 | Interleaved SNDR (stretch) | at least 44 dB, model | model | | | | model not built |
 | Power-down current (stretch) | at most 10 uA | pd | 4.3 uA | | | met |
 
-The model, the control logic (READY, SYNC) and the drawn core are not built yet, and `signoff/pending` lists them with every other open item. The whole bench also prints, at tt, ss_cold and ff_hot: break-before-make 218, 372 and 144 ps (at least 15 ps), the tracking neighbour's dip 7.9, 4.7 and 11.9 mV (at most 50 mV), and the smallest VSD of a follower current source 370, 157 and 585 mV (at least 100 mV).
+The model, the control logic (READY, SYNC) and the drawn core are not built yet, and `signoff/pending` lists them with every other open item. The trim measured an LSB of 0.28 to 0.32 mV and a range of at least +-18.1 mV in every sample. The whole bench also prints, at tt, ss_cold and ff_hot: break-before-make 218, 372 and 144 ps (at least 15 ps), the tracking neighbour's dip 7.9, 4.7 and 11.9 mV (at most 50 mV), and the smallest VSD of a follower current source 370, 157 and 585 mV (at least 100 mV).
 
 ## Getting started
 
@@ -104,6 +104,8 @@ Each bench is a plain ngspice deck in `benches/` around the whole macro (`benche
 | pd | ipd_ua | PD held, clock running, supply and reference current averaged. |
 
 Every transient starts in power-down, releases it at 5 ns (30 ns in wake), and uses no sample taken before 50 ns.
+
+A mismatch sample is one draw of the kit's mismatch models at a fixed seed. The trim keeps its four reads in one transient, and `make trim-repeat` shows that separate ngspice runs keep the draw too: it runs the mid-code read twice, as two processes with one header at seed 3, and the two sets of eight offsets (-4.12 to +3.34 mV) were equal to within 0.000 uV. The same seed gave the same offsets as the sign-off's third trim sample.
 
 ## Documents
 
