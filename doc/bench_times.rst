@@ -15,11 +15,11 @@ use the schematic netlists and the configuration's trtol of 1.
    * - whole
      - 314 ns
      - 3 corners
-     - 31 (tt), 27 (ss_cold), 32 (ff_hot)
+     - 30 (tt), 27 (ss_cold), 31 (ff_hot)
    * - skew
      - 186 ns
      - 8 mismatch samples at tt
-     - 18 to 19
+     - 17 to 19
    * - trim
      - about 174 ns (four reads in one transient)
      - 8 mismatch samples at tt
@@ -27,7 +27,7 @@ use the schematic netlists and the configuration's trtol of 1.
    * - wake
      - 2 x 120 ns
      - 3 corners
-     - 18 to 20
+     - 18 (tt), 17 (ss_cold), 20 (ff_hot)
    * - bw
      - 23 ns
      - ss_cold
@@ -39,7 +39,7 @@ use the schematic netlists and the configuration's trtol of 1.
    * - fault hold_cap_size (bw)
      - 23 ns
      - ss_cold
-     - 1.5
+     - 2
 
 The sign-off took 68 minutes of the CI run's 71 (tests 2, netlists and installs under 1). The whole bench is the longest single
 run, and it sets the floor of the wall time.
