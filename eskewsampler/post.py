@@ -3,7 +3,6 @@
 Run as `python3 -m eskewsampler.post BENCH [FOLDER]`; FOLDER defaults to $SIGNOFF_DIR.
 """
 
-import math
 import os
 import sys
 from pathlib import Path

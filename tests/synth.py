@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from eskewsampler.record import CHANNELS, TONE_HZ, TURN
+from eskewsampler.record import CHANNELS, TONE_HZ
 
 CLOCK_PHASE = 0.24e-9
 GATE_DELAY = 90e-12
