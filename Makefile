@@ -5,7 +5,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist blocks test whole signoff trim-repeat clean
+.PHONY: all netlist blocks test whole signoff trim-repeat clean layout core core-netlist layout-picture
 
 all: netlist
 
@@ -44,3 +44,29 @@ block-%: netlist
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$*/
 	cd build/blocks/$* && PDK=ihp-sg13g2 ngspice -b ../../../benches/blocks/$*.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[A-Za-z_0-9]+ *= *[-+0-9.eE]+' run.log; exit $$status
+
+# Drawn core: the Magic script places the kit's PCells and draws the wires
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := build/netlist/esk_drv.spice build/netlist/esk_sf.spice build/netlist/esk_tdac.spice
+
+layout: build/layout/esk_pair.gds
+
+build/layout/esk_pair.gds: layout/esk_pair.tcl layout/pcell.py $(CORE_LEAVES) spice/esk_ch.spice spice/esk_pair.spice
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/esk_pair.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Schematic of the core for LVS: the leaf netlists and the SPICE levels, without their includes
+core-netlist: build/core/esk_pair.spice
+
+build/core/esk_pair.spice: $(CORE_LEAVES) spice/esk_ch.spice spice/esk_pair.spice
+	@mkdir -p $(@D)
+	for file in $^; do grep -v '^\.include' $$file; echo; done > $@
+
+core: layout core-netlist
+	signoff run signoff/core.toml
+
+# Picture of the drawn core for the documents
+layout-picture: build/layout/esk_pair.gds
+	$(PYTHON_EXE) layout/picture.py build/layout/esk_pair.gds doc/esk_pair_layout.png

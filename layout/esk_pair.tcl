@@ -1,0 +1,654 @@
+# esk_pair layout
+
+set root [file normalize [file dirname [info script]]/..]
+set build $root/build/layout
+set pcells $build/pcells
+file mkdir $pcells
+
+# Wire, via and track sizes (um)
+set wire 0.21
+set track_pitch 0.5
+set column_pitch 0.5
+set group_gap 2.5
+set chunk_gap 0.7
+set row_width 62.0
+set slice_gap 3.0
+
+# Keep the PCells' own layers (EXTBlock, pins) in the written GDS
+gds readonly true
+
+proc q {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+# Read one subcircuit's device and instance lines
+proc read_subckt {file name} {
+    set handle [open $file]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    set inside 0
+    set ports {}
+    set elements {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {!$inside} continue
+        if {[string match ".ends*" $first]} break
+        if {[string index $first 0] ne "x"} continue
+        set params {}
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] > 0} {
+                lappend params {*}[split [string tolower $word] =]
+            } else {
+                lappend nodes $word
+            }
+        }
+        lappend elements [list [lindex $words 0] [lindex $nodes end] [lrange $nodes 0 end-1] $params]
+    }
+    if {!$inside} { error "no subcircuit $name in $file" }
+    return [list $ports $elements]
+}
+
+# Flatten a subcircuit into kit devices: {name model nets params}
+proc flatten {name prefix mapping} {
+    global sources
+    lassign [read_subckt $sources($name) $name] ports elements
+    set devices {}
+    foreach element $elements {
+        lassign $element instance model nodes params
+        set nets {}
+        foreach node $nodes {
+            if {[dict exists $mapping $node]} {
+                lappend nets [dict get $mapping $node]
+            } else {
+                lappend nets $prefix$node
+            }
+        }
+        if {[info exists sources($model)]} {
+            lassign [read_subckt $sources($model) $model] inner_ports inner
+            set inner_map {}
+            foreach port $inner_ports net $nets { dict set inner_map $port $net }
+            lappend devices {*}[flatten $model $prefix${instance}_ $inner_map]
+        } elseif {$model eq "cparasitic"} {
+            puts "layout: $prefix$instance is an estimated wire load; the drawn wires replace it"
+        } else {
+            lappend devices [list $prefix$instance $model $nets $params]
+        }
+    }
+    return $devices
+}
+
+set sources(esk_pair) $root/spice/esk_pair.spice
+set sources(esk_ch) $root/spice/esk_ch.spice
+foreach leaf {esk_drv esk_sf esk_tdac} {
+    set sources($leaf) $root/build/netlist/$leaf.spice
+    if {![file exists $sources($leaf)]} { error "no netlist $sources($leaf); run make netlist" }
+}
+
+# Split the pair into two slices of one driver and one channel
+lassign [read_subckt $sources(esk_pair) esk_pair] pair_ports pair_elements
+set slice_map(a) {}
+set slice_map(b) {}
+set slice_devices {}
+foreach element $pair_elements {
+    lassign $element instance model nodes params
+    set slice [string index [string tolower $instance] end]
+    lassign [read_subckt $sources($model) $model] ports -
+    set local {}
+    foreach port $ports node $nodes {
+        dict set local $port $port
+        dict set slice_map($slice) $port $node
+    }
+    if {$slice eq "a"} {
+        set prefix [expr {$model eq "esk_drv" ? "D_" : ""}]
+        lappend slice_devices {*}[flatten $model $prefix $local]
+    }
+}
+puts "layout: [llength $slice_devices] devices a slice"
+
+proc device {name} {
+    global slice_devices
+    foreach candidate $slice_devices {
+        if {[string equal -nocase [lindex $candidate 0] $name]} { return $candidate }
+    }
+    error "no device $name in the netlists"
+}
+
+proc um {value} {
+    if {[regexp {^([-0-9.eE+]+)u$} $value -> number]} { return $number }
+    if {[regexp {^([-0-9.eE+]+)n$} $value -> number]} { return [expr {$number / 1000.0}] }
+    return [expr {$value * 1e6}]
+}
+
+# Make one PCell with KLayout, or take the one already made
+proc pcell {kind spec flip} {
+    global pcells loaded
+    regsub -all {[^A-Za-z0-9]} "${kind}_${spec}_$flip" _ key
+    set gds $pcells/$key.gds
+    set shapes $pcells/$key.txt
+    if {![file exists $shapes]} {
+        set env(KLAYOUT_PATH) $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+        exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+            -rd device=$kind -rd spec=$spec -rd name=$key -rd out=$gds -rd shapes=$shapes -rd flip=$flip \
+            -r $::root/layout/pcell.py >@ stdout 2>@ stderr
+    }
+    if {![info exists loaded($key)]} {
+        gds read $gds
+        set loaded($key) 1
+    }
+    set handle [open $shapes]
+    set listing {}
+    foreach line [split [string trim [read $handle]] \n] { lappend listing $line }
+    close $handle
+    return [list $key $listing]
+}
+
+proc shapes_on {listing layer} {
+    set found {}
+    foreach line $listing {
+        if {[lindex $line 0] eq $layer} { lappend found [lrange $line 1 4] }
+    }
+    return [lsort -real -index 0 $found]
+}
+
+proc bounds {boxes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach b $boxes {
+        lassign $b a c d e
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $c)}]
+        set x2 [expr {max($x2, $d)}]; set y2 [expr {max($y2, $e)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Cut a device into PCell chunks of at most a row's width
+proc chunks {dev flip limit} {
+    lassign $dev name model nets params
+    set kind [string map {sg13_lv_nmos nmos sg13_lv_pmos pmos cap_cmim cmim} $model]
+    if {$kind in {cmim rppd}} {
+        set w [um [dict get $params w]]
+        set l [um [dict get $params l]]
+        set spec [expr {$kind eq "rppd" ? "w=${w}u,l=${l}u,b=0" : "w=${w}u,l=${l}u"}]
+        return [list [list $spec 1]]
+    }
+    set w [um [dict get $params w]]
+    set l [um [dict get $params l]]
+    set ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+    set m [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
+    set finger [expr {double($w) / $ng}]
+    set per [expr {max(1, int(($limit - 1.0) / ($l + 0.45)))}]
+    set total [expr {$ng * $m}]
+    set list {}
+    while {$total > 0} {
+        set take [expr {min($per, $total)}]
+        lappend list [list "w=[q [expr {$finger * $take}]]u,l=${l}u,ng=$take" $take]
+        set total [expr {$total - $take}]
+    }
+    return $list
+}
+
+# Rows of the slice, bottom to top: {kind {group ...}}; a group is {well bulk flip names}
+set driver_n {}
+set driver_p {}
+foreach dev $slice_devices {
+    if {![string match D_* [lindex $dev 0]]} continue
+    if {[lindex $dev 1] eq "sg13_lv_nmos"} { lappend driver_n [lindex $dev 0] } else { lappend driver_p [lindex $dev 0] }
+}
+set placed {}
+proc take {names} {
+    global placed
+    foreach name $names { lappend placed [string toupper $name] }
+    return $names
+}
+set plan {}
+lappend plan [list sub VSS 0 [take $driver_n]]
+lappend plan [list nwell VDD 0 [take $driver_p]]
+lappend plan [list sub VSS 0 [take {XCP XMSP}] sub VSS 1 [take {XMSN XCN}]]
+lappend plan [list nwell SP 0 [take XSFP_XMSF] nwell SN 1 [take XSFN_XMSF]]
+lappend plan [list nwell VDD 0 [take XSFP_XMCS] nwell VDD 1 [take XSFN_XMCS]]
+lappend plan [list sub VSS 0 [take {XSFP_XMPD XSFP_XRS}] sub VSS 1 [take {XSFN_XMPD XSFN_XRS}]]
+set dac_switches {}
+set dac_units {}
+set dac_p {}
+set others_n {}
+set others_p {}
+foreach dev $slice_devices {
+    set name [string toupper [lindex $dev 0]]
+    if {$name in $placed} continue
+    if {[string match XDAC_XMU* $name]} {
+        lappend dac_units $name
+    } elseif {[lindex $dev 1] eq "sg13_lv_pmos" && [lindex $dev 2 3] eq "XDAC_sidep"} {
+        lappend dac_p $name
+    } elseif {[string match XDAC_* $name] && [lindex $dev 1] eq "sg13_lv_nmos"} {
+        lappend dac_switches $name
+    } elseif {[lindex $dev 1] eq "sg13_lv_pmos"} {
+        lappend others_p $name
+    } else {
+        lappend others_n $name
+    }
+}
+lappend plan [list sub VSS 0 [concat $dac_switches $others_n]]
+lappend plan [list sub VSS 0 $dac_units]
+lappend plan [list nwell XDAC_sidep 0 $dac_p]
+if {[llength $others_p]} {
+    puts "layout: pmos devices with no planned place: $others_p"
+    lappend plan [list nwell VDD 0 $others_p]
+}
+
+# Place a row's groups left to right, wrapping long groups onto new rows
+set rows {}
+foreach entry $plan {
+    set row {}
+    set x 0.0
+    foreach {well bulk flip names} $entry {
+        if {![llength $names]} continue
+        set group [list $well $bulk $flip {}]
+        set members {}
+        foreach name $names {
+            set dev [device $name]
+            set kind [string map {sg13_lv_nmos nmos sg13_lv_pmos pmos cap_cmim cmim} [lindex $dev 1]]
+            foreach chunk [chunks $dev $flip $row_width] {
+                lappend members [list $dev $kind [lindex $chunk 0]]
+            }
+        }
+        if {$flip} { set members [lreverse $members] }
+        set start $x
+        foreach member $members {
+            lassign $member dev kind spec
+            lassign [pcell $kind $spec $flip] key listing
+            lassign [bounds [concat [shapes_on $listing 1] [shapes_on $listing 5] [shapes_on $listing 67]]] bx1 by1 bx2 by2
+            set width [expr {$bx2 - $bx1}]
+            if {$kind ne "cmim" && $x > $start && $x + $width > $row_width} {
+                lset group 3 [lindex $group 3]
+                lappend row $group
+                lappend rows $row
+                set row {}
+                set group [list $well $bulk $flip {}]
+                set x 0.0
+                set start 0.0
+            }
+            set members_now [lindex $group 3]
+            lappend members_now [list $dev $kind $key $listing $x]
+            lset group 3 $members_now
+            set x [expr {$x + $width + ($kind eq "cmim" ? 1.5 : $::chunk_gap)}]
+        }
+        lappend row $group
+        set x [expr {$x + $::group_gap}]
+    }
+    if {[llength $row]} { lappend rows $row }
+}
+puts "layout: [llength $rows] rows"
+
+# Cell of one slice
+load esk_pair_slice -force
+select top cell
+delete
+box 0 0 0 0
+
+set row_base {}
+set pins {}
+set up_pins {}
+set cap_pins {}
+set column_nets {}
+set max_x 0.0
+set instance_count 0
+
+# First pass: row heights from the PCells
+set heights {}
+foreach row $rows {
+    set top 0.0
+    foreach group $row {
+        foreach member [lindex $group 3] {
+            lassign $member dev kind key listing x
+            if {$kind eq "cmim"} continue
+            set active [bounds [concat [shapes_on $listing 1] [shapes_on $listing 128]]]
+            if {$kind eq "rppd"} { set active [bounds [shapes_on $listing 5]] }
+            set metal [bounds [shapes_on $listing 8]]
+            set height [expr {max([lindex $active 3] - [lindex $active 1] + 0.5, [lindex $metal 3] - [lindex $active 1] + 0.1)}]
+            set top [expr {max($top, $height)}]
+        }
+    }
+    lappend heights $top
+}
+
+# Tracks of each channel: channel k lies below row k and holds row k-1's up pins and row k's down pins
+proc pin_nets {row direction} {
+    set nets {}
+    foreach group $row {
+        lassign $group well bulk flip members
+        if {$direction eq "down" && $bulk ni $nets} { lappend nets $bulk }
+        foreach member $members {
+            lassign $member dev kind key listing x
+            lassign $dev name model terminals
+            if {$kind in {nmos pmos}} {
+                lassign $terminals drain gate source
+                set wanted [expr {$direction eq "down" ? [list $source $drain] : [list $gate]}]
+            } elseif {$kind eq "rppd"} {
+                set wanted [expr {$direction eq "down" ? [list [lindex $terminals 0]] : [list [lindex $terminals 1]]}]
+            } else {
+                set wanted [expr {$direction eq "down" ? [list [lindex $terminals 1] [lindex $terminals 0]] : {}}]
+            }
+            foreach net $wanted { if {$net ni $nets} { lappend nets $net } }
+        }
+    }
+    return $nets
+}
+
+set y 0.0
+set channels {}
+for {set k 0} {$k <= [llength $rows]} {incr k} {
+    set up_nets [expr {$k > 0 ? [pin_nets [lindex $rows [expr {$k - 1}]] up] : {}}]
+    set down_nets [expr {$k < [llength $rows] ? [pin_nets [lindex $rows $k] down] : {}}]
+    set tracks {}
+    set ty [expr {$y + 0.5}]
+    foreach net $up_nets { lappend tracks [list $net $ty up]; set ty [expr {$ty + $track_pitch}] }
+    foreach net $down_nets { lappend tracks [list $net $ty down]; set ty [expr {$ty + $track_pitch}] }
+    lappend channels $tracks
+    set y [expr {$ty + 1.2}]
+    if {$k < [llength $rows]} {
+        set base [expr {$y + 0.1}]
+        lappend row_base $base
+        set y [expr {$base + [lindex $heights $k]}]
+    }
+}
+set slice_top $y
+
+proc track_y {channel net direction} {
+    global channels
+    foreach track [lindex $channels $channel] {
+        if {[lindex $track 0] eq $net && [lindex $track 2] eq $direction} { return [lindex $track 1] }
+    }
+    error "no track for $net in channel $channel"
+}
+
+# Record a stub from a pin to its track
+proc stub {channel net x y layer direction} {
+    global stubs
+    lappend stubs [list $channel $net $x $y $layer $direction]
+}
+set stubs {}
+
+# Second pass: place the devices and draw their local wiring
+for {set k 0} {$k < [llength $rows]} {incr k} {
+    set base [lindex $row_base $k]
+    set row [lindex $rows $k]
+    foreach group $row {
+        lassign $group well bulk flip members
+        set gx1 1e9
+        set gx2 -1e9
+        set top $base
+        foreach member $members {
+            lassign $member dev kind key listing x
+            lassign $dev name model terminals
+            if {$kind eq "cmim"} {
+                lassign [bounds [shapes_on $listing 67]] mx1 my1 mx2 my2
+                set ox [expr {$x - $mx1}]
+                set oy [expr {$base - 0.2 - $my1}]
+            } else {
+                set reference [expr {$kind eq "rppd" ? 5 : 1}]
+                lassign [bounds [shapes_on $listing $reference]] ax1 ay1 ax2 ay2
+                set ox [expr {$x - $ax1}]
+                set oy [expr {$base - $ay1}]
+                set gx1 [expr {min($gx1, $x)}]
+                set gx2 [expr {max($gx2, $x + $ax2 - $ax1)}]
+                set top [expr {max($top, $base + $ay2 - $ay1)}]
+            }
+
+            # place the PCell with its origin at (ox, oy)
+            box [q $ox]um [q $oy]um [q $ox]um [q $oy]um
+            getcell $key child 0 0
+            incr ::instance_count
+            identify ${name}_$::instance_count
+
+            if {$kind in {nmos pmos}} {
+                lassign $terminals drain gate source
+                set stripes [shapes_on $listing 8]
+                set count [llength $stripes]
+                set index 0
+                foreach stripe $stripes {
+                    lassign $stripe sx1 sy1 sx2 sy2
+                    set local [expr {$flip ? $count - 1 - $index : $index}]
+                    set net [expr {$local % 2 ? $drain : $source}]
+                    set xc [expr {$ox + ($sx1 + $sx2) / 2.0}]
+                    rect metal1 [expr {$xc - 0.08}] [expr {$base - 0.5}] [expr {$xc + 0.08}] [expr {$oy + $sy1 + 0.1}]
+                    rect metal1 [expr {$xc - 0.105}] [expr {$base - 0.5}] [expr {$xc + 0.105}] [expr {$base - 0.2}]
+                    rect via1 [expr {$xc - 0.1}] [expr {$base - 0.45}] [expr {$xc + 0.1}] [expr {$base - 0.25}]
+                    stub $k $net $xc [expr {$base - 0.35}] m2 down
+                    incr index
+                }
+
+                # tie the fingers with a poly bar and contact it over the middle finger
+                set fingers [shapes_on $listing 5]
+                lassign [bounds $fingers] px1 py1 px2 py2
+                set middle [lindex $fingers [expr {[llength $fingers] / 2}]]
+                set xc [expr {$ox + ([lindex $middle 0] + [lindex $middle 2]) / 2.0}]
+                set atop [expr {$oy + $ay2}]
+                set yc [expr {$atop + 0.29}]
+                rect poly [expr {min($ox + $px1, $xc - 0.15)}] [expr {$atop + 0.07}] [expr {max($ox + $px2, $xc + 0.15)}] [expr {$atop + 0.45}]
+                rect pc [expr {$xc - 0.08}] [expr {$yc - 0.08}] [expr {$xc + 0.08}] [expr {$yc + 0.08}]
+                rect metal1 [expr {$xc - 0.15}] [expr {$yc - 0.105}] [expr {$xc + 0.15}] [expr {$yc + 0.215}]
+                rect via1 [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
+                stub [expr {$k + 1}] $gate $xc $yc m2 up
+            } elseif {$kind eq "rppd"} {
+                set pads [lsort -real -index 1 [shapes_on $listing 8]]
+                foreach pad $pads net [lrange $terminals 0 1] channel [list $k [expr {$k + 1}]] direction {down up} {
+                    lassign $pad sx1 sy1 sx2 sy2
+                    set xc [expr {$ox + ($sx1 + $sx2) / 2.0}]
+                    set yc [expr {$oy + ($sy1 + $sy2) / 2.0}]
+                    rect via1 [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
+                    stub $channel $net $xc $yc m2 $direction
+                }
+            } else {
+                # hold capacitor: top plate out through TopVia1, bottom plate through Via4
+                lassign $terminals plus minus
+                lassign [bounds [shapes_on $listing 126]] tx1 ty1 tx2 ty2
+                lassign [bounds [shapes_on $listing 67]] mx1 my1 mx2 my2
+                set plate_bottom [expr {$oy + $my1}]
+                if {$flip} {
+                    set px [expr {$ox + $tx2 - 1.06}]
+                    set nx [expr {$ox + $mx1 + 2.0}]
+                } else {
+                    set px [expr {$ox + $tx1 + 1.06}]
+                    set nx [expr {$ox + $mx2 - 2.0}]
+                }
+                set vy [expr {$plate_bottom - 1.2}]
+                rect metal6 [expr {$px - 0.82}] [expr {$vy - 0.63}] [expr {$px + 0.82}] [expr {$oy + $ty1 + 1.0}]
+                rect metal5 [expr {$px - 0.36}] [expr {$vy - 0.36}] [expr {$px + 0.36}] [expr {$vy + 0.36}]
+                rect via5 [expr {$px - 0.31}] [expr {$vy - 0.31}] [expr {$px + 0.31}] [expr {$vy + 0.31}]
+                rect via4 [expr {$px - 0.1}] [expr {$vy - 0.1}] [expr {$px + 0.1}] [expr {$vy + 0.1}]
+                rect metal4 [expr {$px - 0.105}] [expr {$vy - 0.145}] [expr {$px + 0.105}] [expr {$vy + 0.145}]
+                stub $k $plus $px $vy m4 down
+                set ny [expr {$plate_bottom + 0.3}]
+                rect via4 [expr {$nx - 0.1}] [expr {$ny - 0.1}] [expr {$nx + 0.1}] [expr {$ny + 0.1}]
+                rect metal4 [expr {$nx - 0.105}] [expr {$ny - 0.145}] [expr {$nx + 0.105}] [expr {$ny + 0.145}]
+                stub $k $minus $nx $ny m4 down
+            }
+        }
+
+        # tap strip below the group, with its well
+        set tap [expr {$well eq "sub" ? "psd" : "nsd"}]
+        set contact [expr {$well eq "sub" ? "psc" : "nsc"}]
+        rect $tap $gx1 [expr {$base - 1.2}] $gx2 [expr {$base - 0.84}]
+        rect $contact [expr {$gx1 + 0.1}] [expr {$base - 1.1}] [expr {$gx2 - 0.1}] [expr {$base - 0.94}]
+        rect metal1 [expr {$gx1 + 0.05}] [expr {$base - 1.1}] [expr {$gx2 - 0.05}] [expr {$base - 0.94}]
+        rect metal1 [expr {$gx1 - 0.8}] [expr {$base - 1.125}] [expr {$gx1 + 0.05}] [expr {$base - 0.915}]
+        rect via1 [expr {$gx1 - 0.7}] [expr {$base - 1.12}] [expr {$gx1 - 0.5}] [expr {$base - 0.92}]
+        stub $k $bulk [expr {$gx1 - 0.6}] [expr {$base - 1.02}] m2 down
+        if {$well eq "nwell"} {
+            rect nwell [expr {$gx1 - 1.2}] [expr {$base - 1.45}] [expr {$gx2 + 0.45}] [expr {$top + 0.35}]
+        }
+        set max_x [expr {max($max_x, $gx2)}]
+    }
+}
+
+# Nets with more than one track, or that leave the slice, get a Metal4 column
+set external {}
+foreach {port net} $slice_map(a) { lappend external $port }
+set tracks_of {}
+foreach s $stubs {
+    lassign $s channel net
+    if {![dict exists $tracks_of $net] || $channel ni [dict get $tracks_of $net]} { dict lappend tracks_of $net $channel }
+}
+
+set column_start [expr {$max_x + 2.0}]
+
+# Feed columns sit near the slice's middle so that the pair's feeds meet on its centre line
+set feed_nets {INP INN CK CKB}
+set columns {}
+set index 0
+foreach net [dict keys $tracks_of] {
+    if {$net in $feed_nets} continue
+    if {[llength [dict get $tracks_of $net]] > 1 || $net in $external} {
+        dict set columns $net [expr {$column_start + $index * $column_pitch}]
+        incr index
+    }
+}
+set slice_width [expr {$column_start + $index * $column_pitch + $slice_gap}]
+set index 0
+foreach net $feed_nets {
+    dict set columns $net [expr {$slice_width / 2.0 - 2.0 + $index * 0.6}]
+    incr index
+}
+
+# Draw the stubs, the tracks and the columns
+set spans {}
+foreach s $stubs {
+    lassign $s channel net x y layer direction
+    set ty [track_y $channel $net $direction]
+    set lo [expr {min($y, $ty) - 0.145}]
+    set hi [expr {max($y, $ty) + 0.145}]
+    if {$layer eq "m2"} {
+        rect metal2 [expr {$x - 0.105}] $lo [expr {$x + 0.105}] $hi
+        rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    } else {
+        rect metal4 [expr {$x - 0.105}] $lo [expr {$x + 0.105}] $hi
+        rect via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    }
+    set key "$channel $ty $net"
+    if {![dict exists $spans $key]} { dict set spans $key [list $x $x] }
+    lassign [dict get $spans $key] a b
+    dict set spans $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+set column_span {}
+dict for {key span} $spans {
+    lassign $key channel ty net
+    lassign $span a b
+    if {[dict exists $columns $net]} {
+        set cx [dict get $columns $net]
+        set a [expr {min($a, $cx)}]
+        set b [expr {max($b, $cx)}]
+        rect via3 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$ty + 0.1}]
+        if {![dict exists $column_span $net]} { dict set column_span $net [list $ty $ty] }
+        lassign [dict get $column_span $net] lo hi
+        dict set column_span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
+    }
+    rect metal3 [expr {$a - 0.145}] [expr {$ty - 0.105}] [expr {$b + 0.145}] [expr {$ty + 0.105}]
+}
+dict for {net span} $column_span {
+    lassign $span lo hi
+    if {$net in $external} { set lo 0.0 }
+    set cx [dict get $columns $net]
+    rect metal4 [expr {$cx - 0.105}] [expr {$lo - 0.145}] [expr {$cx + 0.105}] [expr {$hi + 0.145}]
+}
+puts "layout: slice [q $slice_width] x [q $slice_top] um, [dict size $columns] columns"
+
+# Pair: slice B is slice A moved by one pitch
+load esk_pair -force
+select top cell
+delete
+box 0 0 0 0
+getcell esk_pair_slice child 0 0
+identify slice_a
+box [q $slice_width]um 0 [q $slice_width]um 0
+getcell esk_pair_slice child 0 0 parent [q $slice_width]um 0
+identify slice_b
+
+# Bus lines below the slices, one a pair net that two columns or more share
+set taps {}
+foreach slice {a b} offset [list 0.0 $slice_width] {
+    dict for {port net} $slice_map($slice) {
+        if {![dict exists $columns $port]} {
+            if {$net in $pair_ports} { error "port $net of slice $slice has no wire in the layout" }
+            continue
+        }
+        dict lappend taps $net [expr {$offset + [dict get $columns $port]}]
+    }
+}
+set line_y -1.0
+set bottom -1.0
+dict for {net xs} $taps {
+    set xs [lsort -real -unique $xs]
+    if {$net ni $pair_ports && [llength $xs] < 2} continue
+    if {[llength $xs] == 1} {
+        set label_x [lindex $xs 0]
+        dict set singles $net $label_x
+        continue
+    }
+    set a [lindex $xs 0]
+    set b [lindex $xs end]
+    foreach x $xs {
+        rect metal4 [expr {$x - 0.105}] [expr {$line_y - 0.145}] [expr {$x + 0.105}] 0.0
+        rect via3 [expr {$x - 0.1}] [expr {$line_y - 0.1}] [expr {$x + 0.1}] [expr {$line_y + 0.1}]
+    }
+    rect metal3 [expr {$a - 0.145}] [expr {$line_y - 0.105}] [expr {$b + 0.145}] [expr {$line_y + 0.105}]
+    dict set lines $net [list $a $b $line_y]
+    set bottom $line_y
+    set line_y [expr {$line_y - $track_pitch}]
+}
+set edge [expr {$bottom - 1.0}]
+
+# Feeds enter on the pair's centre line, halfway between their taps in A and B
+foreach net [dict keys $lines] {
+    lassign [dict get $lines $net] a b ly
+    if {$net in {INP INN CK CKB}} {
+        set x [expr {($a + $b) / 2.0}]
+        rect metal4 [expr {$x - 0.105}] $edge [expr {$x + 0.105}] [expr {$ly + 0.145}]
+        rect via3 [expr {$x - 0.1}] [expr {$ly - 0.1}] [expr {$x + 0.1}] [expr {$ly + 0.1}]
+        box [q [expr {$x - 0.105}]]um [q $edge]um [q [expr {$x + 0.105}]]um [q [expr {$edge + 0.3}]]um
+        label $net c metal4
+    } else {
+        box [q [expr {$a - 0.145}]]um [q [expr {$ly - 0.105}]]um [q [expr {$a + 0.3}]]um [q [expr {$ly + 0.105}]]um
+        label $net c metal3
+    }
+}
+if {[info exists singles]} {
+    dict for {net x} $singles {
+        rect metal4 [expr {$x - 0.105}] $edge [expr {$x + 0.105}] 0.0
+        box [q [expr {$x - 0.105}]]um [q $edge]um [q [expr {$x + 0.105}]]um [q [expr {$edge + 0.3}]]um
+        label $net c metal4
+    }
+}
+
+# Make the labels ports in the subcircuit's order
+set order 1
+foreach net $pair_ports {
+    set found [expr {[dict exists $lines $net] || ([info exists singles] && [dict exists $singles $net])}]
+    if {!$found} { error "port $net is not drawn" }
+}
+select top cell
+set pair_width [expr {2.0 * $slice_width - $slice_gap}]
+puts "layout: esk_pair [q $pair_width] x [q [expr {$slice_top - $edge}]] um"
+
+# Write the GDS
+select top cell
+gds write $build/esk_pair.gds
+puts "layout: wrote $build/esk_pair.gds"
+quit -noprompt
