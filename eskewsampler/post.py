@@ -179,7 +179,30 @@ def pd(folder):
     report("ipd_ua", time_average(table["time"], table["idd"], PD_SETTLE, table["time"][-1]) * 1e6)
 
 
-BENCHES = {"whole": whole, "skew": skew, "wake": wake, "bw": bw, "pd": pd}
+def core_bw(folder):
+    table = read_table(folder / "core_bw.txt", ["time", "supply", "ck", "emf", "sa", "sb", "holda", "holdb"])
+    steps = crossings(table["time"], table["emf"], float(np.mean(table["emf"][:2])) + STEP_SEEN, "rise")
+    if steps.size != 1:
+        raise MeasureError(f"the input shows {steps.size} steps, one expected")
+    start = steps[0] - 2e-12
+    before = np.searchsorted(table["time"], start - 5e-12) - 1
+    vdd = float(table["supply"][before])
+
+    # Channel A must track, with the clock at a rail
+    gate = float(table["sa"][before])
+    if abs(gate - vdd) > BW_RAIL:
+        raise MeasureError(f"channel A's switch gate sits at {gate:.3f} V, not within 20 mV of {vdd:.2f} V")
+    clock = float(table["ck"][before])
+    if min(abs(clock), abs(clock - vdd)) > BW_RAIL:
+        raise MeasureError(f"CK sits at {clock:.3f} V, not within 20 mV of a rail")
+
+    # Step response at channel A's hold capacitors
+    corner = step_bandwidth(table["time"], table["emf"], table["holda"], start, BW_WINDOW)
+    report("bw_ghz", corner / 1e9)
+    report("sb_v", float(table["sb"][before]))
+
+
+BENCHES = {"whole": whole, "skew": skew, "wake": wake, "bw": bw, "pd": pd, "core_bw": core_bw}
 
 
 def main(argv):

@@ -7,12 +7,12 @@ file mkdir $pcells
 
 # Wire, via and track sizes (um)
 set wire 0.21
-set track_pitch 0.5
+set track_pitch 0.6
 set column_pitch 0.5
 set group_gap 2.5
 set chunk_gap 0.7
 set row_width 62.0
-set slice_gap 3.0
+set slice_gap 4.0
 
 # Keep the PCells' own layers (EXTBlock, pins) in the written GDS
 gds readonly true
@@ -502,31 +502,59 @@ for {set k 0} {$k < [llength $rows]} {incr k} {
 # Nets with more than one track, or that leave the slice, get a Metal4 column
 set external {}
 foreach {port net} $slice_map(a) { lappend external $port }
-set tracks_of {}
+set net_tracks {}
+set net_xs {}
+set occupied {}
 foreach s $stubs {
-    lassign $s channel net
-    if {![dict exists $tracks_of $net] || $channel ni [dict get $tracks_of $net]} { dict lappend tracks_of $net $channel }
+    lassign $s channel net x y layer direction
+    set ty [track_y $channel $net $direction]
+    if {![dict exists $net_tracks $net] || $ty ni [dict get $net_tracks $net]} { dict lappend net_tracks $net $ty }
+    dict lappend net_xs $net $x
+    if {$layer eq "m4"} { lappend occupied [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]] }
 }
+set slice_right [expr {$max_x + 0.5}]
+set pitch [expr {$slice_right + $slice_gap}]
 
-set column_start [expr {$max_x + 2.0}]
-
-# Feed columns sit near the slice's middle so that the pair's feeds meet on its centre line
+# Feed columns sit so that the pair's feeds meet on its centre line
 set feed_nets {INP INN CK CKB}
 set columns {}
 set index 0
-foreach net [dict keys $tracks_of] {
-    if {$net in $feed_nets} continue
-    if {[llength [dict get $tracks_of $net]] > 1 || $net in $external} {
-        dict set columns $net [expr {$column_start + $index * $column_pitch}]
-        incr index
-    }
-}
-set slice_width [expr {$column_start + $index * $column_pitch + $slice_gap}]
-set index 0
 foreach net $feed_nets {
-    dict set columns $net [expr {$slice_width / 2.0 - 2.0 + $index * 0.6}]
+    set x [expr {$pitch / 2.0 - 3.5 + $index * 0.6}]
+    dict set columns $net $x
+    set ys [dict get $net_tracks $net]
+    lappend occupied [list $x 0.0 [tcl::mathfunc::max {*}$ys]]
     incr index
 }
+
+# Other columns go as near the middle of their pins as a free place allows
+proc free {x lo hi} {
+    global occupied
+    foreach taken $occupied {
+        lassign $taken ox olo ohi
+        if {abs($x - $ox) < 0.5 && $lo < $ohi + 0.5 && $olo < $hi + 0.5} { return 0 }
+    }
+    return 1
+}
+dict for {net ys} $net_tracks {
+    if {$net in $feed_nets} continue
+    if {[llength $ys] < 2 && $net ni $external} continue
+    set lo [expr {$net in $external ? 0.0 : [tcl::mathfunc::min {*}$ys]}]
+    set hi [tcl::mathfunc::max {*}$ys]
+    set xs [lsort -real [dict get $net_xs $net]]
+    set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch) * $column_pitch}]
+    set found ""
+    for {set step 0} {$step < 400} {incr step} {
+        foreach x [list [expr {$want + $step * $column_pitch}] [expr {$want - $step * $column_pitch}]] {
+            if {$found eq "" && $x > -1.0 && $x < $slice_right && [free $x $lo $hi]} { set found $x }
+        }
+        if {$found ne ""} break
+    }
+    if {$found eq ""} { error "no room for the column of $net" }
+    dict set columns $net $found
+    lappend occupied [list $found $lo $hi]
+}
+set slice_width $pitch
 
 # Draw the stubs, the tracks and the columns
 set spans {}
@@ -560,6 +588,8 @@ dict for {key span} $spans {
         lassign [dict get $column_span $net] lo hi
         dict set column_span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
     }
+    # keep Metal3's minimum area on short tracks
+    set b [expr {max($b, $a + 0.45)}]
     rect metal3 [expr {$a - 0.145}] [expr {$ty - 0.105}] [expr {$b + 0.145}] [expr {$ty + 0.105}]
 }
 dict for {net span} $column_span {
