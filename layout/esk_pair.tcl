@@ -205,6 +205,18 @@ proc chunks {dev flip limit} {
     return $list
 }
 
+# Dummies at the ends of the follower and current-source rows: two fingers of the device beside
+# them, every terminal on one net, so that LVS drops them
+proc dummy {name beside net} {
+    global slice_devices
+    lassign [device $beside] - model - params
+    set ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+    set finger [expr {double([um [dict get $params w]]) / $ng}]
+    set size [list w [q [expr {2 * $finger}]]u l [dict get $params l] ng 2]
+    lappend slice_devices [list $name $model [list $net $net $net $net] $size]
+    return $name
+}
+
 # Rows of the slice, bottom to top: {kind {group ...}}; a group is {well bulk flip names}
 set driver_n {}
 set driver_p {}
@@ -222,8 +234,10 @@ set plan {}
 lappend plan [list sub VSS 0 [take $driver_n]]
 lappend plan [list nwell VDD 0 [take $driver_p]]
 lappend plan [list sub VSS 0 [take {XCP XMSP}] sub VSS 1 [take {XMSN XCN}]]
-lappend plan [list nwell SP 0 [take XSFP_XMSF] nwell SN 1 [take XSFN_XMSF]]
-lappend plan [list nwell VDD 0 [take XSFP_XMCS] nwell VDD 1 [take XSFN_XMCS]]
+lappend plan [list nwell SP 0 [list [dummy DUMMY_SFP XSFP_XMSF SP] {*}[take XSFP_XMSF]] \
+    nwell SN 1 [list {*}[take XSFN_XMSF] [dummy DUMMY_SFN XSFN_XMSF SN]]]
+lappend plan [list nwell VDD 0 [list [dummy DUMMY_CSP XSFP_XMCS VDD] {*}[take XSFP_XMCS]] \
+    nwell VDD 1 [list {*}[take XSFN_XMCS] [dummy DUMMY_CSN XSFN_XMCS VDD]]]
 lappend plan [list sub VSS 0 [take {XSFP_XMPD XSFP_XRS}] sub VSS 1 [take {XSFN_XMPD XSFN_XRS}]]
 set dac_switches {}
 set dac_units {}
@@ -269,7 +283,6 @@ foreach entry $plan {
                 lappend members [list $dev $kind [lindex $chunk 0]]
             }
         }
-        if {$flip} { set members [lreverse $members] }
         set start $x
         foreach member $members {
             lassign $member dev kind spec
@@ -294,6 +307,12 @@ foreach entry $plan {
         set x [expr {$x + $::group_gap}]
     }
     if {[llength $row]} { lappend rows $row }
+}
+set guarded {}
+foreach row $rows {
+    set names {}
+    foreach group $row { foreach member [lindex $group 3] { lappend names [string toupper [lindex $member 0 0]] } }
+    lappend guarded [expr {"XMSP" in $names}]
 }
 puts "layout: [llength $rows] rows"
 
@@ -326,6 +345,7 @@ foreach row $rows {
             set top [expr {max($top, $height)}]
         }
     }
+    if {[lindex $guarded [llength $heights]]} { set top [expr {$top + 0.8}] }
     lappend heights $top
 }
 
@@ -496,6 +516,33 @@ for {set k 0} {$k < [llength $rows]} {incr k} {
             rect nwell [expr {$gx1 - 1.2}] [expr {$base - 1.45}] [expr {$gx2 + 0.45}] [expr {$top + 0.35}]
         }
         set max_x [expr {max($max_x, $gx2)}]
+    }
+
+    # guard ring around the switches and hold capacitors
+    if {[lindex $guarded $k]} {
+        set rx1 1e9
+        set rx2 -1e9
+        foreach group $row {
+            foreach member [lindex $group 3] {
+                lassign $member dev kind key listing x
+                set reference [expr {$kind eq "cmim" ? 67 : 1}]
+                lassign [bounds [shapes_on $listing $reference]] bx1 - bx2 -
+                set rx1 [expr {min($rx1, $x)}]
+                set rx2 [expr {max($rx2, $x + $bx2 - $bx1)}]
+            }
+        }
+        set rx1 [expr {$rx1 - 1.6}]
+        set rx2 [expr {$rx2 + 1.0}]
+        set ry1 [expr {$base - 1.2}]
+        set ry2 [expr {$base + [lindex $heights $k] - 0.24}]
+        foreach side [list [list $rx1 $ry1 $rx2 [expr {$ry1 + 0.36}]] [list $rx1 [expr {$ry2 - 0.36}] $rx2 $ry2] \
+                [list $rx1 $ry1 [expr {$rx1 + 0.36}] $ry2] [list [expr {$rx2 - 0.36}] $ry1 $rx2 $ry2]] {
+            lassign $side a b c d
+            rect psd $a $b $c $d
+            rect psc [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+            rect metal1 [expr {$a + 0.05}] [expr {$b + 0.1}] [expr {$c - 0.05}] [expr {$d - 0.1}]
+        }
+        set max_x [expr {max($max_x, $rx2)}]
     }
 }
 
