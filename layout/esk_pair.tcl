@@ -111,6 +111,7 @@ set slice_devices {}
 foreach element $pair_elements {
     lassign $element instance model nodes params
     set slice [string index [string tolower $instance] end]
+    if {$model eq "esk_ch"} { set channel_of($slice) $instance }
     lassign [read_subckt $sources($model) $model] ports -
     set local {}
     foreach port $ports node $nodes {
@@ -714,8 +715,17 @@ if {[info exists singles]} {
     }
 }
 
-# Make the labels ports in the subcircuit's order
-set order 1
+# Label the switch gates and hold nodes that benches probe, with the schematic's names
+foreach slice {a b} offset [list 0.0 $slice_width] {
+    foreach {local name} [list S [dict get $slice_map($slice) S] HP $channel_of($slice)/HP HN $channel_of($slice)/HN] {
+        set x [expr {$offset + [dict get $columns $local]}]
+        set y [lindex [dict get $column_span $local] 0]
+        box [q [expr {$x - 0.105}]]um [q $y]um [q [expr {$x + 0.105}]]um [q [expr {$y + 0.3}]]um
+        label $name c metal4
+    }
+}
+
+# Check that every port is drawn
 foreach net $pair_ports {
     set found [expr {[dict exists $lines $net] || ([info exists singles] && [dict exists $singles $net])}]
     if {!$found} { error "port $net is not drawn" }
