@@ -5,7 +5,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist blocks test whole signoff trim-repeat clean layout core core-netlist layout-picture
+.PHONY: all netlist blocks test whole signoff trim-repeat clean layout core core-netlist layout-picture layout-feeds
 
 all: netlist
 
@@ -70,3 +70,7 @@ core: layout core-netlist
 # Picture of the drawn core for the documents
 layout-picture: build/layout/esk_pair.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/esk_pair.gds doc/esk_pair_layout.png
+
+# Capacitance of each feed's halves to channels A and B, from a flat extraction of the core cut at its entries
+layout-feeds: build/layout/esk_pair.gds
+	$(PYTHON_EXE) layout/feeds.py build/layout/esk_pair.gds build/layout/feeds

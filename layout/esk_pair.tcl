@@ -587,8 +587,8 @@ proc free {x lo hi} {
 dict for {net ys} $net_tracks {
     if {$net in $feed_nets} continue
     if {[llength $ys] < 2 && $net ni $external} continue
-    set lo [expr {$net in $external ? 0.0 : [tcl::mathfunc::min {*}$ys]}]
-    set hi [tcl::mathfunc::max {*}$ys]
+    set lo [expr {$net eq "VSS" ? 0.0 : [tcl::mathfunc::min {*}$ys]}]
+    set hi [expr {$net in $external ? $slice_top : [tcl::mathfunc::max {*}$ys]}]
     set xs [lsort -real [dict get $net_xs $net]]
     set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch) * $column_pitch}]
     set found ""
@@ -642,7 +642,8 @@ dict for {key span} $spans {
 }
 dict for {net span} $column_span {
     lassign $span lo hi
-    if {$net in $external} { set lo 0.0 }
+    if {$net in $feed_nets} { set lo 0.0 } elseif {$net in $external} { set hi $slice_top }
+    if {$net eq "VSS"} { set lo 0.0 }
     set cx [dict get $columns $net]
     rect metal4 [expr {$cx - 0.105}] [expr {$lo - 0.145}] [expr {$cx + 0.105}] [expr {$hi + 0.145}]
 }
@@ -659,7 +660,7 @@ box [q $slice_width]um 0 [q $slice_width]um 0
 getcell esk_pair_slice child 0 0 parent [q $slice_width]um 0
 identify slice_b
 
-# Bus lines below the slices, one a pair net that two columns or more share
+# Feeds run below the slices, clear of every other wire, and the other pair nets above them
 set taps {}
 foreach slice {a b} offset [list 0.0 $slice_width] {
     dict for {port net} $slice_map($slice) {
@@ -670,49 +671,68 @@ foreach slice {a b} offset [list 0.0 $slice_width] {
         dict lappend taps $net [expr {$offset + [dict get $columns $port]}]
     }
 }
-set line_y -1.0
-set bottom -1.0
-dict for {net xs} $taps {
-    set xs [lsort -real -unique $xs]
+set feed_y -3.0
+set line_y [expr {$slice_top + 1.0}]
+set lines {}
+set singles {}
+foreach net [concat $feed_nets [dict keys $taps]] {
+    if {[dict exists $lines $net] || [dict exists $singles $net]} continue
+    set xs [lsort -real -unique [dict get $taps $net]]
     if {$net ni $pair_ports && [llength $xs] < 2} continue
     if {[llength $xs] == 1} {
-        set label_x [lindex $xs 0]
-        dict set singles $net $label_x
+        dict set singles $net [lindex $xs 0]
         continue
+    }
+    if {$net in $feed_nets} {
+        set y $feed_y
+        set feed_y [expr {$feed_y - ($net eq "INN" ? 1.2 : $track_pitch)}]
+        set from 0.0
+    } else {
+        set y $line_y
+        set line_y [expr {$line_y + $track_pitch}]
+        set from $slice_top
     }
     set a [lindex $xs 0]
     set b [lindex $xs end]
     foreach x $xs {
-        rect metal4 [expr {$x - 0.105}] [expr {$line_y - 0.145}] [expr {$x + 0.105}] 0.0
-        rect via3 [expr {$x - 0.1}] [expr {$line_y - 0.1}] [expr {$x + 0.1}] [expr {$line_y + 0.1}]
+        rect metal4 [expr {$x - 0.105}] [expr {min($y, $from) - 0.145}] [expr {$x + 0.105}] [expr {max($y, $from) + 0.145}]
+        rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
-    rect metal3 [expr {$a - 0.145}] [expr {$line_y - 0.105}] [expr {$b + 0.145}] [expr {$line_y + 0.105}]
-    dict set lines $net [list $a $b $line_y]
-    set bottom $line_y
-    set line_y [expr {$line_y - $track_pitch}]
+    rect metal3 [expr {$a - 0.145}] [expr {$y - 0.105}] [expr {$b + 0.145}] [expr {$y + 0.105}]
+    dict set lines $net [list $a $b $y]
 }
-set edge [expr {$bottom - 1.0}]
+set edge [expr {$feed_y + $track_pitch - 0.5}]
 
-# Feeds enter on the pair's centre line, halfway between their taps in A and B
-foreach net [dict keys $lines] {
-    lassign [dict get $lines $net] a b ly
-    if {$net in {INP INN CK CKB}} {
+# Shield the feeds from the slices with a VSS line centred on the entries, so that both halves see the same
+set centre [expr {$pitch - 3.5 + 0.9}]
+set shield_y -1.5
+rect metal3 [expr {$centre - $pitch + 1.0}] [expr {$shield_y - 0.3}] [expr {$centre + $pitch - 1.0}] [expr {$shield_y + 0.3}]
+foreach offset [list 0.0 $slice_width] {
+    set x [expr {$offset + [dict get $columns VSS]}]
+    rect metal4 [expr {$x - 0.105}] [expr {$shield_y - 0.145}] [expr {$x + 0.105}] 0.0
+    rect via3 [expr {$x - 0.1}] [expr {$shield_y - 0.1}] [expr {$x + 0.1}] [expr {$shield_y + 0.1}]
+}
+set top_edge [expr {$line_y + 1.0}]
+
+# Feeds enter on the pair's centre line, halfway between their taps in A and B. The macro's vias land
+# on that point from above, so that no wire crosses one half of a feed and not the other.
+dict for {net line} $lines {
+    lassign $line a b ly
+    if {$net in $feed_nets} {
         set x [expr {($a + $b) / 2.0}]
-        rect metal4 [expr {$x - 0.105}] $edge [expr {$x + 0.105}] [expr {$ly + 0.145}]
-        rect via3 [expr {$x - 0.1}] [expr {$ly - 0.1}] [expr {$x + 0.1}] [expr {$ly + 0.1}]
-        box [q [expr {$x - 0.105}]]um [q $edge]um [q [expr {$x + 0.105}]]um [q [expr {$edge + 0.3}]]um
-        label $net c metal4
+        box [q [expr {$x - 0.3}]]um [q [expr {$ly - 0.105}]]um [q [expr {$x + 0.3}]]um [q [expr {$ly + 0.105}]]um
+        label $net c metal3
     } else {
         box [q [expr {$a - 0.145}]]um [q [expr {$ly - 0.105}]]um [q [expr {$a + 0.3}]]um [q [expr {$ly + 0.105}]]um
         label $net c metal3
     }
 }
-if {[info exists singles]} {
-    dict for {net x} $singles {
-        rect metal4 [expr {$x - 0.105}] $edge [expr {$x + 0.105}] 0.0
-        box [q [expr {$x - 0.105}]]um [q $edge]um [q [expr {$x + 0.105}]]um [q [expr {$edge + 0.3}]]um
-        label $net c metal4
-    }
+
+# Nets of one column leave at the top edge
+dict for {net x} $singles {
+    rect metal4 [expr {$x - 0.105}] $slice_top [expr {$x + 0.105}] $top_edge
+    box [q [expr {$x - 0.105}]]um [q [expr {$top_edge - 0.3}]]um [q [expr {$x + 0.105}]]um [q $top_edge]um
+    label $net c metal4
 }
 
 # Label the switch gates and hold nodes that benches probe, with the schematic's names
@@ -727,12 +747,12 @@ foreach slice {a b} offset [list 0.0 $slice_width] {
 
 # Check that every port is drawn
 foreach net $pair_ports {
-    set found [expr {[dict exists $lines $net] || ([info exists singles] && [dict exists $singles $net])}]
+    set found [expr {[dict exists $lines $net] || [dict exists $singles $net]}]
     if {!$found} { error "port $net is not drawn" }
 }
 select top cell
 set pair_width [expr {2.0 * $slice_width - $slice_gap}]
-puts "layout: esk_pair [q $pair_width] x [q [expr {$slice_top - $edge}]] um"
+puts "layout: esk_pair [q $pair_width] x [q [expr {$top_edge - $edge}]] um"
 
 # Write the GDS
 select top cell
