@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-source, folder = sys.argv[1], sys.argv[2]
+source, folder = os.path.abspath(sys.argv[1]), os.path.abspath(sys.argv[2])
 feeds = ["INP", "INN", "CK", "CKB"]
 os.makedirs(folder, exist_ok=True)
 
