@@ -317,6 +317,39 @@ foreach row $rows {
 }
 puts "layout: [llength $rows] rows"
 
+# Slice width from the widest row, with room for the guard ring
+proc member_end {member} {
+    lassign $member dev kind key listing x
+    lassign [bounds [shapes_on $listing [expr {$kind eq "cmim" ? 67 : 1}]]] left - right -
+    return [expr {$x + $right - $left}]
+}
+set widest 0.0
+foreach row $rows {
+    foreach group $row {
+        foreach member [lindex $group 3] { set widest [expr {max($widest, [member_end $member])}] }
+    }
+}
+set slice_right [expr {$widest + 1.5}]
+set pitch [expr {$slice_right + $slice_gap}]
+
+# Centre the mirrored rows between the INP and INN columns, so that both halves see the same feed
+for {set k 0} {$k < [llength $rows]} {incr k} {
+    set row [lindex $rows $k]
+    if {[llength $row] != 2 || ![lindex $row 1 2]} continue
+    set left_end [tcl::mathfunc::max {*}[lmap member [lindex $row 0 3] {member_end $member}]]
+    set right_start [tcl::mathfunc::min {*}[lmap member [lindex $row 1 3] {lindex $member 4}]]
+    set row_end [tcl::mathfunc::max {*}[lmap member [lindex $row 1 3] {member_end $member}]]
+    set shift [expr {$pitch / 2.0 - 3.2 - ($left_end + $right_start) / 2.0}]
+    set shift [expr {max(0.0, min($shift, $widest - $row_end))}]
+    set moved {}
+    foreach group $row {
+        lset group 3 [lmap member [lindex $group 3] {lset member 4 [expr {[lindex $member 4] + $shift}]}]
+        lappend moved $group
+    }
+    lset rows $k $moved
+    puts "layout: mirrored row $k moved by [q $shift] um"
+}
+
 # Cell of one slice
 load esk_pair_slice -force
 select top cell
@@ -329,7 +362,6 @@ set up_pins {}
 set cap_pins {}
 set column_nets {}
 set max_x 0.0
-set instance_count 0
 
 # First pass: row heights from the PCells
 set heights {}
@@ -406,6 +438,7 @@ proc stub {channel net x y layer direction} {
     lappend stubs [list $channel $net $x $y $layer $direction]
 }
 set stubs {}
+set chunk_count {}
 
 # Second pass: place the devices and draw their local wiring
 for {set k 0} {$k < [llength $rows]} {incr k} {
@@ -436,8 +469,15 @@ for {set k 0} {$k < [llength $rows]} {incr k} {
             # place the PCell with its origin at (ox, oy)
             box [q $ox]um [q $oy]um [q $ox]um [q $oy]um
             getcell $key child 0 0
-            incr ::instance_count
-            identify ${name}_$::instance_count
+            # name the instance as in the schematic, with a chunk number where a device is split
+            set use [regsub {^D_} $name ""]
+            if {[dict exists $chunk_count $name]} {
+                dict incr chunk_count $name
+                set use ${use}_[dict get $chunk_count $name]
+            } else {
+                dict set chunk_count $name 1
+            }
+            identify $use
 
             if {$kind in {nmos pmos}} {
                 lassign $terminals drain gate source
@@ -560,8 +600,7 @@ foreach s $stubs {
     dict lappend net_xs $net $x
     if {$layer eq "m4"} { lappend occupied [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]] }
 }
-set slice_right [expr {$max_x + 0.5}]
-set pitch [expr {$slice_right + $slice_gap}]
+if {$max_x > $slice_right - 0.5} { error "the slice's rows reach past its edge" }
 
 # Feed columns sit so that the pair's feeds meet on its centre line
 set feed_nets {INP INN CK CKB}
