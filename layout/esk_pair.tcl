@@ -5,8 +5,7 @@ set build $root/build/layout
 set pcells $build/pcells
 file mkdir $pcells
 
-# Wire, via and track sizes (um)
-set wire 0.21
+# Track, column and spacing sizes (um)
 set track_pitch 0.6
 set column_pitch 0.5
 set group_gap 2.5
@@ -146,7 +145,6 @@ proc pcell {kind spec flip} {
     set gds $pcells/$key.gds
     set shapes $pcells/$key.txt
     if {![file exists $shapes]} {
-        set env(KLAYOUT_PATH) $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
         exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
             -rd device=$kind -rd spec=$spec -rd name=$key -rd out=$gds -rd shapes=$shapes -rd flip=$flip \
             -r $::root/layout/pcell.py >@ stdout 2>@ stderr
@@ -291,7 +289,6 @@ foreach entry $plan {
             lassign [bounds [concat [shapes_on $listing 1] [shapes_on $listing 5] [shapes_on $listing 67]]] bx1 by1 bx2 by2
             set width [expr {$bx2 - $bx1}]
             if {$kind ne "cmim" && $x > $start && $x + $width > $row_width} {
-                lset group 3 [lindex $group 3]
                 lappend row $group
                 lappend rows $row
                 set row {}
@@ -357,10 +354,6 @@ delete
 box 0 0 0 0
 
 set row_base {}
-set pins {}
-set up_pins {}
-set cap_pins {}
-set column_nets {}
 set max_x 0.0
 
 # First pass: row heights from the PCells
@@ -371,7 +364,7 @@ foreach row $rows {
         foreach member [lindex $group 3] {
             lassign $member dev kind key listing x
             if {$kind eq "cmim"} continue
-            set active [bounds [concat [shapes_on $listing 1] [shapes_on $listing 128]]]
+            set active [bounds [shapes_on $listing 1]]
             if {$kind eq "rppd"} { set active [bounds [shapes_on $listing 5]] }
             set metal [bounds [shapes_on $listing 8]]
             set height [expr {max([lindex $active 3] - [lindex $active 1] + 0.5, [lindex $metal 3] - [lindex $active 1] + 0.1)}]
