@@ -237,7 +237,7 @@ lappend plan [list nwell SP 0 [list [dummy DUMMY_SFP XSFP_XMSF SP] {*}[take XSFP
     nwell SN 1 [list {*}[take XSFN_XMSF] [dummy DUMMY_SFN XSFN_XMSF SN]]]
 lappend plan [list nwell VDD 0 [list [dummy DUMMY_CSP XSFP_XMCS VDD] {*}[take XSFP_XMCS]] \
     nwell VDD 1 [list {*}[take XSFN_XMCS] [dummy DUMMY_CSN XSFN_XMCS VDD]]]
-lappend plan [list sub VSS 0 [take {XSFP_XMPD XSFP_XRS}] sub VSS 1 [take {XSFN_XMPD XSFN_XRS}]]
+lappend plan [list sub VSS 0 [take {XSFP_XMPD XSFP_XRS}] sub VSS 1 [take {XSFN_XRS XSFN_XMPD}]]
 set dac_switches {}
 set dac_units {}
 set dac_p {}
@@ -283,8 +283,13 @@ foreach entry $plan {
             }
         }
         set start $x
+        set previous ""
         foreach member $members {
             lassign $member dev kind spec
+            if {$previous ne ""} {
+                set x [expr {$x + ($kind eq "cmim" || $previous eq "cmim" ? 1.5 : $::chunk_gap)}]
+            }
+            set previous $kind
             lassign [pcell $kind $spec $flip] key listing
             lassign [bounds [concat [shapes_on $listing 1] [shapes_on $listing 5] [shapes_on $listing 67]]] bx1 by1 bx2 by2
             set width [expr {$bx2 - $bx1}]
@@ -299,10 +304,10 @@ foreach entry $plan {
             set members_now [lindex $group 3]
             lappend members_now [list $dev $kind $key $listing $x]
             lset group 3 $members_now
-            set x [expr {$x + $width + ($kind eq "cmim" ? 1.5 : $::chunk_gap)}]
+            set x [expr {$x + $width}]
         }
         lappend row $group
-        set x [expr {$x + $::group_gap}]
+        set x [expr {$x + $::chunk_gap + $::group_gap}]
     }
     if {[llength $row]} { lappend rows $row }
 }
@@ -375,6 +380,25 @@ foreach row $rows {
     lappend heights $top
 }
 
+# Nets of the P and N halves, in pairs
+set mirrored {HP HN SP SN OUTP OUTN XSFP_drain XSFN_drain}
+
+# Put each P net's track next to its N partner's
+proc pair_order {nets} {
+    global mirrored
+    set ordered {}
+    foreach net $nets {
+        if {$net in $ordered} continue
+        lappend ordered $net
+        set index [lsearch -exact $mirrored $net]
+        if {$index >= 0} {
+            set partner [lindex $mirrored [expr {$index ^ 1}]]
+            if {$partner in $nets && $partner ni $ordered} { lappend ordered $partner }
+        }
+    }
+    return $ordered
+}
+
 # Tracks of each channel: channel k lies below row k and holds row k-1's up pins and row k's down pins
 proc pin_nets {row direction} {
     set nets {}
@@ -405,6 +429,8 @@ for {set k 0} {$k <= [llength $rows]} {incr k} {
     set down_nets [expr {$k < [llength $rows] ? [pin_nets [lindex $rows $k] down] : {}}]
     set tracks {}
     set ty [expr {$y + 0.5}]
+    set up_nets [pair_order $up_nets]
+    set down_nets [pair_order $down_nets]
     foreach net $up_nets { lappend tracks [list $net $ty up]; set ty [expr {$ty + $track_pitch}] }
     foreach net $down_nets { lappend tracks [list $net $ty down]; set ty [expr {$ty + $track_pitch}] }
     lappend channels $tracks
@@ -543,11 +569,15 @@ for {set k 0} {$k < [llength $rows]} {incr k} {
         rect $tap $gx1 [expr {$base - 1.2}] $gx2 [expr {$base - 0.84}]
         rect $contact [expr {$gx1 + 0.1}] [expr {$base - 1.1}] [expr {$gx2 - 0.1}] [expr {$base - 0.94}]
         rect metal1 [expr {$gx1 + 0.05}] [expr {$base - 1.1}] [expr {$gx2 - 0.05}] [expr {$base - 0.94}]
-        rect metal1 [expr {$gx1 - 0.8}] [expr {$base - 1.125}] [expr {$gx1 + 0.05}] [expr {$base - 0.915}]
-        rect via1 [expr {$gx1 - 0.7}] [expr {$base - 1.12}] [expr {$gx1 - 0.5}] [expr {$base - 0.92}]
-        stub $k $bulk [expr {$gx1 - 0.6}] [expr {$base - 1.02}] m2 down
+
+        # the tap's via sits at the group's outer end, on the right in a mirrored group
+        set tx [expr {$flip ? $gx2 + 0.6 : $gx1 - 0.6}]
+        rect metal1 [expr {min($tx - 0.2, $gx1 + 0.05)}] [expr {$base - 1.125}] [expr {max($tx + 0.2, $gx2 - 0.05)}] [expr {$base - 0.915}]
+        rect via1 [expr {$tx - 0.1}] [expr {$base - 1.12}] [expr {$tx + 0.1}] [expr {$base - 0.92}]
+        stub $k $bulk $tx [expr {$base - 1.02}] m2 down
         if {$well eq "nwell"} {
-            rect nwell [expr {$gx1 - 1.2}] [expr {$base - 1.45}] [expr {$gx2 + 0.45}] [expr {$top + 0.35}]
+            set outer [expr {$flip ? 0.45 : 1.2}]
+            rect nwell [expr {$gx1 - $outer}] [expr {$base - 1.45}] [expr {$gx2 + 1.65 - $outer}] [expr {$top + 0.35}]
         }
         set max_x [expr {max($max_x, $gx2)}]
     }
@@ -616,23 +646,49 @@ proc free {x lo hi} {
     }
     return 1
 }
-dict for {net ys} $net_tracks {
-    if {$net in $feed_nets} continue
-    if {[llength $ys] < 2 && $net ni $external} continue
+proc column_span {net} {
+    global net_tracks external slice_top
+    set ys [dict get $net_tracks $net]
     set lo [expr {$net eq "VSS" ? 0.0 : [tcl::mathfunc::min {*}$ys]}]
     set hi [expr {$net in $external ? $slice_top : [tcl::mathfunc::max {*}$ys]}]
+    return [list $lo $hi]
+}
+
+# The P and N halves' nets take columns mirrored about the channel's axis
+set axis [expr {$pitch / 2.0 - 3.2}]
+dict for {net ys} $net_tracks {
+    if {$net in $feed_nets || [dict exists $columns $net]} continue
+    if {[llength $ys] < 2 && $net ni $external} continue
+    lassign [column_span $net] lo hi
+    set partner ""
+    set index [lsearch -exact $mirrored $net]
+    if {$index >= 0} {
+        set partner [lindex $mirrored [expr {$index ^ 1}]]
+        lassign [column_span $partner] partner_lo partner_hi
+    }
     set xs [lsort -real [dict get $net_xs $net]]
     set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch) * $column_pitch}]
     set found ""
-    for {set step 0} {$step < 400} {incr step} {
+    for {set step 0} {$step < 400 && $found eq ""} {incr step} {
         foreach x [list [expr {$want + $step * $column_pitch}] [expr {$want - $step * $column_pitch}]] {
-            if {$found eq "" && $x > -1.0 && $x < $slice_right && [free $x $lo $hi]} { set found $x }
+            if {$found ne "" || $x <= -1.0 || $x >= $slice_right || ![free $x $lo $hi]} continue
+            if {$partner eq ""} {
+                set found $x
+                continue
+            }
+            set image [expr {2.0 * $axis - $x}]
+            if {abs($image - $x) >= 0.5 && $image > -1.0 && $image < $slice_right && [free $image $partner_lo $partner_hi]} {
+                set found $x
+            }
         }
-        if {$found ne ""} break
     }
     if {$found eq ""} { error "no room for the column of $net" }
     dict set columns $net $found
     lappend occupied [list $found $lo $hi]
+    if {$partner ne ""} {
+        dict set columns $partner [expr {2.0 * $axis - $found}]
+        lappend occupied [list [expr {2.0 * $axis - $found}] $partner_lo $partner_hi]
+    }
 }
 set slice_width $pitch
 
@@ -782,9 +838,7 @@ foreach net $pair_ports {
     set found [expr {[dict exists $lines $net] || [dict exists $singles $net]}]
     if {!$found} { error "port $net is not drawn" }
 }
-select top cell
-set pair_width [expr {2.0 * $slice_width - $slice_gap}]
-puts "layout: esk_pair [q $pair_width] x [q [expr {$top_edge - $edge}]] um"
+puts "layout: pair pitch [q $slice_width] um, feeds enter at x = [q [expr {$pitch - 3.5}]] to [q [expr {$pitch - 1.7}]] um"
 
 # Write the GDS
 select top cell

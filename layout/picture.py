@@ -30,6 +30,8 @@ for (layer, datatype), colour in colours.items():
     properties.frame_color = colour
     properties.dither_pattern = 5 if (layer, datatype) in ((67, 0), (126, 0), (31, 0)) else 1
     view.insert_layer(view.end_layers(), properties)
+box = layout.top_cell().dbbox()
+print(f"picture: {layout.top_cell().name} is {box.width():.2f} x {box.height():.2f} um")
 view.zoom_fit()
 view.save_image(target, 900, 1300)
 print(f"picture: wrote {target}")
