@@ -1,0 +1,847 @@
+# esk_pair layout
+
+set root [file normalize [file dirname [info script]]/..]
+set build $root/build/layout
+set pcells $build/pcells
+file mkdir $pcells
+
+# Track, column and spacing sizes (um)
+set track_pitch 0.6
+set column_pitch 0.5
+set group_gap 2.5
+set chunk_gap 0.7
+set row_width 62.0
+set slice_gap 4.0
+
+# Keep the PCells' own layers (EXTBlock, pins) in the written GDS
+gds readonly true
+
+proc q {value} { return [format %.3f [expr {round($value * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+# Read one subcircuit's device and instance lines
+proc read_subckt {file name} {
+    set handle [open $file]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    set inside 0
+    set ports {}
+    set elements {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words]} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {!$inside} continue
+        if {[string match ".ends*" $first]} break
+        if {[string index $first 0] ne "x"} continue
+        set params {}
+        set nodes {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] > 0} {
+                lappend params {*}[split [string tolower $word] =]
+            } else {
+                lappend nodes $word
+            }
+        }
+        lappend elements [list [lindex $words 0] [lindex $nodes end] [lrange $nodes 0 end-1] $params]
+    }
+    if {!$inside} { error "no subcircuit $name in $file" }
+    return [list $ports $elements]
+}
+
+# Flatten a subcircuit into kit devices: {name model nets params}
+proc flatten {name prefix mapping} {
+    global sources
+    lassign [read_subckt $sources($name) $name] ports elements
+    set devices {}
+    foreach element $elements {
+        lassign $element instance model nodes params
+        set nets {}
+        foreach node $nodes {
+            if {[dict exists $mapping $node]} {
+                lappend nets [dict get $mapping $node]
+            } else {
+                lappend nets $prefix$node
+            }
+        }
+        if {[info exists sources($model)]} {
+            lassign [read_subckt $sources($model) $model] inner_ports inner
+            set inner_map {}
+            foreach port $inner_ports net $nets { dict set inner_map $port $net }
+            lappend devices {*}[flatten $model $prefix${instance}_ $inner_map]
+        } elseif {$model eq "cparasitic"} {
+            puts "layout: $prefix$instance is an estimated wire load; the drawn wires replace it"
+        } else {
+            lappend devices [list $prefix$instance $model $nets $params]
+        }
+    }
+    return $devices
+}
+
+set sources(esk_pair) $root/spice/esk_pair.spice
+set sources(esk_ch) $root/spice/esk_ch.spice
+foreach leaf {esk_drv esk_sf esk_tdac} {
+    set sources($leaf) $root/build/netlist/$leaf.spice
+    if {![file exists $sources($leaf)]} { error "no netlist $sources($leaf); run make netlist" }
+}
+
+# Split the pair into two slices of one driver and one channel
+lassign [read_subckt $sources(esk_pair) esk_pair] pair_ports pair_elements
+set slice_map(a) {}
+set slice_map(b) {}
+set slice_devices {}
+foreach element $pair_elements {
+    lassign $element instance model nodes params
+    set slice [string index [string tolower $instance] end]
+    if {$model eq "esk_ch"} { set channel_of($slice) $instance }
+    lassign [read_subckt $sources($model) $model] ports -
+    set local {}
+    foreach port $ports node $nodes {
+        dict set local $port $port
+        dict set slice_map($slice) $port $node
+    }
+    if {$slice eq "a"} {
+        set prefix [expr {$model eq "esk_drv" ? "D_" : ""}]
+        lappend slice_devices {*}[flatten $model $prefix $local]
+    }
+}
+puts "layout: [llength $slice_devices] devices a slice"
+
+proc device {name} {
+    global slice_devices
+    foreach candidate $slice_devices {
+        if {[string equal -nocase [lindex $candidate 0] $name]} { return $candidate }
+    }
+    error "no device $name in the netlists"
+}
+
+proc um {value} {
+    if {[regexp {^([-0-9.eE+]+)u$} $value -> number]} { return $number }
+    if {[regexp {^([-0-9.eE+]+)n$} $value -> number]} { return [expr {$number / 1000.0}] }
+    return [expr {$value * 1e6}]
+}
+
+# Make one PCell with KLayout, or take the one already made
+proc pcell {kind spec flip} {
+    global pcells loaded
+    regsub -all {[^A-Za-z0-9]} "${kind}_${spec}_$flip" _ key
+    set gds $pcells/$key.gds
+    set shapes $pcells/$key.txt
+    if {![file exists $shapes]} {
+        exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+            -rd device=$kind -rd spec=$spec -rd name=$key -rd out=$gds -rd shapes=$shapes -rd flip=$flip \
+            -r $::root/layout/pcell.py >@ stdout 2>@ stderr
+    }
+    if {![info exists loaded($key)]} {
+        gds read $gds
+        set loaded($key) 1
+    }
+    set handle [open $shapes]
+    set listing {}
+    foreach line [split [string trim [read $handle]] \n] { lappend listing $line }
+    close $handle
+    return [list $key $listing]
+}
+
+proc shapes_on {listing layer} {
+    set found {}
+    foreach line $listing {
+        if {[lindex $line 0] eq $layer} { lappend found [lrange $line 1 4] }
+    }
+    return [lsort -real -index 0 $found]
+}
+
+proc bounds {boxes} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach b $boxes {
+        lassign $b a c d e
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $c)}]
+        set x2 [expr {max($x2, $d)}]; set y2 [expr {max($y2, $e)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Cut a device into PCell chunks of at most a row's width
+proc chunks {dev flip limit} {
+    lassign $dev name model nets params
+    set kind [string map {sg13_lv_nmos nmos sg13_lv_pmos pmos cap_cmim cmim} $model]
+    if {$kind in {cmim rppd}} {
+        set w [um [dict get $params w]]
+        set l [um [dict get $params l]]
+        set spec [expr {$kind eq "rppd" ? "w=${w}u,l=${l}u,b=0" : "w=${w}u,l=${l}u"}]
+        return [list [list $spec 1]]
+    }
+    set w [um [dict get $params w]]
+    set l [um [dict get $params l]]
+    set ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+    set m [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
+    set finger [expr {double($w) / $ng}]
+    set per [expr {max(1, int(($limit - 1.0) / ($l + 0.45)))}]
+    set total [expr {$ng * $m}]
+    set list {}
+    while {$total > 0} {
+        set take [expr {min($per, $total)}]
+        lappend list [list "w=[q [expr {$finger * $take}]]u,l=${l}u,ng=$take" $take]
+        set total [expr {$total - $take}]
+    }
+    return $list
+}
+
+# Dummies at the ends of the follower and current-source rows: two fingers of the device beside
+# them, every terminal on one net, so that LVS drops them
+proc dummy {name beside net} {
+    global slice_devices
+    lassign [device $beside] - model - params
+    set ng [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+    set finger [expr {double([um [dict get $params w]]) / $ng}]
+    set size [list w [q [expr {2 * $finger}]]u l [dict get $params l] ng 2]
+    lappend slice_devices [list $name $model [list $net $net $net $net] $size]
+    return $name
+}
+
+# Rows of the slice, bottom to top: {kind {group ...}}; a group is {well bulk flip names}
+set driver_n {}
+set driver_p {}
+foreach dev $slice_devices {
+    if {![string match D_* [lindex $dev 0]]} continue
+    if {[lindex $dev 1] eq "sg13_lv_nmos"} { lappend driver_n [lindex $dev 0] } else { lappend driver_p [lindex $dev 0] }
+}
+set placed {}
+proc take {names} {
+    global placed
+    foreach name $names { lappend placed [string toupper $name] }
+    return $names
+}
+set plan {}
+lappend plan [list sub VSS 0 [take $driver_n]]
+lappend plan [list nwell VDD 0 [take $driver_p]]
+lappend plan [list sub VSS 0 [take {XCP XMSP}] sub VSS 1 [take {XMSN XCN}]]
+lappend plan [list nwell SP 0 [list [dummy DUMMY_SFP XSFP_XMSF SP] {*}[take XSFP_XMSF]] \
+    nwell SN 1 [list {*}[take XSFN_XMSF] [dummy DUMMY_SFN XSFN_XMSF SN]]]
+lappend plan [list nwell VDD 0 [list [dummy DUMMY_CSP XSFP_XMCS VDD] {*}[take XSFP_XMCS]] \
+    nwell VDD 1 [list {*}[take XSFN_XMCS] [dummy DUMMY_CSN XSFN_XMCS VDD]]]
+lappend plan [list sub VSS 0 [take {XSFP_XMPD XSFP_XRS}] sub VSS 1 [take {XSFN_XRS XSFN_XMPD}]]
+set dac_switches {}
+set dac_units {}
+set dac_p {}
+set others_n {}
+set others_p {}
+foreach dev $slice_devices {
+    set name [string toupper [lindex $dev 0]]
+    if {$name in $placed} continue
+    if {[string match XDAC_XMU* $name]} {
+        lappend dac_units $name
+    } elseif {[lindex $dev 1] eq "sg13_lv_pmos" && [lindex $dev 2 3] eq "XDAC_sidep"} {
+        lappend dac_p $name
+    } elseif {[string match XDAC_* $name] && [lindex $dev 1] eq "sg13_lv_nmos"} {
+        lappend dac_switches $name
+    } elseif {[lindex $dev 1] eq "sg13_lv_pmos"} {
+        lappend others_p $name
+    } else {
+        lappend others_n $name
+    }
+}
+lappend plan [list sub VSS 0 [concat $dac_switches $others_n]]
+lappend plan [list sub VSS 0 $dac_units]
+lappend plan [list nwell XDAC_sidep 0 $dac_p]
+if {[llength $others_p]} {
+    puts "layout: pmos devices with no planned place: $others_p"
+    lappend plan [list nwell VDD 0 $others_p]
+}
+
+# Place a row's groups left to right, wrapping long groups onto new rows
+set rows {}
+foreach entry $plan {
+    set row {}
+    set x 0.0
+    foreach {well bulk flip names} $entry {
+        if {![llength $names]} continue
+        set group [list $well $bulk $flip {}]
+        set members {}
+        foreach name $names {
+            set dev [device $name]
+            set kind [string map {sg13_lv_nmos nmos sg13_lv_pmos pmos cap_cmim cmim} [lindex $dev 1]]
+            foreach chunk [chunks $dev $flip $row_width] {
+                lappend members [list $dev $kind [lindex $chunk 0]]
+            }
+        }
+        set start $x
+        set previous ""
+        foreach member $members {
+            lassign $member dev kind spec
+            if {$previous ne ""} {
+                set x [expr {$x + ($kind eq "cmim" || $previous eq "cmim" ? 1.5 : $::chunk_gap)}]
+            }
+            set previous $kind
+            lassign [pcell $kind $spec $flip] key listing
+            lassign [bounds [concat [shapes_on $listing 1] [shapes_on $listing 5] [shapes_on $listing 67]]] bx1 by1 bx2 by2
+            set width [expr {$bx2 - $bx1}]
+            if {$kind ne "cmim" && $x > $start && $x + $width > $row_width} {
+                lappend row $group
+                lappend rows $row
+                set row {}
+                set group [list $well $bulk $flip {}]
+                set x 0.0
+                set start 0.0
+            }
+            set members_now [lindex $group 3]
+            lappend members_now [list $dev $kind $key $listing $x]
+            lset group 3 $members_now
+            set x [expr {$x + $width}]
+        }
+        lappend row $group
+        set x [expr {$x + $::chunk_gap + $::group_gap}]
+    }
+    if {[llength $row]} { lappend rows $row }
+}
+set guarded {}
+foreach row $rows {
+    set names {}
+    foreach group $row { foreach member [lindex $group 3] { lappend names [string toupper [lindex $member 0 0]] } }
+    lappend guarded [expr {"XMSP" in $names}]
+}
+puts "layout: [llength $rows] rows"
+
+# Slice width from the widest row, with room for the guard ring
+proc member_end {member} {
+    lassign $member dev kind key listing x
+    lassign [bounds [shapes_on $listing [expr {$kind eq "cmim" ? 67 : 1}]]] left - right -
+    return [expr {$x + $right - $left}]
+}
+set widest 0.0
+foreach row $rows {
+    foreach group $row {
+        foreach member [lindex $group 3] { set widest [expr {max($widest, [member_end $member])}] }
+    }
+}
+set slice_right [expr {$widest + 1.5}]
+set pitch [expr {$slice_right + $slice_gap}]
+
+# Centre the mirrored rows between the INP and INN columns, so that both halves see the same feed
+for {set k 0} {$k < [llength $rows]} {incr k} {
+    set row [lindex $rows $k]
+    if {[llength $row] != 2 || ![lindex $row 1 2]} continue
+    set left_end [tcl::mathfunc::max {*}[lmap member [lindex $row 0 3] {member_end $member}]]
+    set right_start [tcl::mathfunc::min {*}[lmap member [lindex $row 1 3] {lindex $member 4}]]
+    set row_end [tcl::mathfunc::max {*}[lmap member [lindex $row 1 3] {member_end $member}]]
+    set shift [expr {$pitch / 2.0 - 3.2 - ($left_end + $right_start) / 2.0}]
+    set shift [expr {max(0.0, min($shift, $widest - $row_end))}]
+    set moved {}
+    foreach group $row {
+        lset group 3 [lmap member [lindex $group 3] {lset member 4 [expr {[lindex $member 4] + $shift}]}]
+        lappend moved $group
+    }
+    lset rows $k $moved
+    puts "layout: mirrored row $k moved by [q $shift] um"
+}
+
+# Cell of one slice
+load esk_pair_slice -force
+select top cell
+delete
+box 0 0 0 0
+
+set row_base {}
+set max_x 0.0
+
+# First pass: row heights from the PCells
+set heights {}
+foreach row $rows {
+    set top 0.0
+    foreach group $row {
+        foreach member [lindex $group 3] {
+            lassign $member dev kind key listing x
+            if {$kind eq "cmim"} continue
+            set active [bounds [shapes_on $listing 1]]
+            if {$kind eq "rppd"} { set active [bounds [shapes_on $listing 5]] }
+            set metal [bounds [shapes_on $listing 8]]
+            set height [expr {max([lindex $active 3] - [lindex $active 1] + 0.5, [lindex $metal 3] - [lindex $active 1] + 0.1)}]
+            set top [expr {max($top, $height)}]
+        }
+    }
+    if {[lindex $guarded [llength $heights]]} { set top [expr {$top + 0.8}] }
+    lappend heights $top
+}
+
+# Nets of the P and N halves, in pairs
+set mirrored {HP HN SP SN OUTP OUTN XSFP_drain XSFN_drain}
+
+# Put each P net's track next to its N partner's
+proc pair_order {nets} {
+    global mirrored
+    set ordered {}
+    foreach net $nets {
+        if {$net in $ordered} continue
+        lappend ordered $net
+        set index [lsearch -exact $mirrored $net]
+        if {$index >= 0} {
+            set partner [lindex $mirrored [expr {$index ^ 1}]]
+            if {$partner in $nets && $partner ni $ordered} { lappend ordered $partner }
+        }
+    }
+    return $ordered
+}
+
+# Tracks of each channel: channel k lies below row k and holds row k-1's up pins and row k's down pins
+proc pin_nets {row direction} {
+    set nets {}
+    foreach group $row {
+        lassign $group well bulk flip members
+        if {$direction eq "down" && $bulk ni $nets} { lappend nets $bulk }
+        foreach member $members {
+            lassign $member dev kind key listing x
+            lassign $dev name model terminals
+            if {$kind in {nmos pmos}} {
+                lassign $terminals drain gate source
+                set wanted [expr {$direction eq "down" ? [list $source $drain] : [list $gate]}]
+            } elseif {$kind eq "rppd"} {
+                set wanted [expr {$direction eq "down" ? [list [lindex $terminals 0]] : [list [lindex $terminals 1]]}]
+            } else {
+                set wanted [expr {$direction eq "down" ? [list [lindex $terminals 1] [lindex $terminals 0]] : {}}]
+            }
+            foreach net $wanted { if {$net ni $nets} { lappend nets $net } }
+        }
+    }
+    return $nets
+}
+
+set y 0.0
+set channels {}
+for {set k 0} {$k <= [llength $rows]} {incr k} {
+    set up_nets [expr {$k > 0 ? [pin_nets [lindex $rows [expr {$k - 1}]] up] : {}}]
+    set down_nets [expr {$k < [llength $rows] ? [pin_nets [lindex $rows $k] down] : {}}]
+    set tracks {}
+    set ty [expr {$y + 0.5}]
+    set up_nets [pair_order $up_nets]
+    set down_nets [pair_order $down_nets]
+    foreach net $up_nets { lappend tracks [list $net $ty up]; set ty [expr {$ty + $track_pitch}] }
+    foreach net $down_nets { lappend tracks [list $net $ty down]; set ty [expr {$ty + $track_pitch}] }
+    lappend channels $tracks
+    set y [expr {$ty + 1.2}]
+    if {$k < [llength $rows]} {
+        set base [expr {$y + 0.1}]
+        lappend row_base $base
+        set y [expr {$base + [lindex $heights $k]}]
+    }
+}
+set slice_top $y
+
+proc track_y {channel net direction} {
+    global channels
+    foreach track [lindex $channels $channel] {
+        if {[lindex $track 0] eq $net && [lindex $track 2] eq $direction} { return [lindex $track 1] }
+    }
+    error "no track for $net in channel $channel"
+}
+
+# Record a stub from a pin to its track
+proc stub {channel net x y layer direction} {
+    global stubs
+    lappend stubs [list $channel $net $x $y $layer $direction]
+}
+set stubs {}
+set chunk_count {}
+
+# Second pass: place the devices and draw their local wiring
+for {set k 0} {$k < [llength $rows]} {incr k} {
+    set base [lindex $row_base $k]
+    set row [lindex $rows $k]
+    foreach group $row {
+        lassign $group well bulk flip members
+        set gx1 1e9
+        set gx2 -1e9
+        set top $base
+        foreach member $members {
+            lassign $member dev kind key listing x
+            lassign $dev name model terminals
+            if {$kind eq "cmim"} {
+                lassign [bounds [shapes_on $listing 67]] mx1 my1 mx2 my2
+                set ox [expr {$x - $mx1}]
+                set oy [expr {$base - 0.2 - $my1}]
+            } else {
+                set reference [expr {$kind eq "rppd" ? 5 : 1}]
+                lassign [bounds [shapes_on $listing $reference]] ax1 ay1 ax2 ay2
+                set ox [expr {$x - $ax1}]
+                set oy [expr {$base - $ay1}]
+                set gx1 [expr {min($gx1, $x)}]
+                set gx2 [expr {max($gx2, $x + $ax2 - $ax1)}]
+                set top [expr {max($top, $base + $ay2 - $ay1)}]
+            }
+
+            # place the PCell with its origin at (ox, oy)
+            box [q $ox]um [q $oy]um [q $ox]um [q $oy]um
+            getcell $key child 0 0
+            # name the instance as in the schematic, with a chunk number where a device is split
+            set use [regsub {^D_} $name ""]
+            if {[dict exists $chunk_count $name]} {
+                dict incr chunk_count $name
+                set use ${use}_[dict get $chunk_count $name]
+            } else {
+                dict set chunk_count $name 1
+            }
+            identify $use
+
+            if {$kind in {nmos pmos}} {
+                lassign $terminals drain gate source
+                set stripes [shapes_on $listing 8]
+                set count [llength $stripes]
+                set index 0
+                foreach stripe $stripes {
+                    lassign $stripe sx1 sy1 sx2 sy2
+                    set local [expr {$flip ? $count - 1 - $index : $index}]
+                    set net [expr {$local % 2 ? $drain : $source}]
+                    set xc [expr {$ox + ($sx1 + $sx2) / 2.0}]
+                    rect metal1 [expr {$xc - 0.08}] [expr {$base - 0.5}] [expr {$xc + 0.08}] [expr {$oy + $sy1 + 0.1}]
+                    rect metal1 [expr {$xc - 0.105}] [expr {$base - 0.5}] [expr {$xc + 0.105}] [expr {$base - 0.2}]
+                    rect via1 [expr {$xc - 0.1}] [expr {$base - 0.45}] [expr {$xc + 0.1}] [expr {$base - 0.25}]
+                    stub $k $net $xc [expr {$base - 0.35}] m2 down
+                    incr index
+                }
+
+                # tie the fingers with a poly bar and contact it over the middle finger
+                set fingers [shapes_on $listing 5]
+                lassign [bounds $fingers] px1 py1 px2 py2
+                set middle [lindex $fingers [expr {[llength $fingers] / 2}]]
+                set xc [expr {$ox + ([lindex $middle 0] + [lindex $middle 2]) / 2.0}]
+                set atop [expr {$oy + $ay2}]
+                set yc [expr {$atop + 0.29}]
+                rect poly [expr {min($ox + $px1, $xc - 0.15)}] [expr {$atop + 0.07}] [expr {max($ox + $px2, $xc + 0.15)}] [expr {$atop + 0.45}]
+                rect pc [expr {$xc - 0.08}] [expr {$yc - 0.08}] [expr {$xc + 0.08}] [expr {$yc + 0.08}]
+                rect metal1 [expr {$xc - 0.15}] [expr {$yc - 0.105}] [expr {$xc + 0.15}] [expr {$yc + 0.215}]
+                rect via1 [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
+                stub [expr {$k + 1}] $gate $xc $yc m2 up
+            } elseif {$kind eq "rppd"} {
+                set pads [lsort -real -index 1 [shapes_on $listing 8]]
+                foreach pad $pads net [lrange $terminals 0 1] channel [list $k [expr {$k + 1}]] direction {down up} {
+                    lassign $pad sx1 sy1 sx2 sy2
+                    set xc [expr {$ox + ($sx1 + $sx2) / 2.0}]
+                    set yc [expr {$oy + ($sy1 + $sy2) / 2.0}]
+                    rect via1 [expr {$xc - 0.1}] [expr {$yc - 0.1}] [expr {$xc + 0.1}] [expr {$yc + 0.1}]
+                    stub $channel $net $xc $yc m2 $direction
+                }
+            } else {
+                # hold capacitor: top plate out through TopVia1, bottom plate through Via4
+                lassign $terminals plus minus
+                lassign [bounds [shapes_on $listing 126]] tx1 ty1 tx2 ty2
+                lassign [bounds [shapes_on $listing 67]] mx1 my1 mx2 my2
+                set plate_bottom [expr {$oy + $my1}]
+                if {$flip} {
+                    set px [expr {$ox + $tx2 - 1.06}]
+                    set nx [expr {$ox + $mx1 + 2.0}]
+                } else {
+                    set px [expr {$ox + $tx1 + 1.06}]
+                    set nx [expr {$ox + $mx2 - 2.0}]
+                }
+                set vy [expr {$plate_bottom - 1.2}]
+                rect metal6 [expr {$px - 0.82}] [expr {$vy - 0.63}] [expr {$px + 0.82}] [expr {$oy + $ty1 + 1.0}]
+                rect metal5 [expr {$px - 0.36}] [expr {$vy - 0.36}] [expr {$px + 0.36}] [expr {$vy + 0.36}]
+                rect via5 [expr {$px - 0.31}] [expr {$vy - 0.31}] [expr {$px + 0.31}] [expr {$vy + 0.31}]
+                rect via4 [expr {$px - 0.1}] [expr {$vy - 0.1}] [expr {$px + 0.1}] [expr {$vy + 0.1}]
+                rect metal4 [expr {$px - 0.105}] [expr {$vy - 0.145}] [expr {$px + 0.105}] [expr {$vy + 0.145}]
+                stub $k $plus $px $vy m4 down
+                set ny [expr {$plate_bottom + 0.3}]
+                rect via4 [expr {$nx - 0.1}] [expr {$ny - 0.1}] [expr {$nx + 0.1}] [expr {$ny + 0.1}]
+                rect metal4 [expr {$nx - 0.105}] [expr {$ny - 0.145}] [expr {$nx + 0.105}] [expr {$ny + 0.145}]
+                stub $k $minus $nx $ny m4 down
+            }
+        }
+
+        # tap strip below the group, with its well
+        set tap [expr {$well eq "sub" ? "psd" : "nsd"}]
+        set contact [expr {$well eq "sub" ? "psc" : "nsc"}]
+        rect $tap $gx1 [expr {$base - 1.2}] $gx2 [expr {$base - 0.84}]
+        rect $contact [expr {$gx1 + 0.1}] [expr {$base - 1.1}] [expr {$gx2 - 0.1}] [expr {$base - 0.94}]
+        rect metal1 [expr {$gx1 + 0.05}] [expr {$base - 1.1}] [expr {$gx2 - 0.05}] [expr {$base - 0.94}]
+
+        # the tap's via sits at the group's outer end, on the right in a mirrored group
+        set tx [expr {$flip ? $gx2 + 0.6 : $gx1 - 0.6}]
+        rect metal1 [expr {min($tx - 0.2, $gx1 + 0.05)}] [expr {$base - 1.125}] [expr {max($tx + 0.2, $gx2 - 0.05)}] [expr {$base - 0.915}]
+        rect via1 [expr {$tx - 0.1}] [expr {$base - 1.12}] [expr {$tx + 0.1}] [expr {$base - 0.92}]
+        stub $k $bulk $tx [expr {$base - 1.02}] m2 down
+        if {$well eq "nwell"} {
+            set outer [expr {$flip ? 0.45 : 1.2}]
+            rect nwell [expr {$gx1 - $outer}] [expr {$base - 1.45}] [expr {$gx2 + 1.65 - $outer}] [expr {$top + 0.35}]
+        }
+        set max_x [expr {max($max_x, $gx2)}]
+    }
+
+    # guard ring around the switches and hold capacitors
+    if {[lindex $guarded $k]} {
+        set rx1 1e9
+        set rx2 -1e9
+        foreach group $row {
+            foreach member [lindex $group 3] {
+                lassign $member dev kind key listing x
+                set reference [expr {$kind eq "cmim" ? 67 : 1}]
+                lassign [bounds [shapes_on $listing $reference]] bx1 - bx2 -
+                set rx1 [expr {min($rx1, $x)}]
+                set rx2 [expr {max($rx2, $x + $bx2 - $bx1)}]
+            }
+        }
+        set rx1 [expr {$rx1 - 1.6}]
+        set rx2 [expr {$rx2 + 1.0}]
+        set ry1 [expr {$base - 1.2}]
+        set ry2 [expr {$base + [lindex $heights $k] - 0.24}]
+        foreach side [list [list $rx1 $ry1 $rx2 [expr {$ry1 + 0.36}]] [list $rx1 [expr {$ry2 - 0.36}] $rx2 $ry2] \
+                [list $rx1 $ry1 [expr {$rx1 + 0.36}] $ry2] [list [expr {$rx2 - 0.36}] $ry1 $rx2 $ry2]] {
+            lassign $side a b c d
+            rect psd $a $b $c $d
+            rect psc [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+            rect metal1 [expr {$a + 0.05}] [expr {$b + 0.1}] [expr {$c - 0.05}] [expr {$d - 0.1}]
+        }
+        set max_x [expr {max($max_x, $rx2)}]
+    }
+}
+
+# Nets with more than one track, or that leave the slice, get a Metal4 column
+set external {}
+foreach {port net} $slice_map(a) { lappend external $port }
+set net_tracks {}
+set net_xs {}
+set occupied {}
+foreach s $stubs {
+    lassign $s channel net x y layer direction
+    set ty [track_y $channel $net $direction]
+    if {![dict exists $net_tracks $net] || $ty ni [dict get $net_tracks $net]} { dict lappend net_tracks $net $ty }
+    dict lappend net_xs $net $x
+    if {$layer eq "m4"} { lappend occupied [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}]] }
+}
+if {$max_x > $slice_right - 0.5} { error "the slice's rows reach past its edge" }
+
+# Feed columns sit so that the pair's feeds meet on its centre line
+set feed_nets {INP INN CK CKB}
+set columns {}
+set index 0
+foreach net $feed_nets {
+    set x [expr {$pitch / 2.0 - 3.5 + $index * 0.6}]
+    dict set columns $net $x
+    set ys [dict get $net_tracks $net]
+    lappend occupied [list $x 0.0 [tcl::mathfunc::max {*}$ys]]
+    incr index
+}
+
+# Other columns go as near the middle of their pins as a free place allows
+proc free {x lo hi} {
+    global occupied
+    foreach taken $occupied {
+        lassign $taken ox olo ohi
+        if {abs($x - $ox) < 0.5 && $lo < $ohi + 0.5 && $olo < $hi + 0.5} { return 0 }
+    }
+    return 1
+}
+proc column_span {net} {
+    global net_tracks external slice_top
+    set ys [dict get $net_tracks $net]
+    set lo [expr {$net eq "VSS" ? 0.0 : [tcl::mathfunc::min {*}$ys]}]
+    set hi [expr {$net in $external ? $slice_top : [tcl::mathfunc::max {*}$ys]}]
+    return [list $lo $hi]
+}
+
+# The P and N halves' nets take columns mirrored about the channel's axis
+set axis [expr {$pitch / 2.0 - 3.2}]
+dict for {net ys} $net_tracks {
+    if {$net in $feed_nets || [dict exists $columns $net]} continue
+    if {[llength $ys] < 2 && $net ni $external} continue
+    lassign [column_span $net] lo hi
+    set partner ""
+    set index [lsearch -exact $mirrored $net]
+    if {$index >= 0} {
+        set partner [lindex $mirrored [expr {$index ^ 1}]]
+        lassign [column_span $partner] partner_lo partner_hi
+    }
+    set xs [lsort -real [dict get $net_xs $net]]
+    set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch) * $column_pitch}]
+    set found ""
+    for {set step 0} {$step < 400 && $found eq ""} {incr step} {
+        foreach x [list [expr {$want + $step * $column_pitch}] [expr {$want - $step * $column_pitch}]] {
+            if {$found ne "" || $x <= -1.0 || $x >= $slice_right || ![free $x $lo $hi]} continue
+            if {$partner eq ""} {
+                set found $x
+                continue
+            }
+            set image [expr {2.0 * $axis - $x}]
+            if {abs($image - $x) >= 0.5 && $image > -1.0 && $image < $slice_right && [free $image $partner_lo $partner_hi]} {
+                set found $x
+            }
+        }
+    }
+    if {$found eq ""} { error "no room for the column of $net" }
+    dict set columns $net $found
+    lappend occupied [list $found $lo $hi]
+    if {$partner ne ""} {
+        dict set columns $partner [expr {2.0 * $axis - $found}]
+        lappend occupied [list [expr {2.0 * $axis - $found}] $partner_lo $partner_hi]
+    }
+}
+set slice_width $pitch
+
+# Draw the stubs, the tracks and the columns
+set spans {}
+foreach s $stubs {
+    lassign $s channel net x y layer direction
+    set ty [track_y $channel $net $direction]
+    set lo [expr {min($y, $ty) - 0.145}]
+    set hi [expr {max($y, $ty) + 0.145}]
+    if {$layer eq "m2"} {
+        rect metal2 [expr {$x - 0.105}] $lo [expr {$x + 0.105}] $hi
+        rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    } else {
+        rect metal4 [expr {$x - 0.105}] $lo [expr {$x + 0.105}] $hi
+        rect via3 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    }
+    set key "$channel $ty $net"
+    if {![dict exists $spans $key]} { dict set spans $key [list $x $x] }
+    lassign [dict get $spans $key] a b
+    dict set spans $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+}
+set column_span {}
+dict for {key span} $spans {
+    lassign $key channel ty net
+    lassign $span a b
+    if {[dict exists $columns $net]} {
+        set cx [dict get $columns $net]
+        set a [expr {min($a, $cx)}]
+        set b [expr {max($b, $cx)}]
+        rect via3 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$ty + 0.1}]
+        if {![dict exists $column_span $net]} { dict set column_span $net [list $ty $ty] }
+        lassign [dict get $column_span $net] lo hi
+        dict set column_span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
+    }
+    # keep Metal3's minimum area on short tracks
+    set b [expr {max($b, $a + 0.45)}]
+    rect metal3 [expr {$a - 0.145}] [expr {$ty - 0.105}] [expr {$b + 0.145}] [expr {$ty + 0.105}]
+}
+dict for {net span} $column_span {
+    lassign $span lo hi
+    if {$net in $feed_nets} { set lo 0.0 } elseif {$net in $external} { set hi $slice_top }
+    if {$net eq "VSS"} { set lo 0.0 }
+    set cx [dict get $columns $net]
+    rect metal4 [expr {$cx - 0.105}] [expr {$lo - 0.145}] [expr {$cx + 0.105}] [expr {$hi + 0.145}]
+}
+puts "layout: slice [q $slice_width] x [q $slice_top] um, [dict size $columns] columns"
+
+# Pair: slice B is slice A moved by one pitch
+load esk_pair -force
+select top cell
+delete
+box 0 0 0 0
+getcell esk_pair_slice child 0 0
+identify slice_a
+box [q $slice_width]um 0 [q $slice_width]um 0
+getcell esk_pair_slice child 0 0 parent [q $slice_width]um 0
+identify slice_b
+
+# Feeds run below the slices, clear of every other wire, and the other pair nets above them
+set taps {}
+foreach slice {a b} offset [list 0.0 $slice_width] {
+    dict for {port net} $slice_map($slice) {
+        if {![dict exists $columns $port]} {
+            if {$net in $pair_ports} { error "port $net of slice $slice has no wire in the layout" }
+            continue
+        }
+        dict lappend taps $net [expr {$offset + [dict get $columns $port]}]
+    }
+}
+set feed_y -3.0
+set line_y [expr {$slice_top + 1.0}]
+set lines {}
+set singles {}
+foreach net [concat $feed_nets [dict keys $taps]] {
+    if {[dict exists $lines $net] || [dict exists $singles $net]} continue
+    set xs [lsort -real -unique [dict get $taps $net]]
+    if {$net ni $pair_ports && [llength $xs] < 2} continue
+    if {[llength $xs] == 1} {
+        dict set singles $net [lindex $xs 0]
+        continue
+    }
+    if {$net in $feed_nets} {
+        set y $feed_y
+        set feed_y [expr {$feed_y - ($net eq "INN" ? 1.2 : $track_pitch)}]
+        set from 0.0
+    } else {
+        set y $line_y
+        set line_y [expr {$line_y + $track_pitch}]
+        set from $slice_top
+    }
+    set a [lindex $xs 0]
+    set b [lindex $xs end]
+    foreach x $xs {
+        rect metal4 [expr {$x - 0.105}] [expr {min($y, $from) - 0.145}] [expr {$x + 0.105}] [expr {max($y, $from) + 0.145}]
+        rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+    rect metal3 [expr {$a - 0.145}] [expr {$y - 0.105}] [expr {$b + 0.145}] [expr {$y + 0.105}]
+    dict set lines $net [list $a $b $y]
+}
+set edge [expr {$feed_y + $track_pitch - 0.5}]
+
+# Shield the feeds from the slices with a VSS line centred on the entries, so that both halves see the same
+set centre [expr {$pitch - 3.5 + 0.9}]
+set shield_y -1.5
+rect metal3 [expr {$centre - $pitch + 1.0}] [expr {$shield_y - 0.3}] [expr {$centre + $pitch - 1.0}] [expr {$shield_y + 0.3}]
+foreach offset [list 0.0 $slice_width] {
+    set x [expr {$offset + [dict get $columns VSS]}]
+    rect metal4 [expr {$x - 0.105}] [expr {$shield_y - 0.145}] [expr {$x + 0.105}] 0.0
+    rect via3 [expr {$x - 0.1}] [expr {$shield_y - 0.1}] [expr {$x + 0.1}] [expr {$shield_y + 0.1}]
+}
+set top_edge [expr {$line_y + 1.0}]
+
+# Feeds enter on the pair's centre line, halfway between their taps in A and B. The macro's vias land
+# on that point from above, so that no wire crosses one half of a feed and not the other.
+dict for {net line} $lines {
+    lassign $line a b ly
+    if {$net in $feed_nets} {
+        set x [expr {($a + $b) / 2.0}]
+        box [q [expr {$x - 0.3}]]um [q [expr {$ly - 0.105}]]um [q [expr {$x + 0.3}]]um [q [expr {$ly + 0.105}]]um
+        label $net c metal3
+    } else {
+        box [q [expr {$a - 0.145}]]um [q [expr {$ly - 0.105}]]um [q [expr {$a + 0.3}]]um [q [expr {$ly + 0.105}]]um
+        label $net c metal3
+    }
+}
+
+# Nets of one column leave at the top edge
+dict for {net x} $singles {
+    rect metal4 [expr {$x - 0.105}] $slice_top [expr {$x + 0.105}] $top_edge
+    box [q [expr {$x - 0.105}]]um [q [expr {$top_edge - 0.3}]]um [q [expr {$x + 0.105}]]um [q $top_edge]um
+    label $net c metal4
+}
+
+# Label the switch gates and hold nodes that benches probe, with the schematic's names
+foreach slice {a b} offset [list 0.0 $slice_width] {
+    foreach {local name} [list S [dict get $slice_map($slice) S] HP $channel_of($slice)/HP HN $channel_of($slice)/HN] {
+        set x [expr {$offset + [dict get $columns $local]}]
+        set y [lindex [dict get $column_span $local] 0]
+        box [q [expr {$x - 0.105}]]um [q $y]um [q [expr {$x + 0.105}]]um [q [expr {$y + 0.3}]]um
+        label $name c metal4
+    }
+}
+
+# Check that every port is drawn
+foreach net $pair_ports {
+    set found [expr {[dict exists $lines $net] || [dict exists $singles $net]}]
+    if {!$found} { error "port $net is not drawn" }
+}
+puts "layout: pair pitch [q $slice_width] um, feeds enter at x = [q [expr {$pitch - 3.5}]] to [q [expr {$pitch - 1.7}]] um"
+
+# Write the GDS
+select top cell
+gds write $build/esk_pair.gds
+puts "layout: wrote $build/esk_pair.gds"
+quit -noprompt
