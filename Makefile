@@ -5,7 +5,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist blocks test whole signoff trim-repeat clean layout core core-netlist layout-picture layout-feeds
+.PHONY: all netlist blocks test whole signoff trim-repeat clean layout core core-netlist core-extracted layout-picture layout-feeds
 
 all: netlist
 
@@ -64,7 +64,14 @@ build/core/esk_pair.spice: $(CORE_LEAVES) spice/esk_ch.spice spice/esk_pair.spic
 	@mkdir -p $(@D)
 	for file in $^; do grep -v '^\.include' $$file; echo; done > $@
 
-core: layout core-netlist
+# Extracted core with its parallel fingers merged, as the benches simulate it
+core-extracted: build/core/esk_pair.merged.spice
+
+build/core/esk_pair.merged.spice: build/layout/esk_pair.gds build/core/esk_pair.spice layout/parallel.py
+	signoff extract layout/extract.toml esk_pair
+	python3 layout/parallel.py build/extracted/esk_pair.spice $@
+
+core: layout core-netlist core-extracted
 	signoff run signoff/core.toml
 
 # Picture of the drawn core for the documents
