@@ -5,7 +5,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist blocks test whole signoff trim-repeat clean
+.PHONY: all netlist blocks test whole signoff trim-repeat first-sample trim-settle wake-phases sfdr-sweep clean
 
 all: netlist
 
@@ -30,6 +30,26 @@ signoff: netlist
 # Two mid-code trim reads of one mismatch sample, which must agree
 trim-repeat: netlist
 	python3 -m eskewsampler.repeat build/trim-repeat
+
+# Sweeps outside the sign-off, one folder and one ngspice thread a run; each writes its table to doc/results
+SWEEP_JOBS ?= 3
+SWEEP := python3 -m eskewsampler.sweeps --jobs $(SWEEP_JOBS) $(if $(ONLY),--only $(ONLY)) $(if $(STOP),--stop $(STOP))
+
+# First sample after which the bias moves no held sample by 0.05 mV, at every corner
+first-sample: netlist
+	$(SWEEP) first-sample
+
+# Time a trim code change takes to settle
+trim-settle: netlist
+	$(SWEEP) trim-settle
+
+# Wake-up at four release phases and two clock common modes, ss_cold and ff_hot
+wake-phases: netlist
+	$(SWEEP) wake-phases
+
+# Single-channel SFDR and the H3 terms from 100 to 480 MHz, ss_cold and ff_hot
+sfdr-sweep: netlist
+	$(SWEEP) sfdr-sweep
 
 clean:
 	rm -rf build

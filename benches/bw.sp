@@ -1,6 +1,6 @@
 * eskewsampler track bandwidth: clock stopped high with two channels tracking, input step from a 50 ohm source
 
-.param tpd=5n pdop=1 vd=0 ain=0 fin=238.28125meg clkrun=1 clkdc=0 clkpulses=20 tstep=22n vstep=10m
+.param tpd=5n pdop=1 vd=0 ain=0 fin=242.1875meg ttone=0 clkrun=1 clkdc=0 clkpulses=20 tstep=22n vstep=10m
 .param code0=64 code1=64 code2=64 code3=64 code4=64 code5=64 code6=64 code7=64
 
 .include ../spice/eskewsampler.spice
@@ -50,6 +50,8 @@ let hold7 = v(xdut.xpair3.xchb.hp) - v(xdut.xpair3.xchb.hn)
 set wr_singlescale
 set wr_vecnames
 wrdata bw.txt clk supply ck emf s0 s1 s2 s3 s4 s5 s6 s7 hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7
+* CPU time of the run
+rusage
 .endc
 
 .end

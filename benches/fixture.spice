@@ -1,11 +1,15 @@
 * Bench fixture around the macro
 * Decks set tpd (power-down release), pdop (1 holds power-down at the operating point), vd (differential
-* input, V), ain (tone amplitude a side, V), fin (tone frequency), clkrun (1 runs the clock), clkdc
-* (differential clock offset, V), clkpulses (clock periods before the clock stops high), tstep and vstep
-* (a differential input step and its time) and code0 to code7.
+* input, V), ain (tone amplitude a side, V), fin (tone frequency), ttone (tone start), clkrun (1 runs the
+* clock), clkdc (differential clock offset, V), clkpulses (clock periods before the clock stops high),
+* tstep and vstep (a differential input step and its time) and code0 to code7.
 
 .param vcm=0.25 vclkcm=0.7 vclkamp=0.3 iref=2u
 .param tclk=1n tclkedge=80p
+
+* First usable sample after a release at 5 ns. From here on the bias moves no held sample by 0.05 mV
+* or more at any corner (make first-sample measures it again).
+.param tfirst=50n
 
 * trim code to seven static bits, each through 10 kohm so that a code written mid-run has real edges
 .subckt trim_code B0 B1 B2 B3 B4 B5 B6 VSS code=64
@@ -44,8 +48,8 @@ rtclkn clkn clkcm 50
 
 * input: 50 ohm sources terminated at the pins to the input common mode
 vincm incm 0 {vcm}
-vinp inp_tone 0 dc {vcm+vd} sin({vcm+vd} {2*ain} {fin} 0 0 0)
-vinn inn_tone 0 dc {vcm-vd} sin({vcm-vd} {2*ain} {fin} 0 0 180)
+vinp inp_tone 0 dc {vcm+vd} sin({vcm+vd} {2*ain} {fin} {ttone} 0 0)
+vinn inn_tone 0 dc {vcm-vd} sin({vcm-vd} {2*ain} {fin} {ttone} 0 180)
 vstepp inp_emf inp_tone pwl(0 0 {tstep} 0 {tstep+1p} {vstep})
 vstepn inn_emf inn_tone pwl(0 0 {tstep} 0 {tstep+1p} {-vstep})
 rinp inp_emf inp 50

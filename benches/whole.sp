@@ -1,6 +1,6 @@
-* eskewsampler whole circuit: coherent tone, 32 samples a channel
+* eskewsampler whole circuit: coherent tone, 16 samples a channel
 
-.param tpd=5n pdop=1 vd=0 ain=0.125 fin=238.28125meg clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
+.param tpd=5n pdop=1 vd=0 ain=0.125 fin=242.1875meg ttone=0 clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
 .param code0=64 code1=64 code2=64 code3=64 code4=64 code5=64 code6=64 code7=64
 
 .include ../spice/eskewsampler.spice
@@ -11,12 +11,17 @@
 + v(outp4) v(outn4) v(outp5) v(outn5) v(outp6) v(outn6) v(outp7) v(outn7)
 + v(xdut.xpair0.sa) v(xdut.xpair0.sb) v(xdut.xpair1.sa) v(xdut.xpair1.sb)
 + v(xdut.xpair2.sa) v(xdut.xpair2.sb) v(xdut.xpair3.sa) v(xdut.xpair3.sb)
++ v(xdut.xpair0.xcha.hp) v(xdut.xpair0.xcha.hn) v(xdut.xpair0.xchb.hp) v(xdut.xpair0.xchb.hn)
++ v(xdut.xpair1.xcha.hp) v(xdut.xpair1.xcha.hn) v(xdut.xpair1.xchb.hp) v(xdut.xpair1.xchb.hn)
++ v(xdut.xpair2.xcha.hp) v(xdut.xpair2.xcha.hn) v(xdut.xpair2.xchb.hp) v(xdut.xpair2.xchb.hn)
++ v(xdut.xpair3.xcha.hp) v(xdut.xpair3.xcha.hn) v(xdut.xpair3.xchb.hp) v(xdut.xpair3.xchb.hn)
 + v(xdut.xpair0.xcha.sp) v(xdut.xpair0.xcha.sn) v(xdut.xpair0.xchb.sp) v(xdut.xpair0.xchb.sn)
 + v(xdut.xpair1.xcha.sp) v(xdut.xpair1.xcha.sn) v(xdut.xpair1.xchb.sp) v(xdut.xpair1.xchb.sn)
 + v(xdut.xpair2.xcha.sp) v(xdut.xpair2.xcha.sn) v(xdut.xpair2.xchb.sp) v(xdut.xpair2.xchb.sn)
 + v(xdut.xpair3.xcha.sp) v(xdut.xpair3.xcha.sn) v(xdut.xpair3.xchb.sp) v(xdut.xpair3.xchb.sn)
 
-.tran 50p 314n
+* Sixteen samples of every channel from the first usable one, the last read out to 6 ns after its edge
+.tran 50p {tfirst+134n}
 
 .control
 set num_threads=1
@@ -42,6 +47,14 @@ let out4 = v(outp4) - v(outn4)
 let out5 = v(outp5) - v(outn5)
 let out6 = v(outp6) - v(outn6)
 let out7 = v(outp7) - v(outn7)
+let hold0 = v(xdut.xpair0.xcha.hp) - v(xdut.xpair0.xcha.hn)
+let hold1 = v(xdut.xpair0.xchb.hp) - v(xdut.xpair0.xchb.hn)
+let hold2 = v(xdut.xpair1.xcha.hp) - v(xdut.xpair1.xcha.hn)
+let hold3 = v(xdut.xpair1.xchb.hp) - v(xdut.xpair1.xchb.hn)
+let hold4 = v(xdut.xpair2.xcha.hp) - v(xdut.xpair2.xcha.hn)
+let hold5 = v(xdut.xpair2.xchb.hp) - v(xdut.xpair2.xchb.hn)
+let hold6 = v(xdut.xpair3.xcha.hp) - v(xdut.xpair3.xcha.hn)
+let hold7 = v(xdut.xpair3.xchb.hp) - v(xdut.xpair3.xchb.hn)
 let vsd0 = v(vdd) - v(xdut.xpair0.xcha.sp)
 let vsd1 = v(vdd) - v(xdut.xpair0.xcha.sn)
 let vsd2 = v(vdd) - v(xdut.xpair0.xchb.sp)
@@ -62,7 +75,9 @@ let vsd15 = v(vdd) - v(xdut.xpair3.xchb.sn)
 * write the record for the post script
 set wr_singlescale
 set wr_vecnames
-wrdata whole.txt clk supply idd s0 s1 s2 s3 s4 s5 s6 s7 out0 out1 out2 out3 out4 out5 out6 out7 vsd0 vsd1 vsd2 vsd3 vsd4 vsd5 vsd6 vsd7 vsd8 vsd9 vsd10 vsd11 vsd12 vsd13 vsd14 vsd15
+wrdata whole.txt clk supply idd s0 s1 s2 s3 s4 s5 s6 s7 out0 out1 out2 out3 out4 out5 out6 out7 hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 vsd0 vsd1 vsd2 vsd3 vsd4 vsd5 vsd6 vsd7 vsd8 vsd9 vsd10 vsd11 vsd12 vsd13 vsd14 vsd15
+* CPU time of the run
+rusage
 .endc
 
 .end

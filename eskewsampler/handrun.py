@@ -1,17 +1,15 @@
-"""Bench decks run by hand at the typical corner
-
-For work outside the sign-off: a start-up file, a typical header (with mismatch at a seed, if
-given), the cells as built by `make netlist`, and a deck whose includes point back into the project.
-"""
+"""Bench decks run by hand, outside the sign-off"""
 
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["esk_clkrx", "esk_bias", "esk_drv", "esk_tokfix", "esk_sf", "esk_tdac"]
-SECTIONS = [("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ")]
+LIMITS = ROOT / "signoff/eskewsampler.limits.toml"
+CONFIG = ROOT / "signoff/eskewsampler.toml"
 
 
 class RunError(RuntimeError):
@@ -22,16 +20,40 @@ def kit():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
-def prepare(folder, seed=None, vdd=1.2, temp=27):
+def corners():
+    """The sign-off's corners by name, as the locked limits give them."""
+    with open(LIMITS, "rb") as handle:
+        return {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
+
+
+def spice_options():
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle).get("spice", {}).get("options", "")
+
+
+def model_lines(corner, mismatch=False):
+    """The kit's model sections of a corner, in the sign-off's order."""
+    process = corner["process"]
+    end = "_mismatch" if mismatch else ""
+    sections = {"MOSlv": f"mos_{process}{end}", "MOShv": f"mos_{process}{end}",
+                "RES": f"res_{corner.get('res', 'typ')}{end}", "CAP": f"cap_{corner.get('cap', 'typ')}{end}",
+                "HBT": f"hbt_{corner.get('hbt', 'typ')}{end}", "DIO": f"dio_{process if process in ('ss', 'ff') else 'tt'}"}
+    models = kit() / "libs.tech/ngspice/models"
+    return [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()] + \
+        [f".include {models}/sg13g2_bondpad.lib"]
+
+
+def prepare(folder, seed=None, corner="tt", options=None):
     """Write the start-up file, header and cells into folder; returns the header and cells paths."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi = sorted((kit() / "libs.tech/ngspice/osdi").glob("*.osdi"))
-    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) + "set num_threads=1\n")
-    models = kit() / "libs.tech/ngspice/models"
-    suffix = "_mismatch" if seed is not None else ""
-    lines = [f".lib {models / name} {section}{suffix}" for name, section in SECTIONS]
-    lines += [f".option seed={seed or 1} trtol=1", f".temp {temp}", f".param vdd={vdd}"]
+    (folder / ".spiceinit").write_text("".join(f"osdi {path}\n" for path in osdi) +
+                                       "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+    entry = corners()[corner]
+    options = spice_options() if options is None else options
+    lines = model_lines(entry, seed is not None)
+    lines += [f".option seed={seed or 1} {options}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     stdcells = kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

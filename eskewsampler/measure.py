@@ -180,7 +180,63 @@ def sndr_db(samples, signal_bin):
     return 10 * math.log10(power[signal_bin] / noise)
 
 
+def harmonic(samples, cycles, order):
+    """Complex amplitude of harmonic order of a coherent tone of cycles in the record, unfolded."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 8:
+        raise MeasureError("a spectrum needs eight or more samples")
+    count = samples.size
+    index = (order * cycles) % count
+    bins = np.fft.fft(samples) / count
+    return complex(2 * bins[index]) if index not in (0, count // 2) else complex(bins[index])
+
+
+def harmonic_bins(cycles, count, orders=range(1, 9)):
+    """Folded bins of each harmonic order of a tone of cycles in count samples."""
+    return [tone_bin(order * cycles, count) for order in orders]
+
+
+def relative_h3(samples, cycles):
+    """Third harmonic against the fundamental, as a phasor that gain and delay leave unchanged."""
+    first = harmonic(samples, cycles, 1)
+    third = harmonic(samples, cycles, 3)
+    if abs(first) <= 0:
+        raise MeasureError("no fundamental in the record")
+    return third * abs(first) ** 2 / first ** 3
+
+
+def h3_terms(held_early, held_read, output, cycles):
+    """The held node's H3 early, its change to the read, the follower's H3 and their sum, as ratios."""
+    early = relative_h3(held_early, cycles)
+    read = relative_h3(held_read, cycles)
+    pin = relative_h3(output, cycles)
+    terms = [abs(early), abs(read - early), abs(pin - read)]
+    return terms + [sum(terms)]
+
+
+def db(ratio):
+    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
+
+
 # Settling
+
+def window_change(time, value, instants, start, stop):
+    """Largest peak-to-peak change of value within [instant + start, instant + stop] of any instant."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    instants = np.atleast_1d(np.asarray(instants, dtype=float))
+    if instants.size == 0:
+        raise MeasureError("no instants to look after")
+    if instants.min() + start < time[0] or instants.max() + stop > time[-1]:
+        raise MeasureError("a settling window lies outside the record")
+    changes = []
+    for instant in instants:
+        inside = (time > instant + start) & (time < instant + stop)
+        ends = np.interp([instant + start, instant + stop], time, value)
+        level = np.concatenate([ends, value[inside]])
+        changes.append(level.max() - level.min())
+    return float(max(changes))
+
 
 def settled_from(instants, errors, tolerance):
     """First instant after which every error stays within tolerance; None if never."""

@@ -1,6 +1,7 @@
 """Bench figures from the records that the decks write
 
-Run as `python3 -m eskewsampler.post BENCH [FOLDER]`; FOLDER defaults to $SIGNOFF_DIR.
+Run as `python3 -m eskewsampler.post BENCH [FOLDER] [--cycles N]`; FOLDER defaults to $SIGNOFF_DIR, and
+--cycles gives whole another tone of N cycles in its 16 samples a channel.
 """
 
 import os
@@ -9,15 +10,16 @@ from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, crossings, edge_pairs, fit_sine, lowest_near, read_table, rms,
-                      settled_from, sfdr_db, sndr_db, step_bandwidth, timing_skew, tone_bin)
-from .record import (CHANNELS, FIRST_SAMPLE, TONE_CYCLES, TONE_HZ, TONE_SAMPLES, TURN, channel_samples,
-                     check_turns, sampling_edges, time_average)
+from .measure import (MeasureError, crossings, db, edge_pairs, fit_sine, h3_terms, lowest_near, read_table,
+                      sample_at, settled_from, sfdr_db, sndr_db, step_bandwidth, tone_bin, window_change)
+from .record import (CHANNELS, FIRST_SAMPLE, READ_DELAY, TURN, WHOLE_TONE, Tone, channel_samples, check_release, check_turns,
+                     sampling_edges, time_average)
 
 GATES = [f"s{channel}" for channel in range(CHANNELS)]
 OUTPUTS = [f"out{channel}" for channel in range(CHANNELS)]
 SOURCES = [f"vsd{index}" for index in range(2 * CHANNELS)]
 HOLDS = [f"hold{channel}" for channel in range(CHANNELS)]
+WAKE_COLUMNS = ["time", "clk", "power_down", "vbp", "vbu"] + GATES + OUTPUTS + SOURCES
 
 EDGE_WINDOW = 450e-12
 DIP_WINDOW = 200e-12
@@ -27,8 +29,12 @@ FULL_SCALE = 0.5
 GAIN_RANGE = (0.75, 1.0)
 WAKE_RUNS = {0: "+FS", 1: "-FS"}
 WAKE_CODES = [0, 127] * (CHANNELS // 2)
-SETTLE_TURNS = 2
+SETTLE_TURNS = 3
+STEADY_TURNS = 2
 PD_SETTLE = 20e-9
+HOLD_EARLY = 0.3e-9
+SETTLE_WINDOW = (5.0e-9, 6.0e-9)
+H3_TERMS = ["held", "change", "follower", "sum"]
 BW_RAIL = 20e-3
 BW_WINDOW = 1e-9
 STEP_SEEN = 5e-3
@@ -56,26 +62,45 @@ def gate_figures(table, first):
     return min(gaps), max(dips)
 
 
-def whole(folder):
-    table = read_table(folder / "whole.txt", ["time", "clk", "supply", "idd"] + GATES + OUTPUTS + SOURCES)
-    samples = channel_samples(table, count=TONE_SAMPLES)
+def whole(folder, tone=WHOLE_TONE):
+    table = read_table(folder / "whole.txt", ["time", "clk", "supply", "idd"] + GATES + OUTPUTS + SOURCES + HOLDS)
+    samples = channel_samples(table, count=tone.samples)
 
     # Fit one gain, delay and offset to every channel
     instants = np.concatenate([pair[0] for pair in samples])
     values = np.concatenate([pair[1] for pair in samples])
-    amplitude, _, _, residuals = fit_sine(instants, values, TONE_HZ)
+    amplitude, _, _, residuals = fit_sine(instants, values, tone.hz)
     report("hold_error_mv", np.max(np.abs(residuals)) * 1e3)
 
     # Spectra of each channel and of the interleaved record
-    signal_bin = tone_bin(TONE_CYCLES, TONE_SAMPLES)
+    signal_bin = tone_bin(tone.cycles, tone.samples)
     report("sfdr_db", min(sfdr_db(pair[1], signal_bin) for pair in samples))
     order = np.argsort(instants)
-    report("sndr_db", sndr_db(values[order], tone_bin(TONE_CYCLES, values.size)))
+    report("sndr_db", sndr_db(values[order], tone_bin(tone.cycles, values.size)))
     report("gain", amplitude / (FULL_SCALE / 2))
+
+    # Third harmonic by term: held node after the edge, its change to the read, the follower
+    terms = []
+    for channel, (edges, output) in enumerate(samples):
+        hold = table[f"hold{channel}"]
+        early = sample_at(table["time"], hold, edges + HOLD_EARLY)
+        read = sample_at(table["time"], hold, edges + READ_DELAY)
+        terms.append(h3_terms(early, read, output, tone.cycles))
+    worst = max(range(CHANNELS), key=lambda channel: terms[channel][-1])
+    for name, value in zip(H3_TERMS, terms[worst]):
+        report(f"h3_{name}_dbc", db(value))
+    report("h3_channel", worst)
+    for channel, values_of_channel in enumerate(terms):
+        for name, value in zip(H3_TERMS, values_of_channel):
+            report(f"h3_{name}_dbc_ch{channel}", db(value))
+
+    # Outputs between 5 and 6 ns after each edge
+    report("settle_mv", max(window_change(table["time"], table[f"out{channel}"], edges, *SETTLE_WINDOW)
+                            for channel, (edges, _) in enumerate(samples)) * 1e3)
 
     # Supply power over whole turns
     start = instants.min()
-    stop = start + TONE_SAMPLES * TURN
+    stop = start + tone.samples * TURN
     report("power_mw", float(np.mean(table["supply"])) * time_average(table["time"], table["idd"], start, stop) * 1e3)
 
     # Switch gates and current-source headroom
@@ -86,36 +111,36 @@ def whole(folder):
     report("vsd_min_mv", min(table[name][late].min() for name in SOURCES) * 1e3)
 
 
-def skew(folder):
-    table = read_table(folder / "skew.txt", ["time", "clk"] + GATES + OUTPUTS)
-    samples = channel_samples(table, count=TONE_SAMPLES // 2)
-    deviations = timing_skew([pair[0] for pair in samples], [pair[1] for pair in samples], TONE_HZ)
-    report("skew_rms_ps", rms(deviations) * 1e12)
-    report("skew_max_ps", float(np.max(np.abs(deviations))) * 1e12)
+def wake_record(table, name, settle_rounds=SETTLE_TURNS):
+    """Wake-up of one run: its release, settled instant, steady state per channel, bias errors, headroom.
 
-
-def wake_run(path):
-    """Wake-up time of one run, the steady state of each channel, and bias errors at the first sample."""
-    table = read_table(path, ["time", "clk", "power_down", "vbp", "vbu"] + GATES + OUTPUTS + SOURCES)
+    Refuses a ring that leaves its release with any pulse but its own, and a run whose every channel does
+    not hold within the tolerance for settle_rounds samples after the settled one.
+    """
     vdd = float(np.max(table["power_down"]))
     releases = crossings(table["time"], table["power_down"], vdd / 2, "fall")
     if releases.size != 1:
-        raise MeasureError(f"{path.name}: power-down falls {releases.size} times, once expected")
+        raise MeasureError(f"{name}: power-down falls {releases.size} times, once expected")
     release = releases[0]
+    try:
+        check_release(table, release, vdd)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from error
     samples = channel_samples(table, first=release)
     steady = []
     for channel, (instants, values) in enumerate(samples):
-        if values.size < SETTLE_TURNS + 2:
-            raise MeasureError(f"{path.name}: channel {channel} took {values.size} samples after release")
-        tail = values[-SETTLE_TURNS:]
+        if values.size < STEADY_TURNS + 1:
+            raise MeasureError(f"{name}: channel {channel} took {values.size} samples after release")
+        tail = values[-STEADY_TURNS:]
         if np.ptp(tail) > STEADY_AGREEMENT:
-            raise MeasureError(f"{path.name}: channel {channel} still moves {np.ptp(tail) * 1e3:.2f} mV at the end")
+            raise MeasureError(f"{name}: channel {channel} still moves {np.ptp(tail) * 1e3:.2f} mV at the end")
         steady.append(float(np.mean(tail)))
     instants = np.concatenate([pair[0] for pair in samples])
     errors = np.concatenate([pair[1] - level for pair, level in zip(samples, steady)])
     settled = settled_from(instants, errors, WAKE_TOLERANCE)
-    if settled is None or settled > instants.max() - SETTLE_TURNS * TURN:
-        raise MeasureError(f"{path.name}: the samples never stay within {WAKE_TOLERANCE * 1e3:.0f} mV")
+    if settled is None or settled > instants.max() - settle_rounds * TURN:
+        raise MeasureError(f"{name}: the samples do not stay within {WAKE_TOLERANCE * 1e3:.0f} mV for "
+                           f"{settle_rounds} rounds")
     check_turns(table, instants.min())
     first = instants.min()
     index = np.searchsorted(table["time"], first)
@@ -123,26 +148,32 @@ def wake_run(path):
     vbu_error = abs(table["vbu"][index] - table["vbu"][-1])
     late = table["time"] >= settled
     headroom = min(table[name][late].min() for name in SOURCES)
-    return settled - release, steady, vbp_error, vbu_error, headroom
+    return {"wake": settled - release, "steady": steady, "vbp": vbp_error, "vbu": vbu_error, "vsd": headroom}
 
 
-def wake(folder):
-    results = {case: wake_run(folder / f"wake_{run}.txt") for run, case in WAKE_RUNS.items()}
-
-    # Both full scales must differ by the channel's gain, at either end code
+def wake_figures(results):
+    """Figures of the +FS and -FS runs; both full scales must differ by the channel's gain."""
     gains = []
     for channel in range(CHANNELS):
-        gain = (results["+FS"][1][channel] - results["-FS"][1][channel]) / FULL_SCALE
+        gain = (results["+FS"]["steady"][channel] - results["-FS"]["steady"][channel]) / FULL_SCALE
         if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
             raise MeasureError(f"channel {channel} at code {WAKE_CODES[channel]}: "
                                f"full scales differ by a gain of {gain:.3f}")
         gains.append(gain)
-
-    report("wake_ns", max(result[0] for result in results.values()) * 1e9)
-    report("vbp_error_mv", max(result[2] for result in results.values()) * 1e3)
-    report("vbu_error_mv", max(result[3] for result in results.values()) * 1e3)
-    report("vsd_min_mv", results["+FS"][4] * 1e3)
+    report("wake_ns", max(result["wake"] for result in results.values()) * 1e9)
+    report("vbp_error_mv", max(result["vbp"] for result in results.values()) * 1e3)
+    report("vbu_error_mv", max(result["vbu"] for result in results.values()) * 1e3)
+    report("vsd_min_mv", min(result["vsd"] for result in results.values()) * 1e3)
     report("gain_min", min(gains))
+
+
+def wake(folder):
+    results = {}
+    for run, case in WAKE_RUNS.items():
+        path = folder / f"wake_{run}.txt"
+        table = read_table(path, WAKE_COLUMNS)
+        results[case] = wake_record(table, path.name)
+    wake_figures(results)
 
 
 def bw(folder):
@@ -176,24 +207,45 @@ def bw(folder):
 
 def pd(folder):
     table = read_table(folder / "pd.txt", ["time", "idd"])
-    report("ipd_ua", time_average(table["time"], table["idd"], PD_SETTLE, table["time"][-1]) * 1e6)
+    turns = int((table["time"][-1] - PD_SETTLE) / (TURN / CHANNELS))
+    if turns < 1:
+        raise MeasureError(f"the record ends before {PD_SETTLE * 1e9:.0f} ns and a clock period")
+    stop = PD_SETTLE + turns * TURN / CHANNELS
+    report("ipd_ua", time_average(table["time"], table["idd"], PD_SETTLE, stop) * 1e6)
 
 
-BENCHES = {"whole": whole, "skew": skew, "wake": wake, "bw": bw, "pd": pd}
+BENCHES = {"whole": whole, "wake": wake, "bw": bw, "pd": pd}
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m eskewsampler.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+    arguments = list(argv[1:])
+    cycles = None
+    if "--cycles" in arguments:
+        at = arguments.index("--cycles")
+        try:
+            cycles = int(arguments[at + 1])
+        except (IndexError, ValueError):
+            cycles = 0
+        del arguments[at:at + 2]
+    usage = f"usage: python3 -m eskewsampler.post {{{','.join(BENCHES)}}} [FOLDER] [--cycles N]"
+    if len(arguments) not in (1, 2) or arguments[0] not in BENCHES:
+        print(usage, file=sys.stderr)
         return 2
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    bench = arguments[0]
+    if cycles is not None and (bench != "whole" or cycles <= 0 or cycles % 2 == 0):
+        print(f"--cycles takes an odd count of cycles, for whole only\n{usage}", file=sys.stderr)
+        return 2
+    folder = arguments[1] if len(arguments) == 2 else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]](Path(folder))
+        if cycles is not None:
+            whole(Path(folder), Tone(cycles, WHOLE_TONE.samples))
+        else:
+            BENCHES[bench](Path(folder))
     except MeasureError as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,10 +1,4 @@
-"""Production trim on the transistor circuit
-
-The tester is one ngspice session on the whole macro with its inputs shorted at common mode. It
-releases power-down at 5 ns and takes its first read after 50 ns. Each later read writes the new
-codes to the trim pins, as a tester does, runs the same transient on, and reads the last two rounds
-of samples taken after the codes settled. One transient keeps one mismatch draw across all reads.
-"""
+"""Production trim on the transistor circuit"""
 
 import os
 import subprocess
@@ -14,22 +8,28 @@ from pathlib import Path
 import numpy as np
 
 from .handrun import ROOT, log_errors
-from .measure import MeasureError, read_table
-from .record import CHANNELS, FIRST_SAMPLE, READ_DELAY, TURN, channel_samples
+from .measure import MeasureError, read_table, rms, timing_skew
+from .record import CHANNELS, FIRST_SAMPLE, READ_DELAY, TRIM_TONE, TURN, channel_samples
 from .trim import CODE_MAX, CODE_MIN, TesterError, TrimError, trim
 
 BITS = 7
 ROUNDS = 2
+READS = 4
 AGREEMENT = 0.05e-3
-SETTLE = 11e-9
 STOP = 2e-6
+TONE_AMPLITUDE = 0.125
+
+# A code change settles within 4.0 ns at tt (make trim-settle); the first sample used begins its
+# track phase 2 ns after that.
+SETTLE = 8e-9
+
 NEXT_READ = SETTLE + ROUNDS * TURN + READ_DELAY + 1e-9
 
 DECK = """* eskewsampler trim session
 .include {header}
 .include {netlist}
 .include {root}/spice/eskewsampler.spice
-.param tpd=5n pdop=1 vd=0 ain=0 fin=238.28125meg clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
+.param tpd=5n pdop=1 vd=0 ain={amplitude} fin={frequency} ttone={tone_start} clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
 .param {codes}
 .include {root}/benches/fixture.spice
 .save v(clkp) v(clkn) {saves}
@@ -40,6 +40,15 @@ DECK = """* eskewsampler trim session
 def first_read():
     """End of the first read: two rounds after the first usable sample, read out."""
     return FIRST_SAMPLE + ROUNDS * TURN + READ_DELAY + 1e-9
+
+
+def tone_start():
+    """The tone starts as the last read ends, with the trimmed codes written at the same instant."""
+    return first_read() + (READS - 1) * NEXT_READ
+
+
+def tone_end():
+    return tone_start() + SETTLE + TRIM_TONE.samples * TURN + READ_DELAY + 1e-9
 
 
 def gate_nodes():
@@ -112,7 +121,8 @@ class SpiceTester:
         for channel, gate in gate_nodes():
             saves += [f"v({gate})", f"v(outp{channel})", f"v(outn{channel})"]
         (self.folder / "session.sp").write_text(DECK.format(
-            header=self.header, netlist=self.netlist, root=ROOT, saves=" ".join(saves),
+            header=self.header, netlist=self.netlist, root=ROOT, saves=" ".join(saves), amplitude=TONE_AMPLITUDE,
+            frequency=f"{TRIM_TONE.hz:.10g}", tone_start=f"{tone_start():.6e}",
             codes=" ".join(f"code{channel}={code}" for channel, code in enumerate(self.codes))))
         self.session = Session(self.folder, self.startup)
         self.session.command("set norefvalue\nset wr_singlescale\nset wr_vecnames")
@@ -146,11 +156,7 @@ class SpiceTester:
             self.session.command("resume")
 
         # Take each channel's last two samples, which must agree
-        record = self.folder / f"read{self.round}.txt"
-        lets = [f"let s{channel} = v({gate})\nlet out{channel} = v(outp{channel}) - v(outn{channel})"
-                for channel, gate in gate_nodes()]
-        columns = " ".join(f"s{channel} out{channel}" for channel in range(CHANNELS))
-        self.session.command("let clk = v(clkp) - v(clkn)\n" + "\n".join(lets) + f"\nwrdata {record.name} clk {columns}")
+        record = self.write_record(f"read{self.round}.txt")
         try:
             samples = channel_samples(read_table(record, ["time", "clk"]), first=first)
         except MeasureError as error:
@@ -166,6 +172,34 @@ class SpiceTester:
             offsets.append(float(np.mean(values[-ROUNDS:])) * 1e3)
         return offsets
 
+    def write_record(self, name):
+        lets = [f"let s{channel} = v({gate})\nlet out{channel} = v(outp{channel}) - v(outn{channel})"
+                for channel, gate in gate_nodes()]
+        columns = " ".join(f"s{channel} out{channel}" for channel in range(CHANNELS))
+        self.session.command("let clk = v(clkp) - v(clkn)\n" + "\n".join(lets) + f"\nwrdata {name} clk {columns}")
+        return self.folder / name
+
+    def read_skew(self, codes):
+        """Write the trimmed codes, run the tone on and fit each channel's sine; returns deviations in s."""
+        if self.session is None or self.round != READS:
+            raise TesterError(f"the tone follows the {READS} reads, not read {self.round}")
+        if abs(self.stop - tone_start()) > 1e-12:
+            raise TesterError(f"the reads ended at {self.stop * 1e9:.2f} ns, not at the tone's "
+                              f"start {tone_start() * 1e9:.2f} ns")
+        self.set_codes(codes)
+        print(f"trim tone: codes {' '.join(map(str, self.codes))}", file=sys.stderr)
+        self.write_codes()
+        first = self.stop + SETTLE
+        self.stop = tone_end()
+        self.session.command(f"delete all\nstop when time > {self.stop:.4e}")
+        self.session.command("resume")
+        record = self.write_record("tone.txt")
+        try:
+            samples = channel_samples(read_table(record, ["time", "clk"]), first=first, count=TRIM_TONE.samples)
+            return timing_skew([pair[0] for pair in samples], [pair[1] for pair in samples], TRIM_TONE.hz)
+        except MeasureError as error:
+            raise TesterError(f"tone: {error}") from error
+
     def close(self):
         if self.session is not None:
             self.session.close()
@@ -180,6 +214,7 @@ def main():
     tester = SpiceTester(Path(folder) / "session", header, netlist)
     try:
         result = trim(tester)
+        deviations = tester.read_skew(result.codes)
     except (TesterError, TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -192,6 +227,9 @@ def main():
     print(f"lsb_min_mv = {min(abs(value) for value in result.lsb_mv):.4g}")
     print(f"lsb_max_mv = {max(abs(value) for value in result.lsb_mv):.4g}")
     print(f"range_min_mv = {63.5 * min(abs(value) for value in result.lsb_mv):.4g}")
+    print(f"trim skew (ps): {' '.join(f'{value * 1e12:+.3f}' for value in deviations)}", file=sys.stderr)
+    print(f"skew_rms_ps = {rms(deviations) * 1e12:.4g}")
+    print(f"skew_max_ps = {max(abs(value) for value in deviations) * 1e12:.4g}")
     return 0
 
 

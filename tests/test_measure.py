@@ -153,3 +153,75 @@ def test_step_bandwidth_needs_a_step_inside_the_record():
         measure.step_bandwidth(time, time, time, 0.9e-9, 0.5e-9)
     with pytest.raises(MeasureError, match="no step"):
         measure.step_bandwidth(time, 0 * time, time, 0.2e-9, 0.5e-9)
+
+
+def test_sixteen_samples_keep_harmonics_apart():
+    bins = measure.harmonic_bins(31, 16)
+    assert bins == [1, 2, 3, 4, 5, 6, 7, 8]
+    assert len(set(bins)) == 8
+    assert len(set(measure.harmonic_bins(30, 16))) < 8
+
+
+@pytest.mark.parametrize("hd3_db", [-40.0, -62.0])
+def test_sixteen_sample_spectrum_reads_back_hd3(hd3_db):
+    index = np.arange(16)
+    phase = 2 * math.pi * 31 * index / 16 + 0.7
+    samples = 0.2 * np.sin(phase) + 0.2 * 10 ** (hd3_db / 20) * np.sin(3 * phase + 0.4) + 0.05
+    assert measure.db(abs(measure.relative_h3(samples, 31))) == pytest.approx(hd3_db, abs=0.1)
+    assert measure.sfdr_db(samples, 1) == pytest.approx(-hd3_db, abs=0.1)
+    assert abs(measure.harmonic(samples, 31, 1)) == pytest.approx(0.2, rel=1e-9)
+
+
+def test_eight_sample_skew_fit_reads_back_a_delay():
+    frequency = 15 / 64e-9
+    delays = [0.7e-12, -0.3e-12, 0, 0, 0, 0, 0, -0.4e-12]
+    instants = [4e-9 + channel * 1e-9 + np.arange(8) * 8e-9 for channel in range(8)]
+    values = [0.22 * np.sin(2 * math.pi * frequency * (times + delay)) + 0.003 * channel
+              for channel, (times, delay) in enumerate(zip(instants, delays))]
+    deviations = measure.timing_skew(instants, values, frequency)
+    assert deviations == pytest.approx(delays, abs=0.05e-12)
+    assert measure.rms(deviations) * 1e12 == pytest.approx(math.sqrt((0.49 + 0.09 + 0.16) / 8), abs=0.01)
+
+
+def test_relative_h3_ignores_gain_and_delay():
+    index = np.arange(16)
+    phase = 2 * math.pi * 31 * index / 16
+    base = np.sin(phase) + 0.01 * np.sin(3 * phase)
+    shifted = 0.8 * (np.sin(phase + 0.3) + 0.01 * np.sin(3 * phase + 0.9))
+    assert measure.relative_h3(shifted, 31) == pytest.approx(measure.relative_h3(base, 31), abs=1e-12)
+
+
+def test_h3_terms_add_as_vectors():
+    index = np.arange(16)
+    phase = 2 * math.pi * 31 * index / 16
+
+    def node(h3, gain=1.0):
+        return gain * (np.sin(phase) + h3 * np.sin(3 * phase))
+
+    # the held node grows from 1e-3 to 3e-3, the follower takes away 1e-3
+    held, change, follower, total = measure.h3_terms(node(1e-3), node(3e-3, 1.05), node(2e-3, 0.9), 31)
+    assert held == pytest.approx(1e-3, rel=1e-6)
+    assert change == pytest.approx(2e-3, rel=1e-6)
+    assert follower == pytest.approx(1e-3, rel=1e-6)
+    assert total == pytest.approx(4e-3, rel=1e-6)
+
+    # two terms in antiphase still count both
+    held, change, follower, total = measure.h3_terms(node(2e-3), node(-2e-3), node(-2e-3), 31)
+    assert (held, change, follower) == pytest.approx((2e-3, 4e-3, 0.0), abs=1e-9)
+
+
+def test_h3_needs_a_fundamental():
+    with pytest.raises(MeasureError):
+        measure.relative_h3(np.zeros(16), 31)
+    with pytest.raises(MeasureError):
+        measure.harmonic(np.zeros(4), 31, 3)
+
+
+def test_window_change():
+    time = np.arange(0, 20e-9, 0.1e-9)
+    value = np.where(time > 15.5e-9, 1e-3, 0.0) + np.where(time > 2.2e-9, 4e-3, 0.0)
+    # the step at 2.2 ns lies before the window of the edge at 0, the one at 15.5 ns inside that of 10 ns
+    assert measure.window_change(time, value, [0.0, 10e-9], 5e-9, 6e-9) == pytest.approx(1e-3)
+    assert measure.window_change(time, value, [0.0], 5e-9, 6e-9) == pytest.approx(0.0)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.window_change(time, value, [15e-9], 5e-9, 6e-9)

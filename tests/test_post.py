@@ -5,14 +5,16 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from eskewsampler import post
+from eskewsampler import post, record
+from eskewsampler.measure import MeasureError
+from eskewsampler.record import FIRST_SAMPLE, WHOLE_TONE
 from synth import macro_record, write_table
 
 CASES = Path(__file__).parent / "cases"
 
 
-def figures(capsys, bench, folder):
-    status = post.main(["post", bench, str(folder)])
+def figures(capsys, bench, folder, *extra):
+    status = post.main(["post", bench, str(folder), *extra])
     out = capsys.readouterr()
     values = {}
     for line in out.out.splitlines():
@@ -28,7 +30,8 @@ def test_whole_figures_of_a_known_record(tmp_path, capsys):
     write_table(tmp_path / "whole.txt", table)
     status, values, _ = figures(capsys, "whole", tmp_path)
     assert status == 0
-    assert values["hold_error_mv"] == pytest.approx(3.0, abs=0.05)
+    # one sample of 128 pulls the common fit by its leverage, about 3/128
+    assert values["hold_error_mv"] == pytest.approx(3.0 * (1 - 3 / 128), abs=0.03)
     assert values["sfdr_db"] == pytest.approx(50.0, abs=0.3)
     assert values["gain"] == pytest.approx(0.9, rel=1e-3)
     assert values["power_mw"] == pytest.approx(6.0, rel=1e-6)
@@ -55,7 +58,7 @@ def test_whole_sees_a_dip_of_the_tracking_neighbour(tmp_path, capsys):
 
 
 def test_whole_refuses_a_short_record(tmp_path, capsys):
-    table, _ = macro_record(stop=200e-9)
+    table, _ = macro_record(stop=FIRST_SAMPLE + 120e-9)
     write_table(tmp_path / "whole.txt", table)
     status, values, err = figures(capsys, "whole", tmp_path)
     assert status == 1 and not values
@@ -74,26 +77,21 @@ def test_whole_needs_its_record(tmp_path, capsys):
     assert status == 1 and "cannot read" in err
 
 
-def test_skew_of_known_delays(tmp_path, capsys):
-    delays = [3e-12, -3e-12, 1e-12, -1e-12, 0, 0, 0, 0]
-    table, _ = macro_record(stop=186e-9, delays=delays)
-    write_table(tmp_path / "skew.txt", table)
-    status, values, _ = figures(capsys, "skew", tmp_path)
-    assert status == 0
-    assert values["skew_rms_ps"] == pytest.approx(math.sqrt(20 / 8), rel=1e-3)
-    assert values["skew_max_ps"] == pytest.approx(3.0, rel=1e-3)
+def wake_table(case, frozen=False, kick=20e-3, gain=0.9, runt=None, release=0, stop=80e-9):
+    """One wake run: power-down falls 0.8 ns before clock edge release (edge 0.24 ns into a period)."""
+    level = 0.25 if case == "+FS" else -0.25
+    offsets = [0.02 if code == 127 else -0.02 for code in post.WAKE_CODES]
+    table, edges = macro_record(stop=stop, release=release, level=level, gain=gain, kick=kick, tau=4e-9,
+                                offsets=offsets, frozen=frozen, runt=runt)
+    table["power_down"] = np.where(table["time"] < edges[release] - 0.8e-9, 1.2, 0.0)
+    table["vbp"] = np.full_like(table["time"], 0.7)
+    table["vbu"] = np.full_like(table["time"], 0.5)
+    return table, edges
 
 
-def wake_records(folder, frozen=False, kick=20e-3, gain=0.9):
-    release = 30.05e-9
+def wake_records(folder, release=13, **options):
     for run, case in post.WAKE_RUNS.items():
-        level = 0.25 if case == "+FS" else -0.25
-        offsets = [0.02 if code == 127 else -0.02 for code in post.WAKE_CODES]
-        table, _ = macro_record(stop=120e-9, release=40, level=level, gain=gain, kick=kick, tau=4e-9,
-                                offsets=offsets, frozen=frozen)
-        table["power_down"] = np.where(table["time"] < release, 1.2, 0.0)
-        table["vbp"] = np.full_like(table["time"], 0.7)
-        table["vbu"] = np.full_like(table["time"], 0.5)
+        table, _ = wake_table(case, release=release, **options)
         write_table(folder / f"wake_{run}.txt", table)
 
 
@@ -101,11 +99,10 @@ def test_wake_time_of_a_known_decay(tmp_path, capsys):
     wake_records(tmp_path)
     status, values, _ = figures(capsys, "wake", tmp_path)
     assert status == 0
-    # kick 20 mV, tau 4 ns: within 2 mV after 9.2 ns, first edge on or after that is the ring's 10th
-    first_edge = 0.24e-9 + 42e-9
-    settled_edge = 0.24e-9 + (40 + 10) * 1e-9
-    assert values["wake_ns"] == pytest.approx((settled_edge - 30.05e-9) * 1e9, abs=1e-3)
-    assert settled_edge > first_edge
+    # kick 20 mV, tau 4 ns: within 2 mV after 9.2 ns, so the first edge on or after that is the 10th
+    release = 0.24e-9 + 13e-9 - 0.8e-9
+    settled_edge = 0.24e-9 + (13 + 10) * 1e-9
+    assert values["wake_ns"] == pytest.approx((settled_edge - release) * 1e9, abs=0.02)
     assert values["gain_min"] == pytest.approx(0.9, rel=1e-6)
 
 
@@ -119,6 +116,32 @@ def test_wake_refuses_full_scales_that_do_not_differ(tmp_path, capsys):
     wake_records(tmp_path, gain=0.1)
     status, values, err = figures(capsys, "wake", tmp_path)
     assert status == 1 and "gain" in err
+
+
+@pytest.mark.parametrize("runt, message", [
+    ((0.4e-9, 0.3e-9), "runt"),        # cut short at release, as seen at ss_cold
+    ((0.5e-9, -0.5e-9), "runt"),       # a pulse before the ring's first edge
+    ((1.0e-9, 3.3e-9), "not the ring's"),  # a full extra pulse after channel 0's first track
+])
+def test_wake_refuses_a_pulse_that_is_not_the_rings(tmp_path, capsys, runt, message):
+    wake_records(tmp_path, runt=runt)
+    status, values, err = figures(capsys, "wake", tmp_path)
+    assert status == 1 and not values
+    assert message in err
+
+
+def test_wake_checks_channel_zeros_first_track(tmp_path):
+    table, edges = wake_table("+FS", release=13)
+    rise, fall = record.check_release(table, edges[13] - 0.8e-9, 1.2)
+    assert rise == pytest.approx(edges[14] + 150e-12, abs=30e-12)
+    assert fall - rise == pytest.approx(1e-9 - 60e-12, abs=30e-12)
+    assert rise - (edges[13] - 0.8e-9) == pytest.approx(1.8e-9 + 150e-12, abs=30e-12)
+
+
+def test_wake_needs_rounds_after_the_settled_sample(tmp_path):
+    table, _ = wake_table("+FS", release=13, stop=50e-9)
+    with pytest.raises(MeasureError, match="3 rounds"):
+        post.wake_record(table, "short")
 
 
 def bw_record(folder, levels, clock, pole=2e9, start=22e-9):
@@ -162,12 +185,84 @@ def test_bw_refuses_a_half_open_ring(tmp_path, capsys, levels, clock, message):
 
 
 def test_pd_current(tmp_path, capsys):
-    time = np.linspace(0, 60e-9, 601)
-    write_table(tmp_path / "pd.txt", {"time": time, "idd": np.where(time < 10e-9, 1e-3, 4e-6)})
+    time = np.linspace(0, 28.5e-9, 571)
+    idd = np.where(time < 10e-9, 1e-3, 4e-6) + np.where(time > 28.2e-9, 1e-3, 0.0)
+    write_table(tmp_path / "pd.txt", {"time": time, "idd": idd})
     status, values, _ = figures(capsys, "pd", tmp_path)
     assert status == 0
+    # whole clock periods from 20 ns: the step at 28.2 ns lies outside them
     assert values["ipd_ua"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_pd_refuses_a_record_that_ends_too_soon(tmp_path, capsys):
+    time = np.linspace(0, 20.5e-9, 206)
+    write_table(tmp_path / "pd.txt", {"time": time, "idd": np.full_like(time, 4e-6)})
+    status, values, err = figures(capsys, "pd", tmp_path)
+    assert status == 1 and not values
 
 
 def test_unknown_bench_is_refused(capsys):
     assert post.main(["post", "nothing", "."]) == 2
+
+
+def dbc_level(db):
+    return 10 ** (db / 20)
+
+
+@pytest.mark.parametrize("worst", [0, 7])
+def test_whole_prints_the_h3_terms_of_the_worst_channel(tmp_path, capsys, worst):
+    early = [dbc_level(-80)] * 8
+    read = [dbc_level(-80)] * 8
+    out = [dbc_level(-80)] * 8
+    # worst channel: -70 dBc held, grows to -60 dBc in phase, and the follower adds -66 dBc
+    early[worst] = dbc_level(-70)
+    read[worst] = dbc_level(-60)
+    out[worst] = dbc_level(-60) + dbc_level(-66)
+    other = 7 - worst
+    early[other] = dbc_level(-64)
+    table, _ = macro_record(held_early=early, held_read=read, harmonics=out)
+    write_table(tmp_path / "whole.txt", table)
+    status, values, _ = figures(capsys, "whole", tmp_path)
+    assert status == 0
+    assert values["h3_channel"] == worst
+    assert values["h3_held_dbc"] == pytest.approx(-70, abs=0.1)
+    assert values["h3_change_dbc"] == pytest.approx(20 * math.log10(dbc_level(-60) - dbc_level(-70)), abs=0.1)
+    assert values["h3_follower_dbc"] == pytest.approx(-66, abs=0.1)
+    total = dbc_level(-70) + (dbc_level(-60) - dbc_level(-70)) + dbc_level(-66)
+    assert values["h3_sum_dbc"] == pytest.approx(20 * math.log10(total), abs=0.1)
+    assert values[f"h3_held_dbc_ch{other}"] == pytest.approx(-64, abs=0.1)
+    assert values[f"h3_sum_dbc_ch{worst}"] == values["h3_sum_dbc"]
+    assert values["sfdr_db"] == pytest.approx(-20 * math.log10(dbc_level(-60) + dbc_level(-66)), abs=0.1)
+
+
+def first_used(channel, release=14):
+    """Count of channel's first sample at or after the first usable instant, in macro_record's ring."""
+    return math.ceil((FIRST_SAMPLE - 0.24e-9 - (release + 2 + channel) * 1e-9) / 8e-9 - 1e-9)
+
+
+@pytest.mark.parametrize("channel, sample", [(0, 0), (7, 15)])
+def test_whole_settle_sees_a_late_step(tmp_path, capsys, channel, sample):
+    steps = {(channel, first_used(channel) + sample): 0.7e-3, (3, first_used(3) + 4): -0.2e-3}
+    table, _ = macro_record(late=steps)
+    write_table(tmp_path / "whole.txt", table)
+    status, values, _ = figures(capsys, "whole", tmp_path)
+    assert status == 0
+    assert values["settle_mv"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_whole_settle_of_a_clean_record(tmp_path, capsys):
+    table, _ = macro_record()
+    write_table(tmp_path / "whole.txt", table)
+    _, values, _ = figures(capsys, "whole", tmp_path)
+    assert values["settle_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_whole_takes_another_tone(tmp_path, capsys):
+    tone = record.Tone(13, 16)
+    table, _ = macro_record(hz=tone.hz, harmonics=[dbc_level(-55)] * 8)
+    write_table(tmp_path / "whole.txt", table)
+    status, values, _ = figures(capsys, "whole", tmp_path, "--cycles", "13")
+    assert status == 0
+    assert values["sfdr_db"] == pytest.approx(55.0, abs=0.1)
+    assert post.main(["post", "whole", str(tmp_path), "--cycles", "12"]) == 2
+    assert post.main(["post", "bw", str(tmp_path), "--cycles", "13"]) == 2

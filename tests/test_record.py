@@ -11,19 +11,80 @@ from synth import macro_record
 BENCHES = Path(__file__).parent.parent / "benches"
 
 
-def test_tone_is_coherent():
-    assert record.TONE_HZ == pytest.approx(238.28125e6)
-    assert record.TONE_HZ * record.TONE_SAMPLES * record.TURN == pytest.approx(61)
+def test_tones_are_coherent():
+    assert record.WHOLE_TONE.hz == pytest.approx(242.1875e6)
+    assert record.TRIM_TONE.hz == pytest.approx(234.375e6)
+    assert record.WHOLE_TONE.hz * 16 * record.TURN == pytest.approx(31)
+    assert record.TRIM_TONE.hz * 8 * record.TURN == pytest.approx(15)
 
 
-@pytest.mark.parametrize("deck", ["whole.sp", "skew.sp", "wake.sp", "bw.sp", "pd.sp"])
-def test_decks_use_the_same_tone(deck):
-    text = (BENCHES / deck).read_text()
-    assert re.search(r"\bfin=238\.28125meg\b", text)
+def test_whole_deck_plays_its_tone():
+    text = (BENCHES / "whole.sp").read_text()
+    assert re.search(r"\bfin=242\.1875meg\b", text)
+    assert re.search(r"(?m)^\.tran 50p \{tfirst\+134n\}", text)
+
+
+def test_first_sample_lives_in_the_fixture(tmp_path):
+    assert record.FIRST_SAMPLE == record.fixture_parameter("tfirst")
+    assert 14e-9 < record.FIRST_SAMPLE < 60e-9
+    fixture = tmp_path / "fixture.spice"
+    fixture.write_text(".param tfirst=27n\n")
+    assert record.fixture_parameter("tfirst", fixture) == pytest.approx(27e-9)
+    fixture.write_text(".param tfirst=27n\n.param tfirst=30n\n")
+    with pytest.raises(MeasureError, match="2 times"):
+        record.fixture_parameter("tfirst", fixture)
+    fixture.write_text(".param tfirst=soon\n")
+    with pytest.raises(MeasureError, match="not a SPICE number"):
+        record.fixture_parameter("tfirst", fixture)
+    with pytest.raises(MeasureError, match="cannot read"):
+        record.fixture_parameter("tfirst", tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("text, value", [("30n", 30e-9), ("242.1875meg", 242.1875e6), ("0.5", 0.5),
+                                         ("2u", 2e-6), ("1e-9", 1e-9), ("80p", 80e-12), ("3ns", 3e-9)])
+def test_spice_numbers(text, value):
+    assert record.spice_number(text) == pytest.approx(value)
+
+
+def dc_samples(kick, tau, settle_edge=None, final=0.1):
+    """Eight channels of DC samples, each with its own kick that decays from 14 ns."""
+    samples = []
+    for channel in range(8):
+        instants = 16e-9 + channel * 1e-9 + np.arange(10) * 8e-9
+        values = final + kick[channel] * np.exp(-(instants - 14e-9) / tau)
+        samples.append((instants, values))
+    return samples
+
+
+@pytest.mark.parametrize("slow", [0, 7])
+def test_first_usable_sample_of_a_known_decay(slow):
+    kick = [0.2e-3] * 8
+    kick[slow] = 5e-3
+    first, own = record.first_usable(dc_samples(kick, 5e-9), 0.05e-3)
+    # 5 mV decays below 0.05 mV after 5 ns * ln(100) = 23.0 ns, so from the first sample after 37.0 ns
+    expected = {0: 40e-9, 7: 39e-9}[slow]
+    assert first == pytest.approx(expected)
+    assert own[slow] == pytest.approx(expected)
+    assert min(own) < first
+
+
+def test_first_usable_sample_of_a_negative_kick():
+    first, own = record.first_usable(dc_samples([-5e-3] * 8, 5e-9), 0.05e-3)
+    # channel 5 samples at 37.0 ns, just before the decay ends, and next at 45 ns
+    assert first == pytest.approx(45e-9)
+    assert own == pytest.approx([40e-9, 41e-9, 42e-9, 43e-9, 44e-9, 45e-9, 38e-9, 39e-9])
+
+
+def test_first_usable_sample_refuses_a_record_still_moving():
+    with pytest.raises(MeasureError, match="still moves"):
+        record.first_usable(dc_samples([50e-3] * 8, 20e-9), 0.05e-3)
+    with pytest.raises(MeasureError, match="samples"):
+        record.first_usable([(np.array([1e-9, 9e-9]), np.array([0.0, 0.0]))], 0.05e-3)
 
 
 def test_channel_samples_read_the_held_value():
-    table, edges = macro_record(stop=120e-9, level=0.1, gain=1.0, offsets=[0.001 * k for k in range(8)])
+    table, edges = macro_record(stop=record.FIRST_SAMPLE + 70e-9, level=0.1, gain=1.0,
+                                offsets=[0.001 * k for k in range(8)])
     samples = record.channel_samples(table)
     for channel, (instants, values) in enumerate(samples):
         assert instants[0] >= record.FIRST_SAMPLE
@@ -33,7 +94,7 @@ def test_channel_samples_read_the_held_value():
 
 
 def test_channel_samples_with_too_few():
-    table, _ = macro_record(stop=120e-9)
+    table, _ = macro_record(stop=record.FIRST_SAMPLE + 100e-9)
     with pytest.raises(MeasureError, match="needed"):
         record.channel_samples(table, count=16)
 

@@ -1,7 +1,10 @@
-* eskewsampler skew: coherent tone, 16 samples a channel
+* eskewsampler first usable sample: DC input at +FS from the release of power-down
 
-.param tpd=5n pdop=1 vd=0 ain=0.125 fin=238.28125meg clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
-.param code0=64 code1=64 code2=64 code3=64 code4=64 code5=64 code6=64 code7=64
+.param tpd=5n pdop=1 vd=0.25 ain=0 fin=242.1875meg ttone=0 clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
+* Channels 0 to 3 sit at mid code, as every bench's first read does. Channels 4 to 7 hold the ends of
+* the range, where a slow VBU would show most.
+.param code0=64 code1=64 code2=64 code3=64 code4=0 code5=127 code6=0 code7=127
+.param tstop=72n
 
 .include ../spice/eskewsampler.spice
 .include fixture.spice
@@ -12,7 +15,7 @@
 + v(xdut.xpair0.sa) v(xdut.xpair0.sb) v(xdut.xpair1.sa) v(xdut.xpair1.sb)
 + v(xdut.xpair2.sa) v(xdut.xpair2.sb) v(xdut.xpair3.sa) v(xdut.xpair3.sb)
 
-.tran 50p 186n
+.tran 50p {tstop}
 
 .control
 set num_threads=1
@@ -37,10 +40,12 @@ let out5 = v(outp5) - v(outn5)
 let out6 = v(outp6) - v(outn6)
 let out7 = v(outp7) - v(outn7)
 
-* write the record for the post script
+* write the record
 set wr_singlescale
 set wr_vecnames
-wrdata skew.txt clk s0 s1 s2 s3 s4 s5 s6 s7 out0 out1 out2 out3 out4 out5 out6 out7
+wrdata first_sample.txt clk s0 s1 s2 s3 s4 s5 s6 s7 out0 out1 out2 out3 out4 out5 out6 out7
+* CPU time of the run
+rusage
 .endc
 
 .end

@@ -1,0 +1,327 @@
+"""Measurements and sweeps outside the sign-off
+
+Run as `python3 -m eskewsampler.sweeps NAME [--jobs N] [--only CASE ...] [--stop NS]` with NAME one of
+first-sample, trim-settle, wake-phases or sfdr-sweep. Each run has its own folder under build/sweeps.
+"""
+
+import argparse
+import contextlib
+import io
+import math
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import handrun, post
+from .measure import MeasureError, read_table
+from .record import CHANNELS, FIRST_SAMPLE, TURN, WHOLE_TONE, Tone, channel_samples, first_usable
+
+BUILD = handrun.ROOT / "build/sweeps"
+RESULTS = handrun.ROOT / "doc/results"
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+TOLERANCE = 0.05e-3
+MID_CHANNELS = 4
+
+# The tight reference of the settings comparison. At the sign-off's trtol of 1 a DC held sample
+# wanders by up to 0.07 mV from one turn to the next, which hides a 0.05 mV bias error.
+TIGHT = "method=gear reltol=1e-4"
+
+# Release phases after a rising clock edge at the pins (0.24 ns into every period), clock common modes
+PHASES = [0.13e-9, 0.37e-9, 0.61e-9, 0.89e-9]
+CLOCK_MODES = [0.6, 0.8]
+CLOCK_EDGE = 0.24e-9
+PD_HALF = 25e-12
+
+# Odd cycle counts in 16 samples keep harmonics 2 to 8 in distinct bins
+SWEEP_CYCLES = [13, 19, 25, 31, 37, 43, 49, 55, 61]
+
+
+def cpu_seconds(log):
+    """ngspice's own user time from a run log (rusage)."""
+    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
+    return float(found[-1]) if found else math.nan
+
+
+def run_deck(folder, name, corner, params=None, stop=None, options=None):
+    """One deck at one corner in its own folder; returns the run's log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header, cells = handrun.prepare(folder, corner=corner, options=options)
+    deck = handrun.bench_deck(name, header, cells, params)
+    if stop is not None:
+        deck, count = re.subn(r"(?m)^\.tran (\S+) \S+", rf".tran \g<1> {stop}", deck)
+        if count != 1:
+            raise handrun.RunError(f"the deck {name} has no .tran line to shorten")
+    started = time.time()
+    print(f"{folder.name}: started", flush=True)
+    log = handrun.run(folder, deck, name, startup=folder)
+    print(f"{folder.name}: done in {time.time() - started:.0f} s", flush=True)
+    return log
+
+
+def post_figures(bench, folder, *extra):
+    """Figures that the post script prints for a run folder, or its refusal."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        status = post.main(["post", bench, str(folder), *extra])
+    figures = {}
+    for line in out.getvalue().splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name.strip()] = float(value)
+    return status, figures, err.getvalue().strip()
+
+
+def parallel(cases, work, jobs):
+    results = {}
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {case: pool.submit(work, case) for case in cases}
+        for case, future in futures.items():
+            try:
+                results[case] = future.result()
+            except (handrun.RunError, MeasureError, OSError) as error:
+                results[case] = error
+    return results
+
+
+def write_results(name, title, header, rows, notes):
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    path = RESULTS / f"{name}.rst"
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [title, "=" * len(title), "", *notes, "", rule,
+             "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
+    lines += [rule, ""]
+    path.write_text("\n".join(lines))
+    print(f"wrote {path.relative_to(handrun.ROOT)}")
+
+
+# First usable sample
+
+def first_sample(arguments):
+    corners = arguments.only or CORNERS
+
+    def work(corner):
+        folder = BUILD / "first-sample" / corner
+        if arguments.records:
+            log = (folder / "first_sample.log").read_text()
+        else:
+            log = run_deck(folder, "first_sample", corner, stop=arguments.stop, options=TIGHT)
+        table = read_table(folder / "first_sample.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
+        samples = channel_samples(table, first=0.0)
+        mid, _ = first_usable(samples[:MID_CHANNELS], TOLERANCE)
+        ends, _ = first_usable(samples[MID_CHANNELS:], TOLERANCE)
+        return mid, ends, cpu_seconds(log)
+
+    results = parallel(corners, work, arguments.jobs)
+    rows, late = [], False
+    for corner, result in results.items():
+        if isinstance(result, Exception):
+            rows.append([corner, "failed", str(result), ""])
+            late = True
+            continue
+        mid, ends, cpu = result
+        late |= mid > FIRST_SAMPLE
+        rows.append([corner, f"{mid * 1e9:.2f}", f"{ends * 1e9:.2f}", f"{cpu:.0f}"])
+        print(f"{corner}: first usable sample {mid * 1e9:.2f} ns at mid code, {ends * 1e9:.2f} ns at codes 0 and 127")
+    write_results("first-sample", "First usable sample", ["Corner", "Mid code (ns)", "Codes 0 and 127 (ns)",
+                  "CPU (s)"], rows,
+                  ["Written by `make first-sample` from benches/first_sample.sp (DC input at +FS, power-down released",
+                   f"at 5 ns, {TIGHT}). A sample is usable from the instant after which no channel's held sample",
+                   f"moves by {TOLERANCE * 1e3:.2f} mV or more from its final value. Channels 0 to 3 hold mid code, as",
+                   f"every bench's first read does, and 4 to 7 the ends of the range. The benches use {FIRST_SAMPLE * 1e9:.0f} ns."])
+    if late:
+        print(f"a corner failed or settled after the benches' first sample at {FIRST_SAMPLE * 1e9:.0f} ns")
+        return 1
+    return 0
+
+
+# Trim read settling
+
+def trim_settle(arguments):
+    from .trimbench import SpiceTester, SETTLE
+    corners = arguments.only or ["tt"]
+
+    def work(corner):
+        folder = BUILD / "trim-settle" / corner
+        header, cells = handrun.prepare(folder, corner=corner)
+        tester = SpiceTester(folder / "session", header, cells, startup=folder)
+        try:
+            tester.set_codes([64] * CHANNELS)
+            tester.read_offsets()
+            written = tester.stop
+            tester.set_codes(CODE_STEP)
+            tester.write_codes()
+            tester.stop = written + arguments.look * 1e-9
+            tester.session.command(f"delete all\nstop when time > {tester.stop:.4e}")
+            tester.session.command("resume")
+            record = tester.write_record("step.txt")
+        finally:
+            tester.close()
+        samples = channel_samples(read_table(record, ["time", "clk"]), first=written)
+        delays, errors = [], []
+        for instants, values in samples:
+            final = np.mean(values[-2:])
+            delays.extend(instants - written)
+            errors.extend(values - final)
+        order = np.argsort(delays)
+        delays, errors = np.array(delays)[order], np.abs(np.array(errors))[order]
+        outside = np.nonzero(errors >= TOLERANCE)[0]
+        needed = delays[outside[-1] + 1] if outside.size else delays[0]
+        return needed, delays, errors
+
+    results = parallel(corners, work, arguments.jobs)
+    rows = []
+    for corner, result in results.items():
+        if isinstance(result, Exception):
+            rows.append([corner, "failed", str(result)])
+            continue
+        needed, delays, errors = result
+        rows.append([corner, f"{needed * 1e9:.1f}", f"{SETTLE * 1e9:.1f}"])
+        for delay, error in zip(delays, errors):
+            print(f"{corner}: sample {delay * 1e9:5.1f} ns after the write, {error * 1e3:8.4f} mV from final")
+    write_results("trim-settle", "Trim read settling", ["Corner", "First settled sample after the write (ns)",
+                  "Trim bench's setting (ns)"], rows,
+                  ["Written by `make trim-settle`. After a mid-code read every code steps to 0 or 127 (the",
+                   f"largest change a read can see), and a sample is settled once no later one moves by {TOLERANCE * 1e3:.2f} mV",
+                   "or more from its channel's final value. The time counts from the code write to the sampling edge."])
+    return 0
+
+
+CODE_STEP = [0, 127] * (CHANNELS // 2)
+
+
+# Wake-up at four release phases
+
+def wake_phases(arguments):
+    from .wakebench import FULL_SCALE, wake_run
+    cases = [(corner, mode, phase) for corner in ("ss_cold", "ff_hot") for mode in CLOCK_MODES for phase in PHASES]
+    if arguments.only:
+        cases = [case for case in cases if f"{case[0]}:{case[1]}:{case[2] * 1e9:.2f}" in arguments.only]
+
+    def work(case):
+        corner, mode, phase = case
+        folder = BUILD / "wake-phases" / f"{corner}_{mode:.1f}_{phase * 1e9:.2f}"
+        header, cells = handrun.prepare(folder, corner=corner)
+        release = 5 * TURN / CHANNELS + CLOCK_EDGE + phase - PD_HALF
+        fixture = folder / "fixture.spice"
+        text = (handrun.ROOT / "benches/fixture.spice").read_text()
+        fixture.write_text(re.sub(r"\bvclkcm=\S+", f"vclkcm={mode}", text, count=1))
+        print(f"{folder.name}: started", flush=True)
+        result = wake_run(folder, "wake", header, cells, release, FULL_SCALE, fixture=fixture, startup=folder)
+        return result
+
+    results = parallel(cases, work, arguments.jobs)
+    rows = []
+    for (corner, mode, phase), result in results.items():
+        if isinstance(result, Exception):
+            rows.append([corner, f"{mode:.1f}", f"{phase * 1e9:.2f}", "refused", str(result)])
+        else:
+            rows.append([corner, f"{mode:.1f}", f"{phase * 1e9:.2f}", f"{result['wake'] * 1e9:.1f}", ""])
+    write_results("wake-phases", "Wake-up at four release phases", ["Corner", "Clock common mode (V)",
+                  "Release phase (ns)", "Wake-up (ns)", "Refusal"], rows,
+                  ["Written by `make wake-phases`: the wake bench's +FS run with power-down released at each phase",
+                   "after a rising clock edge, 0.3 V clock amplitude a side."])
+    return 0 if all(not isinstance(result, Exception) for result in results.values()) else 1
+
+
+# Single-channel SFDR over the tone's range
+
+def sfdr_sweep(arguments):
+    cases = [(corner, cycles) for corner in ("ss_cold", "ff_hot") for cycles in SWEEP_CYCLES]
+    if arguments.only:
+        cases = [case for case in cases if f"{case[0]}:{case[1]}" in arguments.only]
+
+    def work(case):
+        corner, cycles = case
+        folder = BUILD / "sfdr-sweep" / f"{corner}_{cycles}"
+        tone = Tone(cycles, WHOLE_TONE.samples)
+        log = run_deck(folder, "whole", corner, {"fin": f"{tone.hz:.10g}"}, stop=arguments.stop)
+        status, figures, refusal = post_figures("whole", folder, "--cycles", str(cycles))
+        return tone.hz, status, figures, refusal, cpu_seconds(log)
+
+    results = parallel(cases, work, arguments.jobs)
+    rows = []
+    for (corner, cycles), result in results.items():
+        hz = Tone(cycles, WHOLE_TONE.samples).hz
+        if isinstance(result, Exception):
+            rows.append([corner, f"{hz / 1e6:.1f}", "failed", "", "", "", "", str(result)])
+            continue
+        _, status, figures, refusal, _ = result
+        if status != 0:
+            rows.append([corner, f"{hz / 1e6:.1f}", "refused", "", "", "", "", refusal.replace("\n", " ")])
+            continue
+        rows.append([corner, f"{hz / 1e6:.1f}", f"{figures['sfdr_db']:.1f}"] +
+                    [f"{figures[f'h3_{term}_dbc']:.1f}" for term in post.H3_TERMS] + [""])
+    write_results("sfdr-sweep", "Single-channel SFDR over the input band", ["Corner", "Tone (MHz)", "SFDR (dB)",
+                  "H3 held (dBc)", "H3 change (dBc)", "H3 follower (dBc)", "H3 sum (dBc)", "Failure"], rows,
+                  ["Written by `make sfdr-sweep`: the whole bench with odd cycle counts in 16 samples a channel,",
+                   "worst channel by the sum of its H3 terms."])
+    return 0 if all(not isinstance(result, Exception) and result[1] == 0 for result in results.values()) else 1
+
+
+# Simulator settings against the tight reference
+
+SETTINGS = {"reference": TIGHT, "trtol 1": "trtol=1", "trtol 1, KLU": "trtol=1 klu"}
+
+
+def settings(arguments):
+    corner = (arguments.only or ["ss_cold"])[0]
+    stop = arguments.stop or "70n"
+
+    def work(name):
+        folder = BUILD / "settings" / f"{corner}_{name.replace(' ', '').replace(',', '_')}"
+        log = run_deck(folder, "whole", corner, stop=stop, options=SETTINGS[name])
+        table = read_table(folder / "whole.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
+        return channel_samples(table, first=0.0), cpu_seconds(log)
+
+    results = parallel(list(SETTINGS), work, arguments.jobs)
+    if isinstance(results["reference"], Exception):
+        print(f"the reference failed: {results['reference']}")
+        return 1
+    reference, _ = results["reference"]
+    rows = []
+    for name, result in results.items():
+        if isinstance(result, Exception):
+            rows.append([name, SETTINGS[name], "failed", "", str(result)])
+            continue
+        samples, cpu = result
+        errors = []
+        for (instants, values), (reference_instants, reference_values) in zip(samples, reference):
+            count = min(values.size, reference_values.size)
+            if np.any(np.abs(instants[:count] - reference_instants[:count]) > 1e-12):
+                raise MeasureError(f"{name}: the sampling edges differ from the reference's")
+            errors.extend(values[:count] - reference_values[:count])
+        errors = np.abs(np.array(errors))
+        rows.append([name, SETTINGS[name], f"{cpu:.0f}", f"{errors.max() * 1e3:.3f}", f"{errors.size}"])
+        print(f"{name}: {cpu:.0f} s, held samples within {errors.max() * 1e3:.3f} mV of the reference")
+    write_results(f"settings-{corner}", f"Simulator settings at {corner}", ["Settings", "Options", "CPU (s)",
+                  "Largest held-sample difference (mV)", "Samples"], rows,
+                  [f"Written by `python3 -m eskewsampler.sweeps settings --only {corner}`: the whole bench's tone to {stop}s,",
+                   "every held sample read 5.5 ns after its edge and compared with the reference run."])
+    return 0
+
+
+COMMANDS = {"settings": settings, "first-sample": first_sample, "trim-settle": trim_settle, "wake-phases": wake_phases,
+            "sfdr-sweep": sfdr_sweep}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m eskewsampler.sweeps")
+    parser.add_argument("name", choices=COMMANDS)
+    parser.add_argument("--jobs", type=int, default=3, help="runs at once (at most 4)")
+    parser.add_argument("--only", nargs="*", help="cases to run, as the table names them")
+    parser.add_argument("--stop", help="a shorter transient, to try the plumbing")
+    parser.add_argument("--records", action="store_true", help="first-sample: analyse the last runs again")
+    parser.add_argument("--look", type=float, default=40.0, help="trim-settle: ns run on after the code step")
+    arguments = parser.parse_args(argv[1:])
+    if not 1 <= arguments.jobs <= 4:
+        parser.error("--jobs takes 1 to 4")
+    return COMMANDS[arguments.name](arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
