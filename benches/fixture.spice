@@ -9,7 +9,7 @@
 
 * First usable sample after a release at 5 ns. From here on the bias moves no held sample by 0.05 mV
 * or more at any corner (make first-sample measures it again).
-.param tfirst=50n
+.param tfirst=28n
 
 * trim code to seven static bits, each through 10 kohm so that a code written mid-run has real edges
 .subckt trim_code B0 B1 B2 B3 B4 B5 B6 VSS code=64

@@ -139,24 +139,28 @@ def time_average(time, value, start, stop):
 
 
 def first_usable(samples, tolerance, tail=3):
-    """First instant from which no channel's DC sample moves by tolerance or more from its final value.
+    """First instant from which no DC sample of any channel moves by tolerance or more from its final value.
 
-    The final value is the mean of the last tail samples, which must agree within half the tolerance.
-    Returns the instant and each channel's own first settled instant.
+    The final value of a channel is the mean of its last tail samples, which must agree within half the
+    tolerance. Returns the instant, which follows the last unsettled sample of any channel, and each
+    channel's own first settled instant.
     """
-    own = []
-    for channel, (instants, values) in enumerate(samples):
+    instants, errors, own = [], [], []
+    for channel, (times, values) in enumerate(samples):
         values = np.asarray(values, dtype=float)
         if values.size < tail + 1:
             raise MeasureError(f"channel {channel} took {values.size} samples, more than {tail} needed")
         spread = np.ptp(values[-tail:])
         if spread > tolerance / 2:
             raise MeasureError(f"channel {channel} still moves {spread * 1e3:.3f} mV over its last {tail} samples")
-        settled = settled_from(instants, values - np.mean(values[-tail:]), tolerance)
-        if settled is None or settled > instants[-tail]:
+        error = values - np.mean(values[-tail:])
+        settled = settled_from(times, error, tolerance)
+        if settled is None or settled > times[-tail]:
             raise MeasureError(f"channel {channel} never stays within {tolerance * 1e3:.3f} mV of its final value")
         own.append(settled)
-    return max(own), own
+        instants.extend(times)
+        errors.extend(error)
+    return settled_from(instants, errors, tolerance), own
 
 
 def gate_pulses(time, gate, vdd, low=0.1, high=0.9):

@@ -26,9 +26,10 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 TOLERANCE = 0.05e-3
 MID_CHANNELS = 4
 
-# The tight reference of the settings comparison. At the sign-off's trtol of 1 a DC held sample
-# wanders by up to 0.07 mV from one turn to the next, which hides a 0.05 mV bias error.
-TIGHT = "method=gear reltol=1e-4"
+# The tight reference. At the sign-off's settings a DC held sample wanders by up to 0.1 mV from one
+# turn to the next at ss_cold and ff_hot, which hides a 0.05 mV bias error. Gear at reltol 1e-4 wandered
+# as much at tt and ff_hot and stopped with a timestep too small at ss_cold.
+TIGHT = "trtol=1 reltol=1e-4"
 
 # Release phases after a rising clock edge at the pins (0.24 ns into every period), clock common modes
 PHASES = [0.13e-9, 0.37e-9, 0.61e-9, 0.89e-9]
@@ -60,6 +61,30 @@ def run_deck(folder, name, corner, params=None, stop=None, options=None):
     log = handrun.run(folder, deck, name, startup=folder)
     print(f"{folder.name}: done in {time.time() - started:.0f} s", flush=True)
     return log
+
+
+def run_from_operating_point(folder, name, corner, stop, options):
+    """A deck at tight settings, started from the operating point found at the sign-off's own.
+
+    At ss_cold the operating point itself fails at reltol 1e-4 (timestep too small at node iref), so
+    it is found first at the configuration's settings, written out, and given to the transient as
+    initial conditions.
+    """
+    operating = folder / "operating_point"
+    operating.mkdir(parents=True, exist_ok=True)
+    header, cells = handrun.prepare(operating, corner=corner)
+    deck = handrun.bench_deck(name, header, cells)
+    deck = re.sub(r"(?s)^\.tran .*?\.endc", "", deck, flags=re.M)
+    deck = deck.replace("\n.end", "\n.control\nop\nwrnodev operating_point.ic\n.endc\n.end")
+    print(f"{folder.name}: operating point at the configuration's settings", flush=True)
+    handrun.run(operating, deck, "operating_point", startup=operating)
+    header, cells = handrun.prepare(folder, corner=corner, options=options)
+    deck = handrun.bench_deck(name, header, cells)
+    deck, count = re.subn(r"(?m)^\.tran (\S+) \S+", rf".include {operating / 'operating_point.ic'}\n.tran \g<1> {stop} uic", deck)
+    if count != 1:
+        raise handrun.RunError(f"the deck {name} has no .tran line")
+    print(f"{folder.name}: started", flush=True)
+    return handrun.run(folder, deck, name, startup=folder)
 
 
 def post_figures(bench, folder, *extra):
@@ -265,7 +290,8 @@ def sfdr_sweep(arguments):
 
 # Simulator settings against the tight reference
 
-SETTINGS = {"reference": TIGHT, "trtol 1": "trtol=1", "trtol 1, KLU": "trtol=1 klu"}
+SETTINGS = {"reference": TIGHT, "trtol 1": "trtol=1", "trtol 1, KLU": "trtol=1 klu",
+            "trtol 1, reltol 3e-4, KLU": "trtol=1 reltol=3e-4 klu"}
 
 
 def settings(arguments):
@@ -273,12 +299,18 @@ def settings(arguments):
     stop = arguments.stop or "70n"
 
     def work(name):
-        folder = BUILD / "settings" / f"{corner}_{name.replace(' ', '').replace(',', '_')}"
-        log = run_deck(folder, "whole", corner, stop=stop, options=SETTINGS[name])
+        folder = BUILD / "settings" / f"{corner}_{re.sub(r'[^a-z0-9]+', '_', name.lower())}"
+        if arguments.records and (folder / "whole.txt").exists():
+            log = (folder / "whole.log").read_text()
+        elif name == "reference":
+            log = run_from_operating_point(folder, "whole", corner, stop, SETTINGS[name])
+        else:
+            log = run_deck(folder, "whole", corner, stop=stop, options=SETTINGS[name])
         table = read_table(folder / "whole.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
         return channel_samples(table, first=0.0), cpu_seconds(log)
 
-    results = parallel(list(SETTINGS), work, arguments.jobs)
+    names = ["reference"] + [name for name in SETTINGS if name in (arguments.settings or SETTINGS) and name != "reference"]
+    results = parallel(names, work, arguments.jobs)
     if isinstance(results["reference"], Exception):
         print(f"the reference failed: {results['reference']}")
         return 1
@@ -315,7 +347,8 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=3, help="runs at once (at most 4)")
     parser.add_argument("--only", nargs="*", help="cases to run, as the table names them")
     parser.add_argument("--stop", help="a shorter transient, to try the plumbing")
-    parser.add_argument("--records", action="store_true", help="first-sample: analyse the last runs again")
+    parser.add_argument("--settings", nargs="*", help="settings: candidates to compare with the reference")
+    parser.add_argument("--records", action="store_true", help="first-sample: analyse the last runs again; settings: keep runs already made")
     parser.add_argument("--look", type=float, default=40.0, help="trim-settle: ns run on after the code step")
     arguments = parser.parse_args(argv[1:])
     if not 1 <= arguments.jobs <= 4:

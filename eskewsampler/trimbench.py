@@ -19,11 +19,20 @@ AGREEMENT = 0.05e-3
 STOP = 2e-6
 TONE_AMPLITUDE = 0.125
 
-# A code change settles within 4.0 ns at tt (make trim-settle); the first sample used begins its
-# track phase 2 ns after that.
-SETTLE = 8e-9
+# A step of every code from 64 to 0 or 127 moves no sample whose edge lies 8.7 ns or more after the
+# write by 0.05 mV, and none from 9.7 ns on by 0.01 mV (make trim-settle, tt). A read takes its
+# samples from 10 ns after the write.
+SETTLE = 10e-9
 
-NEXT_READ = SETTLE + ROUNDS * TURN + READ_DELAY + 1e-9
+# The neighbour read and the tone follow a step of one code at most, which settles 64 times closer,
+# so they start 3 ns after the write. That also leaves the tone a whole track phase before the
+# first sample. A larger step there is refused.
+SETTLE_ONE_CODE = 3e-9
+
+# Read out the last sample a little after its read time
+READ_OUT = READ_DELAY + 0.2e-9
+
+READ_SETTLE = {2: SETTLE, 3: SETTLE, 4: SETTLE_ONE_CODE}
 
 DECK = """* eskewsampler trim session
 .include {header}
@@ -37,18 +46,24 @@ DECK = """* eskewsampler trim session
 """
 
 
+def read_end(read):
+    """End of a read: two rounds after the first usable sample or the settling of its codes, read out."""
+    if read == 1:
+        return FIRST_SAMPLE + ROUNDS * TURN + READ_OUT
+    return read_end(read - 1) + READ_SETTLE[read] + ROUNDS * TURN + READ_OUT
+
+
 def first_read():
-    """End of the first read: two rounds after the first usable sample, read out."""
-    return FIRST_SAMPLE + ROUNDS * TURN + READ_DELAY + 1e-9
+    return read_end(1)
 
 
 def tone_start():
     """The tone starts as the last read ends, with the trimmed codes written at the same instant."""
-    return first_read() + (READS - 1) * NEXT_READ
+    return read_end(READS)
 
 
 def tone_end():
-    return tone_start() + SETTLE + TRIM_TONE.samples * TURN + READ_DELAY + 1e-9
+    return tone_start() + SETTLE_ONE_CODE + TRIM_TONE.samples * TURN + READ_OUT
 
 
 def gate_nodes():
@@ -107,6 +122,7 @@ class SpiceTester:
         self.startup = startup
         self.session = None
         self.codes = None
+        self.written = None
         self.round = 0
         self.stop = 0.0
 
@@ -125,9 +141,15 @@ class SpiceTester:
             frequency=f"{TRIM_TONE.hz:.10g}", tone_start=f"{tone_start():.6e}",
             codes=" ".join(f"code{channel}={code}" for channel, code in enumerate(self.codes))))
         self.session = Session(self.folder, self.startup)
+        self.written = list(self.codes)
         self.session.command("set norefvalue\nset wr_singlescale\nset wr_vecnames")
 
-    def write_codes(self):
+    def write_codes(self, settle=SETTLE):
+        step = max(abs(new - old) for new, old in zip(self.codes, self.written))
+        if settle < SETTLE and step > 1:
+            raise TesterError(f"a step of {step} codes is written with {settle * 1e9:.0f} ns to settle, "
+                              f"which holds for one code only")
+        self.written = list(self.codes)
         lines = []
         for channel, code in enumerate(self.codes):
             for bit in range(BITS):
@@ -149,9 +171,9 @@ class SpiceTester:
             self.session.command(f"stop when time > {self.stop:.4e}")
             self.session.command(f"tran 50p {STOP:.4e}")
         else:
-            self.write_codes()
-            first = self.stop + SETTLE
-            self.stop += NEXT_READ
+            self.write_codes(READ_SETTLE[self.round])
+            first = self.stop + READ_SETTLE[self.round]
+            self.stop = read_end(self.round)
             self.session.command(f"delete all\nstop when time > {self.stop:.4e}")
             self.session.command("resume")
 
@@ -188,8 +210,8 @@ class SpiceTester:
                               f"start {tone_start() * 1e9:.2f} ns")
         self.set_codes(codes)
         print(f"trim tone: codes {' '.join(map(str, self.codes))}", file=sys.stderr)
-        self.write_codes()
-        first = self.stop + SETTLE
+        self.write_codes(SETTLE_ONE_CODE)
+        first = self.stop + SETTLE_ONE_CODE
         self.stop = tone_end()
         self.session.command(f"delete all\nstop when time > {self.stop:.4e}")
         self.session.command("resume")

@@ -13,7 +13,7 @@ from .trimbench import STOP, Session
 
 FULL_SCALE = 0.25
 
-# +FS is released 0.76 ns after a rising clock edge, -FS 0.26 ns after one
+# Power-down crosses half the supply 0.79 ns after a rising clock edge for +FS, 0.29 ns after one for -FS
 RELEASES = {"+FS": 5.0e-9, "-FS": 5.5e-9}
 
 # The ring starts 8 edges after the release, so the first look comes 3 turns after it

@@ -61,17 +61,18 @@ def test_first_usable_sample_of_a_known_decay(slow):
     kick = [0.2e-3] * 8
     kick[slow] = 5e-3
     first, own = record.first_usable(dc_samples(kick, 5e-9), 0.05e-3)
-    # 5 mV decays below 0.05 mV after 5 ns * ln(100) = 23.0 ns, so from the first sample after 37.0 ns
-    expected = {0: 40e-9, 7: 39e-9}[slow]
-    assert first == pytest.approx(expected)
-    assert own[slow] == pytest.approx(expected)
-    assert min(own) < first
+    # 5 mV decays below 0.05 mV after 5 ns * ln(100) = 23.0 ns, at 37.0 ns. The slow channel's last
+    # sample before that sets the first usable instant: the next sample of any channel.
+    last_unsettled = {0: 32e-9, 7: 31e-9}[slow]
+    assert first == pytest.approx(last_unsettled + 1e-9)
+    assert own[slow] == pytest.approx(last_unsettled + 8e-9)
+    assert own[slow] > first
 
 
 def test_first_usable_sample_of_a_negative_kick():
     first, own = record.first_usable(dc_samples([-5e-3] * 8, 5e-9), 0.05e-3)
-    # channel 5 samples at 37.0 ns, just before the decay ends, and next at 45 ns
-    assert first == pytest.approx(45e-9)
+    # channel 5 samples at 37.0 ns, just before the decay ends, and channel 6 next at 38 ns
+    assert first == pytest.approx(38e-9)
     assert own == pytest.approx([40e-9, 41e-9, 42e-9, 43e-9, 44e-9, 45e-9, 38e-9, 39e-9])
 
 

@@ -2,7 +2,11 @@ import math
 
 import pytest
 
+from eskewsampler import trimbench
+from eskewsampler.measure import rms, timing_skew
+from eskewsampler.record import FIRST_SAMPLE, TRIM_TONE, channel_samples
 from eskewsampler.trim import CODE_MAX, CODE_MIN, TrimError, trim
+from synth import macro_record
 from eskewsampler import trim as trimming
 
 
@@ -89,3 +93,39 @@ def test_garbled_tester_data_raises(garble, message):
 def test_a_channel_that_does_not_move_raises():
     with pytest.raises(TrimError, match="channel 2"):
         trim(SimulatedTester(OFFSETS, [0.33, 0.33, 0.0, 0.33, 0.33, 0.33, 0.33, 0.33]))
+
+
+def test_trim_bench_reads_a_known_skew_from_its_tone_record():
+    delays = [1.0e-12, -1.0e-12, 0.5e-12, 0, 0, 0, 0, -0.5e-12]
+    start = 150e-9
+    table, _ = macro_record(stop=start + 80e-9, hz=TRIM_TONE.hz, delays=delays, offsets=[0.002] * 8)
+    samples = channel_samples(table, first=start, count=TRIM_TONE.samples)
+    deviations = timing_skew([pair[0] for pair in samples], [pair[1] for pair in samples], TRIM_TONE.hz)
+    mean = sum(delays) / 8
+    assert deviations == pytest.approx([delay - mean for delay in delays], abs=0.05e-12)
+    assert rms(deviations) == pytest.approx(math.sqrt(sum((d - mean) ** 2 for d in delays) / 8), abs=0.01e-12)
+
+    # the tone starts as the fourth read ends, and the record holds its eight samples a channel
+    assert trimbench.tone_start() == pytest.approx(trimbench.read_end(4))
+    assert trimbench.tone_end() - trimbench.tone_start() >= trimbench.SETTLE_ONE_CODE + 8 * 8e-9 + 5.5e-9
+
+
+def test_trim_reads_wait_for_their_codes():
+    ends = [trimbench.read_end(read) for read in (1, 2, 3, 4)]
+    assert ends[0] == pytest.approx(FIRST_SAMPLE + 16e-9 + 5.7e-9)
+    assert ends[1] - ends[0] == pytest.approx(10e-9 + 16e-9 + 5.7e-9)
+    assert ends[3] - ends[2] == pytest.approx(3e-9 + 16e-9 + 5.7e-9)
+
+
+@pytest.mark.parametrize("step, refused", [(1, False), (2, True), (-3, True)])
+def test_a_short_settle_takes_one_code_only(tmp_path, step, refused):
+    tester = trimbench.SpiceTester(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    tester.written = [64] * 8
+    tester.set_codes([64] * 7 + [64 + step])
+    if refused:
+        with pytest.raises(trimbench.TesterError, match="one code only"):
+            tester.write_codes(trimbench.SETTLE_ONE_CODE)
+    else:
+        tester.session = type("Recorder", (), {"command": lambda self, text: None})()
+        tester.write_codes(trimbench.SETTLE_ONE_CODE)
+        assert tester.written == [64] * 7 + [65]
