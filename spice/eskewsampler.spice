@@ -1,6 +1,5 @@
 * eskewsampler: 8-way interleaved track and hold
 
-.include esk_pair.spice
 .include esk_rstsync.spice
 .include esk_feed.spice
 
