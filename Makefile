@@ -47,13 +47,14 @@ block-%: netlist
 
 # Drawn core: the Magic script places the kit's PCells and draws the wires
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CORE_LEAVES := build/netlist/esk_drv.spice build/netlist/esk_sf.spice build/netlist/esk_tdac.spice
+CORE_NETLIST ?= build/netlist
+CORE_LEAVES := $(CORE_NETLIST)/esk_drv.spice $(CORE_NETLIST)/esk_sf.spice $(CORE_NETLIST)/esk_tdac.spice
 
 layout: build/layout/esk_pair.gds
 
 build/layout/esk_pair.gds: layout/esk_pair.tcl layout/pcell.py $(CORE_LEAVES) spice/esk_ch.spice spice/esk_pair.spice
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/esk_pair.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	ESK_NETLIST=$(CORE_NETLIST) magic -dnull -noconsole -rcfile $(MAGICRC) layout/esk_pair.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
@@ -71,6 +72,9 @@ core: layout core-netlist
 layout-picture: build/layout/esk_pair.gds
 	$(PYTHON_EXE) layout/picture.py build/layout/esk_pair.gds doc/esk_pair_layout.png
 
-# Capacitance of each feed's halves to channels A and B, from a flat extraction of the core cut at its entries
-layout-feeds: build/layout/esk_pair.gds
+# Capacitance of each feed's halves to channels A and B, from a flat extraction of the core cut at its
+# entries, then of each channel's P and N halves, from the flat extraction that LVS matches
+layout-feeds: build/layout/esk_pair.gds build/core/esk_pair.spice
 	$(PYTHON_EXE) layout/feeds.py build/layout/esk_pair.gds build/layout/feeds
+	signoff extract signoff/core.toml esk_pair
+	python3 layout/halves.py build/extracted/esk_pair.spice

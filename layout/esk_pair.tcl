@@ -1,7 +1,16 @@
 # esk_pair layout
 
 set root [file normalize [file dirname [info script]]/..]
-set build $root/build/layout
+
+# Netlist and output folders, the project's unless the environment names others
+proc folder {variable default} {
+    if {[info exists ::env($variable)] && $::env($variable) ne ""} { return [file normalize $::env($variable)] }
+    return $default
+}
+set leaves [folder ESK_NETLIST $root/build/netlist]
+set levels [folder ESK_SPICE $root/spice]
+set build [folder ESK_LAYOUT $root/build/layout]
+puts "layout: leaves from $leaves, levels from $levels, output in $build"
 set pcells $build/pcells
 file mkdir $pcells
 
@@ -95,10 +104,10 @@ proc flatten {name prefix mapping} {
     return $devices
 }
 
-set sources(esk_pair) $root/spice/esk_pair.spice
-set sources(esk_ch) $root/spice/esk_ch.spice
+set sources(esk_pair) $levels/esk_pair.spice
+set sources(esk_ch) $levels/esk_ch.spice
 foreach leaf {esk_drv esk_sf esk_tdac} {
-    set sources($leaf) $root/build/netlist/$leaf.spice
+    set sources($leaf) $leaves/$leaf.spice
     if {![file exists $sources($leaf)]} { error "no netlist $sources($leaf); run make netlist" }
 }
 
@@ -217,11 +226,22 @@ proc dummy {name beside net} {
 }
 
 # Rows of the slice, bottom to top: {kind {group ...}}; a group is {well bulk flip names}
+set stage {D_XMBN D_XMBRN D_XMBP D_XMBRP}
 set driver_n {}
 set driver_p {}
+set stage_n {}
+set stage_p {}
 foreach dev $slice_devices {
-    if {![string match D_* [lindex $dev 0]]} continue
-    if {[lindex $dev 1] eq "sg13_lv_nmos"} { lappend driver_n [lindex $dev 0] } else { lappend driver_p [lindex $dev 0] }
+    set name [lindex $dev 0]
+    if {![string match D_* $name]} continue
+    set nmos [expr {[lindex $dev 1] eq "sg13_lv_nmos"}]
+    if {[string toupper $name] in $stage} {
+        if {$nmos} { lappend stage_n $name } else { lappend stage_p $name }
+    } elseif {$nmos} {
+        lappend driver_n $name
+    } else {
+        lappend driver_p $name
+    }
 }
 set placed {}
 proc take {names} {
@@ -230,14 +250,13 @@ proc take {names} {
     return $names
 }
 set plan {}
-lappend plan [list sub VSS 0 [take $driver_n]]
-lappend plan [list nwell VDD 0 [take $driver_p]]
-lappend plan [list sub VSS 0 [take {XCP XMSP}] sub VSS 1 [take {XMSN XCN}]]
-lappend plan [list nwell SP 0 [list [dummy DUMMY_SFP XSFP_XMSF SP] {*}[take XSFP_XMSF]] \
-    nwell SN 1 [list {*}[take XSFN_XMSF] [dummy DUMMY_SFN XSFN_XMSF SN]]]
-lappend plan [list nwell VDD 0 [list [dummy DUMMY_CSP XSFP_XMCS VDD] {*}[take XSFP_XMCS]] \
-    nwell VDD 1 [list {*}[take XSFN_XMCS] [dummy DUMMY_CSN XSFN_XMCS VDD]]]
-lappend plan [list sub VSS 0 [take {XSFP_XMPD XSFP_XRS}] sub VSS 1 [take {XSFN_XRS XSFN_XMPD}]]
+lappend plan [list sub VSS 0 [take $driver_n] sub VSS 0 [take $stage_n]]
+lappend plan [list nwell VDD 0 [take $driver_p] nwell VDD 0 [take $stage_p]]
+lappend plan [list mirror [list sub VSS [take {XCP XMSP}] {}] [list sub VSS [take {XMSN XCN}] {}]]
+lappend plan [list mirror [list nwell SP [take XSFP_XMSF] {XSFP_XMSF SP}] [list nwell SN [take XSFN_XMSF] {XSFN_XMSF SN}]]
+lappend plan [list mirror [list nwell VDD [take XSFP_XMCS] {XSFP_XMCS VDD}] [list nwell VDD [take XSFN_XMCS] {XSFN_XMCS VDD}]]
+lappend plan [list mirror [list sub VSS [take {XSFP_XMPD XSFP_XRS}] {}] [list sub VSS [take {XSFN_XRS XSFN_XMPD}] {}]]
+lappend plan [list mirror [list sub VSS [take XDAC_XMENP] {}] [list sub VSS [take XDAC_XMENN] {}]]
 set dac_switches {}
 set dac_units {}
 set dac_p {}
@@ -266,9 +285,96 @@ if {[llength $others_p]} {
     lappend plan [list nwell VDD 0 $others_p]
 }
 
+# PCell of a chunk and its width
+proc sized {dev kind spec flip} {
+    lassign [pcell $kind $spec $flip] key listing
+    lassign [bounds [concat [shapes_on $listing 1] [shapes_on $listing 5] [shapes_on $listing 67]]] bx1 - bx2 -
+    return [list $key $listing [expr {$bx2 - $bx1}]]
+}
+
+# Lay members left to right from x: {dev kind spec} becomes {dev kind key listing x}
+proc lay {members x flip} {
+    set placed {}
+    set previous ""
+    foreach member $members {
+        lassign $member dev kind spec
+        if {$previous ne ""} {
+            set x [expr {$x + ($kind eq "cmim" || $previous eq "cmim" ? 1.5 : $::chunk_gap)}]
+        }
+        set previous $kind
+        lassign [sized $dev $kind $spec $flip] key listing width
+        lappend placed [list $dev $kind $key $listing $x]
+        set x [expr {$x + $width}]
+    }
+    return [list $placed $x]
+}
+
+# Chunks of the named devices, each {dev kind spec}
+proc members_of {names flip limit} {
+    set members {}
+    foreach name $names {
+        set dev [device $name]
+        set kind [string map {sg13_lv_nmos nmos sg13_lv_pmos pmos cap_cmim cmim} [lindex $dev 1]]
+        foreach chunk [chunks $dev $flip $limit] { lappend members [list $dev $kind [lindex $chunk 0]] }
+    }
+    return $members
+}
+
+# A mirrored row: the N half is the P half's mirror image, chunk for chunk. Long halves wrap onto
+# new rows together, and every row gets its own dummies at both ends.
+set dummy_count 0
+proc mirrored_rows {left right} {
+    global row_width chunk_gap group_gap dummy_count
+    lassign $left p_well p_bulk p_names p_dummy
+    lassign $right n_well n_bulk n_names n_dummy
+    set half [expr {$row_width / 2.0 - 1.0}]
+    set p_members [members_of $p_names 0 $half]
+    set n_members [lreverse [members_of [lreverse $n_names] 1 $half]]
+    if {[llength $p_members] != [llength $n_members]} { error "the halves of $p_names and $n_names differ" }
+
+    # split the P half into lines that fit half a row, with room for a dummy
+    set lines {}
+    set line {}
+    set width 0.0
+    set room [expr {$half - ([llength $p_dummy] ? 2.0 : 0.0)}]
+    foreach member $p_members {
+        lassign $member dev kind spec
+        set size [lindex [sized $dev $kind $spec 0] 2]
+        if {[llength $line] && $width + $chunk_gap + $size > $room} {
+            lappend lines $line
+            set line {}
+            set width 0.0
+        }
+        set width [expr {$width + ([llength $line] ? $chunk_gap : 0.0) + $size}]
+        lappend line [llength $lines]
+    }
+    lappend lines $line
+    set rows {}
+    set index 0
+    foreach line $lines {
+        set count [llength $line]
+        set p_line [lrange $p_members $index [expr {$index + $count - 1}]]
+        set n_line [lrange $n_members end-[expr {$index + $count - 1}] end-$index]
+        incr index $count
+        if {[llength $p_dummy]} {
+            incr dummy_count
+            set p_line [concat [members_of [list [dummy DUMMY_${dummy_count}P {*}$p_dummy]] 0 $half] $p_line]
+            lappend n_line {*}[members_of [list [dummy DUMMY_${dummy_count}N {*}$n_dummy]] 1 $half]
+        }
+        lassign [lay $p_line 0.0 0] p_placed x
+        lassign [lay $n_line [expr {$x + $chunk_gap + $group_gap}] 1] n_placed -
+        lappend rows [list [list $p_well $p_bulk 0 $p_placed] [list $n_well $n_bulk 1 $n_placed]]
+    }
+    return $rows
+}
+
 # Place a row's groups left to right, wrapping long groups onto new rows
 set rows {}
 foreach entry $plan {
+    if {[lindex $entry 0] eq "mirror"} {
+        lappend rows {*}[mirrored_rows [lindex $entry 1] [lindex $entry 2]]
+        continue
+    }
     set row {}
     set x 0.0
     foreach {well bulk flip names} $entry {
@@ -318,6 +424,9 @@ foreach row $rows {
     lappend guarded [expr {"XMSP" in $names}]
 }
 puts "layout: [llength $rows] rows"
+foreach row $rows {
+    puts "layout: row [lmap group $row {lmap member [lindex $group 3] {lindex $member 0 0}}]"
+}
 
 # Slice width from the widest row, with room for the guard ring
 proc member_end {member} {
@@ -331,26 +440,69 @@ foreach row $rows {
         foreach member [lindex $group 3] { set widest [expr {max($widest, [member_end $member])}] }
     }
 }
-set slice_right [expr {$widest + 1.5}]
-set pitch [expr {$slice_right + $slice_gap}]
 
-# Centre the mirrored rows between the INP and INN columns, so that both halves see the same feed
+# Move a group's members right by a distance
+proc shifted {group distance} {
+    lset group 3 [lmap member [lindex $group 3] {lset member 4 [expr {[lindex $member 4] + $distance}]}]
+    return $group
+}
+
+# The channel's axis lies where the widest mirrored row centres itself, on the 5 nm grid
+set axis [expr {$widest / 2.0}]
+set centres {}
 for {set k 0} {$k < [llength $rows]} {incr k} {
     set row [lindex $rows $k]
     if {[llength $row] != 2 || ![lindex $row 1 2]} continue
     set left_end [tcl::mathfunc::max {*}[lmap member [lindex $row 0 3] {member_end $member}]]
     set right_start [tcl::mathfunc::min {*}[lmap member [lindex $row 1 3] {lindex $member 4}]]
-    set row_end [tcl::mathfunc::max {*}[lmap member [lindex $row 1 3] {member_end $member}]]
-    set shift [expr {$pitch / 2.0 - 3.2 - ($left_end + $right_start) / 2.0}]
-    set shift [expr {max(0.0, min($shift, $widest - $row_end))}]
-    set moved {}
-    foreach group $row {
-        lset group 3 [lmap member [lindex $group 3] {lset member 4 [expr {[lindex $member 4] + $shift}]}]
-        lappend moved $group
-    }
-    lset rows $k $moved
+    dict set centres $k [expr {($left_end + $right_start) / 2.0}]
+    set axis [expr {max($axis, [dict get $centres $k])}]
+}
+set axis [q $axis]
+
+# Centre every mirrored row on the axis, so that both halves see the same feed and columns
+dict for {k centre} $centres {
+    set shift [expr {$axis - $centre}]
+    lset rows $k [lmap group [lindex $rows $k] {shifted $group $shift}]
     puts "layout: mirrored row $k moved by [q $shift] um"
 }
+
+# Centre the driver's output stage on the axis under the switches, so that the S wire is short.
+# The driver's other devices part around it, the later ones moving past it.
+set gap [expr {$chunk_gap + $group_gap}]
+for {set k 0} {$k < 2} {incr k} {
+    set row [lindex $rows $k]
+    if {[llength $row] != 2 || [string toupper [lindex $row 1 3 0 0 0]] ni $stage} continue
+    lassign $row others group
+    set first [tcl::mathfunc::min {*}[lmap member [lindex $group 3] {lindex $member 4}]]
+    set last [tcl::mathfunc::max {*}[lmap member [lindex $group 3] {member_end $member}]]
+    set start [expr {max(0.0, $axis - ($last - $first) / 2.0)}]
+    set end [expr {$start + $last - $first}]
+    set left {}
+    set right {}
+    foreach member [lindex $others 3] {
+        if {![llength $right] && [member_end $member] <= $start - $gap} { lappend left $member } else { lappend right $member }
+    }
+    set moved [list [shifted $group [expr {$start - $first}]]]
+    if {[llength $left]} { set moved [linsert $moved 0 [lreplace $others 3 3 $left]] }
+    if {[llength $right]} {
+        set shift [expr {$end + $gap - [lindex $right 0 4]}]
+        lappend moved [shifted [lreplace $others 3 3 $right] $shift]
+    }
+    lset rows $k $moved
+    puts "layout: output stage of row $k at x = [q $start] um, [llength $right] driver chunks after it"
+}
+
+# Slice width once every row is in place
+set widest 0.0
+foreach row $rows {
+    foreach group $row {
+        foreach member [lindex $group 3] { set widest [expr {max($widest, [member_end $member])}] }
+    }
+}
+set slice_right [expr {max($widest + 1.5, 2.0 * $axis + 2.0)}]
+set pitch [expr {$slice_right + $slice_gap}]
+puts "layout: channel axis at x = $axis um"
 
 # Cell of one slice
 load esk_pair_slice -force
@@ -381,7 +533,8 @@ foreach row $rows {
 }
 
 # Nets of the P and N halves, in pairs
-set mirrored {HP HN SP SN OUTP OUTN XSFP_drain XSFN_drain}
+set mirrored {INP INN HP HN SP SN OUTP OUTN XSFP_drain XSFN_drain}
+set thick {OUTP OUTN}
 
 # Put each P net's track next to its N partner's
 proc pair_order {nets} {
@@ -431,8 +584,23 @@ for {set k 0} {$k <= [llength $rows]} {incr k} {
     set ty [expr {$y + 0.5}]
     set up_nets [pair_order $up_nets]
     set down_nets [pair_order $down_nets]
-    foreach net $up_nets { lappend tracks [list $net $ty up]; set ty [expr {$ty + $track_pitch}] }
-    foreach net $down_nets { lappend tracks [list $net $ty down]; set ty [expr {$ty + $track_pitch}] }
+    foreach direction {up down} {
+        set shared {}
+        foreach net [set ${direction}_nets] {
+            # a P net and its N partner share one track, split at the axis, with free tracks on either side
+            set index [lsearch -exact $mirrored $net]
+            set partner [expr {$index >= 0 ? [lindex $mirrored [expr {$index ^ 1}]] : ""}]
+            if {$partner ne "" && [dict exists $shared $partner]} {
+                lappend tracks [list $net [dict get $shared $partner] $direction]
+                continue
+            }
+            if {$partner ne "" && [llength $tracks]} { set ty [expr {$ty + $track_pitch}] }
+            lappend tracks [list $net $ty $direction]
+            dict set shared $net $ty
+            set ty [expr {$ty + $track_pitch}]
+            if {$partner ne ""} { set ty [expr {$ty + $track_pitch}] }
+        }
+    }
     lappend channels $tracks
     set y [expr {$ty + 1.2}]
     if {$k < [llength $rows]} {
@@ -628,21 +796,27 @@ if {$max_x > $slice_right - 0.5} { error "the slice's rows reach past its edge" 
 # Feed columns sit so that the pair's feeds meet on its centre line
 set feed_nets {INP INN CK CKB}
 set columns {}
-set index 0
-foreach net $feed_nets {
-    set x [expr {$pitch / 2.0 - 3.5 + $index * 0.6}]
+foreach net $feed_nets offset {-1.2 1.2 -2.4 2.4} {
+    set x [expr {$axis + $offset}]
     dict set columns $net $x
     set ys [dict get $net_tracks $net]
     lappend occupied [list $x 0.0 [tcl::mathfunc::max {*}$ys]]
-    incr index
+}
+
+# The switch gate's column runs up the axis between the input feeds, so that both switches see the same wire
+proc place_axis {net} {
+    global columns occupied axis
+    dict set columns $net $axis
+    lappend occupied [list $axis {*}[column_span $net] 1.0]
 }
 
 # Other columns go as near the middle of their pins as a free place allows
-proc free {x lo hi} {
+proc free {x lo hi {clear 0.5}} {
     global occupied
     foreach taken $occupied {
-        lassign $taken ox olo ohi
-        if {abs($x - $ox) < 0.5 && $lo < $ohi + 0.5 && $olo < $hi + 0.5} { return 0 }
+        lassign $taken ox olo ohi oclear
+        if {$oclear eq ""} { set oclear 0.5 }
+        if {abs($x - $ox) < max($clear, $oclear) - 1e-6 && $lo < $ohi + 0.5 && $olo < $hi + 0.5} { return 0 }
     }
     return 1
 }
@@ -654,9 +828,14 @@ proc column_span {net} {
     return [list $lo $hi]
 }
 
-# The P and N halves' nets take columns mirrored about the channel's axis
-set axis [expr {$pitch / 2.0 - 3.2}]
-dict for {net ys} $net_tracks {
+place_axis S
+set twins {}
+
+# The P and N halves' nets take columns mirrored about the channel's axis, first and with room on either side
+set order [concat [lmap net $mirrored {expr {[dict exists $net_tracks $net] ? $net : [continue]}}] VSS VDD]
+foreach net [dict keys $net_tracks] { if {$net ni $order} { lappend order $net } }
+foreach net $order {
+    set ys [dict get $net_tracks $net]
     if {$net in $feed_nets || [dict exists $columns $net]} continue
     if {[llength $ys] < 2 && $net ni $external} continue
     lassign [column_span $net] lo hi
@@ -665,29 +844,40 @@ dict for {net ys} $net_tracks {
     if {$index >= 0} {
         set partner [lindex $mirrored [expr {$index ^ 1}]]
         lassign [column_span $partner] partner_lo partner_hi
+    } elseif {$net in {VDD VSS}} {
+        # supplies take a twin column on the mirror image, so that the halves cross the same supply wires
+        set partner $net
+        lassign [list $lo $hi] partner_lo partner_hi
     }
     set xs [lsort -real [dict get $net_xs $net]]
     set want [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch) * $column_pitch}]
+    set clear [expr {$partner in [list "" $net] ? 0.5 : $net in $thick ? 2.0 : 3.0}]
+    set side [expr {$want < $axis ? -1.0 : 1.0}]
     set found ""
     for {set step 0} {$step < 400 && $found eq ""} {incr step} {
         foreach x [list [expr {$want + $step * $column_pitch}] [expr {$want - $step * $column_pitch}]] {
-            if {$found ne "" || $x <= -1.0 || $x >= $slice_right || ![free $x $lo $hi]} continue
+            if {$found ne "" || $x <= -1.0 || $x >= $slice_right || ![free $x $lo $hi $clear]} continue
             if {$partner eq ""} {
                 set found $x
                 continue
             }
+            # a half's column stays on its own side of the axis, so that its track does not reach the other half
+            if {$partner ne $net && ($x - $axis) * $side < $clear} continue
             set image [expr {2.0 * $axis - $x}]
-            if {abs($image - $x) >= 0.5 && $image > -1.0 && $image < $slice_right && [free $image $partner_lo $partner_hi]} {
+            if {abs($image - $x) >= 2.0 * $clear && $image > -1.0 && $image < $slice_right && [free $image $partner_lo $partner_hi $clear]} {
                 set found $x
             }
         }
     }
     if {$found eq ""} { error "no room for the column of $net" }
     dict set columns $net $found
-    lappend occupied [list $found $lo $hi]
-    if {$partner ne ""} {
+    lappend occupied [list $found $lo $hi $clear]
+    if {$partner eq $net} {
+        dict set twins $net [expr {2.0 * $axis - $found}]
+        lappend occupied [list [expr {2.0 * $axis - $found}] $lo $hi $clear]
+    } elseif {$partner ne ""} {
         dict set columns $partner [expr {2.0 * $axis - $found}]
-        lappend occupied [list [expr {2.0 * $axis - $found}] $partner_lo $partner_hi]
+        lappend occupied [list [expr {2.0 * $axis - $found}] $partner_lo $partner_hi $clear]
     }
 }
 set slice_width $pitch
@@ -716,10 +906,13 @@ dict for {key span} $spans {
     lassign $key channel ty net
     lassign $span a b
     if {[dict exists $columns $net]} {
-        set cx [dict get $columns $net]
-        set a [expr {min($a, $cx)}]
-        set b [expr {max($b, $cx)}]
-        rect via3 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$ty + 0.1}]
+        set cxs [list [dict get $columns $net]]
+        if {[dict exists $twins $net]} { lappend cxs [dict get $twins $net] }
+        foreach cx $cxs {
+            set a [expr {min($a, $cx)}]
+            set b [expr {max($b, $cx)}]
+            rect via3 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$ty + 0.1}]
+        }
         if {![dict exists $column_span $net]} { dict set column_span $net [list $ty $ty] }
         lassign [dict get $column_span $net] lo hi
         dict set column_span $net [list [expr {min($lo, $ty)}] [expr {max($hi, $ty)}]]
@@ -732,8 +925,21 @@ dict for {net span} $column_span {
     lassign $span lo hi
     if {$net in $feed_nets} { set lo 0.0 } elseif {$net in $external} { set hi $slice_top }
     if {$net eq "VSS"} { set lo 0.0 }
-    set cx [dict get $columns $net]
-    rect metal4 [expr {$cx - 0.105}] [expr {$lo - 0.145}] [expr {$cx + 0.105}] [expr {$hi + 0.145}]
+    set cxs [list [dict get $columns $net]]
+    if {[dict exists $twins $net]} { lappend cxs [dict get $twins $net] }
+    if {$net in $thick} {
+        # outputs climb to TopMetal1 at their track and leave on it, clear of the DAC's wires below
+        set cx [lindex $cxs 0]
+        rect metal4 [expr {$cx - 0.21}] [expr {$lo - 0.36}] [expr {$cx + 0.21}] [expr {$lo + 0.36}]
+        rect via4 [expr {$cx - 0.1}] [expr {$lo - 0.1}] [expr {$cx + 0.1}] [expr {$lo + 0.1}]
+        rect metal5 [expr {$cx - 0.36}] [expr {$lo - 0.36}] [expr {$cx + 0.36}] [expr {$lo + 0.36}]
+        rect via5 [expr {$cx - 0.31}] [expr {$lo - 0.31}] [expr {$cx + 0.31}] [expr {$lo + 0.31}]
+        rect metal6 [expr {$cx - 0.82}] [expr {$lo - 0.63}] [expr {$cx + 0.82}] $slice_top
+        continue
+    }
+    foreach cx $cxs {
+        rect metal4 [expr {$cx - 0.105}] [expr {$lo - 0.145}] [expr {$cx + 0.105}] [expr {$hi + 0.145}]
+    }
 }
 puts "layout: slice [q $slice_width] x [q $slice_top] um, [dict size $columns] columns"
 
@@ -760,6 +966,7 @@ foreach slice {a b} offset [list 0.0 $slice_width] {
     }
 }
 set feed_y -3.0
+set shields {-1.5}
 set line_y [expr {$slice_top + 1.0}]
 set lines {}
 set singles {}
@@ -773,7 +980,8 @@ foreach net [concat $feed_nets [dict keys $taps]] {
     }
     if {$net in $feed_nets} {
         set y $feed_y
-        set feed_y [expr {$feed_y - ($net eq "INN" ? 1.2 : $track_pitch)}]
+        if {$net ne [lindex $feed_nets end]} { lappend shields [expr {$y - 1.2}] }
+        set feed_y [expr {$feed_y - 2.4}]
         set from 0.0
     } else {
         set y $line_y
@@ -791,14 +999,18 @@ foreach net [concat $feed_nets [dict keys $taps]] {
 }
 set edge [expr {$feed_y + $track_pitch - 0.5}]
 
-# Shield the feeds from the slices with a VSS line centred on the entries, so that both halves see the same
-set centre [expr {$pitch - 3.5 + 0.9}]
-set shield_y -1.5
-rect metal3 [expr {$centre - $pitch + 1.0}] [expr {$shield_y - 0.3}] [expr {$centre + $pitch - 1.0}] [expr {$shield_y + 0.3}]
+# Shield the feeds from the slices and from each other with VSS lines centred on the entries, so that
+# both halves of a feed see the same neighbours
+set centre [expr {$axis + $pitch / 2.0}]
+foreach shield_y $shields {
+    rect metal3 [expr {$centre - $pitch + 1.0}] [expr {$shield_y - 0.3}] [expr {$centre + $pitch - 1.0}] [expr {$shield_y + 0.3}]
+}
 foreach offset [list 0.0 $slice_width] {
     set x [expr {$offset + [dict get $columns VSS]}]
-    rect metal4 [expr {$x - 0.105}] [expr {$shield_y - 0.145}] [expr {$x + 0.105}] 0.0
-    rect via3 [expr {$x - 0.1}] [expr {$shield_y - 0.1}] [expr {$x + 0.1}] [expr {$shield_y + 0.1}]
+    rect metal4 [expr {$x - 0.105}] [expr {[lindex $shields end] - 0.145}] [expr {$x + 0.105}] 0.0
+    foreach shield_y $shields {
+        rect via3 [expr {$x - 0.1}] [expr {$shield_y - 0.1}] [expr {$x + 0.1}] [expr {$shield_y + 0.1}]
+    }
 }
 set top_edge [expr {$line_y + 1.0}]
 
@@ -817,7 +1029,14 @@ dict for {net line} $lines {
 }
 
 # Nets of one column leave at the top edge
+set thick_ports [lmap slice {a b} {lmap port $thick {dict get $slice_map($slice) $port}}]
 dict for {net x} $singles {
+    if {$net in [concat {*}$thick_ports]} {
+        rect metal6 [expr {$x - 0.82}] $slice_top [expr {$x + 0.82}] $top_edge
+        box [q [expr {$x - 0.82}]]um [q [expr {$top_edge - 1.64}]]um [q [expr {$x + 0.82}]]um [q $top_edge]um
+        label $net c metal6
+        continue
+    }
     rect metal4 [expr {$x - 0.105}] $slice_top [expr {$x + 0.105}] $top_edge
     box [q [expr {$x - 0.105}]]um [q [expr {$top_edge - 0.3}]]um [q [expr {$x + 0.105}]]um [q $top_edge]um
     label $net c metal4
@@ -838,7 +1057,7 @@ foreach net $pair_ports {
     set found [expr {[dict exists $lines $net] || [dict exists $singles $net]}]
     if {!$found} { error "port $net is not drawn" }
 }
-puts "layout: pair pitch [q $slice_width] um, feeds enter at x = [q [expr {$pitch - 3.5}]] to [q [expr {$pitch - 1.7}]] um"
+puts "layout: pair pitch [q $slice_width] um, feeds enter at x = [q [expr {$axis + $pitch / 2.0 - 2.4}]] to [q [expr {$axis + $pitch / 2.0 + 2.4}]] um"
 
 # Write the GDS
 select top cell
