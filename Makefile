@@ -54,6 +54,7 @@ layout: build/layout/esk_pair.gds
 
 build/layout/esk_pair.gds: layout/esk_pair.tcl layout/pcell.py $(CORE_LEAVES) spice/esk_ch.spice spice/esk_pair.spice
 	@mkdir -p $(@D)
+	@rm -f $@
 	ESK_NETLIST=$(CORE_NETLIST) magic -dnull -noconsole -rcfile $(MAGICRC) layout/esk_pair.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }

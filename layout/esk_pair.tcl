@@ -779,8 +779,9 @@ for {set k 0} {$k < [llength $rows]} {incr k} {
 }
 
 # Nets with more than one track, or that leave the slice, get a Metal4 column
+# Only ports that leave the pair run their columns to the slice's top edge
 set external {}
-foreach {port net} $slice_map(a) { lappend external $port }
+foreach {port net} $slice_map(a) { if {$net in $pair_ports} { lappend external $port } }
 set net_tracks {}
 set net_xs {}
 set occupied {}
@@ -935,6 +936,15 @@ dict for {net span} $column_span {
         rect metal5 [expr {$cx - 0.36}] [expr {$lo - 0.36}] [expr {$cx + 0.36}] [expr {$lo + 0.36}]
         rect via5 [expr {$cx - 0.31}] [expr {$lo - 0.31}] [expr {$cx + 0.31}] [expr {$lo + 0.31}]
         rect metal6 [expr {$cx - 0.82}] [expr {$lo - 0.63}] [expr {$cx + 0.82}] $slice_top
+
+        # Metal5 under the output ties to the VSS column on its own side, so that the DAC's wires below
+        # do not load one output more than the other
+        set ground [lindex [lsort -real -index 0 [lmap x [list [dict get $columns VSS] [dict get $twins VSS]] {
+            expr {($x - $axis) * ($cx - $axis) > 0 ? [list [expr {abs($x - $cx)}] $x] : [continue]}}]] 0 1]
+        rect metal5 [expr {$cx - 1.2}] [expr {$lo + 1.0}] [expr {$cx + 1.2}] $slice_top
+        set strap [expr {$slice_top - 1.0}]
+        rect metal5 [expr {min($cx, $ground) - 0.21}] [expr {$strap - 0.21}] [expr {max($cx, $ground) + 0.21}] [expr {$strap + 0.21}]
+        rect via4 [expr {$ground - 0.1}] [expr {$strap - 0.1}] [expr {$ground + 0.1}] [expr {$strap + 0.1}]
         continue
     }
     foreach cx $cxs {
