@@ -47,22 +47,25 @@ block-%: netlist
 
 # Drawn core: the Magic script places the kit's PCells and draws the wires
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+# Netlist folders of the core: the leaves from xschem and the SPICE levels (CORE_NETLIST=... CORE_SPICE=... to draw others)
 CORE_NETLIST ?= build/netlist
+CORE_SPICE ?= spice
 CORE_LEAVES := $(CORE_NETLIST)/esk_drv.spice $(CORE_NETLIST)/esk_sf.spice $(CORE_NETLIST)/esk_tdac.spice
+CORE_LEVELS := $(CORE_SPICE)/esk_ch.spice $(CORE_SPICE)/esk_pair.spice
 
 layout: build/layout/esk_pair.gds
 
-build/layout/esk_pair.gds: layout/esk_pair.tcl layout/pcell.py $(CORE_LEAVES) spice/esk_ch.spice spice/esk_pair.spice
+build/layout/esk_pair.gds: layout/esk_pair.tcl layout/pcell.py $(CORE_LEAVES) $(CORE_LEVELS)
 	@mkdir -p $(@D)
 	@rm -f $@
-	ESK_NETLIST=$(CORE_NETLIST) magic -dnull -noconsole -rcfile $(MAGICRC) layout/esk_pair.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	ESK_NETLIST=$(CORE_NETLIST) ESK_SPICE=$(CORE_SPICE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/esk_pair.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # Schematic of the core for LVS: the leaf netlists and the SPICE levels, without their includes
 core-netlist: build/core/esk_pair.spice
 
-build/core/esk_pair.spice: $(CORE_LEAVES) spice/esk_ch.spice spice/esk_pair.spice
+build/core/esk_pair.spice: $(CORE_LEAVES) $(CORE_LEVELS)
 	@mkdir -p $(@D)
 	for file in $^; do grep -v '^\.include' $$file; echo; done > $@
 
