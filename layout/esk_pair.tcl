@@ -584,6 +584,10 @@ for {set k 0} {$k <= [llength $rows]} {incr k} {
     set ty [expr {$y + 0.5}]
     set up_nets [pair_order $up_nets]
     set down_nets [pair_order $down_nets]
+
+    # put the switch gate's track next to the row that it serves, so that its stubs and column are short
+    if {"S" in $up_nets} { set up_nets [linsert [lsearch -all -inline -not -exact $up_nets S] 0 S] }
+    if {"S" in $down_nets} { set down_nets [concat [lsearch -all -inline -not -exact $down_nets S] S] }
     foreach direction {up down} {
         set shared {}
         foreach net [set ${direction}_nets] {

@@ -22,7 +22,7 @@ The layout mirrored the devices of each half but not the wiring around them.
 - Columns of unrelated nets (EN, VBU, TPREV, CLRA) ran 0.29 um beside the paired columns over most of the slice's height, on one side only.
 - OUTP and OUTN left the slice on Metal4 columns through the DAC's rows, which are not symmetric.
 - The DAC's enable switches XMENP and XMENN sat among the DAC's other switches.
-- S is a port of the slice, so its column ran to the slice's top edge like the pair's ports, although it does not leave the pair. The driver's output stage sat at the far end of the driver rows, and the S column ran 0.29 um from a VSS column.
+- S is a port of the slice, so its column ran to the slice's top edge like the pair's ports, although it does not leave the pair. The driver's output stage sat at the far end of the driver rows, its S track lay at the far side of its routing channel behind 4.5 um stubs, and the S column ran 0.29 um from a VSS column.
 
 ## Fix
 
@@ -33,9 +33,9 @@ The script now builds the channel about one axis, placed where the widest mirror
 - VDD and VSS take a twin column at the mirror image of their own.
 - OUTP and OUTN climb to TopMetal1 at their track and leave the slice on it, over a Metal5 strip tied to the VSS column on their own side. Without that strip the outputs differed by 3 % whenever the DAC grew, because the TopMetal1 columns still saw the DAC's wires below.
 - XMENP and XMENN form a mirrored row of their own above the resistors.
-- The driver's output stage is centred on the axis under the switches, the S column runs up the axis between INP and INN at 1.2 um, and no other column comes within 1 um of it. Only slice ports that are pair ports run to the top edge.
+- The driver's output stage is centred on the axis under the switches, the S column runs up the axis between INP and INN at 1.2 um, and no other column comes within 1 um of it. Each S track lies next to the row that it serves, and only slice ports that are pair ports run to the top edge.
 
-The halves now agree within 1.1 %, and S carries 24.4 fF of wire. The same holds with the follower and its current source at twice their width and fingers and a larger DAC.
+The halves now agree within 1.1 %, and S carries 17.7 fF of wire. The same holds with the follower and its current source at twice their width and fingers and a larger DAC.
 
 ## Run that covers it
 
