@@ -346,7 +346,7 @@ proc mirrored_rows {left right} {
             set width 0.0
         }
         set width [expr {$width + ([llength $line] ? $chunk_gap : 0.0) + $size}]
-        lappend line [llength $lines]
+        lappend line $member
     }
     lappend lines $line
     set rows {}
