@@ -87,5 +87,5 @@ layout-picture: build/layout/esk_pair.gds
 # entries, then of each channel's P and N halves, from the flat extraction that LVS matches
 layout-feeds: build/layout/esk_pair.gds build/core/esk_pair.spice
 	$(PYTHON_EXE) layout/feeds.py build/layout/esk_pair.gds build/layout/feeds
-	signoff extract signoff/core.toml esk_pair
+	signoff extract layout/extract.toml esk_pair
 	python3 layout/halves.py build/extracted/esk_pair.spice
