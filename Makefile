@@ -39,8 +39,19 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 blocks: netlist $(addprefix block-,$(BLOCK_BENCHES))
 
+# Pass CORNER=ss_cold or CORNER=ff_hot to run a block testbench at that corner instead of tt.
+CORNER ?= tt
+CORNER_SED_tt :=
+CORNER_SED_ss_cold := -e 's/mos_tt/mos_ss/; s/cap_typ/cap_wcs/; s/res_typ/res_wcs/' \
+  -e 's/^\.temp 27/.temp -40/; s/^\(\.param v\{0,1\}supply *= *\)1\.2/\11.08/'
+CORNER_SED_ff_hot := -e 's/mos_tt/mos_ff/; s/cap_typ/cap_bcs/; s/res_typ/res_bcs/' \
+  -e 's/^\.temp 27/.temp 85/; s/^\(\.param v\{0,1\}supply *= *\)1\.2/\11.32/'
+BLOCK_DIR = build/blocks/$*$(if $(filter tt,$(CORNER)),,-$(CORNER))
+
 block-%: netlist
-	@mkdir -p build/blocks/$*
-	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$*/
-	cd build/blocks/$* && PDK=ihp-sg13g2 ngspice -b ../../../benches/blocks/$*.sp > run.log 2>&1; \
+	@test -n "$(filter tt ss_cold ff_hot,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
+	@mkdir -p $(BLOCK_DIR)
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BLOCK_DIR)/
+	sed $(CORNER_SED_$(CORNER)) -e 's|\.\./\.\./\.\./|$(CURDIR)/|' benches/blocks/$*.sp > $(BLOCK_DIR)/bench.sp
+	cd $(BLOCK_DIR) && PDK=ihp-sg13g2 ngspice -b bench.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[A-Za-z_0-9]+ *= *[-+0-9.eE]+' run.log; exit $$status

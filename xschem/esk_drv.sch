@@ -143,11 +143,11 @@ C {lab_pin.sym} 220 1230 0 1 {name=p93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1200 0 1 {name=p94 sig_type=std_logic lab=VSS}
 T {pulls DS low through TG4, first stage of the S fall} 140 1250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1200 0 0 {name=MDMP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 1170 0 1 {name=p95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 1170 0 1 {name=p95 sig_type=std_logic lab=DMU}
 C {lab_pin.sym} 600 1200 0 0 {name=p96 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 640 1230 0 1 {name=p97 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 640 1200 0 1 {name=p98 sig_type=std_logic lab=VDD}
-T {DS rise, not timing critical} 560 1250 0 0 0.25 0.25 {}
+T {DS rise, not timing critical; in series with MDMR} 560 1250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MDMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 1 {name=p99 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 1020 1200 0 0 {name=p100 sig_type=std_logic lab=DM}
@@ -155,11 +155,11 @@ C {lab_pin.sym} 1060 1230 0 1 {name=p101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 1200 0 1 {name=p102 sig_type=std_logic lab=VSS}
 T {keeper, L 2 um: 11 uA, TG3 overrides it} 980 1250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1200 0 0 {name=MDMKP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 1170 0 1 {name=p103 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 1170 0 1 {name=p103 sig_type=std_logic lab=DMU}
 C {lab_pin.sym} 1440 1200 0 0 {name=p104 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 1480 1230 0 1 {name=p105 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 1480 1200 0 1 {name=p106 sig_type=std_logic lab=VDD}
-T {keeper, L 2 um: 3 uA, TG3 overrides it} 1400 1250 0 0 0.25 0.25 {}
+T {keeper, L 2 um: 3 uA, TG3 overrides it; fed from DMU so it cannot fight DN in reset} 1400 1250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1460 0 0 {name=MTG4N l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 1 {name=p107 sig_type=std_logic lab=DS}
 C {lab_pin.sym} 180 1460 0 0 {name=p108 sig_type=std_logic lab=CK}
@@ -232,3 +232,15 @@ C {sg13g2_pr/cap_cpara.sym} 200 2240 0 0 {name=CWS model=cparasitic C=2f spicepr
 C {lab_pin.sym} 200 2210 0 0 {name=p151 sig_type=std_logic lab=S}
 C {lab_pin.sym} 200 2270 0 0 {name=p152 sig_type=std_logic lab=VSS}
 T {S wire to the cell edge} 140 2290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2240 0 0 {name=MDMR l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 2210 0 1 {name=p160 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 2240 0 0 {name=p161 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 640 2270 0 1 {name=p162 sig_type=std_logic lab=DMU}
+C {lab_pin.sym} 640 2240 0 1 {name=p163 sig_type=std_logic lab=VDD}
+T {RST opens the DM pull-up; twice MDMP, so DM still rises within 450 ps of the release} 560 2290 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2240 0 0 {name=MDMRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2210 0 1 {name=p164 sig_type=std_logic lab=DM}
+C {lab_pin.sym} 1020 2240 0 0 {name=p165 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1060 2270 0 1 {name=p166 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 2240 0 1 {name=p167 sig_type=std_logic lab=VSS}
+T {RST holds DM low, so each CK-high phase clears the slave and no S can follow the release} 980 2290 0 0 0.25 0.25 {}

@@ -224,6 +224,38 @@ while k lt 8
 end
 echo "first_sample = $&first_sample"
 
+* count S rises between the release and the next clock edge, which must be none
+let tnext = tend
+let i = 0
+while i lt nedge
+  if tck[i] gt trel
+    let tnext = min(tnext, tck[i])
+  end
+  let i = i + 1
+end
+let release_rises = 0
+let k = 0
+while k lt 8
+  meas tran smax max v(s$&k) from=$&trel to=$&tnext > /dev/null
+  if smax gt half
+    let release_rises = release_rises + 1
+  end
+  let k = k + 1
+end
+echo "release_rises = $&release_rises"
+
+* time channel 0's first track after the release: one clock period
+meas tran s0up when v(s0)=$&half rise=1 td=$&trel > /dev/null
+meas tran s0down when v(s0)=$&half fall=1 td=$&s0up > /dev/null
+let s0_first_track_ps = (s0down - s0up)*1e12
+echo "s0_first_track_ps = $&s0_first_track_ps"
+
+* time the next track, two periods, for comparison
+meas tran s0up2 when v(s0)=$&half rise=1 td=$&s0down > /dev/null
+meas tran s0down2 when v(s0)=$&half fall=1 td=$&s0up2 > /dev/null
+let s0_second_track_ps = (s0down2 - s0up2)*1e12
+echo "s0_second_track_ps = $&s0_second_track_ps"
+
 * report the edge figures
 echo "tin0_ps = $&tin0_ps"
 echo "delay_ps = $&delay_ps"
