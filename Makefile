@@ -5,7 +5,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist blocks test whole signoff trim-repeat clean
+.PHONY: all netlist blocks test whole signoff trim-repeat trim-codes clean
 
 all: netlist
 
@@ -55,3 +55,13 @@ block-%: netlist
 	sed $(CORNER_SED_$(CORNER)) -e 's|\.\./\.\./\.\./|$(CURDIR)/|' benches/blocks/$*.sp > $(BLOCK_DIR)/bench.sp
 	cd $(BLOCK_DIR) && PDK=ihp-sg13g2 ngspice -b bench.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[A-Za-z_0-9]+ *= *[-+0-9.eE]+' run.log; exit $$status
+
+# Trim codes 0, 1, 126 and 127 at both ends of the input swing, at tt, ss_cold and ff_hot
+trim-codes: netlist
+	@{ echo "Written by make trim-codes from benches/blocks/trim_codes.sp"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    echo; echo "$$corner"; \
+	    $(MAKE) -s block-trim_codes CORNER=$$corner | grep -v '^cd \|^sed ' || exit 1; \
+	    grep -E '^side -?1 full scale:' build/blocks/trim_codes$$( [ $$corner = tt ] || echo -$$corner )/run.log; \
+	  done; } > doc/trim_codes.txt
+	@cat doc/trim_codes.txt

@@ -4,10 +4,14 @@
 
 * sampling switches
 * L is 0.2 um, not the minimum. Below it the threshold rises steeply at ss_cold, and
-* above it the gate area grows faster than the on-resistance falls. The drain, with
-* the inner diffusions of the four fingers, faces the hold node.
-XMSP HP S INP VSS sg13_lv_nmos w=16u l=0.2u ng=4
-XMSN HN S INN VSS sg13_lv_nmos w=16u l=0.2u ng=4
+* above it the gate area grows faster than the on-resistance falls. The shared drain
+* of the two fingers faces the hold node.
+* W is 10 um, not wider, because the channel charge dumped on the hold node at the edge
+* is a step that the follower must slew after it, and its Cgs drags the floating node
+* along (H3 of the hold-node change -64 dBc at ff_hot, against -49 dBc at 16 um).
+* Narrower, the on-resistance costs track linearity at ss_cold.
+XMSP HP S INP VSS sg13_lv_nmos w=10u l=0.2u ng=2
+XMSN HN S INN VSS sg13_lv_nmos w=10u l=0.2u ng=2
 
 * hold capacitors, top plate on the hold node
 XCP HP VSS cap_cmim w=8.06u l=8.06u

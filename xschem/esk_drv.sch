@@ -160,12 +160,12 @@ C {lab_pin.sym} 1440 1200 0 0 {name=p104 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 1480 1230 0 1 {name=p105 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 1480 1200 0 1 {name=p106 sig_type=std_logic lab=VDD}
 T {keeper, L 2 um: 3 uA, TG3 overrides it; fed from DMU so it cannot fight DN in reset} 1400 1250 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1460 0 0 {name=MTG4N l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1460 0 0 {name=MTG4N l=0.13u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1430 0 1 {name=p107 sig_type=std_logic lab=DS}
 C {lab_pin.sym} 180 1460 0 0 {name=p108 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 220 1490 0 1 {name=p109 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 220 1460 0 1 {name=p110 sig_type=std_logic lab=VSS}
-T {sampling edge: CK opens it, DS falls 25 ps after CK} 140 1510 0 0 0.25 0.25 {}
+T {sampling edge: CK opens it; 6 um brings CK to S under 120 ps at ss_cold} 140 1510 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 1460 0 0 {name=MTG4P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1430 0 1 {name=p111 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 600 1460 0 0 {name=p112 sig_type=std_logic lab=CKB}

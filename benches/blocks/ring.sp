@@ -50,15 +50,15 @@ xdrv5 CK CKB T4 T4 0 RST RST T5 S5 VDD 0 esk_drv
 xdrv6 CK CKB T5 T5 0 RST RST T6 S6 VDD 0 esk_drv
 xdrv7 CK CKB T6 T6 0 RST RST T7 S7 VDD 0 esk_drv
 
-* load each S like its channel
-xls0 S0 0 cparasitic C=100f
-xls1 S1 0 cparasitic C=100f
-xls2 S2 0 cparasitic C=100f
-xls3 S3 0 cparasitic C=100f
-xls4 S4 0 cparasitic C=100f
-xls5 S5 0 cparasitic C=100f
-xls6 S6 0 cparasitic C=100f
-xls7 S7 0 cparasitic C=100f
+* load each S like its channel: two 10 um switch gates and the S wire, 47 fF in the channel testbench
+xls0 S0 0 cparasitic C=50f
+xls1 S1 0 cparasitic C=50f
+xls2 S2 0 cparasitic C=50f
+xls3 S3 0 cparasitic C=50f
+xls4 S4 0 cparasitic C=50f
+xls5 S5 0 cparasitic C=50f
+xls6 S6 0 cparasitic C=50f
+xls7 S7 0 cparasitic C=50f
 
 .option method=gear reltol=1e-4
 
