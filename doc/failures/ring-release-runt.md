@@ -16,4 +16,14 @@ Channel 0's first track after the release is one clock period and every later on
 
 ## Run that covers it
 
-The ring testbench (benches/blocks/ring.sp) prints release_rises, the number of S that rise between the release and the next clock edge, and s0_first_track_ps next to s0_second_track_ps. Run it with `make block-ring CORNER=ss_cold` (and tt, ff_hot).
+The ring testbench (benches/blocks/ring.sp) prints release_rises, the number of S that rise between the release and the next clock edge, and s0_first_track_ps next to s0_second_track_ps. Run it with `make block-ring CORNER=ss_cold` (and tt, ff_hot). It gives release_rises = 0 and first_sample = 0 at all three corners, and first tracks of 724, 518 and 816 ps against later ones of 1724, 1528 and 1816 ps at tt, ss_cold and ff_hot.
+
+Copies of the whole testbench released PD at 0.13, 0.37, 0.61 and 0.89 ns after a rising clock crossing at the pins, at ss_cold and ff_hot. Every switch gate rose only at a clock edge, and none rose between the release and the first edge.
+
+| Corner | Release phase | First gates to rise | S0 first track | S0 later tracks |
+|---|---|---|---|---|
+| ss_cold | 0.13, 0.37, 0.61 ns | S0 and S1 | 534 ps | 1552 ps |
+| ss_cold | 0.89 ns | S1, then S2 250 ps late | none | 1546 ps |
+| ff_hot | all four | S0 and S1 | 819 ps | 1826 ps |
+
+Note that these testbenches release PD 5 ns after the start, which is shorter than the 8 ns that MSET needs at ss_cold. At the 0.89 ns phase the set was incomplete, cell 0 toggled in the other parity, and the ring started one cell later, with the token at T1 on the release edge (see Two tokens after a late RST release). T1 then reaches the master of cell 2 in the same half period in which RST falls, so DM of cell 2 rises late and its first S rise comes 250 ps after the others. It is still a clocked rise, and S2 falls at its own edge.
