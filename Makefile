@@ -5,7 +5,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist blocks test whole signoff trim-repeat first-sample trim-settle wake-phases sfdr-sweep clean layout core core-netlist core-extracted layout-picture layout-feeds
+.PHONY: all netlist blocks test whole signoff trim-repeat first-sample trim-settle wake-phases sfdr-sweep trim-codes crossings clean layout core core-netlist core-extracted layout-picture layout-feeds
 
 all: netlist
 
@@ -59,10 +59,21 @@ BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
 blocks: netlist $(addprefix block-,$(BLOCK_BENCHES))
 
+# Pass CORNER=ss_cold or CORNER=ff_hot to run a block testbench at that corner instead of tt.
+CORNER ?= tt
+CORNER_SED_tt :=
+CORNER_SED_ss_cold := -e 's/mos_tt/mos_ss/; s/cap_typ/cap_wcs/; s/res_typ/res_wcs/' \
+  -e 's/^\.temp 27/.temp -40/; s/^\(\.param v\{0,1\}supply *= *\)1\.2/\11.08/'
+CORNER_SED_ff_hot := -e 's/mos_tt/mos_ff/; s/cap_typ/cap_bcs/; s/res_typ/res_bcs/' \
+  -e 's/^\.temp 27/.temp 85/; s/^\(\.param v\{0,1\}supply *= *\)1\.2/\11.32/'
+BLOCK_DIR = build/blocks/$*$(if $(filter tt,$(CORNER)),,-$(CORNER))
+
 block-%: netlist
-	@mkdir -p build/blocks/$*
-	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/$*/
-	cd build/blocks/$* && PDK=ihp-sg13g2 ngspice -b ../../../benches/blocks/$*.sp > run.log 2>&1; \
+	@test -n "$(filter tt ss_cold ff_hot,$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
+	@mkdir -p $(BLOCK_DIR)
+	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BLOCK_DIR)/
+	sed $(CORNER_SED_$(CORNER)) -e 's|\.\./\.\./\.\./|$(CURDIR)/|' benches/blocks/$*.sp > $(BLOCK_DIR)/bench.sp
+	cd $(BLOCK_DIR) && PDK=ihp-sg13g2 ngspice -b bench.sp > run.log 2>&1; \
 	  status=$$?; grep -E '^[A-Za-z_0-9]+ *= *[-+0-9.eE]+' run.log; exit $$status
 
 # Drawn core: the Magic script places the kit's PCells and draws the wires
@@ -109,3 +120,13 @@ layout-feeds: build/layout/esk_pair.gds build/core/esk_pair.spice
 	$(PYTHON_EXE) layout/feeds.py build/layout/esk_pair.gds build/layout/feeds
 	signoff extract layout/extract.toml esk_pair
 	python3 layout/halves.py build/extracted/esk_pair.spice
+
+# Trim codes 0, 1, 126 and 127 at both ends of the input swing, at tt, ss_cold and ff_hot
+trim-codes: netlist
+	@{ echo "Written by make trim-codes from benches/blocks/trim_codes.sp"; \
+	  for corner in tt ss_cold ff_hot; do \
+	    echo; echo "$$corner"; \
+	    $(MAKE) -s block-trim_codes CORNER=$$corner | grep -v '^cd \|^sed ' || exit 1; \
+	    grep -E '^side -?1 full scale:' build/blocks/trim_codes$$( [ $$corner = tt ] || echo -$$corner )/run.log; \
+	  done; } > doc/trim_codes.txt
+	@cat doc/trim_codes.txt

@@ -50,15 +50,15 @@ xdrv5 CK CKB T4 T4 0 RST RST T5 S5 VDD 0 esk_drv
 xdrv6 CK CKB T5 T5 0 RST RST T6 S6 VDD 0 esk_drv
 xdrv7 CK CKB T6 T6 0 RST RST T7 S7 VDD 0 esk_drv
 
-* load each S like its channel
-xls0 S0 0 cparasitic C=100f
-xls1 S1 0 cparasitic C=100f
-xls2 S2 0 cparasitic C=100f
-xls3 S3 0 cparasitic C=100f
-xls4 S4 0 cparasitic C=100f
-xls5 S5 0 cparasitic C=100f
-xls6 S6 0 cparasitic C=100f
-xls7 S7 0 cparasitic C=100f
+* load each S like its channel: two 10 um switch gates and the S wire, 47 fF in the channel testbench
+xls0 S0 0 cparasitic C=50f
+xls1 S1 0 cparasitic C=50f
+xls2 S2 0 cparasitic C=50f
+xls3 S3 0 cparasitic C=50f
+xls4 S4 0 cparasitic C=50f
+xls5 S5 0 cparasitic C=50f
+xls6 S6 0 cparasitic C=50f
+xls7 S7 0 cparasitic C=50f
 
 .option method=gear reltol=1e-4
 
@@ -223,6 +223,38 @@ while k lt 8
   let k = k + 1
 end
 echo "first_sample = $&first_sample"
+
+* count S rises between the release and the next clock edge, which must be none
+let tnext = tend
+let i = 0
+while i lt nedge
+  if tck[i] gt trel
+    let tnext = min(tnext, tck[i])
+  end
+  let i = i + 1
+end
+let release_rises = 0
+let k = 0
+while k lt 8
+  meas tran smax max v(s$&k) from=$&trel to=$&tnext > /dev/null
+  if smax gt half
+    let release_rises = release_rises + 1
+  end
+  let k = k + 1
+end
+echo "release_rises = $&release_rises"
+
+* time channel 0's first track after the release: one clock period
+meas tran s0up when v(s0)=$&half rise=1 td=$&trel > /dev/null
+meas tran s0down when v(s0)=$&half fall=1 td=$&s0up > /dev/null
+let s0_first_track_ps = (s0down - s0up)*1e12
+echo "s0_first_track_ps = $&s0_first_track_ps"
+
+* time the next track, two periods, for comparison
+meas tran s0up2 when v(s0)=$&half rise=1 td=$&s0down > /dev/null
+meas tran s0down2 when v(s0)=$&half fall=1 td=$&s0up2 > /dev/null
+let s0_second_track_ps = (s0down2 - s0up2)*1e12
+echo "s0_second_track_ps = $&s0_second_track_ps"
 
 * report the edge figures
 echo "tin0_ps = $&tin0_ps"
