@@ -33,23 +33,23 @@ trim-repeat: netlist
 
 # Sweeps outside the sign-off, one folder and one ngspice thread a run; each writes its table to doc/results
 SWEEP_JOBS ?= 3
-SWEEP := python3 -m eskewsampler.sweeps --jobs $(SWEEP_JOBS) $(if $(ONLY),--only $(ONLY)) $(if $(STOP),--stop $(STOP))
+SWEEP_OPTIONS = --jobs $(SWEEP_JOBS) $(if $(STOP),--stop $(STOP)) $(if $(ONLY),--only $(ONLY))
 
 # First sample after which the bias moves no held sample by 0.05 mV, at every corner
 first-sample: netlist
-	$(SWEEP) first-sample
+	python3 -m eskewsampler.sweeps first-sample $(SWEEP_OPTIONS)
 
 # Time a trim code change takes to settle
 trim-settle: netlist
-	$(SWEEP) trim-settle
+	python3 -m eskewsampler.sweeps trim-settle $(SWEEP_OPTIONS)
 
 # Wake-up at four release phases and two clock common modes, ss_cold and ff_hot
 wake-phases: netlist
-	$(SWEEP) wake-phases
+	python3 -m eskewsampler.sweeps wake-phases $(SWEEP_OPTIONS)
 
 # Single-channel SFDR and the H3 terms from 100 to 480 MHz, ss_cold and ff_hot
 sfdr-sweep: netlist
-	$(SWEEP) sfdr-sweep
+	python3 -m eskewsampler.sweeps sfdr-sweep $(SWEEP_OPTIONS)
 
 clean:
 	rm -rf build

@@ -28,12 +28,12 @@ fixture, which the post scripts and the trim bench read from there too.
      - 3 corners
    * - trim
      - four reads of two rounds, then the trimmed codes and a 234.375 MHz tone, 8 samples a channel
-     - @TRIM_NS@
+     - 210.5 ns
      - 8 mismatch samples at tt
    * - wake
      - +FS and -FS, each run on a turn at a time until its samples have held within 2 mV for three
        turns (12 turns at most)
-     - @WAKE_NS@
+     - two runs of 58.5 to 59 ns at tt (the release, six turns and a read)
      - 3 corners
    * - bw
      - clock stopped high after 20 periods, 1 ns of step response
@@ -83,12 +83,74 @@ from their final values at 23.2 to 25.2 ns, and within that wander from 26.2 ns 
 Simulator settings
 ------------------
 
-@SETTINGS@
+The configuration runs every bench with trapezoidal integration at the default reltol and trtol 1.
+The error on a tone comes from the timing of the sampling instant, a gate fall a few hundred
+picoseconds after the clock source's breakpoint. These settings were compared with a tight
+reference, sample by sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - tt, 110 ns, 65 samples against gear at reltol 1e-4 (695 s)
+     - ss_cold, 60 ns, 27 samples from 28 ns on against trtol 1 and reltol 1e-4 (631 s)
+   * - trtol 1 (the configuration's)
+     - 412 s, 0.23 mV
+     - 359 s, 0.27 mV (1.06 mV before 28 ns)
+   * - trtol 3
+     - 316 s, 1.0 mV
+     -
+   * - trtol 1, reltol 3e-3
+     - 314 s, 1.1 mV
+     -
+   * - gear, default tolerances
+     - 318 s, 2.8 mV
+     -
+   * - default tolerances
+     - 223 s, 5.8 mV
+     -
+
+The tt column is the earlier comparison on 110 ns of whole. The ss_cold column comes from
+`python3 -m eskewsampler.sweeps settings --only ss_cold --stop 60n` (its table is the ss_cold settings
+results). At ss_cold the operating point fails at reltol 1e-4, with gear (in `make first-sample`) and
+with trapezoidal integration (also when run alone, after 5.5 minutes), with a timestep too small at
+node ``iref``. The comparison therefore finds the operating point once at the configuration's
+settings and starts every transient from it with ``uic``. Gear at reltol 1e-4 is no good reference
+at DC either, because its held samples wandered by up to 0.2 mV from one turn to the next at tt and
+ff_hot. No setting that was tried holds the samples within 0.1 mV of the reference at both corners,
+and the configuration keeps trtol 1.
+
+Three other levers were measured and left out:
+
+- An ``option trtol=7`` given while a transient is stopped does not reach the step control after
+  ``resume``. On a two-pole probe the second half took 584 time points after the change, as many as
+  at trtol 1 throughout, against 501 at trtol 7 from the start. The trim's DC reads can therefore not
+  run at cheaper settings within the transient that carries the tone.
+- Short steps only around the sampling instants, forced by a flat PWL source with a breakpoint every
+  5 ps from 0.25 to 0.75 ns after each clock edge, cost about 4.6 time points a breakpoint on the
+  probe (9333 points in 20 ns against 456), more than trtol 1 spends on the whole macro (about 115
+  points a nanosecond).
+- KLU saved 7 % on 40 ns of whole at tt (206 s against 221 s). Started from the stored operating
+  point with ``uic`` at ss_cold it stopped at once (out of memory), so it was not compared with the
+  reference and is not used.
 
 Trim reads
 ----------
 
-@TRIM@
+The trim writes each code as a tester does, through 10 kohm into each bit pin, and a read must agree
+with itself within 0.05 mV over its two rounds. `make trim-settle` steps every code from 64 to 0
+or 127 after a mid-code read (the largest step that a read can see) and follows the samples for
+40 ns. At tt a sample whose edge lies 8.7 ns or more after the write is within 0.05 mV of its final
+value, and from 9.7 ns on within 0.01 mV (the trim-settle results). The probe and computed reads
+take their samples from 10 ns after the write. The neighbour read and the tone follow a step of one
+code at most, which settles 64 times closer, and start 3 ns after the write. The trim bench refuses
+a larger step there. A read of two rounds then ends 31.7 ns after the previous one (24.7 ns for the
+neighbour read), and the tone ends 210.5 ns into the transient.
+
+The nominal trim run (`signoff sim signoff/eskewsampler.toml trim --corner tt --samples 0`, no
+mismatch, all eight codes trimmed to 63) gives the numerical floor of the skew: 0.045 ps RMS and
+0.086 ps at most, against the bound of 0.2 ps. It read offsets of at most 0.33 mV before and 0.10 mV
+after trim, with an LSB of 0.298 mV.
 
 CPU time
 --------

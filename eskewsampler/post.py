@@ -12,7 +12,7 @@ import numpy as np
 
 from .measure import (MeasureError, crossings, db, edge_pairs, fit_sine, h3_terms, lowest_near, read_table,
                       sample_at, settled_from, sfdr_db, sndr_db, step_bandwidth, tone_bin, window_change)
-from .record import (CHANNELS, FIRST_SAMPLE, READ_DELAY, TURN, WHOLE_TONE, Tone, channel_samples, check_release, check_turns,
+from .record import (CHANNELS, FIRST_SAMPLE, READ_DELAY, TURN, WHOLE_TONE, Tone, channel_samples, check_release,
                      sampling_edges, time_average)
 
 GATES = [f"s{channel}" for channel in range(CHANNELS)]
@@ -141,7 +141,6 @@ def wake_record(table, name, settle_rounds=SETTLE_TURNS):
     if settled is None or settled > instants.max() - settle_rounds * TURN:
         raise MeasureError(f"{name}: the samples do not stay within {WAKE_TOLERANCE * 1e3:.0f} mV for "
                            f"{settle_rounds} rounds")
-    check_turns(table, instants.min())
     first = instants.min()
     index = np.searchsorted(table["time"], first)
     vbp_error = abs(table["vbp"][index] - table["vbp"][-1])

@@ -111,22 +111,6 @@ def channel_samples(table, first=FIRST_SAMPLE, count=None, channels=CHANNELS, re
     return result
 
 
-def check_turns(table, first, channels=CHANNELS, tolerance=50e-12):
-    """Every switch gate must rise once a turn from first on; returns the pulses counted a channel."""
-    counts = []
-    for channel in range(channels):
-        rises = crossings(table["time"], table[f"s{channel}"], GATE_LEVEL, "rise")
-        rises = rises[rises >= first]
-        if rises.size < 2:
-            raise MeasureError(f"switch gate {channel} pulses {rises.size} times after {first * 1e9:.1f} ns")
-        gaps = np.diff(rises)
-        if np.any(np.abs(gaps - TURN) > tolerance):
-            worst = gaps[np.argmax(np.abs(gaps - TURN))]
-            raise MeasureError(f"switch gate {channel} pulses {worst * 1e9:.3f} ns apart, not once every 8 ns")
-        counts.append(rises.size)
-    return counts
-
-
 def time_average(time, value, start, stop):
     """Mean of value over [start, stop], trapezoidal on the simulator's own steps."""
     time = np.asarray(time, dtype=float)
@@ -210,8 +194,12 @@ def check_release(table, release, vdd, tolerance=0.2e-9, channels=CHANNELS):
                            f"clock period: a runt or a missing pulse")
     start = rise
 
-    # Every other pulse: on the ring's own edge, two periods long, full swing
+    # Every other pulse: on the ring's own edge, two periods long, full swing, to the record's end
+    end = float(table["time"][-1])
     for channel, pulses in found.items():
+        if end - pulses[-1][0] > TURN + tolerance:
+            raise MeasureError(f"switch gate {channel} last rises at {pulses[-1][0] * 1e9:.2f} ns and not in the "
+                               f"{(end - pulses[-1][0]) * 1e9:.1f} ns after it: the ring stopped")
         first_rise = start + (period * (channel - 1) if channel else 0.0)
         for index, (rise, fall, peak) in enumerate(pulses):
             if channel == 0 and index == 0:

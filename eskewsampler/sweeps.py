@@ -63,24 +63,32 @@ def run_deck(folder, name, corner, params=None, stop=None, options=None):
     return log
 
 
-def run_from_operating_point(folder, name, corner, stop, options):
-    """A deck at tight settings, started from the operating point found at the sign-off's own.
+def operating_point(folder, name, corner):
+    """The deck's operating point at the configuration's settings, written as initial conditions.
 
-    At ss_cold the operating point itself fails at reltol 1e-4 (timestep too small at node iref), so
-    it is found first at the configuration's settings, written out, and given to the transient as
-    initial conditions.
+    At ss_cold the operating point fails at reltol 1e-4 (timestep too small at node iref), so every
+    run of a settings comparison starts from this one, and differs from the others only in its
+    transient.
     """
-    operating = folder / "operating_point"
-    operating.mkdir(parents=True, exist_ok=True)
-    header, cells = handrun.prepare(operating, corner=corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    states = folder / "operating_point.ic"
+    if states.exists():
+        return states
+    header, cells = handrun.prepare(folder, corner=corner)
     deck = handrun.bench_deck(name, header, cells)
-    deck = re.sub(r"(?s)^\.tran .*?\.endc", "", deck, flags=re.M)
+    deck = re.sub(r"(?ms)^\.tran .*?^\.endc", "", deck)
     deck = deck.replace("\n.end", "\n.control\nop\nwrnodev operating_point.ic\n.endc\n.end")
-    print(f"{folder.name}: operating point at the configuration's settings", flush=True)
-    handrun.run(operating, deck, "operating_point", startup=operating)
+    print(f"{folder.parent.name}: operating point at the configuration's settings", flush=True)
+    handrun.run(folder, deck, "operating_point", startup=folder)
+    return states
+
+
+def run_from_operating_point(folder, name, corner, stop, options, states):
+    """A deck whose transient starts from the given initial conditions."""
+    folder.mkdir(parents=True, exist_ok=True)
     header, cells = handrun.prepare(folder, corner=corner, options=options)
     deck = handrun.bench_deck(name, header, cells)
-    deck, count = re.subn(r"(?m)^\.tran (\S+) \S+", rf".include {operating / 'operating_point.ic'}\n.tran \g<1> {stop} uic", deck)
+    deck, count = re.subn(r"(?m)^\.tran (\S+) \S+", rf".include {states}\n.tran \g<1> {stop} uic", deck)
     if count != 1:
         raise handrun.RunError(f"the deck {name} has no .tran line")
     print(f"{folder.name}: started", flush=True)
@@ -298,14 +306,14 @@ def settings(arguments):
     corner = (arguments.only or ["ss_cold"])[0]
     stop = arguments.stop or "70n"
 
+    states = operating_point(BUILD / "settings" / f"{corner}_operating_point", "whole", corner)
+
     def work(name):
         folder = BUILD / "settings" / f"{corner}_{re.sub(r'[^a-z0-9]+', '_', name.lower())}"
         if arguments.records and (folder / "whole.txt").exists():
             log = (folder / "whole.log").read_text()
-        elif name == "reference":
-            log = run_from_operating_point(folder, "whole", corner, stop, SETTINGS[name])
         else:
-            log = run_deck(folder, "whole", corner, stop=stop, options=SETTINGS[name])
+            log = run_from_operating_point(folder, "whole", corner, stop, SETTINGS[name], states)
         table = read_table(folder / "whole.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
         return channel_samples(table, first=0.0), cpu_seconds(log)
 
@@ -318,22 +326,27 @@ def settings(arguments):
     rows = []
     for name, result in results.items():
         if isinstance(result, Exception):
-            rows.append([name, SETTINGS[name], "failed", "", str(result)])
+            rows.append([name, SETTINGS[name], "failed", "", "", str(result)])
             continue
         samples, cpu = result
-        errors = []
+        errors, usable = [], []
         for (instants, values), (reference_instants, reference_values) in zip(samples, reference):
             count = min(values.size, reference_values.size)
             if np.any(np.abs(instants[:count] - reference_instants[:count]) > 1e-12):
                 raise MeasureError(f"{name}: the sampling edges differ from the reference's")
             errors.extend(values[:count] - reference_values[:count])
+            usable.extend(instants[:count] >= FIRST_SAMPLE)
         errors = np.abs(np.array(errors))
-        rows.append([name, SETTINGS[name], f"{cpu:.0f}", f"{errors.max() * 1e3:.3f}", f"{errors.size}"])
-        print(f"{name}: {cpu:.0f} s, held samples within {errors.max() * 1e3:.3f} mV of the reference")
+        late = errors[np.array(usable)]
+        rows.append([name, SETTINGS[name], f"{cpu:.0f}", f"{errors.max() * 1e3:.3f}",
+                     f"{late.max() * 1e3:.3f}", f"{errors.size} / {late.size}"])
+        print(f"{name}: {cpu:.0f} s, held samples within {errors.max() * 1e3:.3f} mV of the reference, "
+              f"{late.max() * 1e3:.3f} mV from the first usable sample on")
     write_results(f"settings-{corner}", f"Simulator settings at {corner}", ["Settings", "Options", "CPU (s)",
-                  "Largest held-sample difference (mV)", "Samples"], rows,
+                  "Largest difference (mV)", f"From {FIRST_SAMPLE * 1e9:.0f} ns on (mV)", "Samples"], rows,
                   [f"Written by `python3 -m eskewsampler.sweeps settings --only {corner}`: the whole bench's tone to {stop}s,",
-                   "every held sample read 5.5 ns after its edge and compared with the reference run."])
+                   "every held sample read 5.5 ns after its edge and compared with the reference run. Every run",
+                   "starts from the operating point found at the configuration's settings (uic)."])
     return 0
 
 

@@ -106,12 +106,35 @@ def test_nominal_instants_need_a_launching_edge():
     assert record.nominal_instants(np.array([2.1e-9]), np.array([1e-9, 2e-9])) == pytest.approx([2e-9])
 
 
-def test_check_turns_counts_and_refuses_a_wrong_period():
-    table, _ = macro_record(stop=120e-9)
-    assert min(record.check_turns(table, 50e-9)) >= 7
-    table["s3"] = np.where((table["time"] > 80e-9) & (table["time"] < 83e-9), 1.2, table["s3"])
+def release_record(**options):
+    table, edges = macro_record(stop=120e-9, release=13, **options)
+    return table, edges[13] - 0.8e-9
+
+
+def test_check_release_passes_the_rings_own_pulses():
+    table, release = release_record()
+    rise, fall = record.check_release(table, release, 1.2)
+    assert fall - rise == pytest.approx(0.94e-9, abs=30e-12)
+
+
+def test_check_release_refuses_a_pulse_off_the_ring():
+    table, release = release_record()
+    table["s3"] = np.where((table["time"] > 80e-9) & (table["time"] < 81.9e-9), 1.2, table["s3"])
     with pytest.raises(MeasureError, match="gate 3"):
-        record.check_turns(table, 50e-9)
+        record.check_release(table, release, 1.2)
+
+
+def test_check_release_refuses_a_stopped_ring():
+    table, release = release_record(frozen=True)
+    with pytest.raises(MeasureError, match="ring stopped"):
+        record.check_release(table, release, 1.2)
+
+
+def test_check_release_refuses_a_half_swing_pulse():
+    table, release = release_record()
+    table["s5"] = np.where(table["time"] > 60e-9, np.minimum(table["s5"], 0.9), table["s5"])
+    with pytest.raises(MeasureError, match="gate 5"):
+        record.check_release(table, release, 1.2)
 
 
 def test_time_average_on_uneven_steps():
