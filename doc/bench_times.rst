@@ -28,12 +28,12 @@ fixture, which the post scripts and the trim bench read from there too.
      - 3 corners
    * - trim
      - four reads of two rounds, then the trimmed codes and a 234.375 MHz tone, 8 samples a channel
-     - 210.5 ns
+     - 217.5 ns
      - 8 mismatch samples at tt
    * - wake
      - +FS and -FS, each run on a turn at a time until its samples have held within 2 mV for three
        turns (12 turns at most)
-     - two runs of 58.5 to 59 ns at tt (the release, six turns and a read)
+     - 58.5 ns (+FS) and 59 ns (-FS) at tt and ss_cold: the release, six turns and a read
      - 3 corners
    * - bw
      - clock stopped high after 20 periods, 1 ns of step response
@@ -142,17 +142,105 @@ with itself within 0.05 mV over its two rounds. `make trim-settle` steps every c
 or 127 after a mid-code read (the largest step that a read can see) and follows the samples for
 40 ns. At tt a sample whose edge lies 8.7 ns or more after the write is within 0.05 mV of its final
 value, and from 9.7 ns on within 0.01 mV (the trim-settle results). The probe and computed reads
-take their samples from 10 ns after the write. The neighbour read and the tone follow a step of one
-code at most, which settles 64 times closer, and start 3 ns after the write. The trim bench refuses
-a larger step there. A read of two rounds then ends 31.7 ns after the previous one (24.7 ns for the
-neighbour read), and the tone ends 210.5 ns into the transient.
+take their samples from 10 ns after the write. The neighbour read follows a step of one code at
+most, which settles 64 times closer, and starts 3 ns after the write. The trim bench refuses a larger
+step there. A read of two rounds then ends 31.7 ns after the previous one (24.7 ns for the neighbour
+read). The tone and the trimmed codes start as the last read ends, and the fit takes each channel's
+eight samples from 10 ns later, because a channel's first tone sample follows a DC sample and lies
+up to 3.9 mV off its sine. The transient ends at 217.5 ns.
 
 The nominal trim run (`signoff sim signoff/eskewsampler.toml trim --corner tt --samples 0`, no
-mismatch, all eight codes trimmed to 63) gives the numerical floor of the skew: 0.045 ps RMS and
-0.086 ps at most, against the bound of 0.2 ps. It read offsets of at most 0.33 mV before and 0.10 mV
-after trim, with an LSB of 0.298 mV.
+mismatch, all eight codes trimmed to 63) gives the numerical floor of the skew, which must stay
+below 0.2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schedule
+     - Skew RMS
+     - Skew at most
+   * - tone fitted from 10 ns after its start, every read 10 ns after its write (228.5 ns)
+     - 0.045 ps
+     - 0.086 ps
+   * - tone fitted from 3 ns after its start, neighbour read 3 ns after its write (210.5 ns)
+     - 0.72 ps
+     - 1.43 ps
+   * - the bench as it stands (217.5 ns)
+     - @FLOOR_RMS@
+     - @FLOOR_MAX@
+
+Each run read offsets of at most 0.33 mV before and 0.10 mV after trim, with an LSB of 0.298 mV.
 
 CPU time
 --------
 
-@CPU@
+Each figure below is the CPU time of one run made with `signoff sim` on the schematic netlists.
+Decks print ngspice's own analysis time (``rusage``), and for the command benches the figure is the
+user time of the whole command (ngspice, with a few seconds of Python). These runs shared the
+8 cores with two other runs of the same kind and with other work (a load of about 8), so they are
+no quiet-machine figures, and the real sign-off has not been run on these benches yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Simulated
+     - CPU
+     - Runs in the sign-off
+     - Sign-off CPU
+   * - whole
+     - tt
+     - 162 ns
+     - 1065 s
+     - 3
+     - 53 min
+   * - whole
+     - ss_cold
+     - 162 ns
+     - 895 s
+     -
+     -
+   * - trim
+     - tt, no mismatch
+     - @TRIM_RUN@
+     - @TRIM_CPU@
+     - 8
+     - @TRIM_SUM@
+   * - wake
+     - tt
+     - 117.5 ns
+     - 743 s
+     - 3
+     - 37 min
+   * - wake
+     - ss_cold
+     - 117.5 ns
+     - 658 s
+     -
+     -
+   * - bw
+     - ss_cold
+     - 23.2 ns
+     - 100 s
+     - 1, and 1 for the fault
+     - 3.3 min
+   * - pd
+     - tt
+     - 28.2 ns
+     - 64 s
+     - 1
+     - 1.1 min
+
+The ff_hot runs were not made. Their rows count ff_hot at 1.08 times tt, the ratio of the two
+corners' first-sample runs at the configuration's settings (581 s and 537 s for 100 ns). The fault
+hold_cap_size reruns its row, bandwidth, at ss_cold, the one corner that the row names.
+
+The sum is @TOTAL@ minutes, against the 200-minute bound and the 140-minute aim, so the budget
+is not met. The trim's eight mismatch samples take @TRIM_SHARE@ of it. Its transient cannot be
+shortened further without breaking a rule of the procedure (four reads of two rounds, the settling
+above, eight tone samples a channel), and its DC reads cannot run at cheaper settings within the
+transient that carries the tone.
+
+`.ci/run` prints the CPU time of every ``signoff run`` in minutes (``CPU time of signoff run``),
+measured by ``/usr/bin/time`` over the command and every process that it starts.

@@ -24,10 +24,14 @@ TONE_AMPLITUDE = 0.125
 # samples from 10 ns after the write.
 SETTLE = 10e-9
 
-# The neighbour read and the tone follow a step of one code at most, which settles 64 times closer,
-# so they start 3 ns after the write. That also leaves the tone a whole track phase before the
-# first sample. A larger step there is refused.
+# The neighbour read follows a step of one code at most, which settles 64 times closer, so it starts
+# 3 ns after the write. A larger step there is refused.
 SETTLE_ONE_CODE = 3e-9
+
+# The tone's first sample of each channel follows a DC sample and lands off the fitted sine (0.72 ps
+# RMS of nominal skew with the tone used from 3 ns on), so the fit starts one turn and a track phase
+# after the tone and the trimmed codes.
+TONE_LEAD = TURN + 2e-9
 
 # Read out the last sample a little after its read time
 READ_OUT = READ_DELAY + 0.2e-9
@@ -63,7 +67,7 @@ def tone_start():
 
 
 def tone_end():
-    return tone_start() + SETTLE_ONE_CODE + TRIM_TONE.samples * TURN + READ_OUT
+    return tone_start() + TONE_LEAD + TRIM_TONE.samples * TURN + READ_OUT
 
 
 def gate_nodes():
@@ -211,7 +215,7 @@ class SpiceTester:
         self.set_codes(codes)
         print(f"trim tone: codes {' '.join(map(str, self.codes))}", file=sys.stderr)
         self.write_codes(SETTLE_ONE_CODE)
-        first = self.stop + SETTLE_ONE_CODE
+        first = self.stop + TONE_LEAD
         self.stop = tone_end()
         self.session.command(f"delete all\nstop when time > {self.stop:.4e}")
         self.session.command("resume")

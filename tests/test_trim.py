@@ -107,7 +107,7 @@ def test_trim_bench_reads_a_known_skew_from_its_tone_record():
 
     # the tone starts as the fourth read ends, and the record holds its eight samples a channel
     assert trimbench.tone_start() == pytest.approx(trimbench.read_end(4))
-    assert trimbench.tone_end() - trimbench.tone_start() >= trimbench.SETTLE_ONE_CODE + 8 * 8e-9 + 5.5e-9
+    assert trimbench.tone_end() - trimbench.tone_start() >= 8e-9 + 8 * 8e-9 + 5.5e-9
 
 
 def test_trim_reads_wait_for_their_codes():
