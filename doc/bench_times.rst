@@ -65,20 +65,23 @@ still lies 0.05 mV or more from its channel's final value.
      - 30.24 ns
      - `make first-sample`, trtol 1 and reltol 1e-4
    * - ss_cold
-     - about 26.2 ns
-     - about 34 ns
-     - the same deck at the configuration's trtol 1, see below
+     - 28.24 ns
+     - 34.24 ns
+     - the same deck and settings, started from the operating point found at trtol 1 (see below)
    * - ff_hot
      - 23.24 ns
      - 34.24 ns
      - `make first-sample`, trtol 1 and reltol 1e-4
 
-At ss_cold the operating point fails at reltol 1e-4 (timestep too small at node ``iref``, with gear
-and with trapezoidal integration), so the table's row for ss_cold is a refusal. The figure above comes
-from the same deck at the configuration's settings, where a DC held sample wanders by up to 0.1 mV
-from one turn to the next at ss_cold and ff_hot. The mid-code channels at ss_cold lie 0.09 to 0.10 mV
-from their final values at 23.2 to 25.2 ns, and within that wander from 26.2 ns on. The benches use
-``tfirst`` = 28 ns.
+At ss_cold the operating point fails at reltol 1e-4 (timestep too small at node ``iref``), so
+`make first-sample` finds it at the configuration's settings and starts the transient from it. The
+ring then starts 3 ns later than from an ordinary start. The last mid-code sample that still lies
+0.05 mV or more from its final value is channel 1's at 27.24 ns (0.061 mV), so every sample from
+28 ns on is usable. The results table refuses that run anyway, because channel 1's last three samples
+spread by 0.028 mV, more than the half tolerance that the table asks of a final value. At the
+configuration's settings a DC held sample wanders by up to 0.1 mV from one turn to the next at
+ss_cold and ff_hot, which would hide a 0.05 mV bias error, so the measurement uses the tight settings.
+The benches use ``tfirst`` = 28 ns, which leaves 0.76 ns at ss_cold and 4.76 ns at tt and ff_hot.
 
 Simulator settings
 ------------------
@@ -166,8 +169,8 @@ below 0.2 ps.
      - 0.72 ps
      - 1.43 ps
    * - the bench as it stands (217.5 ns)
-     - @FLOOR_RMS@
-     - @FLOOR_MAX@
+     - 0.059 ps
+     - 0.112 ps
 
 Each run read offsets of at most 0.33 mV before and 0.10 mV after trim, with an LSB of 0.298 mV.
 
@@ -194,7 +197,7 @@ no quiet-machine figures, and the real sign-off has not been run on these benche
      - 162 ns
      - 1065 s
      - 3
-     - 53 min
+     - 52 min
    * - whole
      - ss_cold
      - 162 ns
@@ -203,10 +206,10 @@ no quiet-machine figures, and the real sign-off has not been run on these benche
      -
    * - trim
      - tt, no mismatch
-     - @TRIM_RUN@
-     - @TRIM_CPU@
+     - 217.5 ns
+     - 1462 s
      - 8
-     - @TRIM_SUM@
+     - 195 min
    * - wake
      - tt
      - 117.5 ns
@@ -236,8 +239,8 @@ The ff_hot runs were not made. Their rows count ff_hot at 1.08 times tt, the rat
 corners' first-sample runs at the configuration's settings (581 s and 537 s for 100 ns). The fault
 hold_cap_size reruns its row, bandwidth, at ss_cold, the one corner that the row names.
 
-The sum is @TOTAL@ minutes, against the 200-minute bound and the 140-minute aim, so the budget
-is not met. The trim's eight mismatch samples take @TRIM_SHARE@ of it. Its transient cannot be
+The sum is 288 minutes, against the 200-minute bound and the 140-minute aim, so the budget
+is not met. The trim's eight mismatch samples take two thirds of it. Its transient cannot be
 shortened further without breaking a rule of the procedure (four reads of two rounds, the settling
 above, eight tone samples a channel), and its DC reads cannot run at cheaper settings within the
 transient that carries the tone.

@@ -30,6 +30,7 @@ MID_CHANNELS = 4
 # turn to the next at ss_cold and ff_hot, which hides a 0.05 mV bias error. Gear at reltol 1e-4 wandered
 # as much at tt and ff_hot and stopped with a timestep too small at ss_cold.
 TIGHT = "trtol=1 reltol=1e-4"
+START_FROM_OPERATING_POINT = {"ss_cold"}
 
 # Release phases after a rising clock edge at the pins (0.24 ns into every period), clock common modes
 PHASES = [0.13e-9, 0.37e-9, 0.61e-9, 0.89e-9]
@@ -139,8 +140,12 @@ def first_sample(arguments):
 
     def work(corner):
         folder = BUILD / "first-sample" / corner
-        if arguments.records:
-            log = (folder / "first_sample.log").read_text()
+        kept = folder / "first_sample.log"
+        if arguments.records and kept.exists() and not handrun.log_errors(kept.read_text()):
+            log = kept.read_text()
+        elif corner in START_FROM_OPERATING_POINT:
+            states = operating_point(folder / "operating_point", "first_sample", corner)
+            log = run_from_operating_point(folder, "first_sample", corner, arguments.stop or "72n", TIGHT, states)
         else:
             log = run_deck(folder, "first_sample", corner, stop=arguments.stop, options=TIGHT)
         table = read_table(folder / "first_sample.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
@@ -361,7 +366,7 @@ def main(argv):
     parser.add_argument("--only", nargs="*", help="cases to run, as the table names them")
     parser.add_argument("--stop", help="a shorter transient, to try the plumbing")
     parser.add_argument("--settings", nargs="*", help="settings: candidates to compare with the reference")
-    parser.add_argument("--records", action="store_true", help="first-sample: analyse the last runs again; settings: keep runs already made")
+    parser.add_argument("--records", action="store_true", help="first-sample, settings: keep runs already made")
     parser.add_argument("--look", type=float, default=40.0, help="trim-settle: ns run on after the code step")
     arguments = parser.parse_args(argv[1:])
     if not 1 <= arguments.jobs <= 4:

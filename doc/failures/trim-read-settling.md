@@ -18,6 +18,11 @@ A later read takes its samples from 11 ns after the codes are written, one turn 
 takes 33.5 ns of simulated time, and a sample about 174 ns in all. All eight samples of the CI run
 passed every read, with trimmed offsets of 0.13 to 0.15 mV.
 
+`make trim-settle` later measured the settling of the largest step (every code from 64 to 0 or
+127): at tt no sample whose edge lies 8.7 ns or more after the write moves by 0.05 mV. The probe and
+computed reads now take their samples from 10 ns after the write, and the neighbour read, which
+follows a step of one code, from 3 ns.
+
 ## Run that covers it
 
-`trim` in the sign-off, eight mismatch samples at tt.
+`trim` in the sign-off, eight mismatch samples at tt, and `make trim-settle`.
