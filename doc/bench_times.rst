@@ -4,7 +4,7 @@ Bench times
 The whole sign-off must stay within 200 CPU minutes, and within 30 minutes of wall time on 8 cores,
 with the drawn core's extracted netlist, the Python model bench and the control logic still to come.
 What exists now aims at 140 CPU minutes. A simulated nanosecond of the whole macro (about 760
-transistors, one ngspice thread) costs 4.5 to 6 s of CPU at the configuration's settings, so the
+transistors, one ngspice thread) costs 5 to 7 s of CPU at the configuration's settings, so the
 benches are cut to what their figures need and no bench uses a sample before the bias has settled.
 
 Records
