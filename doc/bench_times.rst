@@ -4,7 +4,7 @@ Bench times
 The whole sign-off must stay within 200 CPU minutes, and within 30 minutes of wall time on 8 cores,
 with the drawn core's extracted netlist, the Python model bench and the control logic still to come.
 What exists now aims at 140 CPU minutes. A simulated nanosecond of the whole macro (about 760
-transistors, one ngspice thread) costs 4.5 to 6 s of CPU at the configuration's settings, so the
+transistors, one ngspice thread) costs 5 to 7 s of CPU at the configuration's settings, so the
 benches are cut to what their figures need and no bench uses a sample before the bias has settled.
 
 Records
@@ -28,12 +28,12 @@ fixture, which the post scripts and the trim bench read from there too.
      - 3 corners
    * - trim
      - four reads of two rounds, then the trimmed codes and a 234.375 MHz tone, 8 samples a channel
-     - @TRIM_NS@
+     - 217.5 ns
      - 8 mismatch samples at tt
    * - wake
      - +FS and -FS, each run on a turn at a time until its samples have held within 2 mV for three
        turns (12 turns at most)
-     - @WAKE_NS@
+     - 58.5 ns (+FS) and 59 ns (-FS) at tt and ss_cold: the release, six turns and a read
      - 3 corners
    * - bw
      - clock stopped high after 20 periods, 1 ns of step response
@@ -65,32 +65,185 @@ still lies 0.05 mV or more from its channel's final value.
      - 30.24 ns
      - `make first-sample`, trtol 1 and reltol 1e-4
    * - ss_cold
-     - about 26.2 ns
-     - about 34 ns
-     - the same deck at the configuration's trtol 1, see below
+     - 28.24 ns
+     - 34.24 ns
+     - the same deck and settings, started from the operating point found at trtol 1 (see below)
    * - ff_hot
      - 23.24 ns
      - 34.24 ns
      - `make first-sample`, trtol 1 and reltol 1e-4
 
-At ss_cold the operating point fails at reltol 1e-4 (timestep too small at node ``iref``, with gear
-and with trapezoidal integration), so the table's row for ss_cold is a refusal. The figure above comes
-from the same deck at the configuration's settings, where a DC held sample wanders by up to 0.1 mV
-from one turn to the next at ss_cold and ff_hot. The mid-code channels at ss_cold lie 0.09 to 0.10 mV
-from their final values at 23.2 to 25.2 ns, and within that wander from 26.2 ns on. The benches use
-``tfirst`` = 28 ns.
+At ss_cold the operating point fails at reltol 1e-4 (timestep too small at node ``iref``), so
+`make first-sample` finds it at the configuration's settings and starts the transient from it. The
+ring then starts 3 ns later than from an ordinary start. The last mid-code sample that still lies
+0.05 mV or more from its final value is channel 1's at 27.24 ns (0.061 mV), so every sample from
+28 ns on is usable. The results table refuses that run anyway, because channel 1's last three samples
+spread by 0.028 mV, more than the half tolerance that the table asks of a final value. At the
+configuration's settings a DC held sample wanders by up to 0.1 mV from one turn to the next at
+ss_cold and ff_hot, which would hide a 0.05 mV bias error, so the measurement uses the tight settings.
+The benches use ``tfirst`` = 28 ns, which leaves 0.76 ns at ss_cold and 4.76 ns at tt and ff_hot.
 
 Simulator settings
 ------------------
 
-@SETTINGS@
+The configuration runs every bench with trapezoidal integration at the default reltol and trtol 1.
+The error on a tone comes from the timing of the sampling instant, a gate fall a few hundred
+picoseconds after the clock source's breakpoint. These settings were compared with a tight
+reference, sample by sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - tt, 110 ns, 65 samples against gear at reltol 1e-4 (695 s)
+     - ss_cold, 60 ns, 27 samples from 28 ns on against trtol 1 and reltol 1e-4 (631 s)
+   * - trtol 1 (the configuration's)
+     - 412 s, 0.23 mV
+     - 359 s, 0.27 mV (1.06 mV before 28 ns)
+   * - trtol 3
+     - 316 s, 1.0 mV
+     -
+   * - trtol 1, reltol 3e-3
+     - 314 s, 1.1 mV
+     -
+   * - gear, default tolerances
+     - 318 s, 2.8 mV
+     -
+   * - default tolerances
+     - 223 s, 5.8 mV
+     -
+
+The tt column is the earlier comparison on 110 ns of whole. The ss_cold column comes from
+`python3 -m eskewsampler.sweeps settings --only ss_cold --stop 60n` (its table is the ss_cold settings
+results). At ss_cold the operating point fails at reltol 1e-4, with gear (in `make first-sample`) and
+with trapezoidal integration (also when run alone, after 5.5 minutes), with a timestep too small at
+node ``iref``. The comparison therefore finds the operating point once at the configuration's
+settings and starts every transient from it with ``uic``. Gear at reltol 1e-4 is no good reference
+at DC either, because its held samples wandered by up to 0.2 mV from one turn to the next at tt and
+ff_hot. No setting that was tried holds the samples within 0.1 mV of the reference at both corners,
+and the configuration keeps trtol 1.
+
+Three other levers were measured and left out:
+
+- An ``option trtol=7`` given while a transient is stopped does not reach the step control after
+  ``resume``. On a two-pole probe the second half took 584 time points after the change, as many as
+  at trtol 1 throughout, against 501 at trtol 7 from the start. The trim's DC reads can therefore not
+  run at cheaper settings within the transient that carries the tone.
+- Short steps only around the sampling instants, forced by a flat PWL source with a breakpoint every
+  5 ps from 0.25 to 0.75 ns after each clock edge, cost about 4.6 time points a breakpoint on the
+  probe (9333 points in 20 ns against 456), more than trtol 1 spends on the whole macro (about 115
+  points a nanosecond).
+- KLU saved 7 % on 40 ns of whole at tt (206 s against 221 s). Started from the stored operating
+  point with ``uic`` at ss_cold it stopped at once (out of memory), so it was not compared with the
+  reference and is not used.
 
 Trim reads
 ----------
 
-@TRIM@
+The trim writes each code as a tester does, through 10 kohm into each bit pin, and a read must agree
+with itself within 0.05 mV over its two rounds. `make trim-settle` steps every code from 64 to 0
+or 127 after a mid-code read (the largest step that a read can see) and follows the samples for
+40 ns. At tt a sample whose edge lies 8.7 ns or more after the write is within 0.05 mV of its final
+value, and from 9.7 ns on within 0.01 mV (the trim-settle results). The probe and computed reads
+take their samples from 10 ns after the write. The neighbour read follows a step of one code at
+most, which settles 64 times closer, and starts 3 ns after the write. The trim bench refuses a larger
+step there. A read of two rounds then ends 31.7 ns after the previous one (24.7 ns for the neighbour
+read). The tone and the trimmed codes start as the last read ends, and the fit takes each channel's
+eight samples from 10 ns later, because a channel's first tone sample follows a DC sample and lies
+up to 3.9 mV off its sine. The transient ends at 217.5 ns.
+
+The nominal trim run (`signoff sim signoff/eskewsampler.toml trim --corner tt --samples 0`, no
+mismatch, all eight codes trimmed to 63) gives the numerical floor of the skew, which must stay
+below 0.2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schedule
+     - Skew RMS
+     - Skew at most
+   * - tone fitted from 10 ns after its start, every read 10 ns after its write (228.5 ns)
+     - 0.045 ps
+     - 0.086 ps
+   * - tone fitted from 3 ns after its start, neighbour read 3 ns after its write (210.5 ns)
+     - 0.72 ps
+     - 1.43 ps
+   * - the bench as it stands (217.5 ns)
+     - 0.059 ps
+     - 0.112 ps
+
+Each run read offsets of at most 0.33 mV before and 0.10 mV after trim, with an LSB of 0.298 mV.
 
 CPU time
 --------
 
-@CPU@
+Each figure below is the CPU time of one run made with `signoff sim` on the schematic netlists.
+Decks print ngspice's own analysis time (``rusage``), and for the command benches the figure is the
+user time of the whole command (ngspice, with a few seconds of Python). These runs shared the
+8 cores with two other runs of the same kind and with other work (a load of about 8), so they are
+no quiet-machine figures, and the real sign-off has not been run on these benches yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Simulated
+     - CPU
+     - Runs in the sign-off
+     - Sign-off CPU
+   * - whole
+     - tt
+     - 162 ns
+     - 1065 s
+     - 3
+     - 52 min
+   * - whole
+     - ss_cold
+     - 162 ns
+     - 895 s
+     -
+     -
+   * - trim
+     - tt, no mismatch
+     - 217.5 ns
+     - 1462 s
+     - 8
+     - 195 min
+   * - wake
+     - tt
+     - 117.5 ns
+     - 743 s
+     - 3
+     - 37 min
+   * - wake
+     - ss_cold
+     - 117.5 ns
+     - 658 s
+     -
+     -
+   * - bw
+     - ss_cold
+     - 23.2 ns
+     - 100 s
+     - 1, and 1 for the fault
+     - 3.3 min
+   * - pd
+     - tt
+     - 28.2 ns
+     - 64 s
+     - 1
+     - 1.1 min
+
+The ff_hot runs were not made. Their rows count ff_hot at 1.08 times tt, the ratio of the two
+corners' first-sample runs at the configuration's settings (581 s and 537 s for 100 ns). The fault
+hold_cap_size reruns its row, bandwidth, at ss_cold, the one corner that the row names.
+
+The sum is 288 minutes, against the 200-minute bound and the 140-minute aim, so the budget
+is not met. The trim's eight mismatch samples take two thirds of it. Its transient cannot be
+shortened further without breaking a rule of the procedure (four reads of two rounds, the settling
+above, eight tone samples a channel), and its DC reads cannot run at cheaper settings within the
+transient that carries the tone.
+
+`.ci/run` prints the CPU time of every ``signoff run`` in minutes (``CPU time of signoff run``),
+measured by ``/usr/bin/time`` over the command and every process that it starts.
