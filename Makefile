@@ -130,3 +130,8 @@ trim-codes: netlist
 	    grep -E '^side -?1 full scale:' build/blocks/trim_codes$$( [ $$corner = tt ] || echo -$$corner )/run.log; \
 	  done; } > doc/trim_codes.txt
 	@cat doc/trim_codes.txt
+
+# Block testbenches once at the crossings of the specification's ranges and at the three corners
+crossings: netlist
+	python3 -m eskewsampler.crossings > doc/results/crossings.txt
+	@cat doc/results/crossings.txt
