@@ -93,12 +93,13 @@ build/layout/esk_pair.gds: layout/esk_pair.tcl layout/pcell.py $(CORE_LEAVES) $(
 	@grep '^layout:' build/layout/magic.log
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# Schematic of the core for LVS: the leaf netlists and the SPICE levels, without their includes
+# Schematic of the core for LVS: the leaf netlists and the SPICE levels, without their includes and
+# without the estimated wire loads, which the layout draws
 core-netlist: build/core/esk_pair.spice
 
 build/core/esk_pair.spice: $(CORE_LEAVES) $(CORE_LEVELS)
 	@mkdir -p $(@D)
-	for file in $^; do grep -v '^\.include' $$file; echo; done > $@
+	for file in $^; do grep -v -e '^\.include' -e ' cparasitic ' $$file; echo; done > $@
 
 # Extracted core with its parallel fingers merged, as the benches simulate it
 core-extracted: build/core/esk_pair.merged.spice
@@ -128,8 +129,8 @@ trim-codes: netlist
 	    echo; echo "$$corner"; \
 	    $(MAKE) -s block-trim_codes CORNER=$$corner | grep -v '^cd \|^sed ' || exit 1; \
 	    grep -E '^side -?1 full scale:' build/blocks/trim_codes$$( [ $$corner = tt ] || echo -$$corner )/run.log; \
-	  done; } > doc/trim_codes.txt
-	@cat doc/trim_codes.txt
+	  done; } > doc/results/trim-codes.txt
+	@cat doc/results/trim-codes.txt
 
 # Block testbenches once at the crossings of the specification's ranges and at the three corners
 crossings: netlist

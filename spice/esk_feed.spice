@@ -6,10 +6,10 @@
 * branches end over each pair's centre line, where the vias drop to the pair's Metal3 pin. Each
 * segment is a pi: its resistance between two halves of its capacitance.
 
-.subckt esk_feed ROOT F0 F1 F2 F3 VSS
+.subckt esk_feed ROOT F0 F1 F2 F3 VSS rtrunk=0.9
 
-* trunk, 100 um from the macro pin or the clock receiver to the root
-XRT ROOT MID Rparasitic R=0.9
+* trunk, 100 um from the macro pin or the clock receiver to the root (0.9 ohm)
+XRT ROOT MID Rparasitic R={rtrunk}
 XCT0 ROOT VSS cparasitic C=4f
 XCT1 MID VSS cparasitic C=4f
 

@@ -1,5 +1,6 @@
 * eskewsampler: 8-way interleaved track and hold
 
+.include esk_pair.spice
 .include esk_rstsync.spice
 .include esk_feed.spice
 
@@ -26,8 +27,10 @@ xpair3 INP3 INN3 CK3 CKB3 T5 T5 VSS RST RST T6 T7 OUTP6 OUTN6 OUTP7 OUTN7
 + TRIM42 TRIM43 TRIM44 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 VBP VBU EN VDD VSS esk_pair
 
 * feed trees to the four pairs, equal by construction
-xfinp INP INP0 INP1 INP2 INP3 VSS esk_feed
-xfinn INN INN0 INN1 INN2 INN3 VSS esk_feed
+* The input trunks start at the macro's pins, whose place the chip sets, so their resistance is
+* given here (0.9 ohm for 100 um); the clock trunks start at the receiver.
+xfinp INP INP0 INP1 INP2 INP3 VSS esk_feed rtrunk=0.9
+xfinn INN INN0 INN1 INN2 INN3 VSS esk_feed rtrunk=0.9
 xfck CK CK0 CK1 CK2 CK3 VSS esk_feed
 xfckb CKB CKB0 CKB1 CKB2 CKB3 VSS esk_feed
 

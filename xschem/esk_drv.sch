@@ -220,6 +220,18 @@ C {lab_pin.sym} 600 1980 0 0 {name=p144 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 640 2010 0 1 {name=p145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 1980 0 1 {name=p146 sig_type=std_logic lab=VSS}
 T {pulls a tracking S below 10 % 1.8 ns after PD at ss_cold} 560 2030 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1040 1980 0 0 {name=CWCK model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1040 1950 0 0 {name=p147 sig_type=std_logic lab=CK}
+C {lab_pin.sym} 1040 2010 0 0 {name=p148 sig_type=std_logic lab=VSS}
+T {CK wire in the cell, about 20 um} 980 2030 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1460 1980 0 0 {name=CWCKB model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1460 1950 0 0 {name=p149 sig_type=std_logic lab=CKB}
+C {lab_pin.sym} 1460 2010 0 0 {name=p150 sig_type=std_logic lab=VSS}
+T {CKB wire in the cell, about 20 um} 1400 2030 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 200 2240 0 0 {name=CWS model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 2210 0 0 {name=p151 sig_type=std_logic lab=S}
+C {lab_pin.sym} 200 2270 0 0 {name=p152 sig_type=std_logic lab=VSS}
+T {S wire to the cell edge} 140 2290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 2240 0 0 {name=MDMR l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 2210 0 1 {name=p160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 2240 0 0 {name=p161 sig_type=std_logic lab=RST}

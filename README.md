@@ -11,7 +11,7 @@ PD --------> esk_rstsync: ring held ->|   S[k] <= T[k] or T[k-1], re-clocked    
    |         +-----------+            +-----------------------+----------------------+
 IREF ------->| esk_bias  |-- VBP, VBU, VBN, EN                | S[0..7] (switch gates)
              +-----------+            +-----------------------v----------------------+
-INP/INN ----------------------------->| 8 x esk_ch: NMOS switch, 100 fF cap_cmim,    |--> OUTP[k]/OUTN[k]
+INP/INN ---- equal-length feed tree ->| 8 x esk_ch: NMOS switch, 100 fF cap_cmim,    |--> OUTP[k]/OUTN[k]
 TRIM[7k+6:7k] ----------------------->| PMOS follower + rppd, 7-bit trim DAC         |    to ADC k
                                       +----------------------------------------------+
 drawn core (esk_pair) = 2 x esk_drv + 2 x esk_ch, placed four times in the macro
@@ -19,28 +19,25 @@ drawn core (esk_pair) = 2 x esk_drv + 2 x esk_ch, placed four times in the macro
 
 ## Results
 
-Every figure comes from the schematic (no layout is drawn yet) in the CI run's whole sign-off of `signoff/eskewsampler.toml` on this revision, with the bench named in the row. A figure over mismatch samples gives the range of the eight samples' worst channels. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml` and `signoff/core.toml` on this revision, each with the bench named in its row. The four core placements are the drawn esk_pair, extracted (capacitance only) and simulated with its parallel fingers merged, so every figure of the whole-circuit benches is an extracted figure; the receiver, bias, token repair, reset release and feed tree around the cores are schematics. A figure over mismatch samples gives the range of the eight samples' worst channels. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Specification's limit | Bench | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Held-sample error (function) | at most 8 mV | whole | 0.18 mV | 0.50 mV | 2.06 mV | met |
-| Single-channel SFDR | at least 48 dB, extracted | whole | 69.5 dB | 56.0 dB | 48.6 dB | met on the schematic; extracted not run |
-| Offset after trim | at most 1 mV, 8 samples | trim | 0.13 to 0.15 mV | | | met |
-| Offset before trim (printed) | | trim | 2.1 to 5.8 mV | | | printed |
-| RMS skew | at most 2 ps, 8 samples | skew | 0.88 to 1.53 ps | | | met |
-| Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | refused | 17.2 ns | open: a runt track pulse at release at ss_cold |
-| Track bandwidth | at least 1.5 GHz, extracted, ss_cold | bw | | 5.8 GHz | | met on the schematic; extracted not run |
-| Active power | at most 30 mW | whole | 7.9 mW | | | met |
-| Interleaved SNDR (stretch) | at least 44 dB, model | model | | | | model not built |
-| Power-down current (stretch) | at most 10 uA | pd | 4.3 uA | | | met |
+@RESULTS@
 
-The model, the control logic (READY, SYNC) and the drawn core are not built yet, and `signoff/pending` lists them with every other open item. The trim measured an LSB of 0.28 to 0.32 mV and a range of at least +-18.1 mV in every sample. The whole bench also prints, at tt, ss_cold and ff_hot: break-before-make 218, 372 and 144 ps (at least 15 ps), the tracking neighbour's dip 7.9, 4.7 and 11.9 mV (at most 50 mV), and the smallest VSD of a follower current source 370, 157 and 585 mV (at least 100 mV).
+@RESULTS_NOTE@
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45, Magic, KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
-Run the whole circuit at the typical corner (prints SFDR, hold error and power, among others):
+Build the netlists, draw the core and extract it (the benches simulate the extracted core and refuse to run without it):
+
+```
+make netlist core-netlist layout core-extracted
+```
+
+Run the whole circuit at the typical corner (prints SFDR, hold error, power and the third-harmonic terms, among others):
 
 ```
 make whole
@@ -52,7 +49,7 @@ Run the tests:
 python3 -m pytest -q tests
 ```
 
-`make signoff` runs every bench at every corner, and `.ci/run` does what CI does.
+`make core` signs off the drawn core alone, `make signoff` runs every bench at every corner, and `.ci/run` does what CI does.
 
 ## Ports
 
@@ -61,54 +58,72 @@ python3 -m pytest -q tests
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | in | Input, common mode 0.25 V, 0.5 Vpp differential full scale (0.125 to 0.375 V a side). No termination in the macro. |
 | CLKP, CLKN | in | 1 GHz differential clock, common mode 0.6 to 0.8 V, at least 0.3 V amplitude a side |
-| PD | in | Power-down, active high, asynchronous CMOS level |
+| PD | in | Power-down, active high, asynchronous CMOS level. Hold it for at least 8 ns, so that cell 0's token set completes at ss_cold. |
 | IREF | in | 2 uA reference current sunk by the macro. It flows in power-down too. |
 | TRIM[55:0] | in | Offset trim codes, seven bits a channel (TRIM[7k+6:7k] for channel k), static CMOS levels. Code 63 or 64 is nearest zero, and a higher code raises OUTP - OUTN. |
-| OUTP[7:0], OUTN[7:0] | out | Held outputs, one pair per ADC, each for a 0.5 pF load. Settled from 5 ns after the channel's sampling edge until its next track begins, 6 ns after it. |
+| OUTP[7:0], OUTN[7:0] | out | Held outputs, one pair per ADC, each for a 0.5 pF load. Settled within 0.5 mV from 5 ns after the channel's sampling edge until its next track begins, 6 ns after it. |
 | READY, SYNC | out | Not built yet (esk_ctrl). SYNC will be one pulse per ring turn taken from a ring token and re-clocked, so that its rising edge follows channel 0's sampling edge by a fixed delay with a stated range, and it will be checked against S[0] in a transistor run that includes esk_ctrl. READY will rise a fixed number of cycles after wake-up, no earlier than the measured wake-up time. |
 
-Channel k samples on the rising CK edge that moves the token from k+1 to k+2, and tracks again six edges later. In power-down every switch holds and no DC current flows but the reference and the bias replicas. In SPICE the buses are flat names (TRIM0 to TRIM55, OUTP0 to OUTP7, OUTN0 to OUTN7).
+Channel k samples on the rising CK edge that moves the token from k+1 to k+2, and tracks again six edges later. Channel 0's first track after the release is one clock period long, because the token starts at T[0], and every later track lasts two. In power-down every switch holds and no DC current flows but the reference and the bias replicas. In SPICE the buses are flat names (TRIM0 to TRIM55, OUTP0 to OUTP7, OUTN0 to OUTN7).
 
 ## Design
 
 | Block | View | Function |
 |---|---|---|
 | esk_clkrx | xschem | NMOS differential pair with a PMOS mirror load and an inverter chain that gives CK and CKB. PD turns off its tail and holds CK low. |
-| esk_drv | xschem | One ring cell: a token flip-flop and the re-clocked master/slave switch driver, whose D is T[k] or T[k-1]. |
+| esk_drv | xschem | One ring cell: a token flip-flop and the re-clocked master/slave switch driver, whose D is T[k] or T[k-1]. RST holds the driver's own master output low, not only its output stage. |
 | esk_tokfix | xschem | NOR of T[0..6] into cell 0, so any token state becomes one-hot within seven edges. T[7] carries an equal dummy load. |
 | esk_rstsync | SPICE, kit cells | Holds the ring until the 8th CK edge after PD falls. |
 | esk_sf | xschem | PMOS source follower in its own n-well, PMOS current source on VBP, power-down switch in the drain, rppd series resistor. |
 | esk_tdac | xschem | 7-bit binary trim DAC that steers NMOS unit sinks between the two follower sources. The total is constant. |
 | esk_bias | xschem | Sinks IREF and sets VBP, VBU and the receiver's tail bias. Replicas hold VBP and VBU in power-down and full-strength diodes return them at wake-up. |
-| esk_ch | SPICE | One channel: two switches, two hold capacitors, two followers and one DAC. |
-| esk_pair | SPICE | Two adjacent channels with their drivers, the core that will be drawn. |
-| eskewsampler | SPICE | The macro: receiver, bias, reset release, token fix and four pairs. |
+| esk_ch | SPICE | One channel: two 10 um sampling switches, two hold capacitors, two followers and one DAC. |
+| esk_pair | SPICE, drawn | Two adjacent channels with their drivers, drawn by `layout/esk_pair.tcl`. |
+| esk_feed | SPICE | Estimated equal-length tree on TopMetal1 that feeds INP, INN, CK and CKB to the four pairs (the kit's Rparasitic and cparasitic). |
+| eskewsampler | SPICE | The macro: receiver, bias, reset release, token fix, feed trees and four pairs. |
 
 The leaf schematics are in `xschem/` with the reason for each size beside its device, and `make netlist` writes their netlists to `build/netlist/`. The levels above are in `spice/`.
 
-While RST is high every switch gate is held low through the driver's output stage, and cells 1 to 7 hold no token. Cell 0's set is deliberately weak (about 8 ns with the clock stopped), because a strong set fought the clock edge at ss_cold and left two tokens. While the clock runs under RST the token toggles in cell 0 alone, so the ring leaves reset one-hot at whatever clock phase RST falls, and channel 0 samples first at every corner. esk_tokfix repairs any state that an upset leaves.
+While RST is high every switch gate is held low through the driver's output stage, and the driver's master output is held low too, so every CK-high phase under RST clears its slave and no switch pulse but the ring's own follows the release, at any clock phase. Cells 1 to 7 hold no token. Cell 0's set is deliberately weak (about 8 ns with the clock stopped), because a strong set fought the clock edge at ss_cold and left two tokens. While the clock runs under RST the token toggles in cell 0 alone, so the ring leaves reset one-hot at whatever clock phase RST falls. esk_tokfix repairs any state that an upset leaves.
+
+The sampling switches are 10 um wide, not wider. The channel charge and feedthrough that a switch leaves on its hold capacitor at the sampling edge is a step of about 100 mV at 1.32 V, which the follower must slew after the edge, and the follower's Cgs then drags the floating hold node. The step grows with the gate drive and depends on the input, so a wider switch costs third harmonic at the high supply, and a narrower one costs track linearity at ss_cold.
 
 The trim DAC sinks its units from the follower sources rather than adding current to them, so it costs no headroom at the top of the follower stack. Its NMOS and PMOS steering switches share each bit's gate, so the DAC needs no inverters.
 
+## Layout
+
+![esk_pair layout](doc/esk_pair_layout.png)
+
+The drawn core esk_pair (@CORE_SIZE@) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
+
+| Figure (extracted) | Channel A | Channel B |
+|---|---|---|
+@FEEDS@
+
+`make core` signs the core off alone (`signoff/core.toml`): zero DRC errors in the kit's KLayout deck, an LVS match, and the track bandwidth on `benches/core_bw.sp` around the extracted core. Magic writes every finger of a transistor as a device of its own, five times the schematic's count, so `layout/parallel.py` merges the parallel fingers of the extraction before it is simulated (the short ones as m copies of their average finger, which is the extraction exactly, the long DAC and bias units as one device of ng fingers). The merged netlist keeps every wire capacitance; its core bandwidth at ss_cold equals that of the unmerged extraction to 0.01 %. `make layout-picture` redraws the picture above.
+
 ## Verification
 
-Each bench is a plain ngspice deck in `benches/` around the whole macro (`benches/fixture.spice` holds the 50 ohm sources, the terminations, the trim codes and the 0.5 pF loads). A Python post script in `eskewsampler/post.py` turns the deck's record into figures and refuses a missing or garbled record. The production trim procedure is `eskewsampler/trim.py`, and its bench `eskewsampler/trimbench.py` runs it against the transistor circuit.
+Each bench is a plain ngspice deck in `benches/` around the whole macro (`benches/fixture.spice` holds the 50 ohm sources, the terminations, the trim codes, the 0.5 pF loads and the first usable sample), or a Python command bench that drives ngspice over its pipe. A Python post script in `eskewsampler/post.py` turns each record into figures and refuses a missing or garbled record. Every bench that includes the macro simulates the extracted core in all four placements and fails when it is missing: the decks probe the extraction's own hold-node names, and the command benches refuse a netlist whose esk_pair is not the extraction.
 
 | Bench | Figures | Method |
 |---|---|---|
-| whole | hold_error_mv, sfdr_db, power_mw; also sndr_db, gain, bbm_ps, s_dip_mv, vsd_min_mv | Tone of 238.28125 MHz (61 cycles in 32 samples of a channel), 0.5 Vpp differential, 32 samples a channel, outputs read 5.5 ns after each sampling edge. One gain, delay and offset are fitted to all channels. |
-| skew | skew_rms_ps | The same tone, 16 samples a channel, a sine fit per channel at the known frequency. |
-| trim | offset_untrimmed_mv, offset_trimmed_mv; also the LSB and range | The production procedure with the inputs shorted at 0.25 V. It makes four reads (mid code, a probe code, the computed code, its neighbour) in one transient, writing the codes between reads as a tester does, and each read must agree with itself within 0.05 mV over its last two rounds. |
-| wake | wake_ns; also the bias errors at the first sample, vsd_min_mv and the smallest gain | PD released at 30 ns, DC input at +FS and -FS, trim code 0 on even channels and 127 on odd ones. The run fails unless both full scales differ by a gain of 0.75 to 1 in every channel and every gate pulses once every 8 ns. |
+| whole | hold_error_mv, sfdr_db, power_mw; also sndr_db, gain, bbm_ps, s_dip_mv, vsd_min_mv, settle_mv and the third-harmonic terms | Tone of 242.1875 MHz (31 cycles in 16 samples of a channel), 0.5 Vpp differential, 16 samples a channel from the first usable sample, outputs read 5.5 ns after each sampling edge. One gain, delay and offset are fitted to all channels. The H3 terms are the held node 0.3 ns after the gate falls, its change to the read (a vector difference of the complex H3 bins) and the follower from held node to pin, each in dBc, with their amplitude sum. |
+| trim | offset_untrimmed_mv, offset_trimmed_mv, skew_rms_ps; also skew_max_ps, the LSB and range | One transient a die: the production procedure (`eskewsampler/trim.py`) with the inputs shorted at 0.25 V makes four reads of two rounds (mid code, a probe code, the computed code, its neighbour), writing the codes through 10 kohm as a tester does. A 234.375 MHz tone (15 cycles in 8 samples of a channel) follows at the trimmed codes, and a sine fit per channel gives the timing deviations. |
+| wake | wake_ns; also the bias errors at the first sample and the smallest gain | +FS and -FS, released at 5.0 and 5.5 ns, trim code 0 on even channels and 127 on odd ones, run a turn at a time until the samples have held within 2 mV for three turns. The run fails unless the two full scales differ by a gain of 0.75 to 1 in every channel, every gate pulses once every 8 ns, and no pulse but the ring's follows the release (channel 0's first track one period long). |
 | bw | bw_ghz | The clock stops high after 20 periods, so that the ring's static latches hold two adjacent channels in track. A 1 ps differential input step follows, and the bandwidth comes from the impulse responses of the tracking channel's hold capacitors and the source EMF. The run fails unless exactly two adjacent gates are within 20 mV of VDD, the rest within 20 mV of VSS and CK within 20 mV of a rail. |
-| pd | ipd_ua | PD held, clock running, supply and reference current averaged. |
+| pd | ipd_ua | PD held, clock running, supply and reference current averaged over eight clock periods after 20 ns. |
+| core bw (`signoff/core.toml`) | bw_ghz | The extracted core alone, a token clocked in and the clock stopped high, the same step response. |
 
-Every transient starts in power-down, releases it at 5 ns (30 ns in wake), and uses no sample taken before 50 ns.
+No bench uses a sample taken before the first usable sample, 28 ns, after which the bias moves a held sample by less than 0.05 mV (`make first-sample`). The planted faults are `tests/faults/feed_trunk_ohms.patch` (a circuit slip, caught on the bandwidth row) and `tests/faults/layout_hold_cap_size.patch` (a layout slip, caught by LVS).
 
-A mismatch sample is one draw of the kit's mismatch models at a fixed seed. The trim keeps its four reads in one transient, and `make trim-repeat` shows that separate ngspice runs keep the draw too: it runs the mid-code read twice, as two processes with one header at seed 3, and the two sets of eight offsets (-4.12 to +3.34 mV) were equal to within 0.000 uV. The same seed gave the same offsets as the sign-off's third trim sample.
+Make targets that run outside CI write their tables to `doc/results/`: `first-sample`, `trim-settle`, `trim-codes` (codes 0, 1, 126 and 127 at both ends of the swing), `crossings` (each block's testbench at the crossings of the specification's ranges), `wake-phases` and `sfdr-sweep`.
+
+A mismatch sample is one draw of the kit's mismatch models at a fixed seed. `make trim-repeat` runs the mid-code read twice, as two ngspice processes with one header, and the two sets of offsets must be equal.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, each failing case with its fix and the run that covers it.
-- `doc/bench_times.rst`: each bench's time and the CI run's wall time.
+- `doc/bench_times.rst`: each bench's CPU time and the sign-off's sum.
+- `doc/results/`: the tables of the make targets above.
 - `doc/failures/`: a short note on each design failure met, with its cause and fix.
