@@ -38,7 +38,7 @@ fixture, which the post scripts and the trim bench read from there too.
    * - bw
      - clock stopped high after 20 periods, 1 ns of step response
      - 23.2 ns
-     - ss_cold, and again for the fault hold_cap_size
+     - ss_cold, and again for the fault feed_trunk_ohms
    * - pd
      - 20 ns of settling, then eight clock periods averaged
      - 28.2 ns
@@ -237,9 +237,9 @@ no quiet-machine figures, and the real sign-off has not been run on these benche
 
 The ff_hot runs were not made. Their rows count ff_hot at 1.08 times tt, the ratio of the two
 corners' first-sample runs at the configuration's settings (581 s and 537 s for 100 ns). The fault
-hold_cap_size reruns its row, bandwidth, at ss_cold, the one corner that the row names.
+feed_trunk_ohms reruns its row, bandwidth, at ss_cold, the one corner that the row names.
 
-The sum is 288 minutes, against the 200-minute bound and the 140-minute aim, so the budget
+The sum is 288 CPU minutes, against the 200-minute bound and the 140-minute aim, so the budget
 is not met. The trim's eight mismatch samples take two thirds of it. Its transient cannot be
 shortened further without breaking a rule of the procedure (four reads of two rounds, the settling
 above, eight tone samples a channel), and its DC reads cannot run at cheaper settings within the

@@ -19,7 +19,7 @@ drawn core (esk_pair) = 2 x esk_drv + 2 x esk_ch, placed four times in the macro
 
 ## Results
 
-The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml` and `signoff/core.toml` on this revision, each with the bench named in its row. The four core placements are the drawn esk_pair, extracted (capacitance only) and simulated with its parallel fingers merged, so every figure of the whole-circuit benches is an extracted figure; the receiver, bias, token repair, reset release and feed tree around the cores are schematics. A figure over mismatch samples gives the range of the eight samples' worst channels. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml` and `signoff/core.toml` on this revision, each with the bench named in its row. The whole-circuit benches simulate the schematic, with estimated wire loads: the drawn core is signed off alone, extracted, and does not yet enter the whole circuit, because its token wires stop the ring there (see Layout). A figure over mismatch samples gives the range of the eight samples' worst channels. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Specification's limit | Bench | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml`
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45, Magic, KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
-Build the netlists, draw the core and extract it (the benches simulate the extracted core and refuse to run without it):
+Build the netlists, and draw and extract the core:
 
 ```
 make netlist core-netlist layout core-extracted
@@ -78,7 +78,7 @@ Channel k samples on the rising CK edge that moves the token from k+1 to k+2, an
 | esk_tdac | xschem | 7-bit binary trim DAC that steers NMOS unit sinks between the two follower sources. The total is constant. |
 | esk_bias | xschem | Sinks IREF and sets VBP, VBU and the receiver's tail bias. Replicas hold VBP and VBU in power-down and full-strength diodes return them at wake-up. |
 | esk_ch | SPICE | One channel: two 10 um sampling switches, two hold capacitors, two followers and one DAC. |
-| esk_pair | SPICE, drawn | Two adjacent channels with their drivers, drawn by `layout/esk_pair.tcl`. |
+| esk_pair | SPICE, drawn | Two adjacent channels with their drivers, drawn by `layout/esk_pair.tcl`. The schematic levels carry estimated wire loads, which the LVS netlist leaves out. |
 | esk_feed | SPICE | Estimated equal-length tree on TopMetal1 that feeds INP, INN, CK and CKB to the four pairs (the kit's Rparasitic and cparasitic). |
 | eskewsampler | SPICE | The macro: receiver, bias, reset release, token fix, feed trees and four pairs. |
 
@@ -94,17 +94,26 @@ The trim DAC sinks its units from the follower sources rather than adding curren
 
 ![esk_pair layout](doc/esk_pair_layout.png)
 
-The drawn core esk_pair (@CORE_SIZE@) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
+The drawn core esk_pair (134.24 um by 205.94 um, 27,646 um²) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
 
-| Figure (extracted) | Channel A | Channel B |
+| Net (extracted, `make layout-feeds`) | Channel A | Channel B |
 |---|---|---|
-@FEEDS@
+| INP feed | 11.44 fF | 11.45 fF |
+| INN feed | 12.17 fF | 12.18 fF |
+| CK feed | 16.63 fF | 16.67 fF |
+| CKB feed | 15.25 fF | 15.18 fF |
+| HP / HN (hold nodes) | 9.99 / 9.94 fF | 9.99 / 9.94 fF |
+| SP / SN (follower sources) | 35.90 / 35.52 fF | 35.90 / 35.52 fF |
+| OUTP / OUTN | 21.63 / 21.64 fF | 21.64 / 21.64 fF |
+| S (switch gate) | 17.00 fF | 17.00 fF |
 
-`make core` signs the core off alone (`signoff/core.toml`): zero DRC errors in the kit's KLayout deck, an LVS match, and the track bandwidth on `benches/core_bw.sp` around the extracted core. Magic writes every finger of a transistor as a device of its own, five times the schematic's count, so `layout/parallel.py` merges the parallel fingers of the extraction before it is simulated (the short ones as m copies of their average finger, which is the extraction exactly, the long DAC and bias units as one device of ng fingers). The merged netlist keeps every wire capacitance; its core bandwidth at ss_cold equals that of the unmerged extraction to 0.01 %. `make layout-picture` redraws the picture above.
+The token outputs TA and TB run across the whole core on its bus tracks and extract to 158 and 68 fF, against the 20 fF or so that the ring was designed for, and with the extraction in all four placements the ring loses its token at every corner. The whole-circuit benches therefore keep the schematic core until the token wires are drawn short and the token output is buffered (`doc/failures/core-token-wire-load.md`).
+
+`make core` signs the core off alone (`signoff/core.toml`): zero DRC errors in the kit's KLayout deck, an LVS match, and the track bandwidth on `benches/core_bw.sp` around the extracted core. Magic writes every finger of a transistor as a device of its own, five times the schematic's count, so `layout/parallel.py` merges the parallel fingers of the extraction before it is simulated (the short ones as m copies of their average finger, which is the extraction exactly, the long DAC and bias units as one device of ng fingers). The merged netlist keeps every wire capacitance; on the core's first layout it gave the same bandwidth at ss_cold as the unmerged extraction (5.827 GHz both). `make layout-picture` redraws the picture above.
 
 ## Verification
 
-Each bench is a plain ngspice deck in `benches/` around the whole macro (`benches/fixture.spice` holds the 50 ohm sources, the terminations, the trim codes, the 0.5 pF loads and the first usable sample), or a Python command bench that drives ngspice over its pipe. A Python post script in `eskewsampler/post.py` turns each record into figures and refuses a missing or garbled record. Every bench that includes the macro simulates the extracted core in all four placements and fails when it is missing: the decks probe the extraction's own hold-node names, and the command benches refuse a netlist whose esk_pair is not the extraction.
+Each bench is a plain ngspice deck in `benches/` around the whole macro (`benches/fixture.spice` holds the 50 ohm sources, the terminations, the trim codes, the 0.5 pF loads and the first usable sample), or a Python command bench that drives ngspice over its pipe. A Python post script in `eskewsampler/post.py` turns each record into figures and refuses a missing or garbled record.
 
 | Bench | Figures | Method |
 |---|---|---|
