@@ -247,3 +247,31 @@ transient that carries the tone.
 
 `.ci/run` prints the CPU time of every ``signoff run`` in minutes (``CPU time of signoff run``),
 measured by ``/usr/bin/time`` over the command and every process that it starts.
+It also prints their sum (``CPU time of the whole sign-off``) and the run's wall time.
+
+CI run
+------
+
+The CI run of this revision on a clean clone, 8 cores, measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - CPU
+     - Wall time
+   * - ``signoff/core.toml`` (DRC, LVS, the extracted core's bandwidth, the layout fault)
+     - 1.4 min
+     - about 1 min
+   * - ``signoff/eskewsampler.toml`` (whole 3, trim 8, wake 3, bw 1, pd 1, the circuit fault)
+     - 266.5 min
+     - about 44 min
+   * - whole sign-off, with installs, netlists, the core's layout and extraction and the tests
+     - 268 CPU minutes
+     - 52.5 min (3153 s)
+
+The sum misses the 200-minute budget by a third, and the wall time the 30-minute aim by more
+than 20 minutes; both stay listed in ``signoff/pending`` (``ci_time``). The whole-circuit benches
+simulate the schematic core in this run: the drawn core's extraction, merged to the schematic's
+device count, is expected to cost little more a nanosecond (its wire capacitances add nodes but
+no devices), but it stops the ring and has not entered the sign-off yet.

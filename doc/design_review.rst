@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults that they could show. The plan carries each
-fix. A second reading of the plan and the specification added R2-1 and R2-2. The table keeps
-each case, its severity, the fix, and the run that covers it with its latest result. Figures come
-from the schematic (first cut, typical corner) unless a row says otherwise.
+fix. A second reading of the plan and the specification added R2-1 and R2-2, and a reading of the
+revised plan against the first cut's corner runs added R3-1 to R3-6. The table keeps each case, its
+severity, the fix, and the run that covers it with its latest result. Figures come from the
+schematic in the CI run of this revision unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,7 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        neighbour's gate dips by about 0.3 V at ss_cold and kicks 25 to 50 mV into the input.
      - A one-hot token ring T, and per channel a master/slave driver whose D is T[k] or
        T[k-1]. Its own output inverters drive the switch, and no gate follows it.
-     - ``whole`` prints ``s_dip_mv`` and ``bbm_ps`` at every corner. At tt, ss_cold and ff_hot the neighbour's dip was 7.9, 4.7 and 11.9 mV (limit 50) and break-before-make 218, 372 and 144 ps (limit 15).
+     - ``whole`` prints ``s_dip_mv`` and ``bbm_ps`` at every corner. At tt, ss_cold and ff_hot the neighbour's dip was 5.2, 5.1 and 7.7 mV (limit 50) and break-before-make 251, 447 and 164 ps (limit 15).
    * - DR-2
      - serious
      - The ring left reset two edges after power-down fell, inside the receiver's start-up. A
@@ -30,7 +31,7 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
      - esk_rstsync holds the ring for 8 CK edges after PD falls, and esk_tokfix feeds cell 0
        from NOR(T[0..6]), so any token state becomes one-hot within 7 edges.
      - ``wake`` checks that every gate pulses once every 8 ns. The block testbench
-       ``ring_recover`` starts the ring from all-zero and two-hot states. ``ring_recover`` made an empty ring one-hot after 1 edge and the worst two-hot state after 7, at tt, ss_cold and ff_hot. ``wake`` at ss_cold refused its run: channel 0's gate gives a 0.4 ns runt track pulse at release (listed in ``signoff/pending``). The release at four clock phases is not run yet.
+       ``ring_recover`` starts the ring from all-zero and two-hot states. ``ring_recover`` made an empty ring one-hot after 1 edge and the worst two-hot state after 7, at tt, ss_cold and ff_hot (first cut). ``wake`` ran at every corner with no pulse but the ring's (see R3-2). The ring testbench gave no one-hot error at the three corners and at the five crossings (``make crossings``).
    * - DR-3
      - serious
      - A 2 uA diode cannot hold VBP and VBU against the release kick: 2 mV of output error
@@ -39,7 +40,7 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        full-strength diode branch with bypass capacitance is on while PD is low.
      - ``wake`` at both full scales, every corner, with code 0 on even channels and 127 on odd
        ones (the DAC's total, and so its load on VBU, is the same at every code), prints
-       ``vbp_error_mv`` and ``vbu_error_mv`` at the first sampling edge. VBP and VBU were 7.8 and 0.55 mV off at tt and 6.2 and 10.5 mV off at ff_hot at the first sampling edge, and the samples settled within 2 mV 18.2 and 17.2 ns after the release. ss_cold is open (see DR-2).
+       ``vbp_error_mv`` and ``vbu_error_mv`` at the first sampling edge. VBP and VBU were 8.7 and 0.2 mV off at tt, 1.9 and 3.8 mV at ss_cold and 7.4 and 9.5 mV at ff_hot, and the samples settled within 2 mV 18.2, 18.2 and 17.7 ns after the release.
    * - DR-4
      - serious
      - Follower headroom at ss_cold and +FS summed to 1.075 V of 1.08 V, so the current source
@@ -48,25 +49,26 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        follower source, so it costs no headroom. VSD,sat of the source at most 0.10 V, VSG at
        most 0.60 V, sampled-node capacitance at most 160 fF, Ron at most 225 ohm.
      - ``whole`` prints ``vsd_min_mv`` and ``sfdr_db``, and ``wake`` prints ``vsd_min_mv`` at
-       +FS with codes 0 and 127. ``whole`` gave 370, 157 and 585 mV of VSD at tt, ss_cold and ff_hot, ``wake`` 340 mV (tt) and 543 mV (ff_hot) at +FS with both end codes, and the SFDR was 69.5, 56.0 and 48.6 dB.
+       +FS with codes 0 and 127. ``whole`` gave 369, 155 and 584 mV of VSD at tt, ss_cold and ff_hot, ``wake`` 338, 122 and 542 mV at +FS with both end codes, and the SFDR was 60.6, 52.6 and 62.0 dB.
    * - DR-5
      - serious
      - A skew budget of 1.44 ps RMS a channel exceeds the 2 ps row in 22 % of 8-sample runs.
      - Driver at most 1.0 ps and switch bandwidth at most 0.6 ps, 1.17 ps in all.
-     - ``skew`` with 8 mismatch samples. The 100-sample record is not run yet. The 8 samples gave 0.88 to 1.53 ps.
+     - ``trim`` with 8 mismatch samples prints ``skew_rms_ps`` from its tone. The 8 samples gave 0.40 to 1.20 ps RMS; the largest single channel was 2.09 ps from the mean. The longer records are not built yet (listed, ``skew_records``).
    * - DR-6
      - serious
      - Six trim bits cannot hold both the step and the range over the follower's gm spread.
      - Seven bits a channel (TRIM[55:0]), LSB 0.25 to 0.5 mV, range at least +-12 mV.
-     - ``trim`` prints ``lsb_min_mv``, ``lsb_max_mv`` and ``range_min_mv``. The DC run of codes 0,
-       1, 126 and 127 at the crossings is not run yet. The 8 mismatch samples gave LSBs of 0.28 to 0.32 mV and ranges of at least +-18.1 mV. The channel's block testbench gave LSBs of 0.28, 0.33 and 0.36 mV and ranges of at least +-17.9 mV at ss_cold, tt and ff_hot, with every measured step positive.
+     - ``trim`` prints ``lsb_min_mv``, ``lsb_max_mv`` and ``range_min_mv``. The 8 mismatch samples gave LSBs of 0.29 to 0.32 mV and ranges of at least +-18.2 mV. ``make trim-codes`` (codes 0, 1, 126 and 127 at both ends of the swing) gave LSBs of 0.28, 0.33 and 0.36 mV and ranges of at least +-17.8, +-20.8 and +-22.6 mV at ss_cold, tt and ff_hot, every step positive. The channel testbench at the crossings gave LSBs of 0.28 to 0.37 mV and ranges of at least +-17.9 mV.
    * - DR-7
      - serious
      - Runs shorter than wake-up read samples while the bias settled, which moved a sine fit by
        up to 0.67 ps.
-     - Every transient releases PD at 5 ns and no figure uses a sample before 50 ns. A trim read
-       fails unless its last two rounds agree within 0.05 mV.
-     - The decks and ``eskewsampler.record``. The nominal skew floor is 0.03 ps (a nominal tt run of ``whole``, first 16 samples a channel).
+     - Every transient releases PD at 5 ns and no figure uses a sample before the first usable
+       sample, after which the bias moves a held sample by less than 0.05 mV (28 ns, measured at
+       every corner). A trim read fails unless its two rounds agree within 0.05 mV.
+     - ``make first-sample`` gave 23.2 ns at tt and ff_hot and 28.2 ns at ss_cold (mid code).
+       The nominal trim run (tt, no mismatch) gave a skew floor of 0.059 ps RMS.
    * - DR-8
      - serious
      - In the bandwidth bench a stopped clock leaves CK mid-rail and the latches half open, so a
@@ -76,20 +78,20 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        at a rail. The .nodeset of the plan did not hold in the whole macro, whose operating point
        needs gmin stepping, so the bandwidth comes from a step response on the held state.
      - ``bw``. The test ``test_bw_check_on_the_transistor_ring`` runs the bench with CLKP = CLKN
-       (refused) and with the clock stopped high (accepted, 6.9 GHz at tt). ``bw`` gave 5.8 GHz at ss_cold.
+       (refused) and with the clock stopped high (accepted). ``bw`` gave 4.63 GHz at ss_cold (10 um switches), and the drawn core's own bench 4.80 GHz extracted.
    * - DR-9
      - serious
      - An 8-read trim search took CI to about 50 minutes before faults.
      - Four reads a channel, faults aimed at short benches, each bench timed.
-     - The bench times (a document of this project) record each bench's time and the CI run's
-       wall time. The trim makes its four reads in one transient, about 150 ns a sample instead
-       of 288 ns.
+     - The bench times (a document of this project) record each bench's CPU time. The trim
+       makes its four reads and its skew tone in one transient of 217.5 ns a sample. See R3-1.
    * - DR-10
      - minor
      - Outputs were promised 3 ns after the sampling edge, when a 0.25 V step is still 2 to
        8 mV off.
      - Outputs settle within 0.5 mV from 5 ns, and ``whole`` reads them 5.5 ns after the edge.
-     - ``whole`` at every corner. At tt, ss_cold and ff_hot the neighbour's dip was 7.9, 4.7 and 11.9 mV (limit 50) and break-before-make 218, 372 and 144 ps (limit 15).0
+     - ``whole`` prints ``settle_mv``, the largest change of any output from 5.0 to 6.0 ns after
+       its sampling edge, at every corner. It gave 0.16, 0.22 and 0.08 mV at tt, ss_cold and ff_hot (limit 0.5).
    * - DR-11
      - minor
      - ``wake_ns`` compared each channel with its own late samples, so a frozen ring would pass.
@@ -110,7 +112,10 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
      - Once esk_pair is drawn, ``whole`` includes its extracted netlist in all four placements
        at every corner and fails when that netlist is missing. Until then the sfdr figure is
        a schematic one and says so.
-     - Not built yet: the drawn core is listed in ``signoff/pending`` (``sfdr_extracted``).
+     - The core is drawn and signed off alone (``signoff/core.toml``: zero DRC errors, an LVS
+       match, and 4.80 GHz of bandwidth at ss_cold on its extraction). In the whole circuit its extraction stops the ring (the token wires carry
+       158 and 68 fF), so ``whole``, ``bw`` and ``trim`` still simulate the schematic core and
+       the row stays listed (``sfdr_extracted``).
    * - R2-2
      - serious
      - SYNC had no defined phase or source. Pulsed while T[0] is high, it would come 2 ns before
@@ -119,3 +124,68 @@ from the schematic (first cut, typical corner) unless a row says otherwise.
        channel 0's sampling edge by a fixed delay with a stated range, and a transistor run that
        includes esk_ctrl checks it against S[0].
      - Not built yet: esk_ctrl is listed in ``signoff/pending`` (``esk_ctrl_sync``).
+   * - R3-1
+     - serious
+     - CI took 71 minutes and about 425 CPU minutes on 8 cores; on a 2-core machine it cannot
+       finish within CI's 120 minutes.
+     - The whole sign-off is held to 200 CPU minutes and 30 minutes of wall time on 8 cores.
+       Records are cut to their figures (whole 16 samples a channel, the skew tone in the trim
+       transient, wake run a turn at a time, pd 28 ns), no bench reads a sample before the
+       measured first usable sample (28 ns), and simulator settings were compared with a tight
+       reference at tt and ss_cold.
+     - The bench times (a document of this project) keep each bench's CPU time, and ``.ci/run``
+       prints the sum. The CI run of this revision took 268 CPU minutes for the whole sign-off (266.5 for ``signoff/eskewsampler.toml``, 1.4 for ``signoff/core.toml``) and 52.5 minutes of wall time on 8 cores, with the trim's eight samples about two thirds of it. The budget is not met and is listed in ``signoff/pending``
+       (``ci_time``, with the attempts: KLU, a trtol change within a stopped transient,
+       breakpoints around the sampling instants, and the record cuts).
+   * - R3-2
+     - serious
+     - At ss_cold S[0] rose with S[1] at the release and was cut 0.6 ns later, because the
+       driver's flip-flop ran under RST and only its output stage was held.
+     - RST holds the driver's master output low (a series PMOS in its pull-up and an NMOS to
+       VSS), so every CK-high phase under RST clears the slave.
+     - ``wake`` at every corner, released at 5.0 ns (+FS) and 5.5 ns (-FS), refuses any switch
+       pulse but the ring's own. It ran at every corner and settled 18.2, 18.2 and 17.7 ns after the release at tt, ss_cold and ff_hot. The ring testbench gave no pulse at the release
+       (``release_rises`` 0) at tt, ss_cold, ff_hot and the five crossings. Whole-circuit runs
+       released at 0.13, 0.37, 0.61 and 0.89 ns into a period at ss_cold and ff_hot gave no
+       pulse but the ring's; at ss_cold with 0.89 ns the ring started at T[1], because cell 0's
+       set needs about 8 ns and those runs held power-down for 5 ns. ``make wake-phases`` is
+       built and not run in full (listed).
+   * - R3-3
+     - serious
+     - At ff_hot the held node grew to -52 dBc of H3 by the read, and SFDR was 48.6 dB.
+     - The switch's channel charge and feedthrough step the held node by about 100 mV at
+       1.32 V, and the follower's slew after that step drags the floating node through its Cgs.
+       The sampling switches are 10 um wide instead of 16 um (twice the follower current moved
+       the term by 0.5 dB, the switch width by 15 to 20 dB).
+     - ``whole`` prints the three terms and their sum at every corner. SFDR was 60.6, 52.6 and 62.0 dB at tt, ss_cold and ff_hot, and the terms (held node, change, follower, sum) -67.2, -63.0, -76.7 and -57.8 dBc at tt, -51.4, -60.3, -66.1 and -47.6 dBc at ss_cold, -73.8, -64.2, -76.8 and -60.3 dBc at ff_hot. At ss_cold the
+       held-node term (the switch's track linearity at 1.08 V and -40 C), the change term and the
+       sum miss their budget, and no switch width that keeps ff_hot above 52 dB meets them; they
+       are listed (``h3_terms_ss_cold``). The
+       switch's on-resistance at ss_cold is 293 ohm against the 225 ohm budget line, and the
+       bandwidth stays 4.6 GHz (schematic). ``make sfdr-sweep`` is built and not run in full (listed).
+   * - R3-4
+     - serious
+     - A model fitted on schematic blocks and compared with an extracted reference misses its
+       3 dB by the extraction's own cost.
+     - The model's nonlinearity, gain and bandwidth come from a run of one core on the same
+       view as the whole bench.
+     - Not built yet: the model is listed in ``signoff/pending``.
+   * - R3-5
+     - serious
+     - A straight input trunk tapped by the channels gives each channel one more pitch of wire,
+       about 1.3 ps RMS across eight channels.
+     - The drawn core takes INP, INN, CK and CKB on its centre line in mirror-image feeds, and
+       the top level feeds the four cores through an equal-length tree (the kit's Rparasitic
+       and cparasitic).
+     - ``make layout-feeds`` on the drawn core: the feeds to channels A and B differ by at most
+       0.06 fF (CKB, 15.25 and 15.18 fF), and the P and N halves by at most 1.04 %. The nominal
+       trim run on the extracted core is not run, because the extraction does not enter the
+       whole circuit yet (listed, ``systematic_skew``).
+   * - R3-6
+     - minor
+     - The plan called the first S pulse after the release a two-period track; with the token
+       at T[0] it is one period.
+     - Wording fixed.
+     - ``wake`` checks channel 0's first track (one period, full swing). The ring testbench
+       gave first tracks of 518 to 816 ps and later ones of 1528 to 1816 ps over the corners
+       and crossings.

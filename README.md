@@ -23,9 +23,18 @@ The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml`
 
 | Row | Specification's limit | Bench | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-@RESULTS@
+| Held-sample error (function) | at most 8 mV | whole | 0.53 mV | 0.84 mV | 0.37 mV | met (schematic) |
+| Single-channel SFDR | at least 48 dB, extracted | whole | 60.6 dB | 52.6 dB | 62.0 dB | met on the schematic; extracted open |
+| Offset after trim | at most 1 mV, 8 samples | trim | 0.11 to 0.16 mV | | | met (schematic) |
+| Offset before trim (printed) | | trim | 3.5 to 5.8 mV | | | printed |
+| RMS skew | at most 2 ps, 8 samples | trim | 0.40 to 1.20 ps | | | met (schematic) |
+| Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | 18.2 ns | 17.7 ns | met (schematic) |
+| Track bandwidth | at least 1.5 GHz, extracted, ss_cold | core bw, bw | | 4.80 GHz (extracted core alone), 4.63 GHz (whole macro, schematic) | | met on the extracted core |
+| Active power | at most 30 mW | whole | 7.85 mW | | | met (schematic) |
+| Interleaved SNDR (stretch) | at least 44 dB, model | model | | | | model not built |
+| Power-down current (stretch) | at most 10 uA | pd | 4.31 uA | | | met (schematic) |
 
-@RESULTS_NOTE@
+The model, the control logic (READY, SYNC) and the drawn core's extraction in the whole circuit are not done yet, and `signoff/pending` lists them with every other open item. The CI run's whole sign-off took 268 CPU minutes against the 200 that it must fit, so that budget is open too. The trim measured an LSB of 0.29 to 0.32 mV and a range of at least +-18.2 mV in every sample; the largest single channel's skew was 2.09 ps. The whole bench also prints, at tt, ss_cold and ff_hot: the held node's H3 0.3 ns after the edge -67.2, -51.4 and -73.8 dBc, its change to the read -63.0, -60.3 and -64.2 dBc, the follower's -76.7, -66.1 and -76.8 dBc, and their sum -57.8, -47.6 and -60.3 dBc (design budget -62 each and -52 in sum, missed at ss_cold); the output's change from 5 to 6 ns after its edge 0.16, 0.22 and 0.08 mV (at most 0.5 mV); break-before-make 251, 447 and 164 ps (at least 15 ps); the tracking neighbour's dip 5.2, 5.1 and 7.7 mV (at most 50 mV); the smallest VSD of a follower current source 369, 155 and 584 mV (at least 100 mV); and the interleaved SNDR of the record 60.3, 53.3 and 61.2 dB. The wake bench's smallest VSD at +FS with codes 0 and 127 is 338, 122 and 542 mV.
 
 ## Getting started
 
