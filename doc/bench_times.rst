@@ -1,9 +1,10 @@
 Bench times
 ===========
 
-The whole sign-off must stay within 200 CPU minutes, and within 30 minutes of wall time on 8 cores,
-with the drawn core's extracted netlist, the Python model bench and the control logic still to come.
-What exists now aims at 140 CPU minutes. A simulated nanosecond of the whole macro (about 760
+The CI run of this revision took 268 CPU minutes for the whole sign-off and 52.5 minutes of wall
+time on 8 cores (see CI run below). The budget is 200 CPU-minutes and 30 minutes of wall time on 8
+cores, with the drawn core's extracted netlist, the Python model bench and the control logic still
+to come, and what exists now aims at 140 CPU-minutes, so the budget is not met. A simulated nanosecond of the whole macro (about 760
 transistors, one ngspice thread) costs 5 to 7 s of CPU at the configuration's settings, so the
 benches are cut to what their figures need and no bench uses a sample before the bias has settled.
 

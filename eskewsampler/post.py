@@ -175,14 +175,25 @@ def wake(folder):
     wake_figures(results)
 
 
-def bw(folder):
-    table = read_table(folder / "bw.txt", ["time", "supply", "ck", "emf"] + GATES + HOLDS)
+def step_start(table):
+    """The input step's start, the last record index before it and the supply there"""
     steps = crossings(table["time"], table["emf"], float(np.mean(table["emf"][:2])) + STEP_SEEN, "rise")
     if steps.size != 1:
         raise MeasureError(f"the input shows {steps.size} steps, one expected")
     start = steps[0] - 2e-12
     before = np.searchsorted(table["time"], start - 5e-12) - 1
-    vdd = float(table["supply"][before])
+    return start, before, float(table["supply"][before])
+
+
+def check_clock(table, before, vdd):
+    clock = float(table["ck"][before])
+    if min(abs(clock), abs(clock - vdd)) > BW_RAIL:
+        raise MeasureError(f"CK sits at {clock:.3f} V, not within 20 mV of a rail")
+
+
+def bw(folder):
+    table = read_table(folder / "bw.txt", ["time", "supply", "ck", "emf"] + GATES + HOLDS)
+    start, before, vdd = step_start(table)
 
     # The latches must hold two adjacent channels tracking, with the clock at a rail
     levels = [float(table[name][before]) for name in GATES]
@@ -193,9 +204,7 @@ def bw(folder):
         shown = ", ".join(f"{level:.3f}" for level in levels)
         raise MeasureError(f"the switch gates sit at {shown} V, not two adjacent ones within 20 mV of "
                            f"{vdd:.2f} V and the rest within 20 mV of 0 V")
-    clock = float(table["ck"][before])
-    if min(abs(clock), abs(clock - vdd)) > BW_RAIL:
-        raise MeasureError(f"CK sits at {clock:.3f} V, not within 20 mV of a rail")
+    check_clock(table, before, vdd)
 
     # Step response of the first tracking channel
     channel = tracking[0] if tracking[1] - tracking[0] == 1 else tracking[1]
@@ -215,20 +224,13 @@ def pd(folder):
 
 def core_bw(folder):
     table = read_table(folder / "core_bw.txt", ["time", "supply", "ck", "emf", "sa", "sb", "holda", "holdb"])
-    steps = crossings(table["time"], table["emf"], float(np.mean(table["emf"][:2])) + STEP_SEEN, "rise")
-    if steps.size != 1:
-        raise MeasureError(f"the input shows {steps.size} steps, one expected")
-    start = steps[0] - 2e-12
-    before = np.searchsorted(table["time"], start - 5e-12) - 1
-    vdd = float(table["supply"][before])
+    start, before, vdd = step_start(table)
 
     # Channel A must track, with the clock at a rail
     gate = float(table["sa"][before])
     if abs(gate - vdd) > BW_RAIL:
         raise MeasureError(f"channel A's switch gate sits at {gate:.3f} V, not within 20 mV of {vdd:.2f} V")
-    clock = float(table["ck"][before])
-    if min(abs(clock), abs(clock - vdd)) > BW_RAIL:
-        raise MeasureError(f"CK sits at {clock:.3f} V, not within 20 mV of a rail")
+    check_clock(table, before, vdd)
 
     # Step response at channel A's hold capacitors
     corner = step_bandwidth(table["time"], table["emf"], table["holda"], start, BW_WINDOW)
