@@ -116,7 +116,7 @@ The drawn core esk_pair (134.24 um by 205.94 um, 27,646 um²) is made by one Mag
 | OUTP / OUTN | 21.63 / 21.64 fF | 21.64 / 21.64 fF |
 | S (switch gate) | 17.00 fF | 17.00 fF |
 
-The token outputs TA and TB run across the whole core on its bus tracks and extract to 158 and 68 fF, against the 20 fF or so that the ring was designed for, and with the extraction in all four placements the ring loses its token at every corner. The whole-circuit benches therefore keep the schematic core until the token wires are drawn short and the token output is buffered (`doc/failures/core-token-wire-load.md`).
+The token outputs TA and TB run across the whole core on its bus tracks and extract to 158 and 68 fF, against the 20 fF or so that the ring was designed for, and with the extraction in all four placements the ring loses its token at every corner. The whole-circuit benches therefore keep the schematic core until the ring runs on the extraction (`doc/failures/core-token-wire-load.md`).
 
 `make core` signs the core off alone (`signoff/core.toml`): zero DRC errors in the kit's KLayout deck, an LVS match, and the track bandwidth on `benches/core_bw.sp` around the extracted core. Magic writes every finger of a transistor as a device of its own, five times the schematic's count, so `layout/parallel.py` merges the parallel fingers of the extraction before it is simulated (the short ones as m copies of their average finger, which is the extraction exactly, the long DAC and bias units as one device of ng fingers). The merged netlist keeps every wire capacitance; on the core's first layout it gave the same bandwidth at ss_cold as the unmerged extraction (5.827 GHz both). `make layout-picture` redraws the picture above.
 
