@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -97,3 +98,12 @@ def log_errors(text):
     """Lines of an ngspice log that make its results worthless."""
     return [line.strip() for line in text.splitlines()
             if re.match(r"\s*(error|fatal)\b", line, re.I) or "timestep too small" in line.lower()]
+
+
+def signoff_paths(bench):
+    """Run folder, header and netlist that signoff gives a command bench; None, with a message, if unset"""
+    try:
+        return tuple(os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as error:
+        print(f"{bench}: {error.args[0]} is not set", file=sys.stderr)
+        return None

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .handrun import ROOT, log_errors
+from .handrun import ROOT, log_errors, signoff_paths
 from .measure import MeasureError, read_table, rms, timing_skew
 from .record import CHANNELS, FIRST_SAMPLE, READ_DELAY, TRIM_TONE, TURN, channel_samples
 from .trim import CODE_MAX, CODE_MIN, TesterError, TrimError, trim
@@ -232,11 +232,10 @@ class SpiceTester:
 
 
 def main():
-    try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        print(f"trim: {error.args[0]} is not set", file=sys.stderr)
+    paths = signoff_paths("trim")
+    if paths is None:
         return 2
+    folder, header, netlist = paths
     tester = SpiceTester(Path(folder) / "session", header, netlist)
     try:
         result = trim(tester)

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .handrun import ROOT
+from .handrun import ROOT, signoff_paths
 from .measure import MeasureError, crossings, read_table
 from .post import SETTLE_TURNS, WAKE_CODES, WAKE_COLUMNS, WAKE_RUNS, wake_figures, wake_record
 from .record import CHANNELS, READ_DELAY, TURN, check_release
@@ -95,11 +95,10 @@ def wake_run(folder, name, header, netlist, release, level, fixture=ROOT / "benc
 
 
 def main():
-    try:
-        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as error:
-        print(f"wake: {error.args[0]} is not set", file=sys.stderr)
+    paths = signoff_paths("wake")
+    if paths is None:
         return 2
+    folder, header, netlist = paths
     results = {}
     try:
         for run, case in WAKE_RUNS.items():
