@@ -9,10 +9,10 @@
 .save v(vdd) v(clkp) v(clkn) v(xdut.ck) v(inp_emf) v(inn_emf)
 + v(xdut.xpair0.sa) v(xdut.xpair0.sb) v(xdut.xpair1.sa) v(xdut.xpair1.sb)
 + v(xdut.xpair2.sa) v(xdut.xpair2.sb) v(xdut.xpair3.sa) v(xdut.xpair3.sb)
-+ v(xdut.xpair0.xcha.hp) v(xdut.xpair0.xcha.hn) v(xdut.xpair0.xchb.hp) v(xdut.xpair0.xchb.hn)
-+ v(xdut.xpair1.xcha.hp) v(xdut.xpair1.xcha.hn) v(xdut.xpair1.xchb.hp) v(xdut.xpair1.xchb.hn)
-+ v(xdut.xpair2.xcha.hp) v(xdut.xpair2.xcha.hn) v(xdut.xpair2.xchb.hp) v(xdut.xpair2.xchb.hn)
-+ v(xdut.xpair3.xcha.hp) v(xdut.xpair3.xcha.hn) v(xdut.xpair3.xchb.hp) v(xdut.xpair3.xchb.hn)
++ v(xdut.xpair0.xcha_hp) v(xdut.xpair0.xcha_hn) v(xdut.xpair0.xchb_hp) v(xdut.xpair0.xchb_hn)
++ v(xdut.xpair1.xcha_hp) v(xdut.xpair1.xcha_hn) v(xdut.xpair1.xchb_hp) v(xdut.xpair1.xchb_hn)
++ v(xdut.xpair2.xcha_hp) v(xdut.xpair2.xcha_hn) v(xdut.xpair2.xchb_hp) v(xdut.xpair2.xchb_hn)
++ v(xdut.xpair3.xcha_hp) v(xdut.xpair3.xcha_hn) v(xdut.xpair3.xchb_hp) v(xdut.xpair3.xchb_hn)
 
 * The ring runs from the release of power-down until the clock stops high after 20 periods. Its
 * static latches then hold two adjacent channels in track, and a differential step of 1 ps (10 mV at the pins)
@@ -37,14 +37,14 @@ let s4 = v(xdut.xpair2.sa)
 let s5 = v(xdut.xpair2.sb)
 let s6 = v(xdut.xpair3.sa)
 let s7 = v(xdut.xpair3.sb)
-let hold0 = v(xdut.xpair0.xcha.hp) - v(xdut.xpair0.xcha.hn)
-let hold1 = v(xdut.xpair0.xchb.hp) - v(xdut.xpair0.xchb.hn)
-let hold2 = v(xdut.xpair1.xcha.hp) - v(xdut.xpair1.xcha.hn)
-let hold3 = v(xdut.xpair1.xchb.hp) - v(xdut.xpair1.xchb.hn)
-let hold4 = v(xdut.xpair2.xcha.hp) - v(xdut.xpair2.xcha.hn)
-let hold5 = v(xdut.xpair2.xchb.hp) - v(xdut.xpair2.xchb.hn)
-let hold6 = v(xdut.xpair3.xcha.hp) - v(xdut.xpair3.xcha.hn)
-let hold7 = v(xdut.xpair3.xchb.hp) - v(xdut.xpair3.xchb.hn)
+let hold0 = v(xdut.xpair0.xcha_hp) - v(xdut.xpair0.xcha_hn)
+let hold1 = v(xdut.xpair0.xchb_hp) - v(xdut.xpair0.xchb_hn)
+let hold2 = v(xdut.xpair1.xcha_hp) - v(xdut.xpair1.xcha_hn)
+let hold3 = v(xdut.xpair1.xchb_hp) - v(xdut.xpair1.xchb_hn)
+let hold4 = v(xdut.xpair2.xcha_hp) - v(xdut.xpair2.xcha_hn)
+let hold5 = v(xdut.xpair2.xchb_hp) - v(xdut.xpair2.xchb_hn)
+let hold6 = v(xdut.xpair3.xcha_hp) - v(xdut.xpair3.xcha_hn)
+let hold7 = v(xdut.xpair3.xchb_hp) - v(xdut.xpair3.xchb_hn)
 
 * write the record for the post script
 set wr_singlescale

@@ -20,11 +20,12 @@ rckb ckb_src ckb {rdrive}
 
 * ring held until power-down is released, then a token enters channel A and stays
 vrst rst_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+50p} 0)
+vrstb rstb_src 0 pwl(0 0 {tpd} 0 {tpd+50p} {vdd})
 rrst rst_src rst {rdrive}
+rrstb rstb_src rstb {rdrive}
 vtin tin_src 0 pwl(0 0 {tpd} 0 {tpd+50p} {vdd})
 rtin tin_src tin {rdrive}
 rtprev tprev 0 {rdrive}
-rseta seta 0 {rdrive}
 rclra clra 0 {rdrive}
 
 * trim code 64 in both channels, each bit through its resistor
@@ -54,7 +55,7 @@ rtinp inp incm 50
 rtinn inn incm 50
 
 * the core
-xdut inp inn ck ckb tin tprev seta clra rst ta tb outpa outna outpb outnb
+xdut inp inn ck ckb tin tprev clra rst rstb ta tb outpa outna outpb outnb
 + trima0 trima1 trima2 trima3 trima4 trima5 trima6 trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 trimb6
 + vbp vbu en vdd 0 esk_pair
 

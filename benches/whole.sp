@@ -11,14 +11,14 @@
 + v(outp4) v(outn4) v(outp5) v(outn5) v(outp6) v(outn6) v(outp7) v(outn7)
 + v(xdut.xpair0.sa) v(xdut.xpair0.sb) v(xdut.xpair1.sa) v(xdut.xpair1.sb)
 + v(xdut.xpair2.sa) v(xdut.xpair2.sb) v(xdut.xpair3.sa) v(xdut.xpair3.sb)
-+ v(xdut.xpair0.xcha.hp) v(xdut.xpair0.xcha.hn) v(xdut.xpair0.xchb.hp) v(xdut.xpair0.xchb.hn)
-+ v(xdut.xpair1.xcha.hp) v(xdut.xpair1.xcha.hn) v(xdut.xpair1.xchb.hp) v(xdut.xpair1.xchb.hn)
-+ v(xdut.xpair2.xcha.hp) v(xdut.xpair2.xcha.hn) v(xdut.xpair2.xchb.hp) v(xdut.xpair2.xchb.hn)
-+ v(xdut.xpair3.xcha.hp) v(xdut.xpair3.xcha.hn) v(xdut.xpair3.xchb.hp) v(xdut.xpair3.xchb.hn)
-+ v(xdut.xpair0.xcha.sp) v(xdut.xpair0.xcha.sn) v(xdut.xpair0.xchb.sp) v(xdut.xpair0.xchb.sn)
-+ v(xdut.xpair1.xcha.sp) v(xdut.xpair1.xcha.sn) v(xdut.xpair1.xchb.sp) v(xdut.xpair1.xchb.sn)
-+ v(xdut.xpair2.xcha.sp) v(xdut.xpair2.xcha.sn) v(xdut.xpair2.xchb.sp) v(xdut.xpair2.xchb.sn)
-+ v(xdut.xpair3.xcha.sp) v(xdut.xpair3.xcha.sn) v(xdut.xpair3.xchb.sp) v(xdut.xpair3.xchb.sn)
++ v(xdut.xpair0.xcha_hp) v(xdut.xpair0.xcha_hn) v(xdut.xpair0.xchb_hp) v(xdut.xpair0.xchb_hn)
++ v(xdut.xpair1.xcha_hp) v(xdut.xpair1.xcha_hn) v(xdut.xpair1.xchb_hp) v(xdut.xpair1.xchb_hn)
++ v(xdut.xpair2.xcha_hp) v(xdut.xpair2.xcha_hn) v(xdut.xpair2.xchb_hp) v(xdut.xpair2.xchb_hn)
++ v(xdut.xpair3.xcha_hp) v(xdut.xpair3.xcha_hn) v(xdut.xpair3.xchb_hp) v(xdut.xpair3.xchb_hn)
++ v(xdut.xpair0.xcha_sp) v(xdut.xpair0.xcha_sn) v(xdut.xpair0.xchb_sp) v(xdut.xpair0.xchb_sn)
++ v(xdut.xpair1.xcha_sp) v(xdut.xpair1.xcha_sn) v(xdut.xpair1.xchb_sp) v(xdut.xpair1.xchb_sn)
++ v(xdut.xpair2.xcha_sp) v(xdut.xpair2.xcha_sn) v(xdut.xpair2.xchb_sp) v(xdut.xpair2.xchb_sn)
++ v(xdut.xpair3.xcha_sp) v(xdut.xpair3.xcha_sn) v(xdut.xpair3.xchb_sp) v(xdut.xpair3.xchb_sn)
 
 * Sixteen samples of every channel from the first usable one, the last read out to 6 ns after its edge
 .tran 50p {tfirst+134n}
@@ -47,30 +47,30 @@ let out4 = v(outp4) - v(outn4)
 let out5 = v(outp5) - v(outn5)
 let out6 = v(outp6) - v(outn6)
 let out7 = v(outp7) - v(outn7)
-let hold0 = v(xdut.xpair0.xcha.hp) - v(xdut.xpair0.xcha.hn)
-let hold1 = v(xdut.xpair0.xchb.hp) - v(xdut.xpair0.xchb.hn)
-let hold2 = v(xdut.xpair1.xcha.hp) - v(xdut.xpair1.xcha.hn)
-let hold3 = v(xdut.xpair1.xchb.hp) - v(xdut.xpair1.xchb.hn)
-let hold4 = v(xdut.xpair2.xcha.hp) - v(xdut.xpair2.xcha.hn)
-let hold5 = v(xdut.xpair2.xchb.hp) - v(xdut.xpair2.xchb.hn)
-let hold6 = v(xdut.xpair3.xcha.hp) - v(xdut.xpair3.xcha.hn)
-let hold7 = v(xdut.xpair3.xchb.hp) - v(xdut.xpair3.xchb.hn)
-let vsd0 = v(vdd) - v(xdut.xpair0.xcha.sp)
-let vsd1 = v(vdd) - v(xdut.xpair0.xcha.sn)
-let vsd2 = v(vdd) - v(xdut.xpair0.xchb.sp)
-let vsd3 = v(vdd) - v(xdut.xpair0.xchb.sn)
-let vsd4 = v(vdd) - v(xdut.xpair1.xcha.sp)
-let vsd5 = v(vdd) - v(xdut.xpair1.xcha.sn)
-let vsd6 = v(vdd) - v(xdut.xpair1.xchb.sp)
-let vsd7 = v(vdd) - v(xdut.xpair1.xchb.sn)
-let vsd8 = v(vdd) - v(xdut.xpair2.xcha.sp)
-let vsd9 = v(vdd) - v(xdut.xpair2.xcha.sn)
-let vsd10 = v(vdd) - v(xdut.xpair2.xchb.sp)
-let vsd11 = v(vdd) - v(xdut.xpair2.xchb.sn)
-let vsd12 = v(vdd) - v(xdut.xpair3.xcha.sp)
-let vsd13 = v(vdd) - v(xdut.xpair3.xcha.sn)
-let vsd14 = v(vdd) - v(xdut.xpair3.xchb.sp)
-let vsd15 = v(vdd) - v(xdut.xpair3.xchb.sn)
+let hold0 = v(xdut.xpair0.xcha_hp) - v(xdut.xpair0.xcha_hn)
+let hold1 = v(xdut.xpair0.xchb_hp) - v(xdut.xpair0.xchb_hn)
+let hold2 = v(xdut.xpair1.xcha_hp) - v(xdut.xpair1.xcha_hn)
+let hold3 = v(xdut.xpair1.xchb_hp) - v(xdut.xpair1.xchb_hn)
+let hold4 = v(xdut.xpair2.xcha_hp) - v(xdut.xpair2.xcha_hn)
+let hold5 = v(xdut.xpair2.xchb_hp) - v(xdut.xpair2.xchb_hn)
+let hold6 = v(xdut.xpair3.xcha_hp) - v(xdut.xpair3.xcha_hn)
+let hold7 = v(xdut.xpair3.xchb_hp) - v(xdut.xpair3.xchb_hn)
+let vsd0 = v(vdd) - v(xdut.xpair0.xcha_sp)
+let vsd1 = v(vdd) - v(xdut.xpair0.xcha_sn)
+let vsd2 = v(vdd) - v(xdut.xpair0.xchb_sp)
+let vsd3 = v(vdd) - v(xdut.xpair0.xchb_sn)
+let vsd4 = v(vdd) - v(xdut.xpair1.xcha_sp)
+let vsd5 = v(vdd) - v(xdut.xpair1.xcha_sn)
+let vsd6 = v(vdd) - v(xdut.xpair1.xchb_sp)
+let vsd7 = v(vdd) - v(xdut.xpair1.xchb_sn)
+let vsd8 = v(vdd) - v(xdut.xpair2.xcha_sp)
+let vsd9 = v(vdd) - v(xdut.xpair2.xcha_sn)
+let vsd10 = v(vdd) - v(xdut.xpair2.xchb_sp)
+let vsd11 = v(vdd) - v(xdut.xpair2.xchb_sn)
+let vsd12 = v(vdd) - v(xdut.xpair3.xcha_sp)
+let vsd13 = v(vdd) - v(xdut.xpair3.xcha_sn)
+let vsd14 = v(vdd) - v(xdut.xpair3.xchb_sp)
+let vsd15 = v(vdd) - v(xdut.xpair3.xchb_sn)
 
 * write the record for the post script
 set wr_singlescale

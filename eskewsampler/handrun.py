@@ -8,7 +8,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["esk_clkrx", "esk_bias", "esk_drv", "esk_tokfix", "esk_sf", "esk_tdac"]
+CELLS = ["esk_clkrx", "esk_bias", "esk_tokfix"]
+CORE = ROOT / "build/core/esk_pair.merged.spice"
 LIMITS = ROOT / "signoff/eskewsampler.limits.toml"
 CONFIG = ROOT / "signoff/eskewsampler.toml"
 
@@ -59,9 +60,33 @@ def prepare(folder, seed=None, corner="tt", options=None):
     header.write_text("\n".join(lines) + "\n")
     stdcells = kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     cells = folder / "cells.spice"
-    cells.write_text("\n".join([f".include {stdcells}"] +
+    if not CORE.is_file():
+        raise RunError(f"{CORE} is missing: run make core-extracted first")
+    cells.write_text("\n".join([f".include {stdcells}", f".include {CORE}"] +
                                [f".include {ROOT / 'build/netlist' / (cell + '.spice')}" for cell in CELLS]) + "\n")
     return header, cells
+
+
+def require_drawn_core(netlist):
+    """Refuse a netlist whose esk_pair is not the drawn core's extraction.
+
+    The extraction flattens the core, so its hold nodes are xcha_hp and the like, where the schematic
+    has xcha.hp; a schematic esk_pair would otherwise pass unnoticed.
+    """
+    path = Path(netlist)
+    try:
+        texts = [path.read_text()]
+        for include in re.findall(r"(?m)^\.include\s+(\S+)", texts[0]):
+            included = Path(include.strip("'\"")) if Path(include.strip("'\"")).is_absolute() else path.parent / include
+            if included.is_file() and included.suffix == ".spice":
+                texts.append(included.read_text())
+    except OSError as error:
+        raise RunError(f"cannot read the netlist {path}: {error.strerror}") from error
+    for text in texts:
+        body = re.search(r"(?ms)^\.subckt esk_pair\b.*?^\.ends", text)
+        if body and re.search(r"\bxcha_hp\b", body.group(0)):
+            return
+    raise RunError(f"{path} holds no extracted esk_pair: the drawn core must be listed with its layout")
 
 
 def bench_deck(name, header, cells, params=None):

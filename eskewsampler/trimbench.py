@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .handrun import ROOT, log_errors, signoff_paths
+from .handrun import ROOT, RunError, log_errors, require_drawn_core, signoff_paths
 from .measure import MeasureError, read_table, rms, timing_skew
 from .record import CHANNELS, FIRST_SAMPLE, READ_DELAY, TRIM_TONE, TURN, channel_samples
 from .trim import CODE_MAX, CODE_MIN, TesterError, TrimError, trim
@@ -236,6 +236,11 @@ def main():
     if paths is None:
         return 2
     folder, header, netlist = paths
+    try:
+        require_drawn_core(netlist)
+    except RunError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     tester = SpiceTester(Path(folder) / "session", header, netlist)
     try:
         result = trim(tester)

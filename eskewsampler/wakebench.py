@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from .handrun import ROOT, signoff_paths
+from .handrun import ROOT, RunError, require_drawn_core, signoff_paths
 from .measure import MeasureError, crossings, read_table
 from .post import SETTLE_TURNS, WAKE_CODES, WAKE_COLUMNS, WAKE_RUNS, wake_figures, wake_record
 from .record import CHANNELS, READ_DELAY, TURN, check_release
@@ -38,7 +38,7 @@ def saves():
     for pair in range(CHANNELS // 2):
         for side in "ab":
             nodes.append(f"v(xdut.xpair{pair}.s{side})")
-            nodes.append(f"v(xdut.xpair{pair}.xch{side}.sp) v(xdut.xpair{pair}.xch{side}.sn)")
+            nodes.append(f"v(xdut.xpair{pair}.xch{side}_sp) v(xdut.xpair{pair}.xch{side}_sn)")
     return " ".join(nodes)
 
 
@@ -50,7 +50,7 @@ def record_lets():
         lines.append(f"let s{channel} = v(xdut.xpair{pair}.s{side})")
         lines.append(f"let out{channel} = v(outp{channel}) - v(outn{channel})")
         for half in "pn":
-            lines.append(f"let vsd{index} = v(vdd) - v(xdut.xpair{pair}.xch{side}.s{half})")
+            lines.append(f"let vsd{index} = v(vdd) - v(xdut.xpair{pair}.xch{side}_s{half})")
             index += 1
     return "\n".join(lines)
 
@@ -99,6 +99,11 @@ def main():
     if paths is None:
         return 2
     folder, header, netlist = paths
+    try:
+        require_drawn_core(netlist)
+    except RunError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        return 1
     results = {}
     try:
         for run, case in WAKE_RUNS.items():

@@ -22,6 +22,14 @@ set chunk_gap 0.7
 set row_width 62.0
 set slice_gap 4.0
 
+# Ring band: the driver's ring nets cross the pair on Metal3 lines between its two rows, so that
+# the token wires stay a pitch long and away from the hold nodes. Slots from the bottom, each
+# {slice port}; channel B's token output leaves on channel A's TIN slot, so that pairs abut.
+set ring_ports {TIN TPREV TCLR RST RSTB T}
+set band_channel 1
+set band_pitch 1.2
+set band_order {{a TCLR} {a TPREV} {a TIN} {a T} {a RST} {a RSTB}}
+
 # Keep the PCells' own layers (EXTBlock, pins) in the written GDS
 gds readonly true
 
@@ -582,6 +590,13 @@ for {set k 0} {$k <= [llength $rows]} {incr k} {
     set down_nets [expr {$k < [llength $rows] ? [pin_nets [lindex $rows $k] down] : {}}]
     set tracks {}
     set ty [expr {$y + 0.5}]
+    if {$k == $band_channel} {
+        set band {}
+        foreach slot $band_order {
+            lappend band $ty
+            set ty [expr {$ty + $band_pitch}]
+        }
+    }
     set up_nets [pair_order $up_nets]
     set down_nets [pair_order $down_nets]
 
@@ -785,7 +800,7 @@ for {set k 0} {$k < [llength $rows]} {incr k} {
 # Nets with more than one track, or that leave the slice, get a Metal4 column
 # Only ports that leave the pair run their columns to the slice's top edge
 set external {}
-foreach {port net} $slice_map(a) { if {$net in $pair_ports} { lappend external $port } }
+foreach {port net} $slice_map(a) { if {$net in $pair_ports && $port ni $ring_ports} { lappend external $port } }
 set net_tracks {}
 set net_xs {}
 set occupied {}
@@ -826,8 +841,9 @@ proc free {x lo hi {clear 0.5}} {
     return 1
 }
 proc column_span {net} {
-    global net_tracks external slice_top
+    global net_tracks external slice_top ring_ports band
     set ys [dict get $net_tracks $net]
+    if {$net in $ring_ports} { lappend ys [lindex $band 0] [lindex $band end] }
     set lo [expr {$net eq "VSS" ? 0.0 : [tcl::mathfunc::min {*}$ys]}]
     set hi [expr {$net in $external ? $slice_top : [tcl::mathfunc::max {*}$ys]}]
     return [list $lo $hi]
@@ -842,7 +858,7 @@ foreach net [dict keys $net_tracks] { if {$net ni $order} { lappend order $net }
 foreach net $order {
     set ys [dict get $net_tracks $net]
     if {$net in $feed_nets || [dict exists $columns $net]} continue
-    if {[llength $ys] < 2 && $net ni $external} continue
+    if {[llength $ys] < 2 && $net ni $external && $net ni $ring_ports} continue
     lassign [column_span $net] lo hi
     set partner ""
     set index [lsearch -exact $mirrored $net]
@@ -929,6 +945,10 @@ dict for {key span} $spans {
 dict for {net span} $column_span {
     lassign $span lo hi
     if {$net in $feed_nets} { set lo 0.0 } elseif {$net in $external} { set hi $slice_top }
+    if {$net in $ring_ports} {
+        set lo [expr {min($lo, [lindex $band 0])}]
+        set hi [expr {max($hi, [lindex $band end])}]
+    }
     if {$net eq "VSS"} { set lo 0.0 }
     set cxs [list [dict get $columns $net]]
     if {[dict exists $twins $net]} { lappend cxs [dict get $twins $net] }
@@ -972,6 +992,7 @@ identify slice_b
 set taps {}
 foreach slice {a b} offset [list 0.0 $slice_width] {
     dict for {port net} $slice_map($slice) {
+        if {$port in $ring_ports} continue
         if {![dict exists $columns $port]} {
             if {$net in $pair_ports} { error "port $net of slice $slice has no wire in the layout" }
             continue
@@ -1012,6 +1033,63 @@ foreach net [concat $feed_nets [dict keys $taps]] {
     dict set lines $net [list $a $b $y]
 }
 set edge [expr {$feed_y + $track_pitch - 0.5}]
+
+# Ring band lines: a slot a net, inputs of channel A leave on the left edge, channel B's token output
+# on the right, and nets that both channels take (RST) on both
+set left_edge -1.0
+set right_edge [expr {$slice_width + $slice_right + 1.0}]
+set slot_of {}
+foreach slot $band_order y $band {
+    lassign $slot slice port
+    set net [dict get $slice_map($slice) $port]
+    if {![dict exists $slot_of $net]} { dict set slot_of $net $y }
+}
+dict set slot_of [dict get $slice_map(b) T] [dict get $slot_of [dict get $slice_map(a) TIN]]
+set band_lines {}
+foreach slice {a b} offset [list 0.0 $slice_width] {
+    foreach port $ring_ports {
+        set net [dict get $slice_map($slice) $port]
+        if {![dict exists $slot_of $net]} { error "ring net $net of slice $slice has no slot in the band" }
+        set x [expr {$offset + [dict get $columns $port]}]
+        dict lappend band_lines $net [list $slice $port $x]
+    }
+}
+dict for {net taps} $band_lines {
+    set y [dict get $slot_of $net]
+    set xs [lmap tap $taps {lindex $tap 2}]
+    set ports [lmap tap $taps {string cat [lindex $tap 0] : [lindex $tap 1]}]
+    foreach x $xs { rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+    set a [tcl::mathfunc::min {*}$xs]
+    set b [tcl::mathfunc::max {*}$xs]
+    set label_x ""
+    if {$net in {VSS VDD}} {
+        # a tied input joins the supply column of its own slice nearest to it
+        foreach tap $taps {
+            lassign $tap slice port x
+            set offset [expr {$slice eq "a" ? 0.0 : $slice_width}]
+            set supply [lmap cx [list [dict get $columns $net] [dict get $twins $net]] {expr {$offset + $cx}}]
+            set nearest [lindex [lsort -real -index 0 [lmap cx $supply {list [expr {abs($cx - $x)}] $cx}]] 0 1]
+            set a [expr {min($a, $nearest)}]
+            set b [expr {max($b, $nearest)}]
+            rect via3 [expr {$nearest - 0.1}] [expr {$y - 0.1}] [expr {$nearest + 0.1}] [expr {$y + 0.1}]
+        }
+    } elseif {"a:T" in $ports} {
+        set label_x $a
+    } elseif {"b:T" in $ports} {
+        set b $right_edge
+        set label_x [expr {$b - 0.45}]
+    } else {
+        set a $left_edge
+        set label_x $a
+        if {[llength [lsearch -all -glob $ports b:*]]} { set b $right_edge }
+    }
+    rect metal3 [expr {$a - 0.145}] [expr {$y - 0.105}] [expr {$b + 0.145}] [expr {$y + 0.105}]
+    if {$label_x ne ""} {
+        box [q [expr {$label_x - 0.145}]]um [q [expr {$y - 0.105}]]um [q [expr {$label_x + 0.3}]]um [q [expr {$y + 0.105}]]um
+        label $net c metal3
+    }
+    puts "layout: ring line $net at y = [q $y] um from x = [q $a] to [q $b] um"
+}
 
 # Shield the feeds from the slices and from each other with VSS lines centred on the entries, so that
 # both halves of a feed see the same neighbours
@@ -1068,7 +1146,7 @@ foreach slice {a b} offset [list 0.0 $slice_width] {
 
 # Check that every port is drawn
 foreach net $pair_ports {
-    set found [expr {[dict exists $lines $net] || [dict exists $singles $net]}]
+    set found [expr {[dict exists $lines $net] || [dict exists $singles $net] || [dict exists $band_lines $net]}]
     if {!$found} { error "port $net is not drawn" }
 }
 puts "layout: pair pitch [q $slice_width] um, feeds enter at x = [q [expr {$axis + $pitch / 2.0 - 2.4}]] to [q [expr {$axis + $pitch / 2.0 + 2.4}]] um"

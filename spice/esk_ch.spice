@@ -24,11 +24,4 @@ XSFN HN SN OUTN VBP EN VDD VSS esk_sf
 * offset trim
 XDAC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 SP SN VBU EN VDD VSS esk_tdac
 
-* estimated wire loads
-XWS S VSS cparasitic c=15f
-XWHP HP VSS cparasitic c=3f
-XWHN HN VSS cparasitic c=3f
-XWOP OUTP VSS cparasitic c=10f
-XWON OUTN VSS cparasitic c=10f
-
 .ends esk_ch

@@ -1,6 +1,6 @@
 * esk_rstsync ring reset release
 
-.subckt esk_rstsync CK PD RST VDD VSS
+.subckt esk_rstsync CK PD RST RSTB VDD VSS
 
 * clear every flip-flop while PD is high
 xpdinv PDB PD VDD VSS sg13g2_inv_1
@@ -15,7 +15,10 @@ xstop NEXT0 COUNT1B COUNT2B COUNT0 VDD VSS sg13g2_o21ai_1
 xfull FULL COUNT0B COUNT1B COUNT2B VDD VSS sg13g2_nor3_1
 
 * release on the eighth edge from a flip-flop, so RST cannot glitch
+* 16x buffers drive RST and RSTB across the four pairs (about 250 fF each), so that they settle well
+* before the next edge, by which cell 1's master must hold the token.
 xrelease RELEASED HOLD CK FULL PDB VDD VSS sg13g2_dfrbp_1
-xdrive RST HOLD VDD VSS sg13g2_buf_4
+xdrive RST HOLD VDD VSS sg13g2_buf_16
+xdriveb RSTB RELEASED VDD VSS sg13g2_buf_16
 
 .ends esk_rstsync

@@ -16,6 +16,7 @@ def test_bw_check_on_the_transistor_ring(tmp_path, capsys):
     for cell in handrun.CELLS:
         path = handrun.ROOT / "build/netlist" / f"{cell}.spice"
         assert path.is_file(), f"{path} is missing: run make netlist first"
+    assert handrun.CORE.is_file(), f"{handrun.CORE} is missing: run make core-extracted first"
     header, cells = handrun.prepare(tmp_path)
 
     # Run the bench with the clock never started (CLKP = CLKN) and as it stands

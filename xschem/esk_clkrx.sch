@@ -52,27 +52,27 @@ T {small, holds the tail off} 560 210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 160 0 0 {name=Mnorn l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 130 0 1 {name=p32 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 1020 160 0 0 {name=p33 sig_type=std_logic lab=AMP}
-C {lab_pin.sym} 1060 190 0 1 {name=p34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 190 0 1 {name=p34 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 1060 160 0 1 {name=p35 sig_type=std_logic lab=VSS}
-T {first gate, light load on AMP} 980 210 0 0 0.25 0.25 {}
+T {first gate, light load on AMP; in series with Mpdfoot} 980 210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 160 0 0 {name=Mnorp l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 130 0 1 {name=p36 sig_type=std_logic lab=NORSUP}
+C {lab_pin.sym} 1480 130 0 1 {name=p36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1440 160 0 0 {name=p37 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 1480 190 0 1 {name=p38 sig_type=std_logic lab=A0}
 C {lab_pin.sym} 1480 160 0 1 {name=p39 sig_type=std_logic lab=VDD}
-T {2.7x NMOS, in series with Mpdsup} 1400 210 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 420 0 0 {name=Mpdsup l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 390 0 1 {name=p40 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 420 0 0 {name=p41 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 220 450 0 1 {name=p42 sig_type=std_logic lab=NORSUP}
-C {lab_pin.sym} 220 420 0 1 {name=p43 sig_type=std_logic lab=VDD}
-T {cuts the first gate's supply so that Mpdout holds A0 without a fight} 140 470 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 420 0 0 {name=Mpdout l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 390 0 1 {name=p44 sig_type=std_logic lab=A0}
-C {lab_pin.sym} 600 420 0 0 {name=p45 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 640 450 0 1 {name=p46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 420 0 1 {name=p47 sig_type=std_logic lab=VSS}
-T {small, holds A0 low so CK stays low and CKB high} 560 470 0 0 0.25 0.25 {}
+T {2.7x NMOS} 1400 210 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 420 0 0 {name=Mpdfoot l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 390 0 1 {name=p40 sig_type=std_logic lab=FOOT}
+C {lab_pin.sym} 180 420 0 0 {name=p41 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 220 450 0 1 {name=p42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 420 0 1 {name=p43 sig_type=std_logic lab=VSS}
+T {2x Mnorn; cuts the first gate's pull-down so that Mpdout holds A0 high without a fight} 140 470 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 420 0 0 {name=Mpdout l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 390 0 1 {name=p44 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 420 0 0 {name=p45 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 640 450 0 1 {name=p46 sig_type=std_logic lab=A0}
+C {lab_pin.sym} 640 420 0 1 {name=p47 sig_type=std_logic lab=VDD}
+T {small, holds A0 high so CK stays high and CKB low: the ring's masters are closed in power-down} 560 470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 420 0 0 {name=Ma1n l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 390 0 1 {name=p48 sig_type=std_logic lab=A1}
 C {lab_pin.sym} 1020 420 0 0 {name=p49 sig_type=std_logic lab=A0}
@@ -173,3 +173,15 @@ C {sg13g2_pr/cap_cpara.sym} 1460 1460 0 0 {name=Cwckb model=cparasitic C=10f spi
 C {lab_pin.sym} 1460 1430 0 0 {name=p110 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1460 1490 0 0 {name=p111 sig_type=std_logic lab=VSS}
 T {driver to the trunk} 1400 1510 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2000 0 0 {name=Mpdin l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1970 0 1 {name=p300 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1020 2000 0 0 {name=p301 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1060 2030 0 1 {name=p302 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 2000 0 1 {name=p303 sig_type=std_logic lab=VSS}
+T {inverse of PD for the first gate} 980 2050 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 2000 0 0 {name=Mpdip l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 1970 0 1 {name=p304 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 2000 0 0 {name=p305 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1480 2030 0 1 {name=p306 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1480 2000 0 1 {name=p307 sig_type=std_logic lab=VDD}
+T {inverse of PD for the first gate} 1400 2050 0 0 0.25 0.25 {}

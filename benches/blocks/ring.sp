@@ -17,38 +17,39 @@ vdd VDD 0 {supply}
 vpd PDSRC 0 PWL(0 {supply} 5n {supply} 5.05n 0 40.3n 0 40.35n {supply})
 rpd PDSRC PD 50
 
-* drive a 1 GHz clock from 50 ohm sources with 40 ps ramps, CK low outside 6 to 41 ns as in power-down
-vck CKS 0 PULSE(0 {supply} 6n 40p 40p 460p 1n 35)
-vckb CKBS 0 PULSE({supply} 0 6n 40p 40p 460p 1n 35)
+* drive a 1 GHz clock from 50 ohm sources with 40 ps ramps, CK high outside 6 to 41 ns as in power-down
+vck CKS 0 PULSE({supply} 0 6n 40p 40p 460p 1n 35)
+vckb CKBS 0 PULSE(0 {supply} 6n 40p 40p 460p 1n 35)
 rck CKS CK 50
 rckb CKBS CKB 50
 xwck CK 0 cparasitic C=100f
 xwckb CKB 0 cparasitic C=100f
 
 * hold and repair the ring
-xrstsync CK PD RST VDD 0 esk_rstsync
-xtokfix T0 T1 T2 T3 T4 T5 T6 T7 TIN0 VDD 0 esk_tokfix
+xrstsync CK PD RST RSTB VDD 0 esk_rstsync
+xtokfix T0 T1 T2 T3 T4 T5 T6 T7 RSTB TIN0 VDD 0 esk_tokfix
 xwrst RST 0 cparasitic C=30f
 
-* load each T with its wire along the ring and to the token repair
-xwt0 T0 0 cparasitic C=20f
-xwt1 T1 0 cparasitic C=20f
-xwt2 T2 0 cparasitic C=20f
-xwt3 T3 0 cparasitic C=20f
-xwt4 T4 0 cparasitic C=20f
-xwt5 T5 0 cparasitic C=20f
-xwt6 T6 0 cparasitic C=20f
-xwt7 T7 0 cparasitic C=20f
+* load each T with its wire: the drawn pair's extraction (TA 51 fF, TB 30 fF) and the top level's
+* estimate to the token repair at the macro's centre, and from pair 3 back to pair 0 on T7
+xwt0 T0 0 cparasitic C=77f
+xwt1 T1 0 cparasitic C=44f
+xwt2 T2 0 cparasitic C=63f
+xwt3 T3 0 cparasitic C=31f
+xwt4 T4 0 cparasitic C=53f
+xwt5 T5 0 cparasitic C=44f
+xwt6 T6 0 cparasitic C=66f
+xwt7 T7 0 cparasitic C=74f
 
 * wire the ring as in the macro
-xdrv0 CK CKB TIN0 T7 RST 0 RST T0 S0 VDD 0 esk_drv
-xdrv1 CK CKB T0 T0 0 RST RST T1 S1 VDD 0 esk_drv
-xdrv2 CK CKB T1 T1 0 RST RST T2 S2 VDD 0 esk_drv
-xdrv3 CK CKB T2 T2 0 RST RST T3 S3 VDD 0 esk_drv
-xdrv4 CK CKB T3 T3 0 RST RST T4 S4 VDD 0 esk_drv
-xdrv5 CK CKB T4 T4 0 RST RST T5 S5 VDD 0 esk_drv
-xdrv6 CK CKB T5 T5 0 RST RST T6 S6 VDD 0 esk_drv
-xdrv7 CK CKB T6 T6 0 RST RST T7 S7 VDD 0 esk_drv
+xdrv0 CK CKB TIN0 T7 PD RST RSTB T0 S0 VDD 0 esk_drv
+xdrv1 CK CKB T0 T0 RST RST RSTB T1 S1 VDD 0 esk_drv
+xdrv2 CK CKB T1 T1 RST RST RSTB T2 S2 VDD 0 esk_drv
+xdrv3 CK CKB T2 T2 RST RST RSTB T3 S3 VDD 0 esk_drv
+xdrv4 CK CKB T3 T3 RST RST RSTB T4 S4 VDD 0 esk_drv
+xdrv5 CK CKB T4 T4 RST RST RSTB T5 S5 VDD 0 esk_drv
+xdrv6 CK CKB T5 T5 RST RST RSTB T6 S6 VDD 0 esk_drv
+xdrv7 CK CKB T6 T6 RST RST RSTB T7 S7 VDD 0 esk_drv
 
 * load each S like its channel: two 10 um switch gates and the S wire, 47 fF in the channel testbench
 xls0 S0 0 cparasitic C=50f

@@ -18,26 +18,25 @@ vckb CKBS 0 PWL(0 {supply} 1n {supply} 1.04n 0 2n 0 2.04n {supply})
 vtin TINS 0 PWL(0 0 2.5n 0 2.54n {supply})
 vtprev TPREVS 0 PWL(0 0 3n 0 3.04n {supply})
 vrst RSTS 0 PWL(0 0 3.5n 0 3.54n {supply})
-vtset TSETS 0 PWL(0 0 4n 0 4.04n {supply})
+vrstb RSTB 0 {supply}
 vtclr TCLRS 0 PWL(0 0 4.5n 0 4.54n {supply})
 rck CKS CK 50
 rckb CKBS CKB 50
 rtin TINS TIN 50
 rtprev TPREVS TPREV 50
 rrst RSTS RST 50
-rtset TSETS TSET 50
 rtclr TCLRS TCLR 50
-xdrv CK CKB TIN TPREV TSET TCLR RST T S VDD 0 esk_drv
+xdrv CK CKB TIN TPREV TCLR RST RSTB T S VDD 0 esk_drv
 xls S 0 cparasitic C=100f
 
 * step the token repair input T0 and the reset release clock pin
 vt0 T0S 0 PWL(0 0 1n 0 1.04n {supply})
 rt0 T0S T0 50
-xtokfix T0 0 0 0 0 0 0 0 TIN0 VDD 0 esk_tokfix
+xtokfix T0 0 0 0 0 0 0 0 RSTB TIN0 VDD 0 esk_tokfix
 vpd PD 0 0
 vrck RCKS 0 PWL(0 0 1n 0 1.04n {supply} 2n {supply} 2.04n 0)
 rrck RCKS RCK 50
-xrstsync RCK PD RSTOUT VDD 0 esk_rstsync
+xrstsync RCK PD RSTOUT RSTBOUT VDD 0 esk_rstsync
 
 .option method=gear reltol=1e-4
 
@@ -53,7 +52,6 @@ meas tran qckb integ i(vckb) from=1.95n to=2.6n > /dev/null
 meas tran qtin integ i(vtin) from=2.45n to=2.95n > /dev/null
 meas tran qtprev integ i(vtprev) from=2.95n to=3.45n > /dev/null
 meas tran qrst integ i(vrst) from=3.45n to=3.95n > /dev/null
-meas tran qtset integ i(vtset) from=3.95n to=4.45n > /dev/null
 meas tran qtclr integ i(vtclr) from=4.45n to=4.95n > /dev/null
 meas tran qt0 integ i(vt0) from=0.95n to=1.6n > /dev/null
 meas tran qrck integ i(vrck) from=0.95n to=1.6n > /dev/null
@@ -62,7 +60,6 @@ let c_ckb_ff = -qckb/vsup*1e15
 let c_tin_ff = -qtin/vsup*1e15
 let c_tprev_ff = -qtprev/vsup*1e15
 let c_rst_ff = -qrst/vsup*1e15
-let c_tset_ff = -qtset/vsup*1e15
 let c_tclr_ff = -qtclr/vsup*1e15
 let c_tokfix_t_ff = -qt0/vsup*1e15
 let c_rstsync_ck_ff = -qrck/vsup*1e15
@@ -72,7 +69,6 @@ echo "c_ckb_ff = $&c_ckb_ff"
 echo "c_tin_ff = $&c_tin_ff"
 echo "c_tprev_ff = $&c_tprev_ff"
 echo "c_rst_ff = $&c_rst_ff"
-echo "c_tset_ff = $&c_tset_ff"
 echo "c_tclr_ff = $&c_tclr_ff"
 echo "c_tokfix_t_ff = $&c_tokfix_t_ff"
 echo "c_rstsync_ck_ff = $&c_rstsync_ck_ff"

@@ -13,6 +13,7 @@ vdd VDD 0 {supply}
 
 * hold RST low from a kit tie cell: both rings run free
 xtie RST VDD 0 sg13g2_tielo
+xtieb RSTB VDD 0 sg13g2_tiehi
 
 * drive a 1 GHz clock from 50 ohm sources with 40 ps ramps, first rising edge near 1 ns
 vck CKS 0 PULSE(0 {supply} 1n 40p 40p 460p 1n)
@@ -23,15 +24,15 @@ xwck CK 0 cparasitic C=100f
 xwckb CKB 0 cparasitic C=100f
 
 * start ring A empty, every switch open
-xatokfix aT0 aT1 aT2 aT3 aT4 aT5 aT6 aT7 aTIN0 VDD 0 esk_tokfix
-xadrv0 CK CKB aTIN0 aT7 RST 0 RST aT0 aS0 VDD 0 esk_drv
-xadrv1 CK CKB aT0 aT0 0 RST RST aT1 aS1 VDD 0 esk_drv
-xadrv2 CK CKB aT1 aT1 0 RST RST aT2 aS2 VDD 0 esk_drv
-xadrv3 CK CKB aT2 aT2 0 RST RST aT3 aS3 VDD 0 esk_drv
-xadrv4 CK CKB aT3 aT3 0 RST RST aT4 aS4 VDD 0 esk_drv
-xadrv5 CK CKB aT4 aT4 0 RST RST aT5 aS5 VDD 0 esk_drv
-xadrv6 CK CKB aT5 aT5 0 RST RST aT6 aS6 VDD 0 esk_drv
-xadrv7 CK CKB aT6 aT6 0 RST RST aT7 aS7 VDD 0 esk_drv
+xatokfix aT0 aT1 aT2 aT3 aT4 aT5 aT6 aT7 RSTB aTIN0 VDD 0 esk_tokfix
+xadrv0 CK CKB aTIN0 aT7 0 RST RSTB aT0 aS0 VDD 0 esk_drv
+xadrv1 CK CKB aT0 aT0 RST RST RSTB aT1 aS1 VDD 0 esk_drv
+xadrv2 CK CKB aT1 aT1 RST RST RSTB aT2 aS2 VDD 0 esk_drv
+xadrv3 CK CKB aT2 aT2 RST RST RSTB aT3 aS3 VDD 0 esk_drv
+xadrv4 CK CKB aT3 aT3 RST RST RSTB aT4 aS4 VDD 0 esk_drv
+xadrv5 CK CKB aT4 aT4 RST RST RSTB aT5 aS5 VDD 0 esk_drv
+xadrv6 CK CKB aT5 aT5 RST RST RSTB aT6 aS6 VDD 0 esk_drv
+xadrv7 CK CKB aT6 aT6 RST RST RSTB aT7 aS7 VDD 0 esk_drv
 xawt0 aT0 0 cparasitic C=20f
 xawt1 aT1 0 cparasitic C=20f
 xawt2 aT2 0 cparasitic C=20f
@@ -58,15 +59,15 @@ xals7 aS7 0 cparasitic C=100f
 .ic v(at7)=0 v(xadrv7.tsb)={supply} v(xadrv7.ds)=0 v(xadrv7.sb)={supply} v(as7)=0
 
 * start ring B with tokens in cells 0 and 1, the slowest two-hot state to repair
-xbtokfix bT0 bT1 bT2 bT3 bT4 bT5 bT6 bT7 bTIN0 VDD 0 esk_tokfix
-xbdrv0 CK CKB bTIN0 bT7 RST 0 RST bT0 bS0 VDD 0 esk_drv
-xbdrv1 CK CKB bT0 bT0 0 RST RST bT1 bS1 VDD 0 esk_drv
-xbdrv2 CK CKB bT1 bT1 0 RST RST bT2 bS2 VDD 0 esk_drv
-xbdrv3 CK CKB bT2 bT2 0 RST RST bT3 bS3 VDD 0 esk_drv
-xbdrv4 CK CKB bT3 bT3 0 RST RST bT4 bS4 VDD 0 esk_drv
-xbdrv5 CK CKB bT4 bT4 0 RST RST bT5 bS5 VDD 0 esk_drv
-xbdrv6 CK CKB bT5 bT5 0 RST RST bT6 bS6 VDD 0 esk_drv
-xbdrv7 CK CKB bT6 bT6 0 RST RST bT7 bS7 VDD 0 esk_drv
+xbtokfix bT0 bT1 bT2 bT3 bT4 bT5 bT6 bT7 RSTB bTIN0 VDD 0 esk_tokfix
+xbdrv0 CK CKB bTIN0 bT7 0 RST RSTB bT0 bS0 VDD 0 esk_drv
+xbdrv1 CK CKB bT0 bT0 RST RST RSTB bT1 bS1 VDD 0 esk_drv
+xbdrv2 CK CKB bT1 bT1 RST RST RSTB bT2 bS2 VDD 0 esk_drv
+xbdrv3 CK CKB bT2 bT2 RST RST RSTB bT3 bS3 VDD 0 esk_drv
+xbdrv4 CK CKB bT3 bT3 RST RST RSTB bT4 bS4 VDD 0 esk_drv
+xbdrv5 CK CKB bT4 bT4 RST RST RSTB bT5 bS5 VDD 0 esk_drv
+xbdrv6 CK CKB bT5 bT5 RST RST RSTB bT6 bS6 VDD 0 esk_drv
+xbdrv7 CK CKB bT6 bT6 RST RST RSTB bT7 bS7 VDD 0 esk_drv
 xbwt0 bT0 0 cparasitic C=20f
 xbwt1 bT1 0 cparasitic C=20f
 xbwt2 bT2 0 cparasitic C=20f

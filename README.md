@@ -67,7 +67,7 @@ python3 -m pytest -q tests
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | INP, INN | in | Input, common mode 0.25 V, 0.5 Vpp differential full scale (0.125 to 0.375 V a side). No termination in the macro. |
 | CLKP, CLKN | in | 1 GHz differential clock, common mode 0.6 to 0.8 V, at least 0.3 V amplitude a side |
-| PD | in | Power-down, active high, asynchronous CMOS level. Hold it for at least 8 ns, so that cell 0's token set completes at ss_cold. |
+| PD | in | Power-down, active high, asynchronous CMOS level. The benches hold it for 5 ns before each release. |
 | IREF | in | 2 uA reference current sunk by the macro. It flows in power-down too. |
 | TRIM[55:0] | in | Offset trim codes, seven bits a channel (TRIM[7k+6:7k] for channel k), static CMOS levels. Code 63 or 64 is nearest zero, and a higher code raises OUTP - OUTN. |
 | OUTP[7:0], OUTN[7:0] | out | Held outputs, one pair per ADC, each for a 0.5 pF load. Settled within 0.5 mV from 5 ns after the channel's sampling edge until its next track begins, 6 ns after it. |
@@ -79,21 +79,21 @@ Channel k samples on the rising CK edge that moves the token from k+1 to k+2, an
 
 | Block | View | Function |
 |---|---|---|
-| esk_clkrx | xschem | NMOS differential pair with a PMOS mirror load and an inverter chain that gives CK and CKB. PD turns off its tail and holds CK low. |
-| esk_drv | xschem | One ring cell: a token flip-flop and the re-clocked master/slave switch driver, whose D is T[k] or T[k-1]. RST holds the driver's own master output low, not only its output stage. |
-| esk_tokfix | xschem | NOR of T[0..6] into cell 0, so any token state becomes one-hot within seven edges. T[7] carries an equal dummy load. |
-| esk_rstsync | SPICE, kit cells | Holds the ring until the 8th CK edge after PD falls. |
+| esk_clkrx | xschem | NMOS differential pair with a PMOS mirror load and an inverter chain that gives CK and CKB. PD turns off its tail and holds CK high, so that the ring's masters are closed in power-down. |
+| esk_drv | xschem | One ring cell: a token flip-flop, whose master RST sets (cell 0) or clears (cells 1 to 7), and the re-clocked master/slave switch driver, whose D is T[k] or T[k-1]. RST holds the driver's own master output low, not only its output stage. |
+| esk_tokfix | xschem | NOR of T[0..6] into cell 0, so any token state becomes one-hot within seven edges. T[0] and T[6] reach TIN0 through one gate, the others through three. T[7] carries a dummy load. |
+| esk_rstsync | SPICE, kit cells | Holds the ring until the 8th CK edge after PD falls, with RST on a 16x buffer. |
 | esk_sf | xschem | PMOS source follower in its own n-well, PMOS current source on VBP, power-down switch in the drain, rppd series resistor. |
 | esk_tdac | xschem | 7-bit binary trim DAC that steers NMOS unit sinks between the two follower sources. The total is constant. |
 | esk_bias | xschem | Sinks IREF and sets VBP, VBU and the receiver's tail bias. Replicas hold VBP and VBU in power-down and full-strength diodes return them at wake-up. |
 | esk_ch | SPICE | One channel: two 10 um sampling switches, two hold capacitors, two followers and one DAC. |
-| esk_pair | SPICE, drawn | Two adjacent channels with their drivers, drawn by `layout/esk_pair.tcl`. The schematic levels carry estimated wire loads, which the LVS netlist leaves out. |
+| esk_pair | SPICE, drawn | Two adjacent channels with their drivers, drawn by `layout/esk_pair.tcl`. The whole-circuit benches simulate its extraction. |
 | esk_feed | SPICE | Estimated equal-length tree on TopMetal1 that feeds INP, INN, CK and CKB to the four pairs (the kit's Rparasitic and cparasitic). |
-| eskewsampler | SPICE | The macro: receiver, bias, reset release, token fix, feed trees and four pairs. |
+| eskewsampler | SPICE | The macro: receiver, bias, reset release, token fix, feed trees, the top level's token wires (estimated) and four pairs. |
 
 The leaf schematics are in `xschem/` with the reason for each size beside its device, and `make netlist` writes their netlists to `build/netlist/`. The levels above are in `spice/`.
 
-While RST is high every switch gate is held low through the driver's output stage, and the driver's master output is held low too, so every CK-high phase under RST clears its slave and no switch pulse but the ring's own follows the release, at any clock phase. Cells 1 to 7 hold no token. Cell 0's set is deliberately weak (about 8 ns with the clock stopped), because a strong set fought the clock edge at ss_cold and left two tokens. While the clock runs under RST the token toggles in cell 0 alone, so the ring leaves reset one-hot at whatever clock phase RST falls. esk_tokfix repairs any state that an upset leaves.
+While RST is high every switch gate is held low through the driver's output stage, and the driver's master output is held low too, so every CK-high phase under RST clears its slave and no switch pulse but the ring's own follows the release, at any clock phase. RST also sets the token master of cell 0 and clears those of cells 1 to 7, so the ring holds exactly one token at T[0] in power-down and under RST, however many edges the clock gives before the release. The masters are forced against their input gates only while the clock is low under RST, because the receiver holds CK high in power-down, and no current flows in power-down. The release is synchronous: the first edge after RST falls moves the token to cell 1, provided RST falls at least about 200 ps before that edge (it falls 240 to 520 ps after the previous edge). esk_tokfix repairs any state that an upset leaves.
 
 The sampling switches are 10 um wide, not wider. The channel charge and feedthrough that a switch leaves on its hold capacitor at the sampling edge is a step of about 100 mV at 1.32 V, which the follower must slew after the edge, and the follower's Cgs then drags the floating hold node. The step grows with the gate drive and depends on the input, so a wider switch costs third harmonic at the high supply, and a narrower one costs track linearity at ss_cold.
 
@@ -103,20 +103,20 @@ The trim DAC sinks its units from the follower sources rather than adding curren
 
 ![esk_pair layout](doc/esk_pair_layout.png)
 
-The drawn core esk_pair (134.24 um by 205.94 um, 27,646 um²) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
+The drawn core esk_pair (135.38 um by 213.15 um, 28,856 um²) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. The ring's nets (TIN, TPREV, CLRA, RST, RSTB and the tokens TA and TB) cross the pair on a band of Metal3 lines between the driver's NMOS and PMOS rows. Channel A's inputs leave on the left edge and channel B's token on the right edge at the height of TIN, so the pairs abut in a row at a 136 um pitch. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
 
 | Net (extracted, `make layout-feeds`) | Channel A | Channel B |
 |---|---|---|
-| INP feed | 11.44 fF | 11.45 fF |
-| INN feed | 12.17 fF | 12.18 fF |
-| CK feed | 16.63 fF | 16.67 fF |
-| CKB feed | 15.25 fF | 15.18 fF |
-| HP / HN (hold nodes) | 9.99 / 9.94 fF | 9.99 / 9.94 fF |
-| SP / SN (follower sources) | 35.90 / 35.52 fF | 35.90 / 35.52 fF |
-| OUTP / OUTN | 21.63 / 21.64 fF | 21.64 / 21.64 fF |
-| S (switch gate) | 17.00 fF | 17.00 fF |
+| INP feed | 11.94 fF | 11.95 fF |
+| INN feed | 12.69 fF | 12.71 fF |
+| CK feed | 16.67 fF | 16.69 fF |
+| CKB feed | 16.44 fF | 16.36 fF |
+| HP / HN (hold nodes) | 10.07 / 10.03 fF | 10.07 / 10.03 fF |
+| SP / SN (follower sources) | 35.75 / 35.36 fF | 35.75 / 35.36 fF |
+| OUTP / OUTN | 21.47 / 21.48 fF | 21.46 / 21.46 fF |
+| S (switch gate) | 17.60 fF | 17.57 fF |
 
-The token outputs TA and TB run across the whole core on its bus tracks and extract to 158 and 68 fF, against the 20 fF or so that the ring was designed for, and with the extraction in all four placements the ring loses its token at every corner. The whole-circuit benches therefore keep the schematic core until the ring runs on the extraction (`doc/failures/core-token-wire-load.md`).
+The extraction gives the token nets TA and TB 53 and 32 fF of wire. The top level adds its own estimate, the wires to the token repair at the macro's centre and T7's return from pair 3 to pair 0, so each token net carries 31 to 79 fF, and `benches/blocks/ring.sp` loads each token net with that (`doc/failures/core-token-wire-load.md`).
 
 `make core` signs the core off alone (`signoff/core.toml`): zero DRC errors in the kit's KLayout deck, an LVS match, and the track bandwidth on `benches/core_bw.sp` around the extracted core. Magic writes every finger of a transistor as a device of its own, five times the schematic's count, so `layout/parallel.py` merges the parallel fingers of the extraction before it is simulated (the short ones as m copies of their average finger, which is the extraction exactly, the long DAC and bias units as one device of ng fingers). The merged netlist keeps every wire capacitance; on the core's first layout it gave the same bandwidth at ss_cold as the unmerged extraction (5.827 GHz both). `make layout-picture` redraws the picture above.
 
