@@ -303,13 +303,84 @@ def sfdr_sweep(arguments):
 
 # Simulator settings against the tight reference
 
-SETTINGS = {"reference": TIGHT, "trtol 1": "trtol=1", "trtol 1, KLU": "trtol=1 klu",
-            "trtol 1, reltol 3e-4, KLU": "trtol=1 reltol=3e-4 klu"}
+# Every candidate keeps trtol 1 and changes one thing, except the last tolerance case
+SETTINGS = {
+    "reference": TIGHT,
+    "trtol 1": "trtol=1",
+    "abstol 1e-11": "trtol=1 abstol=1e-11",
+    "vntol 1e-5": "trtol=1 vntol=1e-5",
+    "chgtol 1e-13": "trtol=1 chgtol=1e-13",
+    "abstol, vntol, chgtol x10": "trtol=1 abstol=1e-11 vntol=1e-5 chgtol=1e-13",
+    "trtol 3, chgtol 3.3e-15": "trtol=3 chgtol=3.3e-15",
+    "trap, xmu 0.4": "trtol=1 method=trap xmu=0.4",
+    "itl4 6": "trtol=1 itl4=6",
+    "itl4 20": "trtol=1 itl4=20",
+    "newtrunc": "trtol=1 newtrunc",
+    "bypass": "trtol=1 bypass=1",
+    "rshunt 1e12": "trtol=1 rshunt=1e12",
+    "trtol 1, KLU, ordinary start": "trtol=1 klu",
+    "trtol 1, fewer vectors": "trtol=1",
+    "trtol 1, ordinary start": "trtol=1",
+    "gear, maxord 3": "trtol=1 method=gear maxord=3",
+    "trtol 1, KLU": "trtol=1 klu",
+    "trtol 1, reltol 3e-4, KLU": "trtol=1 reltol=3e-4 klu",
+}
+ORDINARY_START = {"trtol 1, ordinary start", "trtol 1, KLU, ordinary start"}
+FEWER_VECTORS = {"trtol 1, fewer vectors"}
+
+# Only what the comparison reads: the clock, the switch gates and the outputs
+FEWER_SAVES = ".save v(clkp) v(clkn)\n" + "".join(
+    f"+ v(xdut.xpair{pair}.s{side}) v(outp{2 * pair + index}) v(outn{2 * pair + index})\n"
+    for pair in range(4) for index, side in enumerate("ab"))
+FEWER_COLUMNS = " ".join(["clk"] + post.GATES + post.OUTPUTS)
+
+STATISTICS = {"points": r"Transient timepoints = (\d+)", "accepted": r"Accepted timepoints = (\d+)",
+              "rejected": r"Rejected timepoints = (\d+)",
+              "iterations": r"Transient iterations = (\d+)", "load": r"Transient load time = ([0-9.eE+-]+)",
+              "analysis": r"Transient analysis time = ([0-9.eE+-]+)"}
+
+
+def run_statistics(log):
+    """Time points, Newton iterations and load time of a run's transient, from rusage all."""
+    found = {}
+    for name, pattern in STATISTICS.items():
+        values = re.findall(pattern, log)
+        found[name] = float(values[-1]) if values else math.nan
+    return found
+
+
+def settings_deck(name, header, cells, stop, states):
+    """The whole bench cut to stop, started from states unless the case asks for an ordinary start."""
+    deck = handrun.bench_deck("whole", header, cells)
+    tran = rf".tran \g<1> {stop}" if name in ORDINARY_START else rf".include {states}\n.tran \g<1> {stop} uic"
+    deck, count = re.subn(r"(?m)^\.tran (\S+) \S+", tran, deck)
+    if count != 1:
+        raise handrun.RunError("the deck whole has no .tran line")
+    deck = re.sub(r"(?m)^rusage$", "rusage all", deck)
+    if name in FEWER_VECTORS:
+        deck = re.sub(r"(?ms)^\.save .*?\n(?!\+)", FEWER_SAVES, deck, count=1)
+        deck = re.sub(r"(?m)^let (supply|idd|hold\d|vsd\d+) = .*\n", "", deck)
+        deck = re.sub(r"(?m)^wrdata whole\.txt .*$", f"wrdata whole.txt {FEWER_COLUMNS}", deck)
+    return deck
+
+
+def compare(name, samples, reference):
+    """Largest held-sample difference from the reference, over all samples and from the first usable one."""
+    errors, usable = [], []
+    for (instants, values), (reference_instants, reference_values) in zip(samples, reference):
+        count = min(values.size, reference_values.size)
+        if np.any(np.abs(instants[:count] - reference_instants[:count]) > 1e-12):
+            raise MeasureError(f"{name}: the sampling edges differ from the reference's")
+        errors.extend(values[:count] - reference_values[:count])
+        usable.extend(instants[:count] >= FIRST_SAMPLE)
+    errors = np.abs(np.array(errors))
+    return errors, errors[np.array(usable)]
 
 
 def settings(arguments):
     corner = (arguments.only or ["ss_cold"])[0]
     stop = arguments.stop or "70n"
+    span = float(stop.rstrip("n")) * 1e-9
 
     states = operating_point(BUILD / "settings" / f"{corner}_operating_point", "whole", corner)
 
@@ -318,40 +389,61 @@ def settings(arguments):
         if arguments.records and (folder / "whole.txt").exists():
             log = (folder / "whole.log").read_text()
         else:
-            log = run_from_operating_point(folder, "whole", corner, stop, SETTINGS[name], states)
+            header, cells = handrun.prepare(folder, corner=corner, options=SETTINGS[name])
+            print(f"{folder.name}: started", flush=True)
+            log = handrun.run(folder, settings_deck(name, header, cells, stop, states), "whole", startup=folder)
         table = read_table(folder / "whole.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
-        return channel_samples(table, first=0.0), cpu_seconds(log)
+        return channel_samples(table, first=0.0), cpu_seconds(log), run_statistics(log)
 
-    names = ["reference"] + [name for name in SETTINGS if name in (arguments.settings or SETTINGS) and name != "reference"]
+    chosen = arguments.settings or SETTINGS
+    unknown = [name for name in chosen if name not in SETTINGS]
+    if unknown:
+        print(f"no such settings: {', '.join(unknown)}")
+        return 1
+    names = ["reference"] + [name for name in SETTINGS if name in chosen and name != "reference"]
     results = parallel(names, work, arguments.jobs)
     if isinstance(results["reference"], Exception):
         print(f"the reference failed: {results['reference']}")
         return 1
-    reference, _ = results["reference"]
+    reference = results["reference"][0]
+
+    # Compare an ordinary start with its own kind when the ring starts elsewhere than from the stored point
+    ordinary = results.get("trtol 1, ordinary start")
     rows = []
     for name, result in results.items():
         if isinstance(result, Exception):
-            rows.append([name, SETTINGS[name], "failed", "", "", str(result)])
+            rows.append([name, SETTINGS[name], "failed", "", "", "", "", "", "", "", str(result)])
+            print(f"{name}: failed ({result})")
             continue
-        samples, cpu = result
-        errors, usable = [], []
-        for (instants, values), (reference_instants, reference_values) in zip(samples, reference):
-            count = min(values.size, reference_values.size)
-            if np.any(np.abs(instants[:count] - reference_instants[:count]) > 1e-12):
-                raise MeasureError(f"{name}: the sampling edges differ from the reference's")
-            errors.extend(values[:count] - reference_values[:count])
-            usable.extend(instants[:count] >= FIRST_SAMPLE)
-        errors = np.abs(np.array(errors))
-        late = errors[np.array(usable)]
-        rows.append([name, SETTINGS[name], f"{cpu:.0f}", f"{errors.max() * 1e3:.3f}",
-                     f"{late.max() * 1e3:.3f}", f"{errors.size} / {late.size}"])
-        print(f"{name}: {cpu:.0f} s, held samples within {errors.max() * 1e3:.3f} mV of the reference, "
-              f"{late.max() * 1e3:.3f} mV from the first usable sample on")
+        samples, cpu, statistics = result
+        against = "reference"
+        try:
+            errors, late = compare(name, samples, reference)
+        except MeasureError:
+            if name not in ORDINARY_START or name == "trtol 1, ordinary start" or isinstance(ordinary, (Exception, type(None))):
+                rows.append([name, SETTINGS[name], f"{cpu:.0f}", "", "", "", "", "", "", "", "sampling edges differ"])
+                print(f"{name}: {cpu:.0f} s, sampling edges differ from the reference's")
+                continue
+            errors, late = compare(name, samples, ordinary[0])
+            against = "trtol 1, ordinary start"
+        points, accepted = statistics["points"], statistics["accepted"]
+        rows.append([name, SETTINGS[name], f"{cpu:.0f}", f"{errors.max() * 1e3:.3f}", f"{late.max() * 1e3:.3f}",
+                     f"{late.size}", f"{accepted / (span * 1e9):.0f}", f"{100 * statistics['rejected'] / points:.0f}",
+                     f"{statistics['iterations'] / points:.2f}", f"{100 * statistics['load'] / statistics['analysis']:.0f}",
+                     "" if against == "reference" else f"against {against}"])
+        print(f"{name}: {cpu:.0f} s, held samples within {errors.max() * 1e3:.3f} mV of the {against}, "
+              f"{late.max() * 1e3:.3f} mV from the first usable sample on, {accepted / (span * 1e9):.0f} points a ns, "
+              f"{100 * statistics['rejected'] / points:.0f} % rejected, {statistics['iterations'] / points:.2f} iterations a step")
     write_results(f"settings-{corner}", f"Simulator settings at {corner}", ["Settings", "Options", "CPU (s)",
-                  "Largest difference (mV)", f"From {FIRST_SAMPLE * 1e9:.0f} ns on (mV)", "Samples"], rows,
-                  [f"Written by `python3 -m eskewsampler.sweeps settings --only {corner}`: the whole bench's tone to {stop}s,",
-                   "every held sample read 5.5 ns after its edge and compared with the reference run. Every run",
-                   "starts from the operating point found at the configuration's settings (uic)."])
+                  "Largest difference (mV)", f"From {FIRST_SAMPLE * 1e9:.0f} ns on (mV)", "Samples",
+                  "Points a ns", "Rejected (%)", "Iterations a step", "Load (%)", "Note"], rows,
+                  [f"Written by `python3 -m eskewsampler.sweeps settings --only {corner} --stop {stop} --jobs 2`: the",
+                   f"whole bench's tone to {stop}s, every held sample read 5.5 ns after its edge and compared with the",
+                   "reference run. Every run starts from the operating point found at the configuration's settings",
+                   "(uic), except an ordinary start. CPU is ngspice's own analysis time, and the statistics come",
+                   "from its `rusage all`: accepted time points a simulated ns, the share of the steps tried that",
+                   "were rejected, Newton iterations a step tried, and the share of the transient spent loading",
+                   "the devices."])
     return 0
 
 
