@@ -377,6 +377,49 @@ def compare(name, samples, reference):
     return errors, errors[np.array(usable)]
 
 
+def settings_folder(corner, name):
+    return BUILD / "settings" / f"{corner}_{re.sub(r'[^a-z0-9]+', '_', name.lower())}"
+
+
+def settings_record(folder):
+    """Held samples, CPU time and step statistics of a finished run."""
+    log = (folder / "whole.log").read_text(errors="replace")
+    table = read_table(folder / "whole.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
+    return channel_samples(table, first=0.0), cpu_seconds(log), run_statistics(log)
+
+
+def settings_figures(name, record, reference, ordinary, span):
+    """One run's figures against the reference.
+
+    An ordinary start puts the ring's first edge elsewhere than the stored operating point does, so
+    such a run is compared with trtol 1 from an ordinary start instead when its edges differ.
+    """
+    samples, cpu, statistics = record
+    against = ""
+    try:
+        errors, late = compare(name, samples, reference)
+    except MeasureError:
+        if name not in ORDINARY_START or name == "trtol 1, ordinary start" or not isinstance(ordinary, tuple):
+            raise
+        errors, late = compare(name, samples, ordinary[0])
+        against = "against trtol 1, ordinary start"
+    points = statistics["points"]
+    return {"cpu": cpu, "largest": errors.max(), "late": late.max(), "samples": late.size,
+            "points": statistics["accepted"] / (span * 1e9), "rejected": statistics["rejected"] / points,
+            "iterations": statistics["iterations"] / points, "per_ns": statistics["iterations"] / (span * 1e9),
+            "load": statistics["load"] / statistics["analysis"], "against": against}
+
+
+def settings_failure(folder):
+    """The line of a run's log that names its failure, or None for a run that did not fail."""
+    log = folder / "whole.log"
+    if not log.exists():
+        return None
+    lines = log.read_text(errors="replace").splitlines()
+    causes = [line.strip() for line in lines if "out of memory" in line or "timestep too small" in line.lower()]
+    return (causes or handrun.log_errors("\n".join(lines)) or [None])[0]
+
+
 def settings(arguments):
     corner = (arguments.only or ["ss_cold"])[0]
     stop = arguments.stop or "70n"
@@ -385,15 +428,12 @@ def settings(arguments):
     states = operating_point(BUILD / "settings" / f"{corner}_operating_point", "whole", corner)
 
     def work(name):
-        folder = BUILD / "settings" / f"{corner}_{re.sub(r'[^a-z0-9]+', '_', name.lower())}"
-        if arguments.records and (folder / "whole.txt").exists():
-            log = (folder / "whole.log").read_text()
-        else:
+        folder = settings_folder(corner, name)
+        if not (arguments.records and (folder / "whole.txt").exists()):
             header, cells = handrun.prepare(folder, corner=corner, options=SETTINGS[name])
             print(f"{folder.name}: started", flush=True)
-            log = handrun.run(folder, settings_deck(name, header, cells, stop, states), "whole", startup=folder)
-        table = read_table(folder / "whole.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
-        return channel_samples(table, first=0.0), cpu_seconds(log), run_statistics(log)
+            handrun.run(folder, settings_deck(name, header, cells, stop, states), "whole", startup=folder)
+        return settings_record(folder)
 
     chosen = arguments.settings or SETTINGS
     unknown = [name for name in chosen if name not in SETTINGS]
@@ -405,49 +445,96 @@ def settings(arguments):
     if isinstance(results["reference"], Exception):
         print(f"the reference failed: {results['reference']}")
         return 1
-    reference = results["reference"][0]
 
-    # Compare an ordinary start with its own kind when the ring starts elsewhere than from the stored point
-    ordinary = results.get("trtol 1, ordinary start")
+    # Tabulate every run against the reference
     rows = []
     for name, result in results.items():
         if isinstance(result, Exception):
-            rows.append([name, SETTINGS[name], "failed", "", "", "", "", "", "", "", str(result)])
-            print(f"{name}: failed ({result})")
+            cause = settings_failure(settings_folder(corner, name)) or str(result)
+            rows.append([name, SETTINGS[name], "failed", "", "", "", "", "", "", "", "", cause])
+            print(f"{name}: failed ({cause})")
             continue
-        samples, cpu, statistics = result
-        against = "reference"
         try:
-            errors, late = compare(name, samples, reference)
-        except MeasureError:
-            if name not in ORDINARY_START or name == "trtol 1, ordinary start" or isinstance(ordinary, (Exception, type(None))):
-                rows.append([name, SETTINGS[name], f"{cpu:.0f}", "", "", "", "", "", "", "", "sampling edges differ"])
-                print(f"{name}: {cpu:.0f} s, sampling edges differ from the reference's")
-                continue
-            errors, late = compare(name, samples, ordinary[0])
-            against = "trtol 1, ordinary start"
-        points, accepted = statistics["points"], statistics["accepted"]
-        rows.append([name, SETTINGS[name], f"{cpu:.0f}", f"{errors.max() * 1e3:.3f}", f"{late.max() * 1e3:.3f}",
-                     f"{late.size}", f"{accepted / (span * 1e9):.0f}", f"{100 * statistics['rejected'] / points:.0f}",
-                     f"{statistics['iterations'] / points:.2f}", f"{100 * statistics['load'] / statistics['analysis']:.0f}",
-                     "" if against == "reference" else f"against {against}"])
-        print(f"{name}: {cpu:.0f} s, held samples within {errors.max() * 1e3:.3f} mV of the {against}, "
-              f"{late.max() * 1e3:.3f} mV from the first usable sample on, {accepted / (span * 1e9):.0f} points a ns, "
-              f"{100 * statistics['rejected'] / points:.0f} % rejected, {statistics['iterations'] / points:.2f} iterations a step")
+            figure = settings_figures(name, result, results["reference"][0], results.get("trtol 1, ordinary start"), span)
+        except MeasureError as error:
+            rows.append([name, SETTINGS[name], f"{result[1]:.0f}", "", "", "", "", "", "", "", "", str(error)])
+            print(f"{name}: {error}")
+            continue
+        rows.append([name, SETTINGS[name], f"{figure['cpu']:.0f}", f"{figure['per_ns']:.0f}",
+                     f"{figure['largest'] * 1e3:.3f}", f"{figure['late'] * 1e3:.3f}", f"{figure['samples']}",
+                     f"{figure['points']:.0f}", f"{100 * figure['rejected']:.0f}", f"{figure['iterations']:.2f}",
+                     f"{100 * figure['load']:.0f}", figure["against"]])
+        print(f"{name}: {figure['cpu']:.0f} s, {figure['per_ns']:.0f} iterations a ns, held samples within "
+              f"{figure['late'] * 1e3:.3f} mV of the reference from the first usable sample on, "
+              f"{figure['points']:.0f} points a ns, {100 * figure['rejected']:.0f} % rejected, "
+              f"{figure['iterations']:.2f} iterations a step {figure['against']}".rstrip())
     write_results(f"settings-{corner}", f"Simulator settings at {corner}", ["Settings", "Options", "CPU (s)",
-                  "Largest difference (mV)", f"From {FIRST_SAMPLE * 1e9:.0f} ns on (mV)", "Samples",
+                  "Iterations a ns", "Largest difference (mV)", f"From {FIRST_SAMPLE * 1e9:.0f} ns on (mV)", "Samples",
                   "Points a ns", "Rejected (%)", "Iterations a step", "Load (%)", "Note"], rows,
-                  [f"Written by `python3 -m eskewsampler.sweeps settings --only {corner} --stop {stop} --jobs 2`: the",
-                   f"whole bench's tone to {stop}s, every held sample read 5.5 ns after its edge and compared with the",
-                   "reference run. Every run starts from the operating point found at the configuration's settings",
-                   "(uic), except an ordinary start. CPU is ngspice's own analysis time, and the statistics come",
-                   "from its `rusage all`: accepted time points a simulated ns, the share of the steps tried that",
-                   "were rejected, Newton iterations a step tried, and the share of the transient spent loading",
-                   "the devices."])
+                  [f"Written by `python3 -m eskewsampler.sweeps settings --only {corner} --stop {stop} --jobs 2`",
+                   f"(with `--settings` naming the cases run at this corner): the whole bench's tone to {stop}s, every",
+                   "held sample read 5.5 ns after its edge and compared with the reference run. Every run starts",
+                   "from the operating point found at the configuration's settings (uic), except an ordinary start.",
+                   "CPU is ngspice's own analysis time. The statistics come from its `rusage all`: Newton iterations",
+                   "a simulated ns, accepted time points a simulated ns, the share of the steps tried that were",
+                   "rejected, iterations a step tried, and the share of the transient spent loading the devices."])
     return 0
 
 
-COMMANDS = {"settings": settings, "first-sample": first_sample, "trim-settle": trim_settle, "wake-phases": wake_phases,
+def settings_table(arguments):
+    """One table of every settings run made so far, a column group a corner; runs nothing."""
+    span = float((arguments.stop or "60n").rstrip("n")) * 1e-9
+    corners = arguments.only or CORNERS
+    cells = {}
+    for corner in corners:
+        try:
+            reference = settings_record(settings_folder(corner, "reference"))
+        except (MeasureError, OSError):
+            continue
+        ordinary = None
+        with contextlib.suppress(MeasureError, OSError):
+            ordinary = settings_record(settings_folder(corner, "trtol 1, ordinary start"))
+        for name in SETTINGS:
+            folder = settings_folder(corner, name)
+            if not (folder / "whole.txt").exists():
+                failure = settings_failure(folder)
+                if failure is not None:
+                    cells[corner, name] = ["failed", "", failure]
+                continue
+            record = settings_record(folder)
+            try:
+                figure = settings_figures(name, record, reference[0], ordinary, span)
+            except MeasureError:
+                cells[corner, name] = [f"{record[1]:.0f}", f"{record[2]['iterations'] / (span * 1e9):.0f}", "(2)"]
+                continue
+            note = f"{figure['late'] * 1e3:.3f}" + (" (1)" if figure["against"] else "")
+            cells[corner, name] = [f"{figure['cpu']:.0f}", f"{figure['per_ns']:.0f}", note]
+
+    ran = [corner for corner in corners if any(key[0] == corner for key in cells)]
+    rows = []
+    for name in SETTINGS:
+        if not any((corner, name) in cells for corner in ran):
+            continue
+        row = [name, SETTINGS[name]]
+        for corner in ran:
+            row += cells.get((corner, name), ["", "", ""])
+        rows.append(row)
+    header = ["Settings", "Options"]
+    for corner in ran:
+        header += [f"{corner} CPU (s)", f"{corner} iterations a ns", f"{corner} difference (mV)"]
+    write_results("settings-corners", "Simulator settings at every corner", header, rows,
+                  ["Written by `python3 -m eskewsampler.sweeps settings-table` from the runs of the settings",
+                   f"command (`--stop {arguments.stop or '60n'}`), without running anything. A difference is the largest",
+                   f"of any held sample from {FIRST_SAMPLE * 1e9:.0f} ns on against the reference at the same corner, and",
+                   "(1) marks a run compared with trtol 1 from an ordinary start instead, and (2) a run whose ring",
+                   "starts at another instant than the reference's, so that it cannot be compared. An empty cell was",
+                   "not run.",
+                   "Iterations a ns are Newton iterations a simulated ns, which set the CPU time (CPU time of",
+                   "identical runs varied by 12 % with the load of the machine)."])
+    return 0
+
+
+COMMANDS = {"settings": settings, "settings-table": settings_table, "first-sample": first_sample, "trim-settle": trim_settle, "wake-phases": wake_phases,
             "sfdr-sweep": sfdr_sweep}
 
 
