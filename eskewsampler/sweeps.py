@@ -306,9 +306,11 @@ def sfdr_sweep(arguments):
 # Every candidate keeps trtol 1 and changes one thing, except the last tolerance case
 SETTINGS = {
     "reference": TIGHT,
+    "reltol 3e-5": "trtol=1 reltol=3e-5",
     "trtol 1": "trtol=1",
     "abstol 1e-11": "trtol=1 abstol=1e-11",
     "vntol 1e-5": "trtol=1 vntol=1e-5",
+    "chgtol 2e-14": "trtol=1 chgtol=2e-14",
     "chgtol 1e-13": "trtol=1 chgtol=1e-13",
     "abstol, vntol, chgtol x10": "trtol=1 abstol=1e-11 vntol=1e-5 chgtol=1e-13",
     "trtol 3, chgtol 3.3e-15": "trtol=3 chgtol=3.3e-15",
