@@ -1,7 +1,8 @@
 """Measurements and sweeps outside the sign-off
 
 Run as `python3 -m eskewsampler.sweeps NAME [--jobs N] [--only CASE ...] [--stop NS]` with NAME one of
-first-sample, trim-settle, wake-phases or sfdr-sweep. Each run has its own folder under build/sweeps.
+first-sample, trim-settle, wake-phases, sfdr-sweep, settings or settings-table. Each run has its own folder
+under build/sweeps.
 """
 
 import argparse
@@ -303,7 +304,9 @@ def sfdr_sweep(arguments):
 
 # Simulator settings against the tight reference
 
-# Every candidate keeps trtol 1 and changes one thing, except the last tolerance case
+# Most candidates keep trtol 1 and change one option. ngspice ignores itl3 (it warns that the option is
+# unsupported), so it has no case. ngspice's OSDI load evaluates every device at every iteration, so bypass
+# is kept only to show that it changes nothing.
 SETTINGS = {
     "reference": TIGHT,
     "reltol 3e-5": "trtol=1 reltol=3e-5",
@@ -397,19 +400,23 @@ def settings_figures(name, record, reference, ordinary, span):
     such a run is compared with trtol 1 from an ordinary start instead when its edges differ.
     """
     samples, cpu, statistics = record
-    against = ""
+    points = statistics["points"]
+    figure = {"cpu": cpu, "largest": None, "late": None, "samples": 0,
+              "points": statistics["accepted"] / (span * 1e9), "rejected": statistics["rejected"] / points,
+              "iterations": statistics["iterations"] / points, "per_ns": statistics["iterations"] / (span * 1e9),
+              "load": statistics["load"] / statistics["analysis"], "against": ""}
     try:
         errors, late = compare(name, samples, reference)
     except MeasureError:
-        if name not in ORDINARY_START or name == "trtol 1, ordinary start" or not isinstance(ordinary, tuple):
+        if name not in ORDINARY_START:
             raise
+        if name == "trtol 1, ordinary start" or not isinstance(ordinary, tuple):
+            figure["against"] = "its ring starts at another instant than the reference's"
+            return figure
         errors, late = compare(name, samples, ordinary[0])
-        against = "against trtol 1, ordinary start"
-    points = statistics["points"]
-    return {"cpu": cpu, "largest": errors.max(), "late": late.max(), "samples": late.size,
-            "points": statistics["accepted"] / (span * 1e9), "rejected": statistics["rejected"] / points,
-            "iterations": statistics["iterations"] / points, "per_ns": statistics["iterations"] / (span * 1e9),
-            "load": statistics["load"] / statistics["analysis"], "against": against}
+        figure["against"] = "against trtol 1, ordinary start"
+    figure.update(largest=errors.max(), late=late.max(), samples=late.size)
+    return figure
 
 
 def settings_failure(folder):
@@ -462,13 +469,16 @@ def settings(arguments):
             rows.append([name, SETTINGS[name], f"{result[1]:.0f}", "", "", "", "", "", "", "", "", str(error)])
             print(f"{name}: {error}")
             continue
-        rows.append([name, SETTINGS[name], f"{figure['cpu']:.0f}", f"{figure['per_ns']:.0f}",
-                     f"{figure['largest'] * 1e3:.3f}", f"{figure['late'] * 1e3:.3f}", f"{figure['samples']}",
-                     f"{figure['points']:.0f}", f"{100 * figure['rejected']:.0f}", f"{figure['iterations']:.2f}",
-                     f"{100 * figure['load']:.0f}", figure["against"]])
-        print(f"{name}: {figure['cpu']:.0f} s, {figure['per_ns']:.0f} iterations a ns, held samples within "
-              f"{figure['late'] * 1e3:.3f} mV of the reference from the first usable sample on, "
-              f"{figure['points']:.0f} points a ns, {100 * figure['rejected']:.0f} % rejected, "
+        largest, late = (("", "") if figure["late"] is None else
+                         (f"{figure['largest'] * 1e3:.3f}", f"{figure['late'] * 1e3:.3f}"))
+        rows.append([name, SETTINGS[name], f"{figure['cpu']:.0f}", f"{figure['per_ns']:.0f}", largest, late,
+                     "" if figure["late"] is None else f"{figure['samples']}", f"{figure['points']:.0f}",
+                     f"{100 * figure['rejected']:.0f}",
+                     f"{figure['iterations']:.2f}", f"{100 * figure['load']:.0f}", figure["against"]])
+        print(f"{name}: {figure['cpu']:.0f} s, {figure['per_ns']:.0f} iterations a ns, "
+              + ("" if figure["late"] is None else
+                 f"held samples within {figure['late'] * 1e3:.3f} mV from the first usable sample on, ")
+              + f"{figure['points']:.0f} points a ns, {100 * figure['rejected']:.0f} % rejected, "
               f"{figure['iterations']:.2f} iterations a step {figure['against']}".rstrip())
     write_results(f"settings-{corner}", f"Simulator settings at {corner}", ["Settings", "Options", "CPU (s)",
                   "Iterations a ns", "Largest difference (mV)", f"From {FIRST_SAMPLE * 1e9:.0f} ns on (mV)", "Samples",
@@ -503,13 +513,11 @@ def settings_table(arguments):
                 if failure is not None:
                     cells[corner, name] = ["failed", "", failure]
                 continue
-            record = settings_record(folder)
-            try:
-                figure = settings_figures(name, record, reference[0], ordinary, span)
-            except MeasureError:
-                cells[corner, name] = [f"{record[1]:.0f}", f"{record[2]['iterations'] / (span * 1e9):.0f}", "(2)"]
-                continue
-            note = f"{figure['late'] * 1e3:.3f}" + (" (1)" if figure["against"] else "")
+            figure = settings_figures(name, settings_record(folder), reference[0], ordinary, span)
+            if figure["late"] is None:
+                note = "(2)"
+            else:
+                note = f"{figure['late'] * 1e3:.3f}" + (" (1)" if figure["against"] else "")
             cells[corner, name] = [f"{figure['cpu']:.0f}", f"{figure['per_ns']:.0f}", note]
 
     ran = [corner for corner in corners if any(key[0] == corner for key in cells)]
@@ -524,15 +532,20 @@ def settings_table(arguments):
     header = ["Settings", "Options"]
     for corner in ran:
         header += [f"{corner} CPU (s)", f"{corner} iterations a ns", f"{corner} difference (mV)"]
+
+    # Spread of CPU time over runs that did the same work as trtol 1
+    same = [float(cells[corner, name][0]) for corner, name in cells if corner == ran[0]
+            and cells[corner, name][1] == cells.get((corner, "trtol 1"), [None, None])[1]]
+    spread = (f"At {ran[0]}, the {len(same)} runs that took as many iterations as trtol 1 used\n"
+              f"{min(same):.0f} to {max(same):.0f} s of CPU, with the load of the machine." if len(same) > 1 else "")
     write_results("settings-corners", "Simulator settings at every corner", header, rows,
                   ["Written by `python3 -m eskewsampler.sweeps settings-table` from the runs of the settings",
                    f"command (`--stop {arguments.stop or '60n'}`), without running anything. A difference is the largest",
-                   f"of any held sample from {FIRST_SAMPLE * 1e9:.0f} ns on against the reference at the same corner, and",
+                   f"of any held sample from {FIRST_SAMPLE * 1e9:.0f} ns on against the reference at the same corner.",
                    "(1) marks a run compared with trtol 1 from an ordinary start instead, and (2) a run whose ring",
                    "starts at another instant than the reference's, so that it cannot be compared. An empty cell was",
-                   "not run.",
-                   "Iterations a ns are Newton iterations a simulated ns, which set the CPU time (CPU time of",
-                   "identical runs varied by 12 % with the load of the machine)."])
+                   "not run. Iterations a ns are Newton iterations a simulated ns, which set the CPU time more",
+                   "reliably than the CPU time itself.", spread])
     return 0
 
 

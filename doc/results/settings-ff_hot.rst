@@ -1,0 +1,19 @@
+Simulator settings at ff_hot
+============================
+
+Written by `python3 -m eskewsampler.sweeps settings --only ff_hot --stop 60n --jobs 2`
+(with `--settings` naming the cases run at this corner): the whole bench's tone to 60ns, every
+held sample read 5.5 ns after its edge and compared with the reference run. Every run starts
+from the operating point found at the configuration's settings (uic), except an ordinary start.
+CPU is ngspice's own analysis time. The statistics come from its `rusage all`: Newton iterations
+a simulated ns, accepted time points a simulated ns, the share of the steps tried that were
+rejected, iterations a step tried, and the share of the transient spent loading the devices.
+
+============================  ===================  =======  ===============  =======================  ==================  =======  ===========  ============  =================  ========  =======================================================
+Settings                      Options              CPU (s)  Iterations a ns  Largest difference (mV)  From 28 ns on (mV)  Samples  Points a ns  Rejected (%)  Iterations a step  Load (%)  Note                                                   
+============================  ===================  =======  ===============  =======================  ==================  =======  ===========  ============  =================  ========  =======================================================
+reference                     trtol=1 reltol=1e-4  544      1091             0.000                    0.000               27       245          27            3.23               89                                                               
+trtol 1                       trtol=1              275      540              0.285                    0.285               27       113          28            3.47               89                                                               
+trtol 1, KLU, ordinary start  trtol=1 klu          313      534              0.075                    0.075               27       112          27            3.47               91        against trtol 1, ordinary start                        
+trtol 1, ordinary start       trtol=1              339      535                                                                    112          27            3.47               88        its ring starts at another instant than the reference's
+============================  ===================  =======  ===============  =======================  ==================  =======  ===========  ============  =================  ========  =======================================================
