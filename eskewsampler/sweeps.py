@@ -1,7 +1,8 @@
 """Measurements and sweeps outside the sign-off
 
 Run as `python3 -m eskewsampler.sweeps NAME [--jobs N] [--only CASE ...] [--stop NS]` with NAME one of
-first-sample, trim-settle, wake-phases or sfdr-sweep. Each run has its own folder under build/sweeps.
+first-sample, trim-settle, wake-phases, sfdr-sweep, settings or settings-table. Each run has its own folder
+under build/sweeps.
 """
 
 import argparse
@@ -303,59 +304,252 @@ def sfdr_sweep(arguments):
 
 # Simulator settings against the tight reference
 
-SETTINGS = {"reference": TIGHT, "trtol 1": "trtol=1", "trtol 1, KLU": "trtol=1 klu",
-            "trtol 1, reltol 3e-4, KLU": "trtol=1 reltol=3e-4 klu"}
+# Most candidates keep trtol 1 and change one option. ngspice ignores itl3 (it warns that the option is
+# unsupported), so it has no case. ngspice's OSDI load evaluates every device at every iteration, so bypass
+# is kept only to show that it changes nothing.
+SETTINGS = {
+    "reference": TIGHT,
+    "reltol 3e-5": "trtol=1 reltol=3e-5",
+    "trtol 1": "trtol=1",
+    "abstol 1e-11": "trtol=1 abstol=1e-11",
+    "vntol 1e-5": "trtol=1 vntol=1e-5",
+    "chgtol 2e-14": "trtol=1 chgtol=2e-14",
+    "chgtol 1e-13": "trtol=1 chgtol=1e-13",
+    "abstol, vntol, chgtol x10": "trtol=1 abstol=1e-11 vntol=1e-5 chgtol=1e-13",
+    "trtol 3, chgtol 3.3e-15": "trtol=3 chgtol=3.3e-15",
+    "trap, xmu 0.4": "trtol=1 method=trap xmu=0.4",
+    "itl4 6": "trtol=1 itl4=6",
+    "itl4 20": "trtol=1 itl4=20",
+    "newtrunc": "trtol=1 newtrunc",
+    "bypass": "trtol=1 bypass=1",
+    "rshunt 1e12": "trtol=1 rshunt=1e12",
+    "trtol 1, KLU, ordinary start": "trtol=1 klu",
+    "trtol 1, fewer vectors": "trtol=1",
+    "trtol 1, ordinary start": "trtol=1",
+    "gear, maxord 3": "trtol=1 method=gear maxord=3",
+    "trtol 1, KLU": "trtol=1 klu",
+    "trtol 1, reltol 3e-4, KLU": "trtol=1 reltol=3e-4 klu",
+}
+ORDINARY_START = {"trtol 1, ordinary start", "trtol 1, KLU, ordinary start"}
+FEWER_VECTORS = {"trtol 1, fewer vectors"}
+
+# Only what the comparison reads: the clock, the switch gates and the outputs
+FEWER_SAVES = ".save v(clkp) v(clkn)\n" + "".join(
+    f"+ v(xdut.xpair{pair}.s{side}) v(outp{2 * pair + index}) v(outn{2 * pair + index})\n"
+    for pair in range(4) for index, side in enumerate("ab"))
+FEWER_COLUMNS = " ".join(["clk"] + post.GATES + post.OUTPUTS)
+
+STATISTICS = {"points": r"Transient timepoints = (\d+)", "accepted": r"Accepted timepoints = (\d+)",
+              "rejected": r"Rejected timepoints = (\d+)",
+              "iterations": r"Transient iterations = (\d+)", "load": r"Transient load time = ([0-9.eE+-]+)",
+              "analysis": r"Transient analysis time = ([0-9.eE+-]+)"}
+
+
+def run_statistics(log):
+    """Time points, Newton iterations and load time of a run's transient, from rusage all."""
+    found = {}
+    for name, pattern in STATISTICS.items():
+        values = re.findall(pattern, log)
+        found[name] = float(values[-1]) if values else math.nan
+    return found
+
+
+def settings_deck(name, header, cells, stop, states):
+    """The whole bench cut to stop, started from states unless the case asks for an ordinary start."""
+    deck = handrun.bench_deck("whole", header, cells)
+    tran = rf".tran \g<1> {stop}" if name in ORDINARY_START else rf".include {states}\n.tran \g<1> {stop} uic"
+    deck, count = re.subn(r"(?m)^\.tran (\S+) \S+", tran, deck)
+    if count != 1:
+        raise handrun.RunError("the deck whole has no .tran line")
+    deck = re.sub(r"(?m)^rusage$", "rusage all", deck)
+    if name in FEWER_VECTORS:
+        deck = re.sub(r"(?ms)^\.save .*?\n(?!\+)", FEWER_SAVES, deck, count=1)
+        deck = re.sub(r"(?m)^let (supply|idd|hold\d|vsd\d+) = .*\n", "", deck)
+        deck = re.sub(r"(?m)^wrdata whole\.txt .*$", f"wrdata whole.txt {FEWER_COLUMNS}", deck)
+    return deck
+
+
+def compare(name, samples, reference):
+    """Largest held-sample difference from the reference, over all samples and from the first usable one."""
+    errors, usable = [], []
+    for (instants, values), (reference_instants, reference_values) in zip(samples, reference):
+        count = min(values.size, reference_values.size)
+        if np.any(np.abs(instants[:count] - reference_instants[:count]) > 1e-12):
+            raise MeasureError(f"{name}: the sampling edges differ from the reference's")
+        errors.extend(values[:count] - reference_values[:count])
+        usable.extend(instants[:count] >= FIRST_SAMPLE)
+    errors = np.abs(np.array(errors))
+    return errors, errors[np.array(usable)]
+
+
+def settings_folder(corner, name):
+    return BUILD / "settings" / f"{corner}_{re.sub(r'[^a-z0-9]+', '_', name.lower())}"
+
+
+def settings_record(folder):
+    """Held samples, CPU time and step statistics of a finished run."""
+    log = (folder / "whole.log").read_text(errors="replace")
+    table = read_table(folder / "whole.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
+    return channel_samples(table, first=0.0), cpu_seconds(log), run_statistics(log)
+
+
+def settings_figures(name, record, reference, ordinary, span):
+    """One run's figures against the reference.
+
+    An ordinary start puts the ring's first edge elsewhere than the stored operating point does, so
+    such a run is compared with trtol 1 from an ordinary start instead when its edges differ.
+    """
+    samples, cpu, statistics = record
+    points = statistics["points"]
+    figure = {"cpu": cpu, "largest": None, "late": None, "samples": 0,
+              "points": statistics["accepted"] / (span * 1e9), "rejected": statistics["rejected"] / points,
+              "iterations": statistics["iterations"] / points, "per_ns": statistics["iterations"] / (span * 1e9),
+              "load": statistics["load"] / statistics["analysis"], "against": ""}
+    try:
+        errors, late = compare(name, samples, reference)
+    except MeasureError:
+        if name not in ORDINARY_START:
+            raise
+        if name == "trtol 1, ordinary start" or not isinstance(ordinary, tuple):
+            figure["against"] = "its ring starts at another instant than the reference's"
+            return figure
+        errors, late = compare(name, samples, ordinary[0])
+        figure["against"] = "against trtol 1, ordinary start"
+    figure.update(largest=errors.max(), late=late.max(), samples=late.size)
+    return figure
+
+
+def settings_failure(folder):
+    """The line of a run's log that names its failure, or None for a run that did not fail."""
+    log = folder / "whole.log"
+    if not log.exists():
+        return None
+    lines = log.read_text(errors="replace").splitlines()
+    causes = [line.strip() for line in lines if "out of memory" in line or "timestep too small" in line.lower()]
+    return (causes or handrun.log_errors("\n".join(lines)) or [None])[0]
 
 
 def settings(arguments):
     corner = (arguments.only or ["ss_cold"])[0]
     stop = arguments.stop or "70n"
+    span = float(stop.rstrip("n")) * 1e-9
 
     states = operating_point(BUILD / "settings" / f"{corner}_operating_point", "whole", corner)
 
     def work(name):
-        folder = BUILD / "settings" / f"{corner}_{re.sub(r'[^a-z0-9]+', '_', name.lower())}"
-        if arguments.records and (folder / "whole.txt").exists():
-            log = (folder / "whole.log").read_text()
-        else:
-            log = run_from_operating_point(folder, "whole", corner, stop, SETTINGS[name], states)
-        table = read_table(folder / "whole.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
-        return channel_samples(table, first=0.0), cpu_seconds(log)
+        folder = settings_folder(corner, name)
+        if not (arguments.records and (folder / "whole.txt").exists()):
+            header, cells = handrun.prepare(folder, corner=corner, options=SETTINGS[name])
+            print(f"{folder.name}: started", flush=True)
+            handrun.run(folder, settings_deck(name, header, cells, stop, states), "whole", startup=folder)
+        return settings_record(folder)
 
-    names = ["reference"] + [name for name in SETTINGS if name in (arguments.settings or SETTINGS) and name != "reference"]
+    chosen = arguments.settings or SETTINGS
+    unknown = [name for name in chosen if name not in SETTINGS]
+    if unknown:
+        print(f"no such settings: {', '.join(unknown)}")
+        return 1
+    names = ["reference"] + [name for name in SETTINGS if name in chosen and name != "reference"]
     results = parallel(names, work, arguments.jobs)
     if isinstance(results["reference"], Exception):
         print(f"the reference failed: {results['reference']}")
         return 1
-    reference, _ = results["reference"]
+
+    # Tabulate every run against the reference
     rows = []
     for name, result in results.items():
         if isinstance(result, Exception):
-            rows.append([name, SETTINGS[name], "failed", "", "", str(result)])
+            cause = settings_failure(settings_folder(corner, name)) or str(result)
+            rows.append([name, SETTINGS[name], "failed", "", "", "", "", "", "", "", "", cause])
+            print(f"{name}: failed ({cause})")
             continue
-        samples, cpu = result
-        errors, usable = [], []
-        for (instants, values), (reference_instants, reference_values) in zip(samples, reference):
-            count = min(values.size, reference_values.size)
-            if np.any(np.abs(instants[:count] - reference_instants[:count]) > 1e-12):
-                raise MeasureError(f"{name}: the sampling edges differ from the reference's")
-            errors.extend(values[:count] - reference_values[:count])
-            usable.extend(instants[:count] >= FIRST_SAMPLE)
-        errors = np.abs(np.array(errors))
-        late = errors[np.array(usable)]
-        rows.append([name, SETTINGS[name], f"{cpu:.0f}", f"{errors.max() * 1e3:.3f}",
-                     f"{late.max() * 1e3:.3f}", f"{errors.size} / {late.size}"])
-        print(f"{name}: {cpu:.0f} s, held samples within {errors.max() * 1e3:.3f} mV of the reference, "
-              f"{late.max() * 1e3:.3f} mV from the first usable sample on")
+        try:
+            figure = settings_figures(name, result, results["reference"][0], results.get("trtol 1, ordinary start"), span)
+        except MeasureError as error:
+            rows.append([name, SETTINGS[name], f"{result[1]:.0f}", "", "", "", "", "", "", "", "", str(error)])
+            print(f"{name}: {error}")
+            continue
+        largest, late = (("", "") if figure["late"] is None else
+                         (f"{figure['largest'] * 1e3:.3f}", f"{figure['late'] * 1e3:.3f}"))
+        rows.append([name, SETTINGS[name], f"{figure['cpu']:.0f}", f"{figure['per_ns']:.0f}", largest, late,
+                     "" if figure["late"] is None else f"{figure['samples']}", f"{figure['points']:.0f}",
+                     f"{100 * figure['rejected']:.0f}",
+                     f"{figure['iterations']:.2f}", f"{100 * figure['load']:.0f}", figure["against"]])
+        print(f"{name}: {figure['cpu']:.0f} s, {figure['per_ns']:.0f} iterations a ns, "
+              + ("" if figure["late"] is None else
+                 f"held samples within {figure['late'] * 1e3:.3f} mV from the first usable sample on, ")
+              + f"{figure['points']:.0f} points a ns, {100 * figure['rejected']:.0f} % rejected, "
+              f"{figure['iterations']:.2f} iterations a step {figure['against']}".rstrip())
     write_results(f"settings-{corner}", f"Simulator settings at {corner}", ["Settings", "Options", "CPU (s)",
-                  "Largest difference (mV)", f"From {FIRST_SAMPLE * 1e9:.0f} ns on (mV)", "Samples"], rows,
-                  [f"Written by `python3 -m eskewsampler.sweeps settings --only {corner}`: the whole bench's tone to {stop}s,",
-                   "every held sample read 5.5 ns after its edge and compared with the reference run. Every run",
-                   "starts from the operating point found at the configuration's settings (uic)."])
+                  "Iterations a ns", "Largest difference (mV)", f"From {FIRST_SAMPLE * 1e9:.0f} ns on (mV)", "Samples",
+                  "Points a ns", "Rejected (%)", "Iterations a step", "Load (%)", "Note"], rows,
+                  [f"Written by `python3 -m eskewsampler.sweeps settings --only {corner} --stop {stop} --jobs 2`",
+                   f"(with `--settings` naming the cases run at this corner): the whole bench's tone to {stop}s, every",
+                   "held sample read 5.5 ns after its edge and compared with the reference run. Every run starts",
+                   "from the operating point found at the configuration's settings (uic), except an ordinary start.",
+                   "CPU is ngspice's own analysis time. The statistics come from its `rusage all`: Newton iterations",
+                   "a simulated ns, accepted time points a simulated ns, the share of the steps tried that were",
+                   "rejected, iterations a step tried, and the share of the transient spent loading the devices."])
     return 0
 
 
-COMMANDS = {"settings": settings, "first-sample": first_sample, "trim-settle": trim_settle, "wake-phases": wake_phases,
+def settings_table(arguments):
+    """One table of every settings run made so far, a column group a corner; runs nothing."""
+    span = float((arguments.stop or "60n").rstrip("n")) * 1e-9
+    corners = arguments.only or CORNERS
+    cells = {}
+    for corner in corners:
+        try:
+            reference = settings_record(settings_folder(corner, "reference"))
+        except (MeasureError, OSError):
+            continue
+        ordinary = None
+        with contextlib.suppress(MeasureError, OSError):
+            ordinary = settings_record(settings_folder(corner, "trtol 1, ordinary start"))
+        for name in SETTINGS:
+            folder = settings_folder(corner, name)
+            if not (folder / "whole.txt").exists():
+                failure = settings_failure(folder)
+                if failure is not None:
+                    cells[corner, name] = ["failed", "", failure]
+                continue
+            figure = settings_figures(name, settings_record(folder), reference[0], ordinary, span)
+            if figure["late"] is None:
+                note = "(2)"
+            else:
+                note = f"{figure['late'] * 1e3:.3f}" + (" (1)" if figure["against"] else "")
+            cells[corner, name] = [f"{figure['cpu']:.0f}", f"{figure['per_ns']:.0f}", note]
+
+    ran = [corner for corner in corners if any(key[0] == corner for key in cells)]
+    rows = []
+    for name in SETTINGS:
+        if not any((corner, name) in cells for corner in ran):
+            continue
+        row = [name, SETTINGS[name]]
+        for corner in ran:
+            row += cells.get((corner, name), ["", "", ""])
+        rows.append(row)
+    header = ["Settings", "Options"]
+    for corner in ran:
+        header += [f"{corner} CPU (s)", f"{corner} iterations a ns", f"{corner} difference (mV)"]
+
+    # Spread of CPU time over runs that did the same work as trtol 1
+    same = [float(cells[corner, name][0]) for corner, name in cells if corner == ran[0]
+            and cells[corner, name][1] == cells.get((corner, "trtol 1"), [None, None])[1]]
+    spread = (f"At {ran[0]}, the {len(same)} runs that took as many iterations as trtol 1 used\n"
+              f"{min(same):.0f} to {max(same):.0f} s of CPU, with the load of the machine." if len(same) > 1 else "")
+    write_results("settings-corners", "Simulator settings at every corner", header, rows,
+                  ["Written by `python3 -m eskewsampler.sweeps settings-table` from the runs of the settings",
+                   f"command (`--stop {arguments.stop or '60n'}`), without running anything. A difference is the largest",
+                   f"of any held sample from {FIRST_SAMPLE * 1e9:.0f} ns on against the reference at the same corner.",
+                   "(1) marks a run compared with trtol 1 from an ordinary start instead, and (2) a run whose ring",
+                   "starts at another instant than the reference's, so that it cannot be compared. An empty cell was",
+                   "not run. Iterations a ns are Newton iterations a simulated ns, which set the CPU time more",
+                   "reliably than the CPU time itself.", spread])
+    return 0
+
+
+COMMANDS = {"settings": settings, "settings-table": settings_table, "first-sample": first_sample, "trim-settle": trim_settle, "wake-phases": wake_phases,
             "sfdr-sweep": sfdr_sweep}
 
 
