@@ -43,13 +43,14 @@ first-sample: netlist
 trim-settle: netlist
 	python3 -m eskewsampler.sweeps trim-settle $(SWEEP_OPTIONS)
 
-# Wake-up at four release phases and two clock common modes, ss_cold and ff_hot
+# Wake-up at four release phases and two clock common modes, ss_cold and ff_hot; RECORDS=1 keeps
+# the runs already finished and only rewrites the table
 wake-phases: netlist
-	python3 -m eskewsampler.sweeps wake-phases $(SWEEP_OPTIONS)
+	python3 -m eskewsampler.sweeps wake-phases $(SWEEP_OPTIONS) $(if $(RECORDS),--records)
 
 # Single-channel SFDR and the H3 terms from 100 to 480 MHz, ss_cold and ff_hot
 sfdr-sweep: netlist
-	python3 -m eskewsampler.sweeps sfdr-sweep $(SWEEP_OPTIONS)
+	python3 -m eskewsampler.sweeps sfdr-sweep $(SWEEP_OPTIONS) $(if $(RECORDS),--records)
 
 clean:
 	rm -rf build

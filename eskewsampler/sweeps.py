@@ -7,8 +7,10 @@ first-sample, trim-settle, wake-phases or sfdr-sweep. Each run has its own folde
 import argparse
 import contextlib
 import io
+import json
 import math
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,8 +19,10 @@ from pathlib import Path
 import numpy as np
 
 from . import handrun, post
-from .measure import MeasureError, read_table
-from .record import CHANNELS, FIRST_SAMPLE, TURN, WHOLE_TONE, Tone, channel_samples, first_usable
+from .measure import MeasureError, crossings, read_table
+from .record import (CHANNELS, FIRST_SAMPLE, TURN, WHOLE_TONE, Tone, channel_samples, check_release, first_usable,
+                     gate_pulses)
+from .trim import TesterError
 
 BUILD = handrun.ROOT / "build/sweeps"
 RESULTS = handrun.ROOT / "doc/results"
@@ -32,11 +36,14 @@ MID_CHANNELS = 4
 TIGHT = "trtol=1 reltol=1e-4"
 START_FROM_OPERATING_POINT = {"ss_cold"}
 
-# Release phases after a rising clock edge at the pins (0.24 ns into every period), clock common modes
+# Release phases after a rising clock edge at the pins (0.24 ns into every period), clock common modes.
+# Power-down falls in the ninth period, so it is held 8.37 to 9.13 ns from the start, no less than the
+# 8 ns minimum of the power-down port. The operating point already holds cell 0's token set.
 PHASES = [0.13e-9, 0.37e-9, 0.61e-9, 0.89e-9]
 CLOCK_MODES = [0.6, 0.8]
 CLOCK_EDGE = 0.24e-9
 PD_HALF = 25e-12
+PD_HOLD_PERIODS = 8
 
 # Odd cycle counts in 16 samples keep harmonics 2 to 8 in distinct bins
 SWEEP_CYCLES = [13, 19, 25, 31, 37, 43, 49, 55, 61]
@@ -115,12 +122,29 @@ def parallel(cases, work, jobs):
         for case, future in futures.items():
             try:
                 results[case] = future.result()
-            except (handrun.RunError, MeasureError, OSError) as error:
+            except (handrun.RunError, MeasureError, TesterError, OSError) as error:
                 results[case] = error
     return results
 
 
-def write_results(name, title, header, rows, notes):
+def sweep_time(name, arguments, wall):
+    """A sentence on the sweep's wall and CPU time, kept beside its runs so that a table rewritten from
+    kept records still gives the time of the runs that made them."""
+    kept = BUILD / name / "timing.json"
+    if arguments.records:
+        if not kept.exists():
+            return []
+        timing = json.loads(kept.read_text())
+    else:
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        timing = {"wall": wall, "cpu": usage.ru_utime + usage.ru_stime, "jobs": arguments.jobs}
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        kept.write_text(json.dumps(timing) + "\n")
+    return ["", f"The sweep took {timing['wall'] / 60:.0f} minutes of wall time and {timing['cpu'] / 60:.0f} CPU minutes "
+            f"at {timing['jobs']} runs at once."]
+
+
+def write_results(name, title, header, rows, notes, footer=()):
     RESULTS.mkdir(parents=True, exist_ok=True)
     path = RESULTS / f"{name}.rst"
     widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
@@ -129,6 +153,8 @@ def write_results(name, title, header, rows, notes):
              "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
     lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
     lines += [rule, ""]
+    if footer:
+        lines += [*footer, ""]
     path.write_text("\n".join(lines))
     print(f"wrote {path.relative_to(handrun.ROOT)}")
 
@@ -234,6 +260,39 @@ CODE_STEP = [0, 127] * (CHANNELS // 2)
 
 # Wake-up at four release phases
 
+def release_summary(table):
+    """What the switch gates do after the power-down release, whether or not the ring is the ring's.
+
+    Returns the gates whose first pulse starts within 0.2 ns of the earliest one, that earliest rise
+    counted from the release, channel 0's first track and the median of every later track, the widths
+    taken at 0.1 vdd as the release check takes them.
+    """
+    vdd = float(np.max(table["power_down"]))
+    releases = crossings(table["time"], table["power_down"], vdd / 2, "fall")
+    if releases.size != 1:
+        raise MeasureError(f"power-down falls {releases.size} times, once expected")
+    release = float(releases[0])
+    pulses = {channel: [pulse for pulse in gate_pulses(table["time"], table[f"s{channel}"], vdd) if pulse[0] > release]
+              for channel in range(CHANNELS)}
+    rises = {channel: found[0][0] for channel, found in pulses.items() if found}
+    if not rises:
+        raise MeasureError("no switch gate rises after the release")
+    earliest = min(rises.values())
+    first = sorted(channel for channel, rise in rises.items() if rise - earliest < 0.2e-9)
+    track0 = None
+    if pulses[0] and pulses[0][0][1] is not None:
+        track0 = pulses[0][0][1] - pulses[0][0][0]
+    later = [fall - rise for channel, found in pulses.items() for index, (rise, fall, _) in enumerate(found)
+             if fall is not None and (channel, index) != (0, 0)]
+    return {"release": release, "first": first, "first_rise": earliest - release, "track0": track0,
+            "track": float(np.median(later)) if later else None}
+
+
+def wake_release(phase):
+    """The fixture's tpd for a release phase: power-down crosses half the supply phase after a clock edge."""
+    return PD_HOLD_PERIODS * TURN / CHANNELS + CLOCK_EDGE + phase - PD_HALF
+
+
 def wake_phases(arguments):
     from .wakebench import FULL_SCALE, wake_run
     cases = [(corner, mode, phase) for corner in ("ss_cold", "ff_hot") for mode in CLOCK_MODES for phase in PHASES]
@@ -243,27 +302,74 @@ def wake_phases(arguments):
     def work(case):
         corner, mode, phase = case
         folder = BUILD / "wake-phases" / f"{corner}_{mode:.1f}_{phase * 1e9:.2f}"
-        header, cells = handrun.prepare(folder, corner=corner)
-        release = 5 * TURN / CHANNELS + CLOCK_EDGE + phase - PD_HALF
-        fixture = folder / "fixture.spice"
-        text = (handrun.ROOT / "benches/fixture.spice").read_text()
-        fixture.write_text(re.sub(r"\bvclkcm=\S+", f"vclkcm={mode}", text, count=1))
-        print(f"{folder.name}: started", flush=True)
-        result = wake_run(folder, "wake", header, cells, release, FULL_SCALE, fixture=fixture, startup=folder)
-        return result
+        kept = folder / "outcome.json"
+        if arguments.records and kept.exists():
+            return json.loads(kept.read_text())
+        kept.unlink(missing_ok=True)
 
+        # Run the +FS release with the clock's common mode changed in a copy of the fixture
+        header, cells = handrun.prepare(folder, corner=corner)
+        fixture = folder / "fixture.spice"
+        text, count = re.subn(r"\bvclkcm=\S+", f"vclkcm={mode}", (handrun.ROOT / "benches/fixture.spice").read_text(),
+                              count=1)
+        if count != 1:
+            raise MeasureError("the fixture sets no vclkcm")
+        fixture.write_text(text)
+        started = time.time()
+        print(f"{folder.name}: started", flush=True)
+        outcome = {"wake": None, "refusal": None}
+        try:
+            outcome["wake"] = wake_run(folder, "wake", header, cells, wake_release(phase), FULL_SCALE,
+                                       fixture=fixture, startup=folder)["wake"]
+        except MeasureError as error:
+            outcome["refusal"] = str(error)
+        outcome["wall"] = time.time() - started
+        print(f"{folder.name}: done in {outcome['wall']:.0f} s", flush=True)
+
+        # Describe the release from the last record, refused or not
+        outcome.update(release_summary(read_table(folder / "wake.txt", post.WAKE_COLUMNS)))
+        kept.write_text(json.dumps(outcome, indent=1) + "\n")
+        return outcome
+
+    started = time.time()
     results = parallel(cases, work, arguments.jobs)
-    rows = []
+    timing = sweep_time("wake-phases", arguments, time.time() - started)
+    rows, refusals = [], []
+    late_start = any(not isinstance(result, Exception) and result["refusal"] and result["first"][0] == 1
+                     for result in results.values())
     for (corner, mode, phase), result in results.items():
+        label = [corner, f"{mode:.1f}", f"{phase * 1e9:.2f}"]
         if isinstance(result, Exception):
-            rows.append([corner, f"{mode:.1f}", f"{phase * 1e9:.2f}", "refused", str(result)])
+            refusals.append(f"{' '.join(label)}: the run failed, {result}")
+            rows.append(label + ["", "", "", "", "", f"failed ({len(refusals)})", ""])
+            continue
+        track0 = f"{result['track0'] * 1e9:.2f}" if result["track0"] is not None else "none"
+        track = f"{result['track'] * 1e9:.2f}" if result["track"] is not None else "none"
+        if result["refusal"]:
+            refusals.append(f"{' '.join(label)}: {result['refusal']}")
+            check, wake = f"refused ({len(refusals)})", ""
         else:
-            rows.append([corner, f"{mode:.1f}", f"{phase * 1e9:.2f}", f"{result['wake'] * 1e9:.1f}", ""])
-    write_results("wake-phases", "Wake-up at four release phases", ["Corner", "Clock common mode (V)",
-                  "Release phase (ns)", "Wake-up (ns)", "Refusal"], rows,
-                  ["Written by `make wake-phases`: the wake bench's +FS run with power-down released at each phase",
-                   "after a rising clock edge, 0.3 V clock amplitude a side."])
-    return 0 if all(not isinstance(result, Exception) for result in results.values()) else 1
+            check, wake = "passed", f"{result['wake'] * 1e9:.1f}"
+        rows.append(label + [f"{result['release'] * 1e9:.2f}", " ".join(f"S{channel}" for channel in result["first"]),
+                             f"{result['first_rise'] * 1e9:.2f}", track0, track, check, wake])
+        print(f"{' '.join(label)}: {check}, first {result['first']}, S0 first track {track0} ns, wake-up {wake or '-'} ns")
+    write_results("wake-phases", "Wake-up at four release phases",
+                  ["Corner", "Clock CM (V)", "Phase (ns)", "PD held (ns)", "First gates", "First rise (ns)",
+                   "S0 first track (ns)", "Later tracks (ns)", "Ring check", "Wake-up (ns)"], rows,
+                  ["Written by `make wake-phases` (eskewsampler.sweeps) from the wake bench's +FS run on the",
+                   "schematic macro with its estimated wire loads: input at +FS, trim codes 0 on even channels and",
+                   f"127 on odd ones, clock 0.3 V a side at the common mode given, simulator options {handrun.spice_options()}.",
+                   "Power-down is held from the start of the transient, no less than the 8 ns that the power-down",
+                   "port asks for, and falls the given phase after a rising clock crossing at the pins, 8 periods",
+                   "in. The first rise counts from the release, and track widths are taken at 0.1 VDD. The ring",
+                   "check refuses any switch pulse but the ring's after the release and a first track of channel 0",
+                   "that is not one period long. The wake-up is the time from the release to the first sampling",
+                   "edge after which every sample stays within 2 mV. A refused run was stopped at the first",
+                   "record that showed the fault.", *timing],
+                  ["Refusals:", ""] + [f"{number}. {text}" for number, text in enumerate(refusals, 1)] +
+                  (["", "A ring that starts at T[1] is described in the failure note Ring starts one cell late at",
+                    "ss_cold."] if late_start else []) if refusals else [])
+    return 0 if not refusals else 1
 
 
 # Single-channel SFDR over the tone's range
@@ -277,28 +383,48 @@ def sfdr_sweep(arguments):
         corner, cycles = case
         folder = BUILD / "sfdr-sweep" / f"{corner}_{cycles}"
         tone = Tone(cycles, WHOLE_TONE.samples)
-        log = run_deck(folder, "whole", corner, {"fin": f"{tone.hz:.10g}"}, stop=arguments.stop)
+        kept = folder / "whole.log"
+        if arguments.records and kept.exists() and not handrun.log_errors(kept.read_text()) and \
+                not math.isnan(cpu_seconds(kept.read_text())):
+            log = kept.read_text()
+        else:
+            log = run_deck(folder, "whole", corner, {"fin": f"{tone.hz:.10g}"}, stop=arguments.stop)
         status, figures, refusal = post_figures("whole", folder, "--cycles", str(cycles))
         return tone.hz, status, figures, refusal, cpu_seconds(log)
 
+    started = time.time()
     results = parallel(cases, work, arguments.jobs)
-    rows = []
+    timing = sweep_time("sfdr-sweep", arguments, time.time() - started)
+    rows, failures = [], []
     for (corner, cycles), result in results.items():
-        hz = Tone(cycles, WHOLE_TONE.samples).hz
+        label = [corner, f"{Tone(cycles, WHOLE_TONE.samples).hz / 1e6:.1f}", str(cycles)]
         if isinstance(result, Exception):
-            rows.append([corner, f"{hz / 1e6:.1f}", "failed", "", "", "", "", str(result)])
+            failures.append(f"{corner} {label[1]} MHz: the run failed, {result}")
+            rows.append(label + [f"failed ({len(failures)})", "", "", "", "", "", "", ""])
             continue
-        _, status, figures, refusal, _ = result
+        _, status, figures, refusal, run_cpu = result
         if status != 0:
-            rows.append([corner, f"{hz / 1e6:.1f}", "refused", "", "", "", "", refusal.replace("\n", " ")])
+            failures.append(f"{corner} {label[1]} MHz: {refusal}")
+            rows.append(label + [f"refused ({len(failures)})", "", "", "", "", "", "", f"{run_cpu / 60:.1f}"])
             continue
-        rows.append([corner, f"{hz / 1e6:.1f}", f"{figures['sfdr_db']:.1f}"] +
-                    [f"{figures[f'h3_{term}_dbc']:.1f}" for term in post.H3_TERMS] + [""])
-    write_results("sfdr-sweep", "Single-channel SFDR over the input band", ["Corner", "Tone (MHz)", "SFDR (dB)",
-                  "H3 held (dBc)", "H3 change (dBc)", "H3 follower (dBc)", "H3 sum (dBc)", "Failure"], rows,
-                  ["Written by `make sfdr-sweep`: the whole bench with odd cycle counts in 16 samples a channel,",
-                   "worst channel by the sum of its H3 terms."])
-    return 0 if all(not isinstance(result, Exception) and result[1] == 0 for result in results.values()) else 1
+        worst = f"{figures['h3_channel']:.0f}"
+        rows.append(label + [f"{figures['sfdr_db']:.1f}"] +
+                    [f"{figures[f'h3_{term}_dbc']:.1f}" for term in post.H3_TERMS] +
+                    [worst, f"{figures['hold_error_mv']:.2f}", f"{run_cpu / 60:.1f}"])
+        print(f"{corner} {label[1]} MHz: SFDR {figures['sfdr_db']:.1f} dB, H3 sum {figures['h3_sum_dbc']:.1f} dBc")
+    write_results("sfdr-sweep", "Single-channel SFDR over the input band",
+                  ["Corner", "Tone (MHz)", "Cycles", "SFDR (dB)", "H3 held (dBc)", "H3 change (dBc)",
+                   "H3 follower (dBc)", "H3 sum (dBc)", "H3 channel", "Hold error (mV)", "CPU (min)"], rows,
+                  ["Written by `make sfdr-sweep` (eskewsampler.sweeps) from the whole bench on the schematic macro",
+                   "with its estimated wire loads, its tone changed to an odd number of cycles in the 16 samples",
+                   f"of each channel, simulator options {handrun.spice_options()}. Nine tones from 101.6 to 476.6 MHz are run,",
+                   "one of them the bench's own 242.2 MHz. SFDR is the worst channel's, and the H3 terms (held node",
+                   "0.3 ns after the edge, its change to the read at 5.5 ns, the follower from held node to pin and",
+                   "their amplitude sum) are those of the channel with the largest sum. The schematic target is",
+                   "52 dB of SFDR at every corner and tone from 100 to 480 MHz (48 dB after extraction), and the",
+                   "design budget is -62 dBc for each H3 term and -52 dBc for their sum.", *timing],
+                  ["Failures:", ""] + [f"{number}. {text}" for number, text in enumerate(failures, 1)] if failures else [])
+    return 0 if not failures else 1
 
 
 # Simulator settings against the tight reference
@@ -366,7 +492,7 @@ def main(argv):
     parser.add_argument("--only", nargs="*", help="cases to run, as the table names them")
     parser.add_argument("--stop", help="a shorter transient, to try the plumbing")
     parser.add_argument("--settings", nargs="*", help="settings: candidates to compare with the reference")
-    parser.add_argument("--records", action="store_true", help="first-sample, settings: keep runs already made")
+    parser.add_argument("--records", action="store_true", help="first-sample, settings, wake-phases, sfdr-sweep: keep runs already made")
     parser.add_argument("--look", type=float, default=40.0, help="trim-settle: ns run on after the code step")
     arguments = parser.parse_args(argv[1:])
     if not 1 <= arguments.jobs <= 4:

@@ -1,0 +1,57 @@
+import numpy as np
+import pytest
+
+from eskewsampler import sweeps
+from synth import macro_record
+
+
+def released_table(release=13, runt=None):
+    table, edges = macro_record(stop=40e-9, release=release, level=0.25, runt=runt)
+    table["power_down"] = np.where(table["time"] < edges[release] - 0.8e-9, 1.2, 0.0)
+    return table, edges
+
+
+def test_release_summary_of_a_ring_that_starts_at_channel_zero():
+    table, edges = released_table()
+    summary = sweeps.release_summary(table)
+    assert summary["release"] == pytest.approx(edges[13] - 0.8e-9, abs=30e-12)
+    assert summary["first"] == [0, 1]
+    assert summary["first_rise"] == pytest.approx(1.8e-9 + 150e-12, abs=30e-12)
+    assert summary["track0"] == pytest.approx(1e-9 - 60e-12, abs=30e-12)
+    assert summary["track"] == pytest.approx(2e-9 - 60e-12, abs=30e-12)
+
+
+def test_release_summary_of_a_ring_that_starts_one_cell_late():
+    table, edges = released_table()
+    table["s0"][table["time"] < edges[21]] = 0.0
+    summary = sweeps.release_summary(table)
+    assert summary["first"] == [1]
+    assert summary["track0"] == pytest.approx(2e-9 - 60e-12, abs=30e-12)
+
+
+def test_release_summary_sees_a_runt():
+    table, _ = released_table(runt=(0.3e-9, 0.3e-9))
+    summary = sweeps.release_summary(table)
+    assert summary["first"] == [0]
+    assert summary["track0"] == pytest.approx(0.3e-9, abs=30e-12)
+
+
+def test_release_summary_needs_one_release():
+    table, _ = released_table()
+    table["power_down"][:] = 1.2
+    with pytest.raises(sweeps.MeasureError, match="0 times"):
+        sweeps.release_summary(table)
+
+
+def test_wake_release_holds_power_down_eight_periods():
+    for phase in sweeps.PHASES:
+        crossing = sweeps.wake_release(phase) + sweeps.PD_HALF
+        assert crossing >= 8e-9
+        assert (crossing - sweeps.CLOCK_EDGE) % 1e-9 == pytest.approx(phase, abs=1e-15)
+
+
+def test_sweep_tones_are_odd_and_span_the_band():
+    cycles = sweeps.SWEEP_CYCLES
+    assert all(count % 2 == 1 for count in cycles) and len(cycles) >= 5
+    assert sweeps.Tone(cycles[0], 16).hz == pytest.approx(101.5625e6)
+    assert sweeps.Tone(cycles[-1], 16).hz == pytest.approx(476.5625e6)
