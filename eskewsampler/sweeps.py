@@ -5,12 +5,11 @@ first-sample, trim-settle, wake-phases or sfdr-sweep. Each run has its own folde
 """
 
 import argparse
-import contextlib
-import io
 import json
 import math
 import re
 import resource
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -104,15 +103,20 @@ def run_from_operating_point(folder, name, corner, stop, options, states):
 
 
 def post_figures(bench, folder, *extra):
-    """Figures that the post script prints for a run folder, or its refusal."""
-    out, err = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-        status = post.main(["post", bench, str(folder), *extra])
+    """Figures that the post script prints for a run folder, or its refusal.
+
+    The post script runs as a process of its own, because a redirected sys.stdout is shared by every
+    thread of the sweep and caught the other runs' progress lines or lost the figures.
+    """
+    done = subprocess.run([sys.executable, "-m", "eskewsampler.post", bench, str(folder), *extra], cwd=handrun.ROOT,
+                          capture_output=True, text=True)
     figures = {}
-    for line in out.getvalue().splitlines():
-        name, _, value = line.partition(" = ")
+    for line in done.stdout.splitlines():
+        name, separator, value = line.partition(" = ")
+        if not separator:
+            raise MeasureError(f"{folder.name}: the post script printed '{line}'")
         figures[name.strip()] = float(value)
-    return status, figures, err.getvalue().strip()
+    return done.returncode, figures, done.stderr.strip()
 
 
 def parallel(cases, work, jobs):

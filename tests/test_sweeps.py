@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from eskewsampler import sweeps
-from synth import macro_record
+from synth import macro_record, write_table
 
 
 def released_table(release=13, runt=None):
@@ -55,3 +55,25 @@ def test_sweep_tones_are_odd_and_span_the_band():
     assert all(count % 2 == 1 for count in cycles) and len(cycles) >= 5
     assert sweeps.Tone(cycles[0], 16).hz == pytest.approx(101.5625e6)
     assert sweeps.Tone(cycles[-1], 16).hz == pytest.approx(476.5625e6)
+
+
+def test_post_figures_of_parallel_runs_stay_apart(tmp_path):
+    folders = []
+    for level in (-50, -60):
+        tone = sweeps.Tone(13, 16)
+        table, _ = macro_record(hz=tone.hz, harmonics=[10 ** (level / 20)] * 8)
+        folder = tmp_path / f"h3_{-level}"
+        folder.mkdir()
+        write_table(folder / "whole.txt", table)
+        folders.append(folder)
+    results = sweeps.parallel(folders, lambda folder: sweeps.post_figures("whole", folder, "--cycles", "13"), 2)
+    for folder, level in zip(folders, (50, 60)):
+        status, figures, _ = results[folder]
+        assert status == 0
+        assert figures["sfdr_db"] == pytest.approx(level, abs=0.1)
+
+
+def test_post_figures_gives_the_refusal(tmp_path):
+    status, figures, refusal = sweeps.post_figures("whole", tmp_path)
+    assert status == 1 and not figures
+    assert "whole.txt" in refusal
