@@ -45,6 +45,7 @@ PD_HALF = 25e-12
 PD_HOLD_PERIODS = 8
 
 # Odd cycle counts in 16 samples keep harmonics 2 to 8 in distinct bins
+SFDR_TARGET = 52.0
 SWEEP_CYCLES = [13, 19, 25, 31, 37, 43, 49, 55, 61]
 
 
@@ -399,25 +400,27 @@ def sfdr_sweep(arguments):
     started = time.time()
     results = parallel(cases, work, arguments.jobs)
     timing = sweep_time("sfdr-sweep", arguments, time.time() - started)
-    rows, failures = [], []
+    rows, failures, missed = [], [], []
     for (corner, cycles), result in results.items():
         label = [corner, f"{Tone(cycles, WHOLE_TONE.samples).hz / 1e6:.1f}", str(cycles)]
         if isinstance(result, Exception):
             failures.append(f"{corner} {label[1]} MHz: the run failed, {result}")
-            rows.append(label + [f"failed ({len(failures)})", "", "", "", "", "", "", ""])
+            rows.append(label + [f"failed ({len(failures)})", "", "", "", "", "", "", "", ""])
             continue
         _, status, figures, refusal, run_cpu = result
         if status != 0:
             failures.append(f"{corner} {label[1]} MHz: {refusal}")
-            rows.append(label + [f"refused ({len(failures)})", "", "", "", "", "", "", f"{run_cpu / 60:.1f}"])
+            rows.append(label + [f"refused ({len(failures)})", "", "", "", "", "", "", "", f"{run_cpu / 60:.1f}"])
             continue
         worst = f"{figures['h3_channel']:.0f}"
-        rows.append(label + [f"{figures['sfdr_db']:.1f}"] +
+        if figures["sfdr_db"] < SFDR_TARGET:
+            missed.append(f"{corner} {label[1]} MHz")
+        rows.append(label + [f"{figures['sfdr_db']:.1f}", "met" if figures["sfdr_db"] >= SFDR_TARGET else "missed"] +
                     [f"{figures[f'h3_{term}_dbc']:.1f}" for term in post.H3_TERMS] +
                     [worst, f"{figures['hold_error_mv']:.2f}", f"{run_cpu / 60:.1f}"])
         print(f"{corner} {label[1]} MHz: SFDR {figures['sfdr_db']:.1f} dB, H3 sum {figures['h3_sum_dbc']:.1f} dBc")
     write_results("sfdr-sweep", "Single-channel SFDR over the input band",
-                  ["Corner", "Tone (MHz)", "Cycles", "SFDR (dB)", "H3 held (dBc)", "H3 change (dBc)",
+                  ["Corner", "Tone (MHz)", "Cycles", "SFDR (dB)", "52 dB", "H3 held (dBc)", "H3 change (dBc)",
                    "H3 follower (dBc)", "H3 sum (dBc)", "H3 channel", "Hold error (mV)", "CPU (min)"], rows,
                   ["Written by `make sfdr-sweep` (eskewsampler.sweeps) from the whole bench on the schematic macro",
                    "with its estimated wire loads, its tone changed to an odd number of cycles in the 16 samples",
@@ -427,8 +430,11 @@ def sfdr_sweep(arguments):
                    "their amplitude sum) are those of the channel with the largest sum. The schematic target is",
                    "52 dB of SFDR at every corner and tone from 100 to 480 MHz (48 dB after extraction), and the",
                    "design budget is -62 dBc for each H3 term and -52 dBc for their sum.", *timing],
-                  ["Failures:", ""] + [f"{number}. {text}" for number, text in enumerate(failures, 1)] if failures else [])
-    return 0 if not failures else 1
+                  (["Failures:", ""] + [f"{number}. {text}" for number, text in enumerate(failures, 1)] + [""]
+                   if failures else []) +
+                  ([f"SFDR is below 52 dB at {len(missed)} of {len(rows)} runs. The failure note SFDR falls with the tone",
+                    "at ss_cold describes the ss_cold runs."] if missed else []))
+    return 0 if not failures and not missed else 1
 
 
 # Simulator settings against the tight reference
