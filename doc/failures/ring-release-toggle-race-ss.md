@@ -6,9 +6,9 @@ In the wake-up sweep at ss_cold, with power-down released 0.89 ns after a rising
 
 ## Cause
 
-While RST is high, cell 0 toggles on every CK edge through TIN0 = NOR(T0..T6), so that loop must turn round within one period. CK to TIN0 is about 610 ps at ss_cold, which leaves about 340 ps of setup in a steady 1 ns period. The receiver's first period after power-down is shorter. In a run of the whole macro at ss_cold (common mode 0.6 V, power-down held 9.13 ns), the first CK rise came 1.75 ns after the release, the next one 0.90 ns later, and the CK-low phase between them lasted 0.42 ns against 0.49 ns later on. At that second edge T0 took 0.58 ns to rise, against 0.31 ns in a run of the same phase that passed, a sign that the master closed on TIN0 part-way through its swing. TIN0 then fell too late for the third edge, so cell 0 skipped one toggle, and after the 8 edges that esk_rstsync counts the token sat in cell 1 when RST fell. TIN0 and the master nodes were not saved in these runs, so the setup margin at the second edge is inferred from T0.
+While RST is high, cell 0 toggles on every CK edge through TIN0 = NOR(T0..T6), so that loop must turn round within one period. In a steady 1 ns period at ss_cold it leaves about 340 ps of setup. The receiver's first period after power-down is shorter. In a run of the whole macro at ss_cold (common mode 0.6 V, power-down held 9.13 ns), the first CK rise at cell 0 came 1.75 ns after the release and the next one only 0.897 ns later. TIN0 rose 0.70 ns after the first edge, 202 ps before the second. Cell 0's master node TM had reached 0.89 V of 1.08 V when the second edge closed it, and the slave resolved slowly (its TSB stalled near 0.35 V), so T0 took 0.58 ns to rise instead of about 0.3 ns. TIN0 then stayed high through the third edge, cell 0 skipped one toggle, and after the 8 edges that esk_rstsync counts the token sat in cell 1 when RST fell. A run with power-down held 5 ns at the same phase passed with a first period of 0.920 ns and 225 ps of setup, so the margin is gone within a few tens of picoseconds of the receiver's start-up timing.
 
-The power-down hold is not the cause. The operating point already holds T0 at VDD (1.08 V at the start of the transient), and the token set is complete before the first edge with a 5 ns hold and with a 9 ns one. In a run with power-down held 5 ns, the 0.89 ns phase at 0.6 V common mode started at T[0] with a 0.64 ns first track, because the outcome depends on a few picoseconds at the second edge. So the earlier result, where this phase started at T[1] after a 5 ns hold, is better explained by this race than by an incomplete set.
+The power-down hold is not the cause. The operating point already holds T0 at VDD (1.08 V at the start of the transient), and the token set is complete before the first edge with a 5 ns hold and with a 9 ns one. That 5 ns run started at T[0] with a 0.64 ns first track. So the earlier result, where this phase started at T[1] after a 5 ns hold, is better explained by this race than by an incomplete set.
 
 ## Fix
 
@@ -20,3 +20,5 @@ This is not fixed yet, and the wake-up sweep keeps both refused rows. Either of 
 ## Run that covers it
 
 `make wake-phases` releases power-down at 0.13, 0.37, 0.61 and 0.89 ns into a period after 8 periods of power-down, at clock common modes 0.6 and 0.8 V, at ss_cold and ff_hot. The ss_cold rows at 0.89 ns are refused with S1 first and a 1.65 ns first track of S0.
+
+The figures of the cause come from hand-run copies of the wake deck that also saved CK, TIN0, TM, TSB, T0 to T7 and RST, released at the 0.89 ns phase after 5 and 8 periods of power-down. They are not part of the project.
