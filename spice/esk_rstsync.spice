@@ -17,7 +17,7 @@ xfull FULL COUNT0B COUNT1B COUNT2B VDD VSS sg13g2_nor3_1
 * release on the eighth edge from a flip-flop, so RST cannot glitch
 * 16x buffers drive RST and RSTB across the four pairs (about 250 fF each), so that they settle well
 * before the next edge, by which cell 1's master must hold the token.
-xrelease RELEASED HOLD CK FULL PDB VDD VSS sg13g2_dfrbp_1
+xrelease RELEASED HOLD CK FULL PDB VDD VSS sg13g2_dfrbp_2
 xdrive RST HOLD VDD VSS sg13g2_buf_16
 xdriveb RSTB RELEASED VDD VSS sg13g2_buf_16
 

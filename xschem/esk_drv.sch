@@ -118,30 +118,30 @@ C {lab_pin.sym} 600 940 0 0 {name=p80 sig_type=std_logic lab=T}
 C {lab_pin.sym} 640 970 0 1 {name=p81 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 640 940 0 1 {name=p82 sig_type=std_logic lab=VDD}
 T {series pair: drives DMB through TG3 past the keeper} 560 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 940 0 0 {name=MTG3N l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 940 0 0 {name=MTG3N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 910 0 1 {name=p83 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 1020 940 0 0 {name=p84 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1060 970 0 1 {name=p85 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1060 940 0 1 {name=p86 sig_type=std_logic lab=VSS}
-T {driver master in: 1.5 um for DMB's 28 fF of drawn wire} 980 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 940 0 0 {name=MTG3P l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {driver master in: 2.5 um for DMB's 28 fF of drawn wire} 980 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 940 0 0 {name=MTG3P l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 910 0 1 {name=p87 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1440 940 0 0 {name=p88 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1480 970 0 1 {name=p89 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 1480 940 0 1 {name=p90 sig_type=std_logic lab=VDD}
-T {driver master in: 1.5 um for DMB's 28 fF of drawn wire} 1400 990 0 0 0.25 0.25 {}
+T {driver master in: 2.5 um for DMB's 28 fF of drawn wire} 1400 990 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MDMN l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=p91 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 180 1200 0 0 {name=p92 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 220 1230 0 1 {name=p93 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1200 0 1 {name=p94 sig_type=std_logic lab=VSS}
 T {pulls DS low through TG4, first stage of the S fall} 140 1250 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 1200 0 0 {name=MDMP l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 1200 0 0 {name=MDMP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 1170 0 1 {name=p95 sig_type=std_logic lab=DMU}
 C {lab_pin.sym} 600 1200 0 0 {name=p96 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 640 1230 0 1 {name=p97 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 640 1200 0 1 {name=p98 sig_type=std_logic lab=VDD}
-T {DS rise, not timing critical; in series with MDMR} 560 1250 0 0 0.25 0.25 {}
+T {DM rise: at the release it starts from RSTB, half a period late at ss_cold, so 4 um} 560 1250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1200 0 0 {name=MDMKN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 1 {name=p99 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 1020 1200 0 0 {name=p100 sig_type=std_logic lab=DM}
@@ -214,12 +214,12 @@ C {lab_pin.sym} 600 1980 0 0 {name=p144 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 640 2010 0 1 {name=p145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 1980 0 1 {name=p146 sig_type=std_logic lab=VSS}
 T {pulls a tracking S below 10 % 1.8 ns after PD at ss_cold} 560 2030 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 2240 0 0 {name=MDMR l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2240 0 0 {name=MDMR l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 2210 0 1 {name=p160 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 2240 0 0 {name=p161 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 640 2270 0 1 {name=p162 sig_type=std_logic lab=DMU}
 C {lab_pin.sym} 640 2240 0 1 {name=p163 sig_type=std_logic lab=VDD}
-T {RST opens the DM pull-up; twice MDMP, so DM still rises within 450 ps of the release} 560 2290 0 0 0.25 0.25 {}
+T {RST opens the DM pull-up; twice MDMP} 560 2290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 2240 0 0 {name=MDMRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2210 0 1 {name=p164 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 1020 2240 0 0 {name=p165 sig_type=std_logic lab=RST}

@@ -12,10 +12,13 @@ The power-down hold is not the cause. The operating point already holds T0 at VD
 
 ## Fix
 
-This is not fixed yet, and the wake-up sweep keeps both refused rows. Either of two changes would remove the dependence on the first edges:
+The release no longer counts on the toggle. The same race stopped the ring at ss_cold in every run once the drawn core's extraction entered the macro, because its token master node carries 12 fF of wire: there cell 0 skipped an edge at 7.8 ns even after a 5 ns hold. So the ring's reset was changed:
 
-- esk_rstsync releases RST only on an edge after which T0 is high (the release flip-flop's D taken from FULL and T0), so the parity of the count no longer matters.
-- The count starts only after the receiver's first two edges, so that cell 0 toggles only on full periods.
+- RST clears the token masters of cells 1 to 7 (an NMOS on TM, twice TG1), and PD clears that of cell 0.
+- The token repair holds TIN0 high under RST (a PMOS pull-up and a footer under its pull-downs, on RSTB), so cell 0 takes a token on every edge under RST, cells 1 to 7 none, and no edge needs to toggle anything.
+- The driver's NOR is held high under RST in the same way, so a release inside a CK-high phase leaves the driver master's hold stored until the next edge.
+- The receiver holds CK high in power-down, so the masters are closed there and no clear fights an input gate while the clock stands.
+- RST and RSTB are driven by 16x buffers and settle 230 to 520 ps after an edge, and the first edge after the release moves the token to cell 1.
 
 ## Run that covers it
 
