@@ -5,7 +5,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist blocks test whole signoff trim-repeat first-sample trim-settle wake-phases sfdr-sweep trim-codes crossings clean layout core core-netlist core-extracted layout-picture layout-feeds
+.PHONY: all netlist blocks test whole signoff trim-repeat first-sample trim-settle wake-phases sfdr-sweep trim-codes crossings skew-sensitivity clean layout core core-netlist core-extracted layout-picture layout-feeds
 
 all: netlist
 
@@ -136,3 +136,12 @@ trim-codes: netlist
 crossings: netlist
 	python3 -m eskewsampler.crossings > doc/results/crossings.txt
 	@cat doc/results/crossings.txt
+
+# Sampling-instant change of one driver cell and its channel for each device's mismatch step, at tt and
+# ss_cold, combined with the kit's sigmas into each group's share of the skew
+skew-sensitivity: netlist
+	$(MAKE) -s block-skew_sensitivity CORNER=tt > /dev/null
+	$(MAKE) -s block-skew_sensitivity CORNER=ss_cold > /dev/null
+	python3 -m eskewsampler.skew tt=build/blocks/skew_sensitivity/run.log \
+	  ss_cold=build/blocks/skew_sensitivity-ss_cold/run.log > doc/results/skew-sensitivity.rst
+	@cat doc/results/skew-sensitivity.rst
