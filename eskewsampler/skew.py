@@ -34,6 +34,9 @@ THRESHOLD_ONLY = {"XMTG1N", "XMTG1P", "XMTMBN", "XMTMBP", "XMTMKN", "XMTMKP", "X
 # with their mean removed stays below 1.52 sigma in 99 % of dice.
 EIGHT_CHANNEL_RMS_99 = math.sqrt(18.475 / 8)
 SKEW_LIMIT_PS = 2.0
+DRIVER_BUDGET_PS = 1.0
+SWITCH_BUDGET_PS = 0.6
+CHANNEL_GROUPS = {"sampling switches", "hold capacitors"}
 
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -159,7 +162,7 @@ def skew_budget(shifts, sizes, constants):
         members = [device for device in devices if device["group"] == group]
         share = math.sqrt(sum(device["share"] ** 2 for device in members))
         largest = max(members, key=lambda device: device["share"])
-        groups.append({"group": group, "share": share, "largest": largest["name"]})
+        groups.append({"group": group, "share": share, "largest": largest["name"] if share > 0 else "-"})
     total = math.sqrt(sum(group["share"] ** 2 for group in groups))
     return devices, groups, total
 
@@ -173,7 +176,7 @@ def table(header, rows):
     return lines + [rule]
 
 
-def corner_section(corner, nominal, devices, groups, total):
+def corner_section(corner, nominal, devices, groups, total, clock_moved):
     lines = [corner, "-" * len(corner), ""]
     lines.append(f"CK to S {nominal['delay_ps']:.1f} ps, S fall 90-10 {nominal['fall_ps']:.1f} ps, "
                  f"tracked slope {abs(nominal['slope1_mv_ps']):.3f} mV/ps at the hold nodes.")
@@ -200,6 +203,12 @@ def corner_section(corner, nominal, devices, groups, total):
             for group in groups]
     rows.append(["RMS sum (one channel's sigma)", "", f"{total:.3f}", "100"])
     lines += table(["Group", "Largest device", "share (ps)", "of variance (%)"], rows)
+    lines.append("")
+    driver = math.sqrt(sum(group["share"] ** 2 for group in groups if group["group"] not in CHANNEL_GROUPS))
+    channel = math.sqrt(sum(group["share"] ** 2 for group in groups if group["group"] in CHANNEL_GROUPS))
+    lines.append(f"The driver's groups give {driver:.2f} ps against their budget line of {DRIVER_BUDGET_PS:.1f} ps, and "
+                 f"the switches and hold capacitors {channel:.2f} ps against {SWITCH_BUDGET_PS:.1f} ps. No step moved "
+                 f"the shared CK edge by more than {clock_moved:.3f} ps.")
     lines.append("")
     expected = total * math.sqrt(7 / 8)
     worst = total * EIGHT_CHANNEL_RMS_99
@@ -239,7 +248,8 @@ def main(argv):
             print(f"skew: reading {corner} from {log}", file=sys.stderr)
             nominal, shifts = read_log(log.read_text())
             devices, groups, total = skew_budget(shifts, sizes, constants)
-            section, worst = corner_section(corner, nominal, devices, groups, total)
+            clock_moved = max(abs(shift["dck_ps"]) for shift in shifts.values())
+            section, worst = corner_section(corner, nominal, devices, groups, total, clock_moved)
             lines += section
             print(f"skew: {corner} sigma {total:.3f} ps a channel, 99 % of dice below {worst:.3f} ps RMS",
                   file=sys.stderr)
