@@ -1,0 +1,17 @@
+# Driver master still settling at the sampling edge at ss_cold
+
+## What failed
+
+At ss_cold the skew sensitivity testbench found the sampling instant moved by the driver's master input path: 0.16 ps per mV of TG3's PMOS threshold, 0.14 ps per mV of MDMN's and 0.03 to 0.05 ps per mV of the NOR's PMOS, against 0.002 ps per mV of TG3's PMOS at tt. With the kit's sigmas the master latch and its gate give 1.61 ps and the NOR 0.50 ps of the 1.96 ps sigma a channel at ss_cold, so the RMS over eight channels would be 1.83 ps in the mean and up to 2.98 ps in 99 % of dice there. The skew row is judged at tt only, where the same groups give 0.15 and 0.01 ps.
+
+## Cause
+
+The master is not settled when CK rises. In the same testbench at ss_cold, with the clock from esk_clkrx, T falls 268 ps after the edge before the sampling edge, the NOR's series PMOS raise DN 100 ps later, TG3 passes it to DMB only once CK falls, and DM reaches 10 % of the supply 122 ps before the sampling edge, with 17 mV left at the edge. MDMN, which sinks DS through TG4 at the edge, still has its gate rising, so its current and the instant follow every device that charges DMB. The schematic's note of 200 ps of settling margin at ss_cold no longer holds.
+
+## Fix
+
+Not done in the schematic. Two sizes were tried in the same testbench at ss_cold with the other devices unchanged. TG3 at 1.2 um (both devices) and the NOR's PMOS at 2.4 um took TG3's PMOS share from 1.35 to 0.02 ps, the NOR's from 0.50 to 0.01 ps and MDMN's from 0.77 to 0.27 ps, but the ring testbench at ss_cold then gave 4 one-hot errors and started at T[1], because the wider NOR loads the token nets. TG3 at 1.2 um alone took TG3's PMOS share to 0.15 ps, MDMN's to 0.38 ps and the NOR's to 0.13 ps, and the ring testbench at ss_cold passed with it (no one-hot error, CK to S 112.8 ps against 119.3 ps, fall 30.0 ps, break-before-make 464.5 ps, neighbour's dip 1.5 mV). It passed at tt (CK to S 71.7 ps, break-before-make 262.1 ps) and ff_hot (52.0 ps, 170.1 ps) too, with no one-hot error. It still needs a new run of the skew sensitivity results at both corners before it replaces the present size.
+
+## Run that covers it
+
+`make skew-sensitivity` at ss_cold (the master group's share in the skew sensitivity results), and a nominal run of the same testbench that saves DN, DMB and DM.
