@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults that they could show. The plan carries each
 fix. A second reading of the plan and the specification added R2-1 and R2-2, and a reading of the
-revised plan against the first cut's corner runs added R3-1 to R3-6. The table keeps each case, its
+revised plan against the first cut's corner runs added R3-1 to R3-6. Rows C-1 to C-4 are faults
+that the drawn core's extraction showed in the circuit itself. The table keeps each case, its
 severity, the fix, and the run that covers it with its latest result. Figures come from the
 schematic in the CI run of this revision unless a row says otherwise.
 
@@ -189,3 +190,45 @@ schematic in the CI run of this revision unless a row says otherwise.
      - ``wake`` checks channel 0's first track (one period, full swing). The ring testbench
        gave first tracks of 518 to 816 ps and later ones of 1528 to 1816 ps over the corners
        and crossings.
+   * - C-1
+     - serious
+     - The first layout ran the ring's nets to the core's top edge, so the token net TA carried
+       158 fF, and with the top level's own token wires a token net reaches about 80 fF even when
+       drawn short. The ring and the token repair were sized for 20 fF, and the extracted macro
+       lost its token at every corner.
+     - The ring's nets cross the pair on a Metal3 band between the driver's rows (TA 53 fF, TB
+       32 fF extracted), the top level carries its token wires as estimates, the token inverter
+       is 3 um and 4 um, and the token repair is rebuilt so that T[0] and T[6] reach TIN0 through
+       one gate (failure note on the core's token wire load).
+     - ``benches/blocks/ring.sp`` loads each token net with 31 to 79 fF and gives no one-hot
+       error at tt, ss_cold and ff_hot. ``wake``, ``whole``, ``bw`` and ``trim`` simulate the
+       extraction in all four placements.
+   * - C-2
+     - serious
+     - The release counted on cell 0's token toggling on each of the eight edges under RST. One
+       weak edge from the waking receiver, or a master node slowed by its drawn wire, left the
+       token in cell 1 at ss_cold, so channel 1 and not channel 0 took the first sample.
+     - RST clears the token masters of cells 1 to 7 and PD that of cell 0, the token repair holds
+       TIN0 high under RST, the driver's NOR is held high under RST, and the receiver holds CK
+       high in power-down, so the first edge after the release moves the token to cell 1
+       whatever the clock did before (failure note on the ring starting one cell late).
+     - The ring testbench gives no one-hot error and no pulse at the release at every corner,
+       and ``wake`` on the extraction checks channel 0's one-period first track at every corner
+       (20.2, 18.2 and 17.7 ns to the settled sample at ss_cold, tt and ff_hot in the runs of
+       this revision). ``make wake-phases`` repeats the release at four phases.
+   * - C-3
+     - serious
+     - With CK held high in power-down, the driver master's DMB had no path to either rail, and
+       no operating point was found at ss_cold.
+     - The DMB keeper is fed from VDD rather than from the RST-gated supply of the DM inverter
+       (failure note on the floating latch in power-down).
+     - The ring testbench and ``wake`` at ss_cold start from power-down with CK high.
+   * - C-4
+     - serious
+     - At the release the driver master's input comes from RSTB, which settles 480 to 540 ps
+       after an edge at ss_cold, not from T. With the drawn DMB and DM wires the driver missed
+       the first edge, and on the drawn core every later track lasted one period at ss_cold.
+     - TG3 is 2.5 um, the DM pull-up 4 um with its RST switch 8 um, the NOR 1.5 um with a 4 um
+       footer, and the reset release flip-flop drives RST and RSTB through 16x buffers.
+     - ``wake`` and ``whole`` at ss_cold on the extraction; the ring testbench's break-before-make
+       stays 128 to 338 ps over the corners.

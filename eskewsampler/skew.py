@@ -13,7 +13,7 @@ KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tec
 GROUPS = [
     ("token flip-flop and NOR", "esk_drv",
      ["XMTG1N", "XMTG1P", "XMTMBN", "XMTMBP", "XMTMKN", "XMTMKP", "XMTG2N", "XMTG2P", "XMTN", "XMTP",
-      "XMTKN", "XMTKP", "XMSET", "XMCLR", "XMNOR1", "XMNOR2", "XMNOR3", "XMNOR4"]),
+      "XMTKN", "XMTKP", "XMCLR", "XMNOR1", "XMNOR2", "XMNOR3", "XMNOR4", "XMNORR", "XMNORP"]),
     ("master latch and its gate (DMB, DM)", "esk_drv",
      ["XMTG3N", "XMTG3P", "XMDMN", "XMDMP", "XMDMKN", "XMDMKP", "XMDMR", "XMDMRN"]),
     ("slave gate and keeper (DS)", "esk_drv", ["XMTG4N", "XMTG4P", "XMDSKN", "XMDSKP"]),
@@ -28,7 +28,7 @@ BENCH_INSTANCES = {"xdut": "esk_drv", "xch": "esk_ch"}
 STEPS = {"delvto": 0.01, "length": 5e-9, "factuo": 0.01, "scale": 0.01}
 MOS_PARAMETERS = ["delvto", "length", "factuo"]
 THRESHOLD_ONLY = {"XMTG1N", "XMTG1P", "XMTMBN", "XMTMBP", "XMTMKN", "XMTMKP", "XMTG2N", "XMTG2P", "XMTN", "XMTP",
-                  "XMTKN", "XMTKP", "XMSET", "XMCLR"}
+                  "XMTKN", "XMTKP", "XMCLR"}
 
 # The 99th percentile of chi-square with 7 degrees of freedom is 18.48, so the RMS over eight channels
 # with their mean removed stays below 1.52 sigma in 99 % of dice.

@@ -24,8 +24,11 @@ TONE_AMPLITUDE = 0.125
 # samples from 10 ns after the write.
 SETTLE = 10e-9
 
-# The neighbour read follows a step of one code at most, which settles 64 times closer, so it starts
-# 3 ns after the write. A larger step there is refused.
+# The neighbour read waits as long, although it follows a step of one code. Such a step can toggle six
+# bits, and on the drawn core their write moved a held sample by 3 mV 3 ns after the write and
+# still by 0.15 mV a turn later.
+# The tone's codes differ from the last read's by one code at most and are used a turn later, so they
+# are written with a shorter wait, and a larger step there is refused.
 SETTLE_ONE_CODE = 3e-9
 
 # The tone's first sample of each channel follows a DC sample and lands off the fitted sine (0.72 ps
@@ -36,7 +39,7 @@ TONE_LEAD = TURN + 2e-9
 # Read out the last sample a little after its read time
 READ_OUT = READ_DELAY + 0.2e-9
 
-READ_SETTLE = {2: SETTLE, 3: SETTLE, 4: SETTLE_ONE_CODE}
+READ_SETTLE = {2: SETTLE, 3: SETTLE, 4: SETTLE}
 
 DECK = """* eskewsampler trim session
 .include {header}

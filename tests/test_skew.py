@@ -15,7 +15,7 @@ CONSTANTS = {
     ("cmim", "area"): 0.01,
 }
 
-PMOS = {"XMTG1P", "XMTMBP", "XMTMKP", "XMTG2P", "XMTP", "XMTKP", "XMNOR3", "XMNOR4", "XMTG3P", "XMDMP",
+PMOS = {"XMTG1P", "XMTMBP", "XMTMKP", "XMTG2P", "XMTP", "XMTKP", "XMNOR3", "XMNOR4", "XMNORP", "XMTG3P", "XMDMP",
         "XMDMKP", "XMDMR", "XMTG4P", "XMDSKP", "XMAP", "XMBP", "XMBRP"}
 
 
@@ -25,7 +25,7 @@ def driver_line(name):
     return f"{name} a b c d {model} w={width} l=0.13u ng=1 m=1"
 
 
-DRIVER = "\n".join([".subckt esk_drv CK CKB TIN TPREV TSET TCLR RST T S VDD VSS"]
+DRIVER = "\n".join([".subckt esk_drv CK CKB TIN TPREV TCLR RST RSTB T S VDD VSS"]
                    + [driver_line(name) for _, cell, names in skew.GROUPS if cell == "esk_drv" for name in names]
                    + [".ends"])
 

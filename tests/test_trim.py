@@ -114,7 +114,7 @@ def test_trim_reads_wait_for_their_codes():
     ends = [trimbench.read_end(read) for read in (1, 2, 3, 4)]
     assert ends[0] == pytest.approx(FIRST_SAMPLE + 16e-9 + 5.7e-9)
     assert ends[1] - ends[0] == pytest.approx(10e-9 + 16e-9 + 5.7e-9)
-    assert ends[3] - ends[2] == pytest.approx(3e-9 + 16e-9 + 5.7e-9)
+    assert ends[3] - ends[2] == pytest.approx(10e-9 + 16e-9 + 5.7e-9)
 
 
 @pytest.mark.parametrize("step, refused", [(1, False), (2, True), (-3, True)])

@@ -53,10 +53,10 @@ vtok toksrc 0 pulse(0 {vsupply} 3.65n 40p 40p 0.96n 4n)
 xtokbuf tokin toksrc vdd 0 sg13g2_buf_1
 
 * previous cell, cell under test and the next cell's load on T
-xprev ck ckb tokin tokin 0 0 0 tprev sprev vdd 0 esk_drv
+xprev ck ckb tokin tokin 0 0 vdd tprev sprev vdd 0 esk_drv
 xlsprev sprev 0 cparasitic C=50f
 xwtprev tprev 0 cparasitic C=20f
-xdut ck ckb tprev tprev 0 0 0 tdut s vdd 0 esk_drv
+xdut ck ckb tprev tprev 0 0 vdd tdut s vdd 0 esk_drv
 xwtdut tdut 0 cparasitic C=25f
 
 * input from 50 ohm sources with 50 ohm terminations at the common mode
@@ -150,7 +150,7 @@ destroy all
 * shift the token flip-flop's devices by the threshold alone
 * The flip-flop sets T a clock period ahead of the sampling edge, and in a run at tt with all three
 * steps none of its devices moved the instant by more than 0.0003 ps.
-foreach device xdut.xmtg1n.nsg13_lv_nmos xdut.xmtg1p.nsg13_lv_pmos xdut.xmtmbn.nsg13_lv_nmos xdut.xmtmbp.nsg13_lv_pmos xdut.xmtmkn.nsg13_lv_nmos xdut.xmtmkp.nsg13_lv_pmos xdut.xmtg2n.nsg13_lv_nmos xdut.xmtg2p.nsg13_lv_pmos xdut.xmtn.nsg13_lv_nmos xdut.xmtp.nsg13_lv_pmos xdut.xmtkn.nsg13_lv_nmos xdut.xmtkp.nsg13_lv_pmos xdut.xmset.nsg13_lv_nmos xdut.xmclr.nsg13_lv_nmos
+foreach device xdut.xmtg1n.nsg13_lv_nmos xdut.xmtg1p.nsg13_lv_pmos xdut.xmtmbn.nsg13_lv_nmos xdut.xmtmbp.nsg13_lv_pmos xdut.xmtmkn.nsg13_lv_nmos xdut.xmtmkp.nsg13_lv_pmos xdut.xmtg2n.nsg13_lv_nmos xdut.xmtg2p.nsg13_lv_pmos xdut.xmtn.nsg13_lv_nmos xdut.xmtp.nsg13_lv_pmos xdut.xmtkn.nsg13_lv_nmos xdut.xmtkp.nsg13_lv_pmos xdut.xmclr.nsg13_lv_nmos
   alter n.$device delvto = 0.01
   tran 1p 12.2n 0 5p
   meas tran ts1 when v(s)=$half fall=1 td=6n > /dev/null
@@ -175,7 +175,7 @@ end
 * Each takes three steps of the kit's mismatch parameters: the threshold up by 10 mV (delvto), the
 * drawn length up by 5 nm and the mobility factor up by 1 % (factuo). The names carry the kit's inner
 * device, because alter must reach the PSP instance itself.
-foreach device xdut.xmnor1.nsg13_lv_nmos xdut.xmnor2.nsg13_lv_nmos xdut.xmnor3.nsg13_lv_pmos xdut.xmnor4.nsg13_lv_pmos xdut.xmtg3n.nsg13_lv_nmos xdut.xmtg3p.nsg13_lv_pmos xdut.xmdmn.nsg13_lv_nmos xdut.xmdmp.nsg13_lv_pmos xdut.xmdmkn.nsg13_lv_nmos xdut.xmdmkp.nsg13_lv_pmos xdut.xmdmr.nsg13_lv_pmos xdut.xmdmrn.nsg13_lv_nmos xdut.xmtg4n.nsg13_lv_nmos xdut.xmtg4p.nsg13_lv_pmos xdut.xmdskn.nsg13_lv_nmos xdut.xmdskp.nsg13_lv_pmos xdut.xman.nsg13_lv_nmos xdut.xmap.nsg13_lv_pmos xdut.xmbn.nsg13_lv_nmos xdut.xmbp.nsg13_lv_pmos xdut.xmbrp.nsg13_lv_pmos xdut.xmbrn.nsg13_lv_nmos xch.xmsp.nsg13_lv_nmos xch.xmsn.nsg13_lv_nmos
+foreach device xdut.xmnor1.nsg13_lv_nmos xdut.xmnor2.nsg13_lv_nmos xdut.xmnor3.nsg13_lv_pmos xdut.xmnor4.nsg13_lv_pmos xdut.xmnorr.nsg13_lv_nmos xdut.xmnorp.nsg13_lv_pmos xdut.xmtg3n.nsg13_lv_nmos xdut.xmtg3p.nsg13_lv_pmos xdut.xmdmn.nsg13_lv_nmos xdut.xmdmp.nsg13_lv_pmos xdut.xmdmkn.nsg13_lv_nmos xdut.xmdmkp.nsg13_lv_pmos xdut.xmdmr.nsg13_lv_pmos xdut.xmdmrn.nsg13_lv_nmos xdut.xmtg4n.nsg13_lv_nmos xdut.xmtg4p.nsg13_lv_pmos xdut.xmdskn.nsg13_lv_nmos xdut.xmdskp.nsg13_lv_pmos xdut.xman.nsg13_lv_nmos xdut.xmap.nsg13_lv_pmos xdut.xmbn.nsg13_lv_nmos xdut.xmbp.nsg13_lv_pmos xdut.xmbrp.nsg13_lv_pmos xdut.xmbrn.nsg13_lv_nmos xch.xmsp.nsg13_lv_nmos xch.xmsn.nsg13_lv_nmos
   let lnom = @n.{$device}[l]
   set lnom = "$&lnom"
   foreach step 1 2 3

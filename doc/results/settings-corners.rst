@@ -11,6 +11,10 @@ reliably than the CPU time itself.
 At tt, the 8 runs that took as many iterations as trtol 1 used
 230 to 289 s of CPU, with the load of the machine.
 
+The runs predate the changes that brought the drawn core into the whole-circuit benches (the ring's
+reset through the token masters, the driver master's wider gate and pull-up, the faster token repair)
+and have not been repeated on the present circuit.
+
 ============================  ============================================  ==========  ==================  =========================  ===============  =======================  =========================  ==============  ======================  ======================
 Settings                      Options                                       tt CPU (s)  tt iterations a ns  tt difference (mV)         ss_cold CPU (s)  ss_cold iterations a ns  ss_cold difference (mV)    ff_hot CPU (s)  ff_hot iterations a ns  ff_hot difference (mV)
 ============================  ============================================  ==========  ==================  =========================  ===============  =======================  =========================  ==============  ======================  ======================

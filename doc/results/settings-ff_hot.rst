@@ -9,6 +9,10 @@ CPU is ngspice's own analysis time. The statistics come from its `rusage all`: N
 a simulated ns, accepted time points a simulated ns, the share of the steps tried that were
 rejected, iterations a step tried, and the share of the transient spent loading the devices.
 
+The runs predate the changes that brought the drawn core into the whole-circuit benches (the ring's
+reset through the token masters, the driver master's wider gate and pull-up, the faster token repair)
+and have not been repeated on the present circuit.
+
 ============================  ===================  =======  ===============  =======================  ==================  =======  ===========  ============  =================  ========  =======================================================
 Settings                      Options              CPU (s)  Iterations a ns  Largest difference (mV)  From 28 ns on (mV)  Samples  Points a ns  Rejected (%)  Iterations a step  Load (%)  Note                                                   
 ============================  ===================  =======  ===============  =======================  ==================  =======  ===========  ============  =================  ========  =======================================================

@@ -10,6 +10,10 @@ their amplitude sum) are those of the channel with the largest sum. The schemati
 52 dB of SFDR at every corner and tone from 100 to 480 MHz (48 dB after extraction), and the
 design budget is -62 dBc for each H3 term and -52 dBc for their sum.
 
+The runs predate the changes that brought the drawn core into the whole-circuit benches (the ring's
+reset through the token masters, the driver master's wider gate and pull-up, the faster token repair)
+and have not been repeated on the present circuit.
+
 The sweep took 80 minutes of wall time and 231 CPU minutes at 3 runs at once.
 
 =======  ==========  ======  =========  ======  =============  ===============  =================  ============  ==========  ===============  =========

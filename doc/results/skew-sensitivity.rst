@@ -12,6 +12,10 @@ left out of the device tables but counted in their group. The token flip-flop's 
 the threshold step alone, and the kit's width term (4 nm) is not stepped. ps/% is per percent
 of mobility or capacitance.
 
+The runs predate the changes that brought the drawn core into the whole-circuit benches (the ring's
+reset through the token masters, the driver master's wider gate and pull-up, the faster token repair)
+and have not been repeated on the present circuit.
+
 tt
 --
 
