@@ -29,7 +29,7 @@ fixture, which the post scripts and the trim bench read from there too.
      - 3 corners
    * - trim
      - four reads of two rounds, then the trimmed codes and a 234.375 MHz tone, 8 samples a channel
-     - 217.5 ns
+     - 224.5 ns
      - 8 mismatch samples at tt
    * - wake
      - +FS and -FS, each run on a turn at a time until its samples have held within 2 mV for three
@@ -146,12 +146,13 @@ with itself within 0.05 mV over its two rounds. `make trim-settle` steps every c
 or 127 after a mid-code read (the largest step that a read can see) and follows the samples for
 40 ns. At tt a sample whose edge lies 8.7 ns or more after the write is within 0.05 mV of its final
 value, and from 9.7 ns on within 0.01 mV (the trim-settle results). The probe and computed reads
-take their samples from 10 ns after the write. The neighbour read follows a step of one code at
-most, which settles 64 times closer, and starts 3 ns after the write. The trim bench refuses a larger
-step there. A read of two rounds then ends 31.7 ns after the previous one (24.7 ns for the neighbour
-read). The tone and the trimmed codes start as the last read ends, and the fit takes each channel's
-eight samples from 10 ns later, because a channel's first tone sample follows a DC sample and lies
-up to 3.9 mV off its sine. The transient ends at 217.5 ns.
+take their samples from 10 ns after the write, and so does the neighbour read, although it follows a
+step of one code. On the drawn core a step of one code that toggles six bits moved a held sample by
+3 mV 3 ns after the write and still by 0.155 mV a turn later (a nominal run of the trim bench with
+the neighbour read 3 ns after its write, refused). A read of two rounds then ends 31.7 ns after the
+previous one. The tone and the trimmed codes start as the last read ends, and the fit takes each
+channel's eight samples from 10 ns later, because a channel's first tone sample follows a DC sample
+and lies up to 3.9 mV off its sine. The transient ends at 224.5 ns.
 
 The nominal trim run (`signoff sim signoff/eskewsampler.toml trim --corner tt --samples 0`, no
 mismatch, all eight codes trimmed to 63) gives the numerical floor of the skew, which must stay

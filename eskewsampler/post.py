@@ -21,7 +21,9 @@ SOURCES = [f"vsd{index}" for index in range(2 * CHANNELS)]
 HOLDS = [f"hold{channel}" for channel in range(CHANNELS)]
 WAKE_COLUMNS = ["time", "clk", "power_down", "vbp", "vbu"] + GATES + OUTPUTS + SOURCES
 
-EDGE_WINDOW = 450e-12
+# The window only pairs a gate's fall with the rise two channels on, which comes once a turn. On the
+# drawn core break-before-make reaches 452 ps at ss_cold.
+EDGE_WINDOW = 800e-12
 DIP_WINDOW = 200e-12
 WAKE_TOLERANCE = 2e-3
 STEADY_AGREEMENT = 0.5e-3
