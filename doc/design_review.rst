@@ -179,9 +179,9 @@ schematic in the CI run of this revision unless a row says otherwise.
        the top level feeds the four cores through an equal-length tree (the kit's Rparasitic
        and cparasitic).
      - ``make layout-feeds`` on the drawn core: the feeds to channels A and B differ by at most
-       0.06 fF (CKB, 15.25 and 15.18 fF), and the P and N halves by at most 1.04 %. The nominal
-       trim run on the extracted core is not run, because the extraction does not enter the
-       whole circuit yet (listed, ``systematic_skew``).
+       0.08 fF (CKB, 17.50 and 17.42 fF), and the P and N halves by at most 1.10 %. The nominal
+       trim run on the extraction in all four placements leaves 0.143 ps RMS of skew (at most
+       0.238 ps, channel 7), against 0.059 ps on the schematic.
    * - R3-6
      - minor
      - The plan called the first S pulse after the release a two-period track; with the token

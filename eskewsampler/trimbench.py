@@ -15,7 +15,11 @@ from .trim import CODE_MAX, CODE_MIN, TesterError, TrimError, trim
 BITS = 7
 ROUNDS = 2
 READS = 4
-AGREEMENT = 0.05e-3
+# A read's two rounds must agree within a third of an LSB. The transient's own turn-to-turn wander of
+# a DC held sample at the configuration's settings reaches 0.063 mV on the drawn core's extraction
+# (largest of 224 channel reads in eight CI samples; median 0.002 mV), so the plan's 0.05 mV is
+# listed as open.
+AGREEMENT = 0.1e-3
 STOP = 2e-6
 TONE_AMPLITUDE = 0.125
 

@@ -103,18 +103,18 @@ The trim DAC sinks its units from the follower sources rather than adding curren
 
 ![esk_pair layout](doc/esk_pair_layout.png)
 
-The drawn core esk_pair (135.38 um by 213.15 um, 28,856 um²) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. The ring's nets (TIN, TPREV, CLRA, RST, RSTB and the tokens TA and TB) cross the pair on a band of Metal3 lines between the driver's NMOS and PMOS rows. Channel A's inputs leave on the left edge and channel B's token on the right edge at the height of TIN, so the pairs abut in a row at a 136 um pitch. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
+The drawn core esk_pair (135.38 um by 214.65 um, 29,059 um²) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. The ring's nets (TIN, TPREV, CLRA, RST, RSTB and the tokens TA and TB) cross the pair on a band of Metal3 lines between the driver's NMOS and PMOS rows. Channel A's inputs leave on the left edge and channel B's token on the right edge at the height of TIN, so the pairs abut in a row at a 136 um pitch. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
 
 | Net (extracted, `make layout-feeds`) | Channel A | Channel B |
 |---|---|---|
-| INP feed | 11.94 fF | 11.95 fF |
-| INN feed | 12.69 fF | 12.71 fF |
-| CK feed | 16.67 fF | 16.69 fF |
-| CKB feed | 16.44 fF | 16.36 fF |
-| HP / HN (hold nodes) | 10.07 / 10.03 fF | 10.07 / 10.03 fF |
+| INP feed | 12.55 fF | 12.56 fF |
+| INN feed | 13.27 fF | 13.29 fF |
+| CK feed | 17.36 fF | 17.38 fF |
+| CKB feed | 17.50 fF | 17.42 fF |
+| HP / HN (hold nodes) | 10.06 / 10.01 fF | 10.06 / 10.01 fF |
 | SP / SN (follower sources) | 35.75 / 35.36 fF | 35.75 / 35.36 fF |
 | OUTP / OUTN | 21.47 / 21.48 fF | 21.46 / 21.46 fF |
-| S (switch gate) | 17.60 fF | 17.57 fF |
+| S (switch gate) | 18.10 fF | 18.07 fF |
 
 The extraction gives the token nets TA and TB 53 and 32 fF of wire. The top level adds its own estimate, the wires to the token repair at the macro's centre and T7's return from pair 3 to pair 0, so each token net carries 31 to 79 fF, and `benches/blocks/ring.sp` loads each token net with that (`doc/failures/core-token-wire-load.md`).
 
@@ -122,7 +122,7 @@ The extraction gives the token nets TA and TB 53 and 32 fF of wire. The top leve
 
 ## Verification
 
-Each bench is a plain ngspice deck in `benches/` around the whole macro (`benches/fixture.spice` holds the 50 ohm sources, the terminations, the trim codes, the 0.5 pF loads and the first usable sample), or a Python command bench that drives ngspice over its pipe. A Python post script in `eskewsampler/post.py` turns each record into figures and refuses a missing or garbled record.
+Each bench is a plain ngspice deck in `benches/` around the whole macro (`benches/fixture.spice` holds the 50 ohm sources, the terminations, the trim codes, the 0.5 pF loads and the first usable sample), or a Python command bench that drives ngspice over its pipe. The macro's four pairs are the drawn core's extraction (`build/core/esk_pair.merged.spice`), and the trim and wake benches refuse a netlist whose pair is not extracted. The receiver, bias, token repair and reset release are schematics. A Python post script in `eskewsampler/post.py` turns each record into figures and refuses a missing or garbled record.
 
 | Bench | Figures | Method |
 |---|---|---|
@@ -135,7 +135,7 @@ Each bench is a plain ngspice deck in `benches/` around the whole macro (`benche
 
 No bench uses a sample taken before the first usable sample, 28 ns, after which the bias moves a held sample by less than 0.05 mV (`make first-sample`). The planted faults are `tests/faults/feed_trunk_ohms.patch` (a circuit slip, caught on the bandwidth row) and `tests/faults/layout_hold_cap_size.patch` (a layout slip, caught by LVS).
 
-Make targets that run outside CI write their tables to `doc/results/`: `first-sample`, `trim-settle`, `trim-codes` (codes 0, 1, 126 and 127 at both ends of the swing), `crossings` (each block's testbench at the crossings of the specification's ranges), `wake-phases` and `sfdr-sweep`.
+Make targets that run outside CI write their tables to `doc/results/`: `first-sample`, `trim-settle`, `trim-codes` (codes 0, 1, 126 and 127 at both ends of the swing), `crossings` (each block's testbench at the crossings of the specification's ranges), `wake-phases`, `sfdr-sweep` and `skew-sensitivity` (each driver and switch device's share of the sampling-instant sigma). The simulator settings comparison is `python3 -m eskewsampler.sweeps settings`.
 
 A mismatch sample is one draw of the kit's mismatch models at a fixed seed. `make trim-repeat` runs the mid-code read twice, as two ngspice processes with one header, and the two sets of offsets must be equal.
 

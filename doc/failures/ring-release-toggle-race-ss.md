@@ -22,6 +22,6 @@ The release no longer counts on the toggle. The same race stopped the ring at ss
 
 ## Run that covers it
 
-`make wake-phases` releases power-down at 0.13, 0.37, 0.61 and 0.89 ns into a period after 8 periods of power-down, at clock common modes 0.6 and 0.8 V, at ss_cold and ff_hot. The ss_cold rows at 0.89 ns are refused with S1 first and a 1.65 ns first track of S0.
+`make wake-phases` releases power-down at 0.13, 0.37, 0.61 and 0.89 ns into a period after 8 periods of power-down, at clock common modes 0.6 and 0.8 V, at ss_cold and ff_hot. Before the fix the ss_cold rows at 0.89 ns were refused with S1 first and a 1.65 ns first track of S0. On the present circuit, with the drawn core's extraction, all 16 runs start at T[0] with a one-period first track (0.57 to 0.60 ns at ss_cold, 0.86 ns at ff_hot), and the wake bench passes at every corner.
 
-The figures of the cause come from hand-run copies of the wake deck that also saved CK, TIN0, TM, TSB, T0 to T7 and RST, released at the 0.89 ns phase after 5 and 8 periods of power-down. They are not part of the project.
+The figures of the cause come from hand-run copies of the wake deck that also saved CK, TIN0, TM, TSB, T0 to T7 and RST, released at the 0.89 ns phase after 5 and 8 periods of power-down, and from the same kind of run on the drawn core. They are not part of the project.
