@@ -1,12 +1,13 @@
 Bench times
 ===========
 
-The CI run of this revision took 268 CPU minutes for the whole sign-off and 52.5 minutes of wall
-time on 8 cores (see CI run below). The budget is 200 CPU-minutes and 30 minutes of wall time on 8
-cores, with the drawn core's extracted netlist, the Python model bench and the control logic still
-to come, and what exists now aims at 140 CPU-minutes, so the budget is not met. A simulated nanosecond of the whole macro (about 760
-transistors, one ngspice thread) costs 5 to 7 s of CPU at the configuration's settings, so the
-benches are cut to what their figures need and no bench uses a sample before the bias has settled.
+The CI run of this revision took 230 CPU minutes for the whole sign-off and 41.4 minutes of wall
+time on 8 cores (see CI run below), with the drawn core's extraction in every whole-circuit bench.
+The budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores, with the Python model bench
+and the control logic still to come, so the budget is not met. A simulated nanosecond of the whole
+macro (about 760 transistors, one ngspice thread) costs 5 to 8 s of CPU at the configuration's
+settings, so the benches are cut to what their figures need and no bench uses a sample before the
+bias has settled.
 
 Records
 -------
@@ -270,19 +271,17 @@ The CI run of this revision on a clean clone, 8 cores, measured:
 
    * - Configuration
      - CPU
-     - Wall time
    * - ``signoff/core.toml`` (DRC, LVS, the extracted core's bandwidth, the layout fault)
-     - 1.4 min
-     - about 1 min
-   * - ``signoff/eskewsampler.toml`` (whole 3, trim 8, wake 3, bw 1, pd 1, the circuit fault)
-     - 266.5 min
-     - about 44 min
-   * - whole sign-off, with installs, netlists, the core's layout and extraction and the tests
-     - 268 CPU minutes
-     - 52.5 min (3153 s)
+     - 0.8 min
+   * - ``signoff/eskewsampler.toml`` (whole 3, trim 8, wake 3, bw 1, pd 1, the circuit fault), on
+       the drawn core's extraction
+     - 229.2 min
+   * - whole sign-off
+     - 230.0 CPU minutes, 41.4 min of wall time (2481 s) with installs, netlists, the core's layout
+       and extraction and the tests
 
-The sum misses the 200-minute budget by a third, and the wall time the 30-minute aim by more
-than 20 minutes; both stay listed in ``signoff/pending`` (``ci_time``). The whole-circuit benches
-simulate the schematic core in this run: the drawn core's extraction, merged to the schematic's
-device count, is expected to cost little more a nanosecond (its wire capacitances add nodes but
-no devices), but it stops the ring and has not entered the sign-off yet.
+The sum misses the 200-minute budget by 15 %, and the wall time the 30-minute aim by 11 minutes;
+both stay listed in ``signoff/pending`` (``ci_time``). The run before it on the same circuit, with
+the trim's neighbour read 3 ns after its write, stopped in two of the eight trim samples on the
+read agreement and took 214.2 CPU minutes for ``signoff/eskewsampler.toml``. The per-bench figures
+above were measured on the schematic core before the extraction entered the benches.

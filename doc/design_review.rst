@@ -7,7 +7,7 @@ fix. A second reading of the plan and the specification added R2-1 and R2-2, and
 revised plan against the first cut's corner runs added R3-1 to R3-6. Rows C-1 to C-4 are faults
 that the drawn core's extraction showed in the circuit itself. The table keeps each case, its
 severity, the fix, and the run that covers it with its latest result. Figures come from the
-schematic in the CI run of this revision unless a row says otherwise.
+drawn core's extraction in the CI run of this revision unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ schematic in the CI run of this revision unless a row says otherwise.
      - An 8-read trim search took CI to about 50 minutes before faults.
      - Four reads a channel, faults aimed at short benches, each bench timed.
      - The bench times (a document of this project) record each bench's CPU time. The trim
-       makes its four reads and its skew tone in one transient of 217.5 ns a sample. See R3-1.
+       makes its four reads and its skew tone in one transient of 224.5 ns a sample. See R3-1.
    * - DR-10
      - minor
      - Outputs were promised 3 ns after the sampling edge, when a 0.25 V step is still 2 to
@@ -113,10 +113,10 @@ schematic in the CI run of this revision unless a row says otherwise.
      - Once esk_pair is drawn, ``whole`` includes its extracted netlist in all four placements
        at every corner and fails when that netlist is missing. Until then the sfdr figure is
        a schematic one and says so.
-     - The core is drawn and signed off alone (``signoff/core.toml``: zero DRC errors, an LVS
-       match, and 4.80 GHz of bandwidth at ss_cold on its extraction). In the whole circuit its extraction stops the ring (the token wires carry
-       158 and 68 fF), so ``whole``, ``bw`` and ``trim`` still simulate the schematic core and
-       the row stays listed (``sfdr_extracted``).
+     - ``whole``, ``bw``, ``wake`` and ``trim`` simulate the drawn core's extraction in all four
+       placements, and the trim and wake benches refuse a netlist without it. In the CI run SFDR
+       was 61.1, 53.1 and 61.5 dB at tt, ss_cold and ff_hot, and the bandwidth 4.51 GHz at ss_cold
+       (4.79 GHz on the core alone in ``signoff/core.toml``, with zero DRC errors and an LVS match).
    * - R2-2
      - serious
      - SYNC had no defined phase or source. Pulsed while T[0] is high, it would come 2 ns before
@@ -135,7 +135,7 @@ schematic in the CI run of this revision unless a row says otherwise.
        measured first usable sample (28 ns), and simulator settings were compared with a tight
        reference at tt and ss_cold.
      - The bench times (a document of this project) keep each bench's CPU time, and ``.ci/run``
-       prints the sum. The CI run of this revision took 268 CPU minutes for the whole sign-off (266.5 for ``signoff/eskewsampler.toml``, 1.4 for ``signoff/core.toml``) and 52.5 minutes of wall time on 8 cores, with the trim's eight samples about two thirds of it. The budget is not met and is listed in ``signoff/pending``
+       prints the sum. The CI run of this revision took 230.0 CPU minutes for the whole sign-off (229.2 for ``signoff/eskewsampler.toml`` on the drawn core's extraction, 0.8 for ``signoff/core.toml``) and 41.4 minutes of wall time on 8 cores, with the trim's eight samples about two thirds of it. The budget is not met and is listed in ``signoff/pending``
        (``ci_time``, with the attempts: KLU, a trtol change within a stopped transient,
        breakpoints around the sampling instants, and the record cuts).
    * - R3-2
@@ -145,12 +145,12 @@ schematic in the CI run of this revision unless a row says otherwise.
      - RST holds the driver's master output low (a series PMOS in its pull-up and an NMOS to
        VSS), so every CK-high phase under RST clears the slave.
      - ``wake`` at every corner, released at 5.0 ns (+FS) and 5.5 ns (-FS), refuses any switch
-       pulse but the ring's own. It ran at every corner and settled 18.2, 18.2 and 17.7 ns after the release at tt, ss_cold and ff_hot. The ring testbench gave no pulse at the release
-       (``release_rises`` 0) at tt, ss_cold, ff_hot and the five crossings. Whole-circuit runs
-       released at 0.13, 0.37, 0.61 and 0.89 ns into a period at ss_cold and ff_hot gave no
-       pulse but the ring's; at ss_cold with 0.89 ns the ring started at T[1], because cell 0's
-       set needs about 8 ns and those runs held power-down for 5 ns. ``make wake-phases`` is
-       built and not run in full (listed).
+       pulse but the ring's own. On the extraction it settled 18.2, 20.2 and 17.7 ns after the
+       release at tt, ss_cold and ff_hot in the CI run. ``make wake-phases`` released the extracted
+       macro at 0.13, 0.37, 0.61 and 0.89 ns into a period at clock common modes 0.6 and 0.8 V at
+       ss_cold and ff_hot: all 16 runs gave no pulse but the ring's and a one-period first track.
+       The reset was changed on the way (C-2), because the earlier release counted on cell 0
+       toggling on every edge under RST.
    * - R3-3
      - serious
      - At ff_hot the held node grew to -52 dBc of H3 by the read, and SFDR was 48.6 dB.
@@ -158,12 +158,15 @@ schematic in the CI run of this revision unless a row says otherwise.
        1.32 V, and the follower's slew after that step drags the floating node through its Cgs.
        The sampling switches are 10 um wide instead of 16 um (twice the follower current moved
        the term by 0.5 dB, the switch width by 15 to 20 dB).
-     - ``whole`` prints the three terms and their sum at every corner. SFDR was 60.6, 52.6 and 62.0 dB at tt, ss_cold and ff_hot, and the terms (held node, change, follower, sum) -67.2, -63.0, -76.7 and -57.8 dBc at tt, -51.4, -60.3, -66.1 and -47.6 dBc at ss_cold, -73.8, -64.2, -76.8 and -60.3 dBc at ff_hot. At ss_cold the
-       held-node term (the switch's track linearity at 1.08 V and -40 C), the change term and the
-       sum miss their budget, and no switch width that keeps ff_hot above 52 dB meets them; they
-       are listed (``h3_terms_ss_cold``). The
-       switch's on-resistance at ss_cold is 293 ohm against the 225 ohm budget line, and the
-       bandwidth stays 4.6 GHz (schematic). ``make sfdr-sweep`` is built and not run in full (listed).
+     - ``whole`` prints the three terms and their sum at every corner. On the extraction in the
+       CI run SFDR was 61.1, 53.1 and 61.5 dB at tt, ss_cold and ff_hot, and the terms (held node,
+       change, follower, sum) -66.5, -64.1, -76.1 and -58.1 dBc at tt, -51.2, -52.4, -66.3 and
+       -45.0 dBc at ss_cold, -72.3, -72.3, -74.8 and -63.5 dBc at ff_hot. At ss_cold the held-node
+       term (the switch's track linearity at 1.08 V and -40 C), the change term and the sum miss
+       their budget, and no switch width that keeps ff_hot above 52 dB meets them; they are listed
+       (``h3_terms_ss_cold``). ``make sfdr-sweep`` (schematic, before the reset and driver changes)
+       gave 47.9 to 58.9 dB at ss_cold over 101.6 to 476.6 MHz and at least 57.2 dB at ff_hot
+       (listed, ``sfdr_band_ss_cold``).
    * - R3-4
      - serious
      - A model fitted on schematic blocks and compared with an extracted reference misses its

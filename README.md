@@ -19,22 +19,22 @@ drawn core (esk_pair) = 2 x esk_drv + 2 x esk_ch, placed four times in the macro
 
 ## Results
 
-The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml` and `signoff/core.toml` on this revision, each with the bench named in its row. The whole-circuit benches simulate the schematic, with estimated wire loads: the drawn core is signed off alone, extracted, and does not yet enter the whole circuit, because its token wires stop the ring there (see Layout). A figure over mismatch samples gives the range of the eight samples' worst channels. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml` and `signoff/core.toml` on this revision, each with the bench named in its row. The whole-circuit benches simulate the drawn core's extraction in all four placements, with the receiver, bias, token repair and reset release as schematics (see Verification). A figure over mismatch samples gives the range of the eight samples' worst channels. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Specification's limit | Bench | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Held-sample error (function) | at most 8 mV | whole | 0.53 mV | 0.84 mV | 0.37 mV | met (schematic) |
-| Single-channel SFDR | at least 48 dB, extracted | whole | 60.6 dB | 52.6 dB | 62.0 dB | met on the schematic; extracted open |
-| Offset after trim | at most 1 mV, 8 samples | trim | 0.11 to 0.16 mV | | | met (schematic) |
-| Offset before trim (printed) | | trim | 3.5 to 5.8 mV | | | printed |
-| RMS skew | at most 2 ps, 8 samples | trim | 0.40 to 1.20 ps | | | met (schematic) |
-| Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | 18.2 ns | 17.7 ns | met (schematic) |
-| Track bandwidth | at least 1.5 GHz, extracted, ss_cold | core bw, bw | | 4.80 GHz (extracted core alone), 4.63 GHz (whole macro, schematic) | | met on the extracted core |
-| Active power | at most 30 mW | whole | 7.85 mW | | | met (schematic) |
+| Held-sample error (function) | at most 8 mV | whole | 0.60 mV | 4.60 mV | 0.43 mV | met (extracted) |
+| Single-channel SFDR | at least 48 dB, extracted | whole | 61.1 dB | 53.1 dB | 61.5 dB | met (extracted) |
+| Offset after trim | at most 1 mV, 8 samples | trim | 0.12 to 0.19 mV | | | met (extracted) |
+| Offset before trim (printed) | | trim | 3.2 to 8.1 mV | | | printed |
+| RMS skew | at most 2 ps, 8 samples | trim | 0.80 to 1.65 ps | | | met (extracted) |
+| Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | 20.2 ns | 17.7 ns | met (extracted) |
+| Track bandwidth | at least 1.5 GHz, extracted, ss_cold | bw, core bw | | 4.51 GHz (whole macro), 4.79 GHz (core alone) | | met (extracted) |
+| Active power | at most 30 mW | whole | 8.62 mW | | | met (extracted) |
 | Interleaved SNDR (stretch) | at least 44 dB, model | model | | | | model not built |
-| Power-down current (stretch) | at most 10 uA | pd | 4.31 uA | | | met (schematic) |
+| Power-down current (stretch) | at most 10 uA | pd | 4.31 uA | | | met (extracted) |
 
-The model, the control logic (READY, SYNC) and the drawn core's extraction in the whole circuit are not done yet, and `signoff/pending` lists them with every other open item. The CI run's whole sign-off took 268 CPU minutes against the 200 that it must fit, so that budget is open too. The trim measured an LSB of 0.29 to 0.32 mV and a range of at least +-18.2 mV in every sample; the largest single channel's skew was 2.09 ps. The whole bench also prints, at tt, ss_cold and ff_hot: the held node's H3 0.3 ns after the edge -67.2, -51.4 and -73.8 dBc, its change to the read -63.0, -60.3 and -64.2 dBc, the follower's -76.7, -66.1 and -76.8 dBc, and their sum -57.8, -47.6 and -60.3 dBc (design budget -62 each and -52 in sum, missed at ss_cold); the output's change from 5 to 6 ns after its edge 0.16, 0.22 and 0.08 mV (at most 0.5 mV); break-before-make 251, 447 and 164 ps (at least 15 ps); the tracking neighbour's dip 5.2, 5.1 and 7.7 mV (at most 50 mV); the smallest VSD of a follower current source 369, 155 and 584 mV (at least 100 mV); and the interleaved SNDR of the record 60.3, 53.3 and 61.2 dB. The wake bench's smallest VSD at +FS with codes 0 and 127 is 338, 122 and 542 mV.
+The model and the control logic (READY, SYNC) are not built yet, and `signoff/pending` lists them with every other open item. The CI run's whole sign-off took 230 CPU minutes against the 200 that it must fit, so that budget is open too. The trim measured an LSB of 0.29 to 0.33 mV and a range of at least +-18.5 mV in every sample, and the largest single channel's skew was 2.56 ps. The nominal trim run on the extraction (no mismatch) leaves 0.143 ps RMS of skew from the wiring. The whole bench also prints, at tt, ss_cold and ff_hot: the held node's H3 0.3 ns after the edge -66.5, -51.2 and -72.3 dBc, its change to the read -64.1, -52.4 and -72.3 dBc, the follower's -76.1, -66.3 and -74.8 dBc, and their sum -58.1, -45.0 and -63.5 dBc (design budget -62 each and -52 in sum, missed at ss_cold); the output's change from 5 to 6 ns after its edge 2.62, 2.56 and 2.95 mV (the output port states 0.5 mV, open); break-before-make 273, 458 and 174 ps (at least 15 ps); the tracking neighbour's dip 5.0, 8.2 and 7.1 mV (at most 50 mV); the smallest VSD of a follower current source 370, 154 and 587 mV (at least 100 mV); and the interleaved SNDR of the record 60.1, 40.2 and 60.0 dB. The wake bench's smallest VSD at +FS with codes 0 and 127 is 336, 118 and 541 mV.
 
 ## Getting started
 
