@@ -115,9 +115,12 @@ reference, sample by sample.
      - 223 s, 5.8 mV
      -
 
-The tt column is the earlier comparison on 110 ns of whole. The ss_cold column comes from
-`python3 -m eskewsampler.sweeps settings --only ss_cold --stop 60n` (its table is the ss_cold settings
-results). At ss_cold the operating point fails at reltol 1e-4, with gear (in `make first-sample`) and
+The tt column is the earlier comparison on 110 ns of whole, and the ss_cold column an earlier run of
+the settings comparison. The settings results in ``doc/results`` now hold the comparison at all three
+corners on 60 ns of whole (schematic): trtol 1 is 0.292, 0.165 and 0.285 mV off the reference at
+tt, ss_cold and ff_hot, and the other candidates (abstol, vntol and chgtol relaxed, trapezoidal
+xmu, gear maxord 3, itl4, bypass, rshunt, fewer saved vectors, KLU) either cut no time points or
+moved the samples further. At ss_cold the operating point fails at reltol 1e-4, with gear (in `make first-sample`) and
 with trapezoidal integration (also when run alone, after 5.5 minutes), with a timestep too small at
 node ``iref``. The comparison therefore finds the operating point once at the configuration's
 settings and starts every transient from it with ``uic``. Gear at reltol 1e-4 is no good reference
@@ -135,9 +138,10 @@ Three other levers were measured and left out:
   5 ps from 0.25 to 0.75 ns after each clock edge, cost about 4.6 time points a breakpoint on the
   probe (9333 points in 20 ns against 456), more than trtol 1 spends on the whole macro (about 115
   points a nanosecond).
-- KLU saved 7 % on 40 ns of whole at tt (206 s against 221 s). Started from the stored operating
-  point with ``uic`` at ss_cold it stopped at once (out of memory), so it was not compared with the
-  reference and is not used.
+- KLU saved 6 to 7 % (the matrix share of a run is 7.5 %). Started from the stored operating point
+  with ``uic`` it stops at once with an out-of-memory message, because in KLU mode ngspice cannot
+  make a matrix element that an initial condition needs (failure note on KLU with stored initial
+  conditions). It is not used.
 
 Trim reads
 ----------
