@@ -1035,7 +1035,8 @@ foreach net [concat $feed_nets [dict keys $taps]] {
 set edge [expr {$feed_y + $track_pitch - 0.5}]
 
 # Ring band lines: a slot a net, inputs of channel A leave on the left edge, channel B's token output
-# on the right, and nets that both channels take (RST) on both
+# on the right, and nets that both channels take (RST, RSTB) on both. A ring port tied to a supply
+# inside the pair has no slot and stops the script.
 set left_edge -1.0
 set right_edge [expr {$slice_width + $slice_right + 1.0}]
 set slot_of {}
@@ -1061,19 +1062,7 @@ dict for {net taps} $band_lines {
     foreach x $xs { rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
     set a [tcl::mathfunc::min {*}$xs]
     set b [tcl::mathfunc::max {*}$xs]
-    set label_x ""
-    if {$net in {VSS VDD}} {
-        # a tied input joins the supply column of its own slice nearest to it
-        foreach tap $taps {
-            lassign $tap slice port x
-            set offset [expr {$slice eq "a" ? 0.0 : $slice_width}]
-            set supply [lmap cx [list [dict get $columns $net] [dict get $twins $net]] {expr {$offset + $cx}}]
-            set nearest [lindex [lsort -real -index 0 [lmap cx $supply {list [expr {abs($cx - $x)}] $cx}]] 0 1]
-            set a [expr {min($a, $nearest)}]
-            set b [expr {max($b, $nearest)}]
-            rect via3 [expr {$nearest - 0.1}] [expr {$y - 0.1}] [expr {$nearest + 0.1}] [expr {$y + 0.1}]
-        }
-    } elseif {"a:T" in $ports} {
+    if {"a:T" in $ports} {
         set label_x $a
     } elseif {"b:T" in $ports} {
         set b $right_edge
@@ -1084,10 +1073,8 @@ dict for {net taps} $band_lines {
         if {[llength [lsearch -all -glob $ports b:*]]} { set b $right_edge }
     }
     rect metal3 [expr {$a - 0.145}] [expr {$y - 0.105}] [expr {$b + 0.145}] [expr {$y + 0.105}]
-    if {$label_x ne ""} {
-        box [q [expr {$label_x - 0.145}]]um [q [expr {$y - 0.105}]]um [q [expr {$label_x + 0.3}]]um [q [expr {$y + 0.105}]]um
-        label $net c metal3
-    }
+    box [q [expr {$label_x - 0.145}]]um [q [expr {$y - 0.105}]]um [q [expr {$label_x + 0.3}]]um [q [expr {$y + 0.105}]]um
+    label $net c metal3
     puts "layout: ring line $net at y = [q $y] um from x = [q $a] to [q $b] um"
 }
 
