@@ -6,7 +6,7 @@ On the drawn core's extraction, `whole` prints settle_mv of 2.62, 2.56 and 2.95 
 
 ## Cause
 
-Not found yet. The change is of the same size at every corner, so it is not a slow follower at ss_cold. The drawn wires that couple into the outputs or the follower sources from the clock or the switch gates are the first suspects, but they were not examined.
+Not found yet. The change is of the same size at every corner, which points away from a slow follower at ss_cold. The drawn wires that couple into the outputs or the follower sources from the clock or the switch gates are the first suspects, but they were not examined.
 
 ## Fix
 
