@@ -260,7 +260,7 @@ proc take {names} {
 set plan {}
 lappend plan [list sub VSS 0 [take $driver_n] sub VSS 0 [take $stage_n]]
 lappend plan [list nwell VDD 0 [take $driver_p] nwell VDD 0 [take $stage_p]]
-lappend plan [list mirror [list sub VSS [take {XCP XMSP}] {}] [list sub VSS [take {XMSN XCN}] {}]]
+lappend plan [list mirror [list sub VSS [take {XCP XMDP XMSP}] {}] [list sub VSS [take {XMSN XMDN XCN}] {}]]
 lappend plan [list mirror [list nwell SP [take XSFP_XMSF] {XSFP_XMSF SP}] [list nwell SN [take XSFN_XMSF] {XSFN_XMSF SN}]]
 lappend plan [list mirror [list nwell VDD [take XSFP_XMCS] {XSFP_XMCS VDD}] [list nwell VDD [take XSFN_XMCS] {XSFN_XMCS VDD}]]
 lappend plan [list mirror [list sub VSS [take {XSFP_XMPD XSFP_XRS}] {}] [list sub VSS [take {XSFN_XRS XSFN_XMPD}] {}]]
@@ -541,19 +541,24 @@ foreach row $rows {
 }
 
 # Nets of the P and N halves, in pairs
-set mirrored {INP INN HP HN SP SN OUTP OUTN XSFP_drain XSFN_drain}
+set mirrored {HP HN SP SN OUTP OUTN XSFP_drain XSFN_drain}
 set thick {OUTP OUTN}
+
+# The inputs reach both halves, through the switches and their cross-coupled replicas, so their
+# tracks run the channel's width side by side instead of sharing one split at the axis
+set crossing {INP INN}
 
 # Put each P net's track next to its N partner's
 proc pair_order {nets} {
-    global mirrored
+    global mirrored crossing
+    set partners [concat $crossing $mirrored]
     set ordered {}
     foreach net $nets {
         if {$net in $ordered} continue
         lappend ordered $net
-        set index [lsearch -exact $mirrored $net]
+        set index [lsearch -exact $partners $net]
         if {$index >= 0} {
-            set partner [lindex $mirrored [expr {$index ^ 1}]]
+            set partner [lindex $partners [expr {$index ^ 1}]]
             if {$partner in $nets && $partner ni $ordered} { lappend ordered $partner }
         }
     }

@@ -13,6 +13,14 @@
 XMSP HP S INP VSS sg13_lv_nmos w=10u l=0.2u ng=2
 XMSN HN S INN VSS sg13_lv_nmos w=10u l=0.2u ng=2
 
+* cross-coupled replicas of the switches, held off
+* Each switch couples its input to its hold node while off (0.42 fF a finger edge of its own
+* metal in the extraction, 1.6 fF with the wiring), a 1.2 % feed-through that moved the held
+* voltage by 6 mV peak to peak. A replica of the same size from the other input makes that
+* coupling common mode.
+XMDP HP VSS INN VSS sg13_lv_nmos w=10u l=0.2u ng=2
+XMDN HN VSS INP VSS sg13_lv_nmos w=10u l=0.2u ng=2
+
 * hold capacitors, top plate on the hold node
 XCP HP VSS cap_cmim w=8.06u l=8.06u
 XCN HN VSS cap_cmim w=8.06u l=8.06u

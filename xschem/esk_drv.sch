@@ -106,30 +106,30 @@ C {lab_pin.sym} 1440 680 0 0 {name=p72 sig_type=std_logic lab=TPREV}
 C {lab_pin.sym} 1480 710 0 1 {name=p73 sig_type=std_logic lab=NFOOT}
 C {lab_pin.sym} 1480 680 0 1 {name=p74 sig_type=std_logic lab=VSS}
 T {NOR of T and TPREV into the driver master} 1400 730 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 940 0 0 {name=MNOR3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 940 0 0 {name=MNOR3 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 910 0 1 {name=p75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 940 0 0 {name=p76 sig_type=std_logic lab=TPREV}
 C {lab_pin.sym} 220 970 0 1 {name=p77 sig_type=std_logic lab=NORX}
 C {lab_pin.sym} 220 940 0 1 {name=p78 sig_type=std_logic lab=VDD}
-T {series pair: drives DMB through TG3 past the keeper} 140 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 940 0 0 {name=MNOR4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {series pair, 6 um: at 2 um the master still moved at the edge at ss_cold} 140 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 940 0 0 {name=MNOR4 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 910 0 1 {name=p79 sig_type=std_logic lab=NORX}
 C {lab_pin.sym} 600 940 0 0 {name=p80 sig_type=std_logic lab=T}
 C {lab_pin.sym} 640 970 0 1 {name=p81 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 640 940 0 1 {name=p82 sig_type=std_logic lab=VDD}
-T {series pair: drives DMB through TG3 past the keeper} 560 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 940 0 0 {name=MTG3N l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series pair, 6 um: at 2 um the master still moved at the edge at ss_cold} 560 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 940 0 0 {name=MTG3N l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 910 0 1 {name=p83 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 1020 940 0 0 {name=p84 sig_type=std_logic lab=CKB}
 C {lab_pin.sym} 1060 970 0 1 {name=p85 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1060 940 0 1 {name=p86 sig_type=std_logic lab=VSS}
-T {driver master in: 2.5 um for DMB's 28 fF of drawn wire} 980 990 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 940 0 0 {name=MTG3P l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {driver master in: 5 um for DN's and DMB's 30 fF of drawn wire} 980 990 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 940 0 0 {name=MTG3P l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 910 0 1 {name=p87 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 1440 940 0 0 {name=p88 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1480 970 0 1 {name=p89 sig_type=std_logic lab=DMB}
 C {lab_pin.sym} 1480 940 0 1 {name=p90 sig_type=std_logic lab=VDD}
-T {driver master in: 2.5 um for DMB's 28 fF of drawn wire} 1400 990 0 0 0.25 0.25 {}
+T {driver master in: 5 um for DN's and DMB's 30 fF of drawn wire} 1400 990 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MDMN l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=p91 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 180 1200 0 0 {name=p92 sig_type=std_logic lab=DMB}
