@@ -2,15 +2,17 @@
 
 ## What failed
 
-On the drawn core's extraction, `whole` prints settle_mv of 2.62, 2.56 and 2.95 mV at tt, ss_cold and ff_hot (CI run). That is the largest change of an output between 5 and 6 ns after its sampling edge. The output port states 0.5 mV, and the schematic core gave 0.16, 0.22 and 0.08 mV. At ss_cold the record's interleaved SNDR also fell to 40.2 dB and the held-sample error rose to 4.6 mV (limit 8 mV).
+On the drawn core's extraction, `whole` printed settle_mv of 2.62, 2.56 and 2.95 mV at tt, ss_cold and ff_hot (CI run). That is the largest change of an output between 5 and 6 ns after its sampling edge. The output port states 0.5 mV, and the schematic core gave 0.16, 0.22 and 0.08 mV.
 
 ## Cause
 
-Not found yet. The change is of the same size at every corner, which points away from a slow follower at ss_cold. The drawn wires that couple into the outputs or the follower sources from the clock or the switch gates are the first suspects, but they were not examined.
+The hold node followed the input while it held. In the tt record the differential hold node of every channel moved by 6 mV peak to peak during the hold, at the tone's frequency and whatever the held value, and the output followed it. The extraction gave 1.58 fF from INP to channel A's HP (and from INN to HN) against 0.003 fF from the other input. A single switch extracted alone gives 0.42 fF between its source and its shared drain on each finger edge (its own Metal1 and contacts), and the wiring adds the rest. With about 110 fF on the hold node that is a feed-through of 1.4 % of the differential input, which the schematic does not model.
 
 ## Fix
 
-Not done. The item is listed as open (`output_settling`).
+Each hold node now has a replica of its switch from the other input, with its gate on VSS (XMDP and XMDN in esk_ch), drawn in the same row between the switch and its capacitor. The input tracks run the channel's width side by side, because each input now reaches both halves. The extraction gives 1.46 fF from INP and 1.78 fF from INN to HP, and 1.54 and 1.64 fF to HN, so 0.22 fF of differential coupling is left of 3.2 fF. The replica adds about 1 fF of junction to each hold node and a switch's junction to each input.
+
+`whole` on the new extraction gives settle_mv of 0.31, 0.23 and 0.21 mV at tt, ss_cold and ff_hot. The same run also carries the driver fix of the sampling-phase note, which set the record's SNDR at ss_cold.
 
 ## Run that covers it
 
