@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases through it and reported only faults that they could show. The plan carries each
 fix. A second reading of the plan and the specification added R2-1 and R2-2, and a reading of the
-revised plan against the first cut's corner runs added R3-1 to R3-6. Rows C-1 to C-4 are faults
+revised plan against the first cut's corner runs added R3-1 to R3-6. Rows C-1 to C-6 are faults
 that the drawn core's extraction showed in the circuit itself. The table keeps each case, its
 severity, the fix, and the run that covers it with its latest result. Figures come from the
 drawn core's extraction in the CI run of this revision unless a row says otherwise.
@@ -92,7 +92,8 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        8 mV off.
      - Outputs settle within 0.5 mV from 5 ns, and ``whole`` reads them 5.5 ns after the edge.
      - ``whole`` prints ``settle_mv``, the largest change of any output from 5.0 to 6.0 ns after
-       its sampling edge, at every corner. It gave 0.16, 0.22 and 0.08 mV at tt, ss_cold and ff_hot (limit 0.5).
+       its sampling edge, at every corner. On the extraction it gave 0.31, 0.23 and 0.21 mV at tt,
+       ss_cold and ff_hot (limit 0.5), after C-5 (2.62, 2.56 and 2.95 mV before).
    * - DR-11
      - minor
      - ``wake_ns`` compared each channel with its own late samples, so a frozen ring would pass.
@@ -235,3 +236,22 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        footer, and the reset release flip-flop drives RST and RSTB through 16x buffers.
      - ``wake`` and ``whole`` at ss_cold on the extraction; the ring testbench's break-before-make
        stays 128 to 338 ps over the corners.
+   * - C-5
+     - serious
+     - Each switch coupled its input to its hold node while off, 1.58 fF in the extraction (0.42 fF
+       a finger edge of the switch's own metal, the rest wiring). The hold nodes followed the input
+       by 6 mV peak to peak during the hold, and the outputs moved 2.6 to 2.9 mV between 5 and 6 ns.
+     - A replica of each switch, gate on VSS, from the other input (XMDP, XMDN), so that the
+       coupling is common mode. 0.22 fF of differential coupling is left (failure note on the
+       outputs' settling on the drawn core).
+     - ``whole`` at every corner (``settle_mv``, DR-10).
+   * - C-6
+     - serious
+     - At ss_cold the drawn wires inside the driver (DN 14 fF, DMB 16 fF, DM 28 fF) left the master
+       still moving 80 to 100 ps before the sampling edge, so each channel's instant followed its
+       token wire. The channels' phases spread from -7.8 to +10.8 ps, and the record's SNDR fell to
+       40.2 dB.
+     - The NOR's series PMOS are 6 um and TG3 is 5 um, so that DN rises before CK falls and DM
+       settles 272 ps before the edge (failure note on the sampling phases at ss_cold).
+     - ``whole`` at ss_cold: phases within 0.45 ps, SNDR 52.8 dB and held-sample error 0.91 mV on
+       the extraction. The ring testbench gives no one-hot error at every corner.
