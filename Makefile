@@ -5,7 +5,7 @@ XSCHEM_TCL := set top_is_subckt 1; set undo_type memory
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist blocks test whole signoff trim-repeat first-sample trim-settle wake-phases sfdr-sweep trim-codes crossings skew-sensitivity clean layout core core-netlist core-extracted layout-picture layout-feeds
+.PHONY: all netlist blocks test whole signoff trim-repeat first-sample trim-settle wake-phases sfdr-sweep trim-codes crossings skew-sensitivity skew-records clean layout core core-netlist core-extracted layout-picture layout-feeds
 
 all: netlist
 
@@ -146,3 +146,13 @@ skew-sensitivity: netlist
 	python3 -m eskewsampler.skew tt=build/blocks/skew_sensitivity/run.log \
 	  ss_cold=build/blocks/skew_sensitivity-ss_cold/run.log > doc/results/skew-sensitivity.rst
 	@cat doc/results/skew-sensitivity.rst
+
+# Mismatch records of trimmed offset and skew on the drawn core, RECORD=tt (30 samples) or RECORD=ss_cold (8),
+# seed 1, a trim bench run with one ngspice thread a sample and RECORD_JOBS samples at once. RECORDS=1 only
+# rewrites the table and histograms from the run kept in build/skew-records; SAMPLES=N and SEED=S try others.
+RECORD ?= tt
+RECORD_JOBS ?= 2
+
+skew-records: $(if $(RECORDS),,netlist core-extracted)
+	python3 -m eskewsampler.records $(RECORD) --jobs $(RECORD_JOBS) $(if $(SAMPLES),--samples $(SAMPLES)) \
+	  $(if $(SEED),--seed $(SEED)) $(if $(RECORDS),--records)

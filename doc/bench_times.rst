@@ -265,6 +265,17 @@ transient that carries the tone.
 measured by ``/usr/bin/time`` over the command and every process that it starts.
 It also prints their sum (``CPU time of the whole sign-off``) and the run's wall time.
 
+Mismatch records
+----------------
+
+`make skew-records` runs the trim bench once a mismatch sample, outside CI, and keeps the 30-sample
+record at tt and the 8-sample one at ss_cold. A trial of two samples at tt (seed 1, two samples at
+once, on a machine that carried other work at a load of 5 to 7) took 42 CPU minutes and 21 minutes
+of wall time, 20.8 CPU minutes a sample with signoff's LVS of the core included. At that rate the
+record at tt costs about 10.5 CPU hours, or 5 hours of wall time at the target's two samples at once.
+A sample at ss_cold has not been timed, so the 8-sample record there is estimated at about 3 CPU
+hours from the tt figure.
+
 CI run
 ------
 

@@ -259,6 +259,7 @@ def main():
         tester.close()
 
     print(f"trim codes: {' '.join(map(str, result.codes))}", file=sys.stderr)
+    print(f"trim offsets (mV): {' '.join(f'{value:+.4f}' for value in result.offsets_mv)}", file=sys.stderr)
     print(f"offset_untrimmed_mv = {max(abs(value) for value in result.untrimmed_mv):.4g}")
     print(f"offset_trimmed_mv = {max(abs(value) for value in result.offsets_mv):.4g}")
     print(f"lsb_min_mv = {min(abs(value) for value in result.lsb_mv):.4g}")

@@ -127,7 +127,7 @@ Each bench is a plain ngspice deck in `benches/` around the whole macro (`benche
 | Bench | Figures | Method |
 |---|---|---|
 | whole | hold_error_mv, sfdr_db, power_mw; also sndr_db, gain, bbm_ps, s_dip_mv, vsd_min_mv, settle_mv and the third-harmonic terms | Tone of 242.1875 MHz (31 cycles in 16 samples of a channel), 0.5 Vpp differential, 16 samples a channel from the first usable sample, outputs read 5.5 ns after each sampling edge. One gain, delay and offset are fitted to all channels. The H3 terms are the held node 0.3 ns after the gate falls, its change to the read (a vector difference of the complex H3 bins) and the follower from held node to pin, each in dBc, with their amplitude sum. |
-| trim | offset_untrimmed_mv, offset_trimmed_mv, skew_rms_ps; also skew_max_ps, the LSB and range | One transient a die: the production procedure (`eskewsampler/trim.py`) with the inputs shorted at 0.25 V makes four reads of two rounds (mid code, a probe code, the computed code, its neighbour), writing the codes through 10 kohm as a tester does. A 234.375 MHz tone (15 cycles in 8 samples of a channel) follows at the trimmed codes, and a sine fit per channel gives the timing deviations. |
+| trim | offset_untrimmed_mv, offset_trimmed_mv, skew_rms_ps; also skew_max_ps, the LSB and range, and on stderr each channel's code, trimmed offset and skew | One transient a die: the production procedure (`eskewsampler/trim.py`) with the inputs shorted at 0.25 V makes four reads of two rounds (mid code, a probe code, the computed code, its neighbour), writing the codes through 10 kohm as a tester does. A 234.375 MHz tone (15 cycles in 8 samples of a channel) follows at the trimmed codes, and a sine fit per channel gives the timing deviations. |
 | wake | wake_ns; also the bias errors at the first sample and the smallest gain | +FS and -FS, released at 5.0 and 5.5 ns, trim code 0 on even channels and 127 on odd ones, run a turn at a time until the samples have held within 2 mV for three turns. The run fails unless the two full scales differ by a gain of 0.75 to 1 in every channel, every gate pulses once every 8 ns, and no pulse but the ring's follows the release (channel 0's first track one period long). |
 | bw | bw_ghz | The clock stops high after 20 periods, so that the ring's static latches hold two adjacent channels in track. A 1 ps differential input step follows, and the bandwidth comes from the impulse responses of the tracking channel's hold capacitors and the source EMF. The run fails unless exactly two adjacent gates are within 20 mV of VDD, the rest within 20 mV of VSS and CK within 20 mV of a rail. |
 | pd | ipd_ua | PD held, clock running, supply and reference current averaged over eight clock periods after 20 ns. |
@@ -136,6 +136,8 @@ Each bench is a plain ngspice deck in `benches/` around the whole macro (`benche
 No bench uses a sample taken before the first usable sample, 28 ns, after which the bias moves a held sample by less than 0.05 mV (`make first-sample`). The planted faults are `tests/faults/feed_trunk_ohms.patch` (a circuit slip, caught on the bandwidth row) and `tests/faults/layout_hold_cap_size.patch` (a layout slip, caught by LVS).
 
 Make targets that run outside CI write their tables to `doc/results/`: `first-sample`, `trim-settle`, `trim-codes` (codes 0, 1, 126 and 127 at both ends of the swing), `crossings` (each block's testbench at the crossings of the specification's ranges), `wake-phases`, `sfdr-sweep` and `skew-sensitivity` (each driver and switch device's share of the sampling-instant sigma). The simulator settings comparison is `python3 -m eskewsampler.sweeps settings`.
+
+`make skew-records RECORD=tt` (30 mismatch samples) and `make skew-records RECORD=ss_cold` (8) keep the mismatch records of trimmed offset and skew, a trim bench run a sample through `signoff sim` at seed 1 (other dice than the sign-off's eight), with their tables in `doc/results/` and histograms in `doc/`. `RECORD_JOBS` sets the samples run at once (2 by default), and `RECORDS=1` rewrites the table and histograms from the run kept in `build/skew-records/` without simulating. Neither record has been run yet (`signoff/pending`, `skew_records`).
 
 A mismatch sample is one draw of the kit's mismatch models at a fixed seed. `make trim-repeat` runs the mid-code read twice, as two ngspice processes with one header, and the two sets of offsets must be equal.
 
