@@ -6,6 +6,7 @@ under build/sweeps.
 """
 
 import argparse
+import contextlib
 import json
 import math
 import re
