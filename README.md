@@ -103,18 +103,18 @@ The trim DAC sinks its units from the follower sources rather than adding curren
 
 ![esk_pair layout](doc/esk_pair_layout.png)
 
-The drawn core esk_pair (135.38 um by 214.65 um, 29,059 um²) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. The ring's nets (TIN, TPREV, CLRA, RST, RSTB and the tokens TA and TB) cross the pair on a band of Metal3 lines between the driver's NMOS and PMOS rows. Channel A's inputs leave on the left edge and channel B's token on the right edge at the height of TIN, so the pairs abut in a row at a 136 um pitch. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
+The drawn core esk_pair (135.38 um by 214.65 um, 29,059 um²) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches and their cross-coupled replicas sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. The ring's nets (TIN, TPREV, CLRA, RST, RSTB and the tokens TA and TB) cross the pair on a band of Metal3 lines between the driver's NMOS and PMOS rows. Channel A's inputs leave on the left edge and channel B's token on the right edge at the height of TIN, so the pairs abut in a row at a 136 um pitch. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
 
 | Net (extracted, `make layout-feeds`) | Channel A | Channel B |
 |---|---|---|
-| INP feed | 12.55 fF | 12.56 fF |
-| INN feed | 13.27 fF | 13.29 fF |
-| CK feed | 17.36 fF | 17.38 fF |
-| CKB feed | 17.50 fF | 17.42 fF |
-| HP / HN (hold nodes) | 10.06 / 10.01 fF | 10.06 / 10.01 fF |
-| SP / SN (follower sources) | 35.75 / 35.36 fF | 35.75 / 35.36 fF |
-| OUTP / OUTN | 21.47 / 21.48 fF | 21.46 / 21.46 fF |
-| S (switch gate) | 18.10 fF | 18.07 fF |
+| INP feed | 15.80 fF | 15.81 fF |
+| INN feed | 16.95 fF | 16.97 fF |
+| CK feed | 17.50 fF | 17.52 fF |
+| CKB feed | 17.85 fF | 17.77 fF |
+| HP / HN (hold nodes) | 11.27 / 11.20 fF | 11.27 / 11.20 fF |
+| SP / SN (follower sources) | 36.01 / 35.60 fF | 36.01 / 35.60 fF |
+| OUTP / OUTN | 21.46 / 21.47 fF | 21.48 / 21.48 fF |
+| S (switch gate) | 18.32 fF | 18.29 fF |
 
 The extraction gives the token nets TA and TB 53 and 32 fF of wire. The top level adds its own estimate, the wires to the token repair at the macro's centre and T7's return from pair 3 to pair 0, so each token net carries 31 to 79 fF, and `benches/blocks/ring.sp` loads each token net with that (`doc/failures/core-token-wire-load.md`).
 
