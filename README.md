@@ -97,6 +97,8 @@ While RST is high every switch gate is held low through the driver's output stag
 
 The sampling switches are 10 um wide, not wider. The channel charge and feedthrough that a switch leaves on its hold capacitor at the sampling edge is a step of about 100 mV at 1.32 V, which the follower must slew after the edge, and the follower's Cgs then drags the floating hold node. The step grows with the gate drive and depends on the input, so a wider switch costs third harmonic at the high supply, and a narrower one costs track linearity at ss_cold.
 
+Each hold node also has a replica of its switch, gate on VSS, from the other input. A switch that is off still couples its input to its hold node through its own metal and wiring (about 1.6 fF on the drawn core), which moved the held voltage by 6 mV peak to peak during the hold. With the replica that coupling reaches both hold nodes from both inputs and is common mode.
+
 The trim DAC sinks its units from the follower sources rather than adding current to them, so it costs no headroom at the top of the follower stack. Its NMOS and PMOS steering switches share each bit's gate, so the DAC needs no inverters.
 
 ## Layout
