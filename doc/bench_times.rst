@@ -181,14 +181,17 @@ leaves between channels.
    * - schematic, neighbour read 3 ns after its write (217.5 ns)
      - 0.059 ps
      - 0.112 ps
-   * - drawn core's extraction, the bench as it stands (224.5 ns)
+   * - drawn core's extraction, before the replica switches and the wider driver master (224.5 ns)
      - 0.143 ps
      - 0.238 ps
+   * - drawn core's extraction, the bench as it stands (224.5 ns)
+     - 0.173 ps
+     - 0.250 ps
 
-On the extraction the channels' deviations are -0.167, -0.025, -0.042, +0.224, -0.146, -0.018,
--0.065 and +0.238 ps (channels 0 to 7). All eight codes trim to 56 or 55 there, because the drawn
-core leaves 2.57 mV of offset without mismatch, and the trimmed offset is 0.128 mV with an LSB of
-0.304 mV.
+On the present extraction the channels' deviations are -0.157, +0.184, -0.101, +0.212, -0.137,
+-0.046, -0.205 and +0.250 ps (channels 0 to 7). All eight codes trim to 50 or 49 there, because the
+drawn core leaves 4.46 mV of offset without mismatch, and the trimmed offset is 0.160 mV with an LSB
+of 0.305 mV.
 
 CPU time
 --------
