@@ -139,11 +139,17 @@ def rms(values):
 # Spectra of coherent records
 
 def spectrum(samples):
-    """Single-sided amplitude spectrum of a coherent record, bins 0 to N/2."""
+    """Single-sided spectrum of a coherent record, bins 0 to N/2, each tone at its RMS over the square root of 2."""
     samples = np.asarray(samples, dtype=float)
     if samples.size < 8:
         raise MeasureError("a spectrum needs eight or more samples")
-    return np.abs(np.fft.rfft(samples)) / samples.size
+    magnitude = np.abs(np.fft.rfft(samples)) / samples.size
+
+    # Scale the Nyquist bin of an even record like the others: it has no mirror bin, and a tone there
+    # has the RMS of its peak
+    if samples.size % 2 == 0:
+        magnitude[-1] /= math.sqrt(2)
+    return magnitude
 
 
 def tone_bin(cycles, count):

@@ -225,3 +225,13 @@ def test_window_change():
     assert measure.window_change(time, value, [0.0], 5e-9, 6e-9) == pytest.approx(0.0)
     with pytest.raises(MeasureError, match="outside"):
         measure.window_change(time, value, [15e-9], 5e-9, 6e-9)
+
+
+def test_nyquist_spur_at_its_amplitude():
+    count = 64
+    index = np.arange(count)
+    tone = np.sin(2 * np.pi * 5 * index / count)
+    spur = 0.01 * np.cos(np.pi * index)
+    expected = 10 * np.log10(0.5 / 0.01 ** 2)
+    assert measure.sfdr_db(tone + spur, 5) == pytest.approx(expected, abs=1e-6)
+    assert measure.sndr_db(tone + spur, 5) == pytest.approx(expected, abs=1e-6)
