@@ -12,90 +12,90 @@ left out of the device tables but counted in their group. The token flip-flop's 
 the threshold step alone, and the kit's width term (4 nm) is not stepped. ps/% is per percent
 of mobility or capacitance.
 
-The runs predate the changes that brought the drawn core into the whole-circuit benches (the ring's
-reset through the token masters, the driver master's wider gate and pull-up, the faster token repair)
-and have not been repeated on the present circuit.
-
 tt
 --
 
-CK to S 72.5 ps, S fall 90-10 19.8 ps, tracked slope 0.563 mV/ps at the hold nodes.
+CK to S 70.1 ps, S fall 90-10 16.9 ps, tracked slope 0.548 mV/ps at the hold nodes.
 
 ======  =========  =======  ==============  ======  ============  ======  ============  ==========================  ==========
 Device  W/L (um)   ps/mV    sigma Vth (mV)  ps/nm   sigma L (nm)  ps/%    sigma uo (%)  other                       share (ps)
 ======  =========  =======  ==============  ======  ============  ======  ============  ==========================  ==========
-XMTG3P  0.6/0.13   0.0016   7.88            0.002   2.0           -0.004  1.182                                     0.014     
-XMDMN   4/0.13     0.0184   5.41            0.042   2.0           -0.101  0.693                                     0.148     
-XMTG4N  6/0.13     0.0595   4.42            -0.003  2.0           -0.122  0.566                                     0.272     
-XMTG4P  1.5/0.13   0.0059   4.98            0.022   2.0           -0.010  0.747                                     0.054     
-XMAN    2/0.13     0.0013   7.65            0.021   2.0           -0.006  0.981                                     0.044     
-XMAP    12/0.13    0.0690   1.76            0.391   2.0           -0.182  0.264                                     0.793     
-XMBN    20/0.13    0.0470   2.42            0.029   2.0           -0.099  0.310                                     0.131     
-XMBP    8/0.13     -0.0013  2.16            0.062   2.0           -0.002  0.324                                     0.124     
-XMSP    10/0.2     -0.0279  2.76            -0.025  2.0           0.089   0.354                                     0.097     
-XMSN    10/0.2     -0.0275  2.76            -0.026  2.0           0.088   0.354                                     0.097     
-XCP     8.06/8.06                                                                       -0.134 ps/%, sigma 0.124 %  0.017     
-XCN     8.06/8.06                                                                       -0.132 ps/%, sigma 0.124 %  0.016     
+XMTG1N  1.5/0.13   0.0026   8.83                                                                                    0.023     
+XMTG2N  1.5/0.13   0.0034   8.83                                                                                    0.030     
+XMTG2P  1.5/0.13   0.0036   4.98                                                                                    0.018     
+XMNOR2  1.5/0.13   -0.0023  8.83            -0.005  2.0           0.021   1.132                                     0.032     
+XMTG3N  5/0.13     -0.0007  4.84            0.009   2.0           0.001   0.620                                     0.018     
+XMTG3P  5/0.13     0.0024   2.73            -0.015  2.0           -0.001  0.409                                     0.030     
+XMDMN   4/0.13     0.0203   5.41            0.046   2.0           -0.105  0.693                                     0.161     
+XMDMP   4/0.13     0.0023   3.05            0.007   2.0           -0.000  0.458                                     0.016     
+XMDMKN  0.15/2     0.0022   7.12            0.000   2.0           -0.000  0.913                                     0.016     
+XMTG4N  6/0.13     0.0622   4.42            0.004   2.0           -0.129  0.566                                     0.284     
+XMTG4P  1.5/0.13   0.0092   4.98            0.016   2.0           -0.010  0.747                                     0.057     
+XMDSKN  0.15/2     -0.0028  7.12            0.001   2.0           -0.001  0.913                                     0.020     
+XMAN    2/0.13     0.0008   7.65            0.023   2.0           -0.005  0.981                                     0.046     
+XMAP    12/0.13    0.0721   1.76            0.409   2.0           -0.187  0.264                                     0.830     
+XMBN    20/0.13    0.0485   2.42            0.022   2.0           -0.096  0.310                                     0.129     
+XMBP    8/0.13     -0.0018  2.16            0.067   2.0           -0.002  0.324                                     0.134     
+XMSP    10/0.2     -0.0283  2.76            -0.032  2.0           0.092   0.354                                     0.106     
+XMSN    10/0.2     -0.0280  2.76            -0.032  2.0           0.092   0.354                                     0.106     
+XCP     8.06/8.06                                                                       -0.123 ps/%, sigma 0.124 %  0.015     
+XCN     8.06/8.06                                                                       -0.122 ps/%, sigma 0.124 %  0.015     
 ======  =========  =======  ==============  ======  ============  ======  ============  ==========================  ==========
 
 ===================================  ==============  ==========  ===============
 Group                                Largest device  share (ps)  of variance (%)
 ===================================  ==============  ==========  ===============
-token flip-flop and NOR              XMNOR4          0.013       0              
-master latch and its gate (DMB, DM)  XMDMN           0.149       3              
-slave gate and keeper (DS)           XMTG4N          0.277       10             
-switch driver inverters (SB, S)      XMAP            0.814       85             
-sampling switches                    XMSP            0.137       2              
-hold capacitors                      XCP             0.023       0              
-RMS sum (one channel's sigma)                        0.884       100            
+token flip-flop and NOR              XMNOR2          0.055       0              
+master latch and its gate (DMB, DM)  XMDMN           0.166       3              
+slave gate and keeper (DS)           XMTG4N          0.291       10             
+switch driver inverters (SB, S)      XMAP            0.852       84             
+sampling switches                    XMSP            0.150       3              
+hold capacitors                      XCP             0.021       0              
+RMS sum (one channel's sigma)                        0.929       100            
 ===================================  ==============  ==========  ===============
 
-The driver's groups give 0.87 ps against their budget line of 1.0 ps, and the switches and hold capacitors 0.14 ps against 0.6 ps. No step moved the shared CK edge by more than 0.015 ps.
+The driver's groups give 0.92 ps against their budget line of 1.0 ps, and the switches and hold capacitors 0.15 ps against 0.6 ps. No step moved the shared CK edge by more than 0.021 ps.
 
-The RMS over the eight channels of one die is 0.83 ps in the mean and at most 1.34 ps in 99 % of dice, against half the specification's limit, 1.0 ps.
+The RMS over the eight channels of one die is 0.87 ps in the mean and at most 1.41 ps in 99 % of dice, against half the specification's limit, 1.0 ps.
 
 ss_cold
 -------
 
-CK to S 126.1 ps, S fall 90-10 27.6 ps, tracked slope 0.618 mV/ps at the hold nodes.
+CK to S 111.4 ps, S fall 90-10 22.1 ps, tracked slope 0.612 mV/ps at the hold nodes.
 
 ======  =========  =======  ==============  ======  ============  ======  ============  ==========================  ==========
 Device  W/L (um)   ps/mV    sigma Vth (mV)  ps/nm   sigma L (nm)  ps/%    sigma uo (%)  other                       share (ps)
 ======  =========  =======  ==============  ======  ============  ======  ============  ==========================  ==========
-XMNOR3  1.2/0.13   0.0348   5.57            0.121   2.0           -0.154  0.836                                     0.336     
-XMNOR4  1.2/0.13   0.0457   5.57            0.117   2.0           -0.164  0.836                                     0.372     
-XMTG3N  0.6/0.13   0.0212   13.96           -0.017  2.0           -0.022  1.790                                     0.300     
-XMTG3P  0.6/0.13   0.1622   7.88            0.137   2.0           -0.288  1.182                                     1.350     
-XMDMN   4/0.13     0.1359   5.41            0.029   2.0           -0.305  0.693                                     0.767     
-XMDMP   1.5/0.13   -0.0012  4.98            0.068   2.0           -0.003  0.747                                     0.136     
-XMDMKN  0.15/2     -0.0356  7.12            -0.000  2.0           0.088   0.913                                     0.266     
-XMDMKP  0.15/2     -0.0041  4.02            0.002   2.0           -0.015  0.602                                     0.019     
-XMTG4N  6/0.13     0.1102   4.42            -0.063  2.0           -0.211  0.566                                     0.517     
-XMTG4P  1.5/0.13   0.0071   4.98            0.017   2.0           -0.009  0.747                                     0.050     
-XMDSKN  0.15/2     -0.0042  7.12            0.001   2.0           0.001   0.913                                     0.030     
-XMDSKP  0.15/2     -0.0051  4.02            0.001   2.0           0.006   0.602                                     0.021     
-XMAN    2/0.13     0.0019   7.65            0.024   2.0           -0.007  0.981                                     0.051     
-XMAP    12/0.13    0.1291   1.76            0.381   2.0           -0.283  0.264                                     0.798     
-XMBN    20/0.13    0.0646   2.42            -0.002  2.0           -0.131  0.310                                     0.162     
-XMBP    8/0.13     -0.0019  2.16            0.076   2.0           -0.003  0.324                                     0.151     
-XMSP    10/0.2     -0.0435  2.76            0.019   2.0           0.093   0.354                                     0.130     
-XMSN    10/0.2     -0.0434  2.76            0.019   2.0           0.093   0.354                                     0.130     
-XCP     8.06/8.06                                                                       -0.157 ps/%, sigma 0.124 %  0.019     
-XCN     8.06/8.06                                                                       -0.156 ps/%, sigma 0.124 %  0.019     
+XMTMBN  1/0.13     -0.0016  10.82                                                                                   0.017     
+XMTG2N  1.5/0.13   -0.0017  8.83                                                                                    0.015     
+XMTG3P  5/0.13     0.0020   2.73            -0.037  2.0           0.001   0.409                                     0.074     
+XMDMN   4/0.13     0.0436   5.41            0.006   2.0           -0.158  0.693                                     0.260     
+XMTG4N  6/0.13     0.1130   4.42            -0.058  2.0           -0.188  0.566                                     0.523     
+XMTG4P  1.5/0.13   0.0064   4.98            0.011   2.0           -0.008  0.747                                     0.040     
+XMDSKN  0.15/2     -0.0042  7.12            0.001   2.0           0.000   0.913                                     0.030     
+XMDSKP  0.15/2     -0.0047  4.02            0.001   2.0           0.005   0.602                                     0.019     
+XMAN    2/0.13     0.0014   7.65            0.023   2.0           -0.006  0.981                                     0.048     
+XMAP    12/0.13    0.1266   1.76            0.383   2.0           -0.245  0.264                                     0.801     
+XMBN    20/0.13    0.0700   2.42            -0.002  2.0           -0.099  0.310                                     0.172     
+XMBP    8/0.13     -0.0017  2.16            0.082   2.0           -0.003  0.324                                     0.164     
+XMSP    10/0.2     -0.0437  2.76            0.010   2.0           0.102   0.354                                     0.128     
+XMSN    10/0.2     -0.0436  2.76            0.010   2.0           0.101   0.354                                     0.127     
+XCP     8.06/8.06                                                                       -0.147 ps/%, sigma 0.124 %  0.018     
+XCN     8.06/8.06                                                                       -0.146 ps/%, sigma 0.124 %  0.018     
 ======  =========  =======  ==============  ======  ============  ======  ============  ==========================  ==========
 
 ===================================  ==============  ==========  ===============
 Group                                Largest device  share (ps)  of variance (%)
 ===================================  ==============  ==========  ===============
-token flip-flop and NOR              XMNOR4          0.501       7              
-master latch and its gate (DMB, DM)  XMTG3P          1.610       68             
-slave gate and keeper (DS)           XMTG4N          0.521       7              
-switch driver inverters (SB, S)      XMAP            0.830       18             
-sampling switches                    XMSP            0.184       1              
-hold capacitors                      XCP             0.027       0              
-RMS sum (one channel's sigma)                        1.959       100            
+token flip-flop and NOR              XMTMBN          0.025       0              
+master latch and its gate (DMB, DM)  XMDMN           0.271       7              
+slave gate and keeper (DS)           XMTG4N          0.526       26             
+switch driver inverters (SB, S)      XMAP            0.837       65             
+sampling switches                    XMSP            0.180       3              
+hold capacitors                      XCP             0.026       0              
+RMS sum (one channel's sigma)                        1.041       100            
 ===================================  ==============  ==========  ===============
 
-The driver's groups give 1.95 ps against their budget line of 1.0 ps, and the switches and hold capacitors 0.19 ps against 0.6 ps. No step moved the shared CK edge by more than 0.007 ps.
+The driver's groups give 1.03 ps against their budget line of 1.0 ps, and the switches and hold capacitors 0.18 ps against 0.6 ps. No step moved the shared CK edge by more than 0.029 ps.
 
-The RMS over the eight channels of one die is 1.83 ps in the mean and at most 2.98 ps in 99 % of dice, against half the specification's limit, 1.0 ps.
+The RMS over the eight channels of one die is 0.97 ps in the mean and at most 1.58 ps in 99 % of dice, against half the specification's limit, 1.0 ps.
