@@ -215,7 +215,8 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
      - RST clears the token masters of cells 1 to 7 and PD that of cell 0, the token repair holds
        TIN0 high under RST, the driver's NOR is held high under RST, and the receiver holds CK
        high in power-down, so the first edge after the release moves the token to cell 1
-       whatever the clock did before (failure note on the ring starting one cell late).
+       whatever the clock did before (failure note on the ring starting one cell late). The plan's
+       receiver row still says that power-down holds CK low; the design holds it high.
      - The ring testbench gives no one-hot error and no pulse at the release at every corner,
        and ``wake`` on the extraction checks channel 0's one-period first track at every corner
        (20.2, 18.2 and 17.7 ns to the settled sample at ss_cold, tt and ff_hot in the runs of
