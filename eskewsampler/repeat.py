@@ -24,7 +24,7 @@ def main(argv):
     header, cells = prepare(folder, seed=seed)
     reads = []
     for attempt in (1, 2):
-        tester = SpiceTester(folder / f"attempt{attempt}", header, cells, startup=folder)
+        tester = SpiceTester(folder / f"attempt{attempt}", header, cells, "tt", startup=folder)
         tester.set_codes([CODE_MID] * 8)
         try:
             reads.append(tester.read_offsets())

@@ -213,13 +213,13 @@ def first_sample(arguments):
 # Trim read settling
 
 def trim_settle(arguments):
-    from .trimbench import SpiceTester, SETTLE
+    from .trimbench import SpiceTester, settle_at
     corners = arguments.only or ["tt"]
 
     def work(corner):
         folder = BUILD / "trim-settle" / corner
         header, cells = handrun.prepare(folder, corner=corner)
-        tester = SpiceTester(folder / "session", header, cells, startup=folder)
+        tester = SpiceTester(folder / "session", header, cells, corner, startup=folder)
         try:
             tester.set_codes([64] * CHANNELS)
             tester.read_offsets()
@@ -251,7 +251,7 @@ def trim_settle(arguments):
             rows.append([corner, "failed", str(result)])
             continue
         needed, delays, errors = result
-        rows.append([corner, f"{needed * 1e9:.1f}", f"{SETTLE * 1e9:.1f}"])
+        rows.append([corner, f"{needed * 1e9:.1f}", f"{settle_at(corner) * 1e9:.1f}"])
         for delay, error in zip(delays, errors):
             print(f"{corner}: sample {delay * 1e9:5.1f} ns after the write, {error * 1e3:8.4f} mV from final")
     write_results("trim-settle", "Trim read settling", ["Corner", "First settled sample after the write (ns)",
@@ -698,7 +698,8 @@ def main(argv):
     parser.add_argument("--stop", help="a shorter transient, to try the plumbing")
     parser.add_argument("--settings", nargs="*", help="settings: candidates to compare with the reference")
     parser.add_argument("--records", action="store_true", help="first-sample, settings, wake-phases, sfdr-sweep: keep runs already made")
-    parser.add_argument("--look", type=float, default=40.0, help="trim-settle: ns run on after the code step")
+    # a 40 ns look at ss_cold ended before the channels that step to 127 had reached their final values
+    parser.add_argument("--look", type=float, default=80.0, help="trim-settle: ns run on after the code step")
     arguments = parser.parse_args(argv[1:])
     if not 1 <= arguments.jobs <= 4:
         parser.error("--jobs takes 1 to 4")

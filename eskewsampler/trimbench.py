@@ -23,10 +23,10 @@ AGREEMENT = 0.1e-3
 STOP = 2e-6
 TONE_AMPLITUDE = 0.125
 
-# A step of every code from 64 to 0 or 127 moves no sample whose edge lies 8.7 ns or more after the
-# write by 0.05 mV, and none from 9.7 ns on by 0.01 mV (make trim-settle, tt). A read takes its
-# samples from 10 ns after the write.
-SETTLE = 10e-9
+# A read takes its samples from this long after the write, at each corner. A step of every code from
+# 64 to 0 or 127 moves no sample by 0.05 mV from 8.5 ns after the write at tt and ff_hot, but at
+# ss_cold the channels that step to 127 take 26.5 ns (make trim-settle).
+SETTLE = {"tt": 10e-9, "ss_cold": 28e-9, "ff_hot": 10e-9}
 
 # The neighbour read waits as long, although it follows a step of one code. Such a step can toggle six
 # bits, and on the drawn core their write moved a held sample by 3 mV 3 ns after the write and
@@ -43,8 +43,6 @@ TONE_LEAD = TURN + 2e-9
 # Read out the last sample a little after its read time
 READ_OUT = READ_DELAY + 0.2e-9
 
-READ_SETTLE = {2: SETTLE, 3: SETTLE, 4: SETTLE}
-
 DECK = """* eskewsampler trim session
 .include {header}
 .include {netlist}
@@ -57,24 +55,26 @@ DECK = """* eskewsampler trim session
 """
 
 
-def read_end(read):
+def settle_at(corner):
+    if corner not in SETTLE:
+        raise TesterError(f"no settling time of a code write is known at corner {corner}")
+    return SETTLE[corner]
+
+
+def read_end(read, corner):
     """End of a read: two rounds after the first usable sample or the settling of its codes, read out."""
     if read == 1:
         return FIRST_SAMPLE + ROUNDS * TURN + READ_OUT
-    return read_end(read - 1) + READ_SETTLE[read] + ROUNDS * TURN + READ_OUT
+    return read_end(read - 1, corner) + settle_at(corner) + ROUNDS * TURN + READ_OUT
 
 
-def first_read():
-    return read_end(1)
-
-
-def tone_start():
+def tone_start(corner):
     """The tone starts as the last read ends, with the trimmed codes written at the same instant."""
-    return read_end(READS)
+    return read_end(READS, corner)
 
 
-def tone_end():
-    return tone_start() + TONE_LEAD + TRIM_TONE.samples * TURN + READ_OUT
+def tone_end(corner):
+    return tone_start(corner) + TONE_LEAD + TRIM_TONE.samples * TURN + READ_OUT
 
 
 def gate_nodes():
@@ -126,8 +126,10 @@ class Session:
 class SpiceTester:
     """The tester's side on ngspice: set eight codes, run on, return eight offsets in mV."""
 
-    def __init__(self, folder, header, netlist, startup=None):
+    def __init__(self, folder, header, netlist, corner, startup=None):
         self.folder = Path(folder)
+        self.corner = corner
+        self.settle = settle_at(corner)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.startup = startup
@@ -149,15 +151,15 @@ class SpiceTester:
             saves += [f"v({gate})", f"v(outp{channel})", f"v(outn{channel})"]
         (self.folder / "session.sp").write_text(DECK.format(
             header=self.header, netlist=self.netlist, root=ROOT, saves=" ".join(saves), amplitude=TONE_AMPLITUDE,
-            frequency=f"{TRIM_TONE.hz:.10g}", tone_start=f"{tone_start():.6e}",
+            frequency=f"{TRIM_TONE.hz:.10g}", tone_start=f"{tone_start(self.corner):.6e}",
             codes=" ".join(f"code{channel}={code}" for channel, code in enumerate(self.codes))))
         self.session = Session(self.folder, self.startup)
         self.written = list(self.codes)
         self.session.command("set norefvalue\nset wr_singlescale\nset wr_vecnames")
 
-    def write_codes(self, settle=SETTLE):
+    def write_codes(self, settle):
         step = max(abs(new - old) for new, old in zip(self.codes, self.written))
-        if settle < SETTLE and step > 1:
+        if settle < self.settle and step > 1:
             raise TesterError(f"a step of {step} codes is written with {settle * 1e9:.0f} ns to settle, "
                               f"which holds for one code only")
         self.written = list(self.codes)
@@ -178,13 +180,13 @@ class SpiceTester:
         if self.session is None:
             self.start()
             first = FIRST_SAMPLE
-            self.stop = first_read()
+            self.stop = read_end(1, self.corner)
             self.session.command(f"stop when time > {self.stop:.4e}")
             self.session.command(f"tran 50p {STOP:.4e}")
         else:
-            self.write_codes(READ_SETTLE[self.round])
-            first = self.stop + READ_SETTLE[self.round]
-            self.stop = read_end(self.round)
+            self.write_codes(self.settle)
+            first = self.stop + self.settle
+            self.stop = read_end(self.round, self.corner)
             self.session.command(f"delete all\nstop when time > {self.stop:.4e}")
             self.session.command("resume")
 
@@ -216,14 +218,14 @@ class SpiceTester:
         """Write the trimmed codes, run the tone on and fit each channel's sine; returns deviations in s."""
         if self.session is None or self.round != READS:
             raise TesterError(f"the tone follows the {READS} reads, not read {self.round}")
-        if abs(self.stop - tone_start()) > 1e-12:
+        if abs(self.stop - tone_start(self.corner)) > 1e-12:
             raise TesterError(f"the reads ended at {self.stop * 1e9:.2f} ns, not at the tone's "
-                              f"start {tone_start() * 1e9:.2f} ns")
+                              f"start {tone_start(self.corner) * 1e9:.2f} ns")
         self.set_codes(codes)
         print(f"trim tone: codes {' '.join(map(str, self.codes))}", file=sys.stderr)
         self.write_codes(SETTLE_ONE_CODE)
         first = self.stop + TONE_LEAD
-        self.stop = tone_end()
+        self.stop = tone_end(self.corner)
         self.session.command(f"delete all\nstop when time > {self.stop:.4e}")
         self.session.command("resume")
         record = self.write_record("tone.txt")
@@ -248,7 +250,15 @@ def main():
     except RunError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    tester = SpiceTester(Path(folder) / "session", header, netlist)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner is None:
+        print("trim: SIGNOFF_CORNER is not set", file=sys.stderr)
+        return 1
+    try:
+        tester = SpiceTester(Path(folder) / "session", header, netlist, corner)
+    except TesterError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
     try:
         result = trim(tester)
         deviations = tester.read_skew(result.codes)

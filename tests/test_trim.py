@@ -106,20 +106,31 @@ def test_trim_bench_reads_a_known_skew_from_its_tone_record():
     assert rms(deviations) == pytest.approx(math.sqrt(sum((d - mean) ** 2 for d in delays) / 8), abs=0.01e-12)
 
     # the tone starts as the fourth read ends, and the record holds its eight samples a channel
-    assert trimbench.tone_start() == pytest.approx(trimbench.read_end(4))
-    assert trimbench.tone_end() - trimbench.tone_start() >= 8e-9 + 8 * 8e-9 + 5.5e-9
+    assert trimbench.tone_start("tt") == pytest.approx(trimbench.read_end(4, "tt"))
+    assert trimbench.tone_end("tt") - trimbench.tone_start("tt") >= 8e-9 + 8 * 8e-9 + 5.5e-9
 
 
 def test_trim_reads_wait_for_their_codes():
-    ends = [trimbench.read_end(read) for read in (1, 2, 3, 4)]
+    ends = [trimbench.read_end(read, "tt") for read in (1, 2, 3, 4)]
     assert ends[0] == pytest.approx(FIRST_SAMPLE + 16e-9 + 5.7e-9)
     assert ends[1] - ends[0] == pytest.approx(10e-9 + 16e-9 + 5.7e-9)
     assert ends[3] - ends[2] == pytest.approx(10e-9 + 16e-9 + 5.7e-9)
 
+    # at ss_cold every read after the first waits the longer settling of that corner
+    cold = [trimbench.read_end(read, "ss_cold") for read in (1, 2, 3, 4)]
+    assert cold[0] == pytest.approx(ends[0])
+    assert cold[3] - cold[2] == pytest.approx(trimbench.SETTLE["ss_cold"] + 16e-9 + 5.7e-9)
+    assert trimbench.SETTLE["ss_cold"] > trimbench.SETTLE["tt"]
+
+
+def test_trim_refuses_a_corner_without_settling():
+    with pytest.raises(trimbench.TesterError, match="nocorner"):
+        trimbench.read_end(2, "nocorner")
+
 
 @pytest.mark.parametrize("step, refused", [(1, False), (2, True), (-3, True)])
 def test_a_short_settle_takes_one_code_only(tmp_path, step, refused):
-    tester = trimbench.SpiceTester(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    tester = trimbench.SpiceTester(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt")
     tester.written = [64] * 8
     tester.set_codes([64] * 7 + [64 + step])
     if refused:
