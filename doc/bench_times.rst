@@ -154,7 +154,9 @@ or 127 after a mid-code read (the largest step that a read can see) and follows 
 40 ns. At tt a sample whose edge lies 8.7 ns or more after the write is within 0.05 mV of its final
 value, and from 9.7 ns on within 0.01 mV (the trim-settle results). The probe and computed reads
 take their samples from 10 ns after the write, and so does the neighbour read, although it follows a
-step of one code. On the drawn core a step of one code that toggles six bits moved a held sample by
+step of one code. At ss_cold the channels that step to 127 need 26.5 ns, so a read there waits 28 ns
+(the trim-settle results). The sign-off runs the trim at tt alone, and only the mismatch record at
+ss_cold pays for the longer wait. On the drawn core a step of one code that toggles six bits moved a held sample by
 3 mV 3 ns after the write and still by 0.155 mV a turn later (a nominal run of the trim bench with
 the neighbour read 3 ns after its write, refused). A read of two rounds then ends 31.7 ns after the
 previous one. The tone and the trimmed codes start as the last read ends, and the fit takes each
