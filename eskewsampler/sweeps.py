@@ -225,7 +225,7 @@ def trim_settle(arguments):
             tester.read_offsets()
             written = tester.stop
             tester.set_codes(CODE_STEP)
-            tester.write_codes()
+            tester.write_codes(tester.settle)
             tester.stop = written + arguments.look * 1e-9
             tester.session.command(f"delete all\nstop when time > {tester.stop:.4e}")
             tester.session.command("resume")
