@@ -151,8 +151,8 @@ with itself within 0.1 mV over its two rounds. The plan asks for 0.05 mV, but on
 extraction the transient's own turn-to-turn wander of a DC held sample reached 0.063 mV (two of the
 eight samples of a CI run stopped on it), so 0.1 mV is used and the difference is listed as open. `make trim-settle` steps every code from 64 to 0
 or 127 after a mid-code read (the largest step that a read can see) and follows the samples for
-40 ns. At tt a sample whose edge lies 8.7 ns or more after the write is within 0.05 mV of its final
-value, and from 9.7 ns on within 0.01 mV (the trim-settle results). The probe and computed reads
+80 ns. At tt and ff_hot a sample whose edge lies 8.5 ns or more after the write is within 0.05 mV of
+its final value (the trim-settle results). The probe and computed reads
 take their samples from 10 ns after the write, and so does the neighbour read, although it follows a
 step of one code. At ss_cold the channels that step to 127 need 26.5 ns, so a read there waits 28 ns
 (the trim-settle results). The sign-off runs the trim at tt alone, and only the mismatch record at
