@@ -49,6 +49,7 @@ class Sample:
     figures: dict
     channels: dict
     failure: str = None
+    unjudged: bool = False
 
     @property
     def finished(self):
@@ -152,8 +153,18 @@ def read_run(folder, corner, samples, seed):
             record.append(read_log(log.read_text(errors="replace"), sample))
         except RecordError as error:
             raise RecordError(f"{log}: {error}") from None
-        if record[-1].finished:
-            check_accepted(record[-1], accepted, f"{corner} sample {sample}", log)
+
+    # Keep the printed figures of finished samples when signoff judged no sample of the run, which it
+    # does for a row whose samples did not all finish
+    rows = [row["name"] for row in trim_rows()]
+    judged = any((name, f"{corner} sample {sample}") in accepted for name in rows for sample in expected.values())
+    for (name, sample), entry in zip(expected.items(), record):
+        if not entry.finished:
+            continue
+        if judged:
+            check_accepted(entry, accepted, f"{corner} sample {sample}", trim / name / "command.log")
+        else:
+            entry.unjudged = True
     return record
 
 
@@ -227,6 +238,8 @@ def sample_rows(record, offset_limit, skew_limit):
             offset, rms = judge(sample, offset_limit, skew_limit)
             result = "met" if offset and rms else "missed " + " and ".join(
                 name for name, met in (("offset", offset), ("skew", rms)) if not met)
+            if sample.unjudged:
+                result += ", printed"
         else:
             failures.append(f"sample {sample.number}: {sample.failure}")
             cells += ["", "", ""]
@@ -318,6 +331,10 @@ def write_record(record, corner, run, made_by, results=RESULTS, pictures=PICTURE
                           "Skew, largest channel (ps)", "Channel", "LSB range (mV)", "Result"], rows), ""]
     if failures:
         lines += ["Failed samples:", "", *[f"{index}. {text}" for index, text in enumerate(failures, 1)], ""]
+    if any(sample.unjudged for sample in record):
+        lines += [textwrap.fill("signoff judged no sample of this run, because not every sample finished, so the "
+                                "samples marked printed give the figures that the trim bench printed for them.", WIDTH),
+                  ""]
     finished = sum(sample.finished for sample in record)
     lines += ["Distribution", "------------", "",
               textwrap.fill(f"Mean, sigma and largest are over the {finished} samples that finished, and the samples "

@@ -300,3 +300,15 @@ def test_run_keeps_what_it_ran(tmp_path, monkeypatch):
     assert records.main(arguments[:1] + ["tt", "--records", "--folder", str(folder), "--results",
                                          str(tmp_path / "results"), "--pictures", str(tmp_path / "pictures")]) == 1
     assert "RECORDS=1" in (tmp_path / "results/skew-records-tt.rst").read_text()
+
+
+def test_run_that_signoff_judged_nowhere_keeps_printed_figures(tmp_path):
+    print("records: with no sample judged by signoff, the finished samples keep their printed figures")
+    folder = copy_case(tmp_path)
+    (folder / "spec/values.csv").write_text("row,where,value,unit,netlist\n")
+    record = records.read_run(folder, "tt", 3, 1)
+    assert [sample.finished for sample in record] == [True, True, False]
+    assert record[0].unjudged and record[1].unjudged
+    rows, failures = records.sample_rows(record, 1.0, 2.0)
+    assert rows[0][-1] == "met, printed"
+    assert len(failures) == 1
