@@ -139,7 +139,7 @@ No bench uses a sample taken before the first usable sample, 28 ns, after which 
 
 Make targets that run outside CI write their tables to `doc/results/`: `first-sample`, `trim-settle`, `trim-codes` (codes 0, 1, 126 and 127 at both ends of the swing), `crossings` (each block's testbench at the crossings of the specification's ranges), `wake-phases`, `sfdr-sweep` and `skew-sensitivity` (each driver and switch device's share of the sampling-instant sigma). The simulator settings comparison is `python3 -m eskewsampler.sweeps settings`.
 
-`make skew-records RECORD=tt` (30 mismatch samples) and `make skew-records RECORD=ss_cold` (8) keep the mismatch records of trimmed offset and skew, a trim bench run a sample through `signoff sim` at seed 1 (other dice than the sign-off's eight), with their tables in `doc/results/` and histograms in `doc/`. `RECORD_JOBS` sets the samples run at once (2 by default), and `RECORDS=1` rewrites the table and histograms from the run kept in `build/skew-records/` without simulating. Neither record has been run yet (`signoff/pending`, `skew_records`).
+`make skew-records RECORD=tt` (30 mismatch samples) and `make skew-records RECORD=ss_cold` (8) keep the mismatch records of trimmed offset and skew, a trim bench run a sample through `signoff sim` at seed 1 (other dice than the sign-off's eight), with their tables in `doc/results/` and histograms in `doc/`. `RECORD_JOBS` sets the samples run at once (2 by default), and `RECORDS=1` rewrites the table and histograms from the run kept in `build/skew-records/` without simulating. The record at ss_cold is in the results (5 of 8 samples finished, each meeting both rows); the record at tt has not been run yet (`signoff/pending`, `skew_records`).
 
 A mismatch sample is one draw of the kit's mismatch models at a fixed seed. `make trim-repeat` runs the mid-code read twice, as two ngspice processes with one header, and the two sets of offsets must be equal.
 
