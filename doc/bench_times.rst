@@ -278,8 +278,9 @@ record at tt and the 8-sample one at ss_cold. A trial of two samples at tt (seed
 once, on a machine that carried other work at a load of 5 to 7) took 42 CPU minutes and 21 minutes
 of wall time, 20.8 CPU minutes a sample with signoff's LVS of the core included. At that rate the
 record at tt costs about 10.5 CPU hours, or 5 hours of wall time at the target's two samples at once.
-A sample at ss_cold has not been timed, so the 8-sample record there is estimated at about 3 CPU
-hours from the tt figure.
+The record at ss_cold, whose reads wait 28 ns after a write, took 178 CPU minutes and 33 minutes of
+wall time at eight samples at once (22.2 CPU minutes a sample, three of them stopped at their third
+or fourth read).
 
 CI run
 ------
