@@ -1,7 +1,7 @@
 Bench times
 ===========
 
-The CI run of this revision took 230 CPU minutes for the whole sign-off and 41.4 minutes of wall
+The CI run of this revision took 273 CPU minutes for the whole sign-off and 50.3 minutes of wall
 time on 8 cores (see CI run below), with the drawn core's extraction in every whole-circuit bench.
 The budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores, with the Python model bench
 and the control logic still to come, so the budget is not met. A simulated nanosecond of the whole
@@ -293,16 +293,19 @@ The CI run of this revision on a clean clone, 8 cores, measured:
    * - Configuration
      - CPU
    * - ``signoff/core.toml`` (DRC, LVS, the extracted core's bandwidth, the layout fault)
-     - 0.8 min
+     - 0.9 min
    * - ``signoff/eskewsampler.toml`` (whole 3, trim 8, wake 3, bw 1, pd 1, the circuit fault), on
        the drawn core's extraction
-     - 229.2 min
+     - 272.2 min
    * - whole sign-off
-     - 230.0 CPU minutes, 41.4 min of wall time (2481 s) with installs, netlists, the core's layout
+     - 273.1 CPU minutes, 50.3 min of wall time (3020 s) with installs, netlists, the core's layout
        and extraction and the tests
 
-The sum misses the 200-minute budget by 15 %, and the wall time the 30-minute aim by 11 minutes;
-both stay listed in ``signoff/pending`` (``ci_time``). The run before it on the same circuit, with
-the trim's neighbour read 3 ns after its write, stopped in two of the eight trim samples on the
-read agreement and took 214.2 CPU minutes for ``signoff/eskewsampler.toml``. The per-bench figures
+The sum misses the 200-minute budget by 37 %, and the wall time the 30-minute aim by 20 minutes;
+both stay listed in ``signoff/pending`` (``ci_time``). The previous revision's CI run took 230.0 CPU
+minutes (229.2 for ``signoff/eskewsampler.toml``). The replica switches and the wider driver master
+of this revision raised the cost of every whole-circuit run: ``whole`` took 1005, 948 and 934 s of
+analysis at tt, ss_cold and ff_hot against 816, 743 and 859 s, and ``bw`` 153 s against about 100 s. An earlier run on the drawn core, with the trim's
+neighbour read 3 ns after its write, stopped in two of the eight trim samples on the read agreement
+and took 214.2 CPU minutes for ``signoff/eskewsampler.toml``. The per-bench figures
 above were measured on the schematic core before the extraction entered the benches.

@@ -116,8 +116,8 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        a schematic one and says so.
      - ``whole``, ``bw``, ``wake`` and ``trim`` simulate the drawn core's extraction in all four
        placements, and the trim and wake benches refuse a netlist without it. In the CI run SFDR
-       was 61.1, 53.1 and 61.5 dB at tt, ss_cold and ff_hot, and the bandwidth 4.51 GHz at ss_cold
-       (4.79 GHz on the core alone in ``signoff/core.toml``, with zero DRC errors and an LVS match).
+       was 62.5, 53.1 and 61.9 dB at tt, ss_cold and ff_hot, and the bandwidth 4.16 GHz at ss_cold
+       (4.54 GHz on the core alone in ``signoff/core.toml``, with zero DRC errors and an LVS match).
    * - R2-2
      - serious
      - SYNC had no defined phase or source. Pulsed while T[0] is high, it would come 2 ns before
@@ -136,7 +136,7 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        measured first usable sample (28 ns), and simulator settings were compared with a tight
        reference at tt and ss_cold.
      - The bench times (a document of this project) keep each bench's CPU time, and ``.ci/run``
-       prints the sum. The CI run of this revision took 230.0 CPU minutes for the whole sign-off (229.2 for ``signoff/eskewsampler.toml`` on the drawn core's extraction, 0.8 for ``signoff/core.toml``) and 41.4 minutes of wall time on 8 cores, with the trim's eight samples about two thirds of it. The budget is not met and is listed in ``signoff/pending``
+       prints the sum. The CI run of this revision took 273.1 CPU minutes for the whole sign-off (272.2 for ``signoff/eskewsampler.toml`` on the drawn core's extraction, 0.9 for ``signoff/core.toml``) and 50.3 minutes of wall time on 8 cores, with the trim's eight samples about two thirds of it. The replica switches and the wider driver master (C-5, C-6) raised each whole-circuit run's cost by about 20 %. The budget is not met and is listed in ``signoff/pending``
        (``ci_time``, with the attempts: KLU, a trtol change within a stopped transient,
        breakpoints around the sampling instants, and the record cuts).
    * - R3-2
@@ -146,8 +146,8 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
      - RST holds the driver's master output low (a series PMOS in its pull-up and an NMOS to
        VSS), so every CK-high phase under RST clears the slave.
      - ``wake`` at every corner, released at 5.0 ns (+FS) and 5.5 ns (-FS), refuses any switch
-       pulse but the ring's own. On the extraction it settled 18.2, 20.2 and 17.7 ns after the
-       release at tt, ss_cold and ff_hot in the CI run. ``make wake-phases`` released the extracted
+       pulse but the ring's own. On the extraction it settled 18.2, 19.2 and 18.2 ns after the
+       release at tt, ss_cold and ff_hot in the CI run. ``make wake-phases``, before C-5 and C-6, released the extracted
        macro at 0.13, 0.37, 0.61 and 0.89 ns into a period at clock common modes 0.6 and 0.8 V at
        ss_cold and ff_hot: all 16 runs gave no pulse but the ring's and a one-period first track.
        The reset was changed on the way (C-2), because the earlier release counted on cell 0
@@ -160,9 +160,9 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        The sampling switches are 10 um wide instead of 16 um (twice the follower current moved
        the term by 0.5 dB, the switch width by 15 to 20 dB).
      - ``whole`` prints the three terms and their sum at every corner. On the extraction in the
-       CI run SFDR was 61.1, 53.1 and 61.5 dB at tt, ss_cold and ff_hot, and the terms (held node,
-       change, follower, sum) -66.5, -64.1, -76.1 and -58.1 dBc at tt, -51.2, -52.4, -66.3 and
-       -45.0 dBc at ss_cold, -72.3, -72.3, -74.8 and -63.5 dBc at ff_hot. At ss_cold the held-node
+       CI run SFDR was 62.5, 53.1 and 61.9 dB at tt, ss_cold and ff_hot, and the terms (held node,
+       change, follower, sum) -66.5, -63.5, -76.2 and -57.7 dBc at tt, -50.1, -57.0, -65.6 and
+       -45.9 dBc at ss_cold, -73.6, -63.4, -80.6 and -60.2 dBc at ff_hot. At ss_cold the held-node
        term (the switch's track linearity at 1.08 V and -40 C), the change term and the sum miss
        their budget, and no switch width that keeps ff_hot above 52 dB meets them; they are listed
        (``h3_terms_ss_cold``). ``make sfdr-sweep`` (schematic, before the reset and driver changes)
@@ -219,7 +219,7 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        receiver row still says that power-down holds CK low; the design holds it high.
      - The ring testbench gives no one-hot error and no pulse at the release at every corner,
        and ``wake`` on the extraction checks channel 0's one-period first track at every corner
-       (20.2, 18.2 and 17.7 ns to the settled sample at ss_cold, tt and ff_hot in the runs of
+       (19.2, 18.2 and 18.2 ns to the settled sample at ss_cold, tt and ff_hot in the CI run of
        this revision). ``make wake-phases`` repeats the release at four phases.
    * - C-3
      - serious

@@ -23,18 +23,19 @@ The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml`
 
 | Row | Specification's limit | Bench | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Held-sample error (function) | at most 8 mV | whole | 0.60 mV | 4.60 mV | 0.43 mV | met (extracted) |
-| Single-channel SFDR | at least 48 dB, extracted | whole | 61.1 dB | 53.1 dB | 61.5 dB | met (extracted) |
-| Offset after trim | at most 1 mV, 8 samples | trim | 0.12 to 0.19 mV | | | met (extracted) |
-| Offset before trim (printed) | | trim | 3.2 to 8.1 mV | | | printed |
-| RMS skew | at most 2 ps, 8 samples | trim | 0.80 to 1.65 ps | | | met (extracted) |
-| Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | 20.2 ns | 17.7 ns | met (extracted) |
-| Track bandwidth | at least 1.5 GHz, extracted, ss_cold | bw, core bw | | 4.51 GHz (whole macro), 4.79 GHz (core alone) | | met (extracted) |
-| Active power | at most 30 mW | whole | 8.62 mW | | | met (extracted) |
+| Held-sample error (function) | at most 8 mV | whole | 0.57 mV | 0.91 mV | 0.41 mV | met (extracted) |
+| Single-channel SFDR | at least 48 dB, extracted | whole | 62.5 dB | 53.1 dB | 61.9 dB | met (extracted) |
+| Offset after trim | at most 1 mV, 8 samples | trim | 0.10 to 0.21 mV | | | met (extracted) |
+| Offset before trim (printed) | | trim | 8.2 to 13.7 mV | | | printed |
+| RMS skew | at most 2 ps, 8 samples | trim | 0.77 to 1.23 ps | | | met (extracted) |
+| Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | 19.2 ns | 18.2 ns | met (extracted) |
+| Track bandwidth | at least 1.5 GHz, extracted, ss_cold | bw, core bw | | 4.16 GHz (whole macro), 4.54 GHz (core alone) | | met (extracted) |
+| Active power | at most 30 mW | whole | 8.69 mW | | | met (extracted) |
 | Interleaved SNDR (stretch) | at least 44 dB, model | model | | | | model not built |
 | Power-down current (stretch) | at most 10 uA | pd | 4.31 uA | | | met (extracted) |
+| Output settling, 5 to 6 ns after the edge | at most 0.5 mV (output port) | whole | 0.31 mV | 0.23 mV | 0.21 mV | met (extracted) |
 
-The model and the control logic (READY, SYNC) are not built yet, and `signoff/pending` lists them with every other open item. The CI run's whole sign-off took 230 CPU minutes against the 200 that it must fit, so that budget is open too. The trim measured an LSB of 0.29 to 0.33 mV and a range of at least +-18.5 mV in every sample, and the largest single channel's skew was 2.56 ps. The nominal trim run on the extraction (no mismatch) leaves 0.143 ps RMS of skew from the wiring. The whole bench also prints, at tt, ss_cold and ff_hot: the held node's H3 0.3 ns after the edge -66.5, -51.2 and -72.3 dBc, its change to the read -64.1, -52.4 and -72.3 dBc, the follower's -76.1, -66.3 and -74.8 dBc, and their sum -58.1, -45.0 and -63.5 dBc (design budget -62 each and -52 in sum, missed at ss_cold); the output's change from 5 to 6 ns after its edge 2.62, 2.56 and 2.95 mV (the output port states 0.5 mV, open); break-before-make 273, 458 and 174 ps (at least 15 ps); the tracking neighbour's dip 5.0, 8.2 and 7.1 mV (at most 50 mV); the smallest VSD of a follower current source 370, 154 and 587 mV (at least 100 mV); and the interleaved SNDR of the record 60.1, 40.2 and 60.0 dB. The wake bench's smallest VSD at +FS with codes 0 and 127 is 336, 118 and 541 mV.
+The model and the control logic (READY, SYNC) are not built yet, and `signoff/pending` lists them with every other open item. The CI run's whole sign-off took 273 CPU minutes against the 200 that it must fit, so that budget is open too. The trim measured an LSB of 0.29 to 0.33 mV and a range of at least +-18.3 mV in every sample, and the largest single channel's skew was 2.72 ps. The offset before trim includes 4.5 mV that the drawn core leaves without mismatch at tt. The nominal trim run on the extraction (no mismatch) leaves 0.173 ps RMS of skew from the wiring. The whole bench also prints, at tt, ss_cold and ff_hot: the held node's H3 0.3 ns after the edge -66.5, -50.1 and -73.6 dBc, its change to the read -63.5, -57.0 and -63.4 dBc, the follower's -76.2, -65.6 and -80.6 dBc, and their sum -57.7, -45.9 and -60.2 dBc (design budget -62 each and -52 in sum, missed at ss_cold); break-before-make 239, 431 and 153 ps (at least 15 ps); the tracking neighbour's dip 4.8, 4.7 and 6.7 mV (at most 50 mV); the smallest VSD of a follower current source 370, 154 and 587 mV (at least 100 mV); and the interleaved SNDR of the record 60.3, 52.8 and 60.4 dB. The wake bench's smallest VSD at +FS with codes 0 and 127 is 338, 125 and 553 mV.
 
 ## Getting started
 
