@@ -303,9 +303,14 @@ The CI run of this revision on a clean clone, 8 cores, measured:
 
 The sum misses the 200-minute budget by 37 %, and the wall time the 30-minute aim by 20 minutes;
 both stay listed in ``signoff/pending`` (``ci_time``). The previous revision's CI run took 230.0 CPU
-minutes (229.2 for ``signoff/eskewsampler.toml``). The replica switches and the wider driver master
-of this revision raised the cost of every whole-circuit run: ``whole`` took 1005, 948 and 934 s of
-analysis at tt, ss_cold and ff_hot against 816, 743 and 859 s, and ``bw`` 153 s against about 100 s. An earlier run on the drawn core, with the trim's
+minutes (229.2 for ``signoff/eskewsampler.toml``), and every whole-circuit run took longer in this
+one: ``whole`` 1005, 948 and 934 s of analysis at tt, ss_cold and ff_hot against 816, 743 and 859 s,
+and ``bw`` 153 s against about 100 s. The circuit changes of this revision do not explain it. The
+first 50 ns of ``whole`` at tt took 297.4 s as it stands and 297.1 s with the driver's NOR and TG3
+at their earlier sizes, run side by side, and 260.5 s as it stands and 263.3 s without the replica
+switches in another pair of runs. The same deck thus took 260 s in one run and 297 s in another on
+this machine, so the CPU time of a run varies by more than 10 % with the machine's state, and the
+cause of the rise is not found. An earlier run on the drawn core, with the trim's
 neighbour read 3 ns after its write, stopped in two of the eight trim samples on the read agreement
 and took 214.2 CPU minutes for ``signoff/eskewsampler.toml``. The per-bench figures
 above were measured on the schematic core before the extraction entered the benches.

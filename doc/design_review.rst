@@ -136,7 +136,7 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        measured first usable sample (28 ns), and simulator settings were compared with a tight
        reference at tt and ss_cold.
      - The bench times (a document of this project) keep each bench's CPU time, and ``.ci/run``
-       prints the sum. The CI run of this revision took 273.1 CPU minutes for the whole sign-off (272.2 for ``signoff/eskewsampler.toml`` on the drawn core's extraction, 0.9 for ``signoff/core.toml``) and 50.3 minutes of wall time on 8 cores, with the trim's eight samples about two thirds of it. The replica switches and the wider driver master (C-5, C-6) raised each whole-circuit run's cost by about 20 %. The budget is not met and is listed in ``signoff/pending``
+       prints the sum. The CI run of this revision took 273.1 CPU minutes for the whole sign-off (272.2 for ``signoff/eskewsampler.toml`` on the drawn core's extraction, 0.9 for ``signoff/core.toml``) and 50.3 minutes of wall time on 8 cores, with the trim's eight samples about two thirds of it. Every whole-circuit run took about 20 % longer than in the previous revision's CI run, which paired runs with and without the circuit changes of C-5 and C-6 do not explain (bench times). The budget is not met and is listed in ``signoff/pending``
        (``ci_time``, with the attempts: KLU, a trtol change within a stopped transient,
        breakpoints around the sampling instants, and the record cuts).
    * - R3-2
