@@ -12,7 +12,8 @@ At tt, the 8 runs that took as many iterations as trtol 1 used
 230 to 289 s of CPU, with the load of the machine.
 
 The runs predate the changes that brought the drawn core into the whole-circuit benches (the ring's
-reset through the token masters, the driver master's wider gate and pull-up, the faster token repair)
+reset through the token masters, the driver master's wider gate and pull-up, the faster token repair, the replica switches and
+the wider NOR and TG3 of the driver master)
 and have not been repeated on the present circuit.
 
 ============================  ============================================  ==========  ==================  =========================  ===============  =======================  =========================  ==============  ======================  ======================

@@ -10,7 +10,8 @@ a simulated ns, accepted time points a simulated ns, the share of the steps trie
 rejected, iterations a step tried, and the share of the transient spent loading the devices.
 
 The runs predate the changes that brought the drawn core into the whole-circuit benches (the ring's
-reset through the token masters, the driver master's wider gate and pull-up, the faster token repair)
+reset through the token masters, the driver master's wider gate and pull-up, the faster token repair, the replica switches and
+the wider NOR and TG3 of the driver master)
 and have not been repeated on the present circuit.
 
 ============================  ===================  =======  ===============  =======================  ==================  =======  ===========  ============  =================  ========  =======================================================

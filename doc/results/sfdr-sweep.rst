@@ -11,7 +11,8 @@ their amplitude sum) are those of the channel with the largest sum. The schemati
 design budget is -62 dBc for each H3 term and -52 dBc for their sum.
 
 The runs predate the changes that brought the drawn core into the whole-circuit benches (the ring's
-reset through the token masters, the driver master's wider gate and pull-up, the faster token repair)
+reset through the token masters, the driver master's wider gate and pull-up, the faster token repair, the replica switches and
+the wider NOR and TG3 of the driver master)
 and have not been repeated on the present circuit.
 
 The sweep took 80 minutes of wall time and 231 CPU minutes at 3 runs at once.

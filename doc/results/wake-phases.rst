@@ -12,6 +12,9 @@ that is not one period long. The wake-up is the time from the release to the fir
 edge after which every sample stays within 2 mV. A refused run was stopped at the first
 record that showed the fault.
 
+The runs predate the replica switches and the wider NOR and TG3 of the driver master, and have not
+been repeated on the present circuit.
+
 The sweep took 19 minutes of wall time and 76 CPU minutes at 4 runs at once.
 
 =======  ============  ==========  ============  ===========  ===============  ===================  =================  ==========  ============
