@@ -306,7 +306,7 @@ both stay listed in ``signoff/pending`` (``ci_time``). The previous revision's C
 minutes (229.2 for ``signoff/eskewsampler.toml``), and every whole-circuit run took longer in this
 one: ``whole`` 1005, 948 and 934 s of analysis at tt, ss_cold and ff_hot against 816, 743 and 859 s,
 and ``bw`` 153 s against about 100 s. The circuit changes of this revision do not explain it. The
-first 50 ns of ``whole`` at tt took 297.4 s as it stands and 297.1 s with the driver's NOR and TG3
+first 50 ns of the CI run's ``whole`` deck at tt (drawn core's extraction) took 297.4 s as it stands and 297.1 s with the driver's NOR and TG3
 at their earlier sizes, run side by side, and 260.5 s as it stands and 263.3 s without the replica
 switches in another pair of runs. The same deck thus took 260 s in one run and 297 s in another on
 this machine, so the CPU time of a run varies by more than 10 % with the machine's state, and the

@@ -14,7 +14,7 @@ Not done in the schematic. Two sizes were tried in the same testbench at ss_cold
 
 The drawn core made the same margin fail outright. With DMB and DM carrying 28 and 20 fF of drawn wire, the driver master missed the edge at ss_cold in the whole circuit, so every track lasted one period instead of two, and at the release, where the master's input follows RSTB rather than T, the first edge after the release was missed too. The driver now has TG3 at 2.5 um, the DM pull-up at 4 um with its RST switch at 8 um, and the NOR at 1.5 um with a 4 um footer. With these sizes the wake bench on the extraction passes at every corner.
 
-The whole circuit on the extraction then showed that the master still moved at the edge at ss_cold (failure note on the sampling phases at ss_cold). The NOR's series PMOS are now 6 um and TG3 is 5 um. With them the skew sensitivity results give the master latch and its gate 0.27 ps and the NOR 0.01 ps at ss_cold, and a channel's sigma there falls from 1.96 to 1.04 ps. At tt it is 0.93 ps, most of it the switch driver inverters.
+The whole circuit on the extraction then showed that the master still moved at the edge at ss_cold (failure note on the sampling phases at ss_cold). The NOR's series PMOS are now 6 um and TG3 is 5 um. With them the skew sensitivity results (schematic) give the master latch and its gate 0.27 ps and the NOR 0.01 ps at ss_cold, and a channel's sigma there falls from 1.96 to 1.04 ps. At tt it is 0.93 ps, most of it the switch driver inverters.
 
 ## Run that covers it
 

@@ -6,7 +6,7 @@ The first run of the 8-sample mismatch record at ss_cold (`make skew-records REC
 
 ## Cause
 
-A code write settles much more slowly at ss_cold. `make trim-settle` steps every code from 64 to 0 or 127 after a mid-code read. At tt and ff_hot no sample moves by 0.05 mV from 8.5 ns after the write, but at ss_cold the channels that step to 127 need 26.5 ns. A first run of that sweep looked 40 ns on and put the settled sample at 32.5 ns, because its final values were still moving at its end, so the sweep now looks 80 ns on.
+A code write settles much more slowly at ss_cold. `make trim-settle` steps every code from 64 to 0 or 127 after a mid-code read. At tt and ff_hot no sample moves by 0.05 mV from 8.5 ns after the write, but at ss_cold the channels that step to 127 need 26.5 ns. A first run of that sweep looked 40 ns on and put the settled sample at 32.5 ns, because its final values were still moving at its end, so the sweep now looks 80 ns on. Which node of the DAC or the follower sets the slow tail at ss_cold was not examined.
 
 ## Fix
 
