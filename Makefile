@@ -17,11 +17,12 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# Whole circuit at typical: hold error, SFDR and power
-whole: netlist
+# Whole circuit at typical on the drawn core's extraction: hold error, SFDR and power
+whole: netlist core-netlist core-extracted
 	signoff sim signoff/eskewsampler.toml whole --corner tt
 
-test:
+# Tests, some of which simulate the netlists and the extraction
+test: netlist core-netlist core-extracted
 	python3 -m pytest -q tests
 
 signoff: netlist
