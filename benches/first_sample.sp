@@ -4,7 +4,7 @@
 * Channels 0 to 3 sit at mid code, as every bench's first read does. Channels 4 to 7 hold the ends of
 * the range, where a slow VBU would show most.
 .param code0=64 code1=64 code2=64 code3=64 code4=0 code5=127 code6=0 code7=127
-.param tstop=72n
+.param tstop=88n
 
 .include ../spice/eskewsampler.spice
 .include fixture.spice

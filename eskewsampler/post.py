@@ -137,19 +137,23 @@ def wake_record(table, name, settle_rounds=SETTLE_TURNS):
         if np.ptp(tail) > STEADY_AGREEMENT:
             raise MeasureError(f"{name}: channel {channel} still moves {np.ptp(tail) * 1e3:.2f} mV at the end")
         steady.append(float(np.mean(tail)))
-    instants = np.concatenate([pair[0] for pair in samples])
-    errors = np.concatenate([pair[1] - level for pair, level in zip(samples, steady)])
+    # Leave out channel 0's first sample, whose track after the release is one clock period long
+    first_track = float(samples[0][1][0] - steady[0])
+    usable = [(pair[0][1:], pair[1][1:]) if channel == 0 else pair for channel, pair in enumerate(samples)]
+    instants = np.concatenate([pair[0] for pair in usable])
+    errors = np.concatenate([pair[1] - level for pair, level in zip(usable, steady)])
     settled = settled_from(instants, errors, WAKE_TOLERANCE)
     if settled is None or settled > instants.max() - settle_rounds * TURN:
         raise MeasureError(f"{name}: the samples do not stay within {WAKE_TOLERANCE * 1e3:.0f} mV for "
                            f"{settle_rounds} rounds")
-    first = instants.min()
+    first = samples[0][0][0]
     index = np.searchsorted(table["time"], first)
     vbp_error = abs(table["vbp"][index] - table["vbp"][-1])
     vbu_error = abs(table["vbu"][index] - table["vbu"][-1])
     late = table["time"] >= settled
     headroom = min(table[name][late].min() for name in SOURCES)
-    return {"wake": settled - release, "steady": steady, "vbp": vbp_error, "vbu": vbu_error, "vsd": headroom}
+    return {"wake": settled - release, "steady": steady, "vbp": vbp_error, "vbu": vbu_error, "vsd": headroom,
+            "first_track": first_track}
 
 
 def wake_figures(results):
@@ -166,6 +170,7 @@ def wake_figures(results):
     report("vbu_error_mv", max(result["vbu"] for result in results.values()) * 1e3)
     report("vsd_min_mv", min(result["vsd"] for result in results.values()) * 1e3)
     report("gain_min", min(gains))
+    report("first_track_error_mv", max(abs(result["first_track"]) for result in results.values()) * 1e3)
 
 
 def wake(folder):

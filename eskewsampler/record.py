@@ -147,6 +147,27 @@ def first_usable(samples, tolerance, tail=3):
     return settled_from(instants, errors, tolerance), own
 
 
+def turn_errors(samples, start, tail=3):
+    """Largest error of any channel's DC sample against its final value, a ring turn at a time.
+
+    The first turn opens at start (channel 0's first sampling instant) and every turn lasts TURN. The
+    final value of a channel is the mean of its last tail samples. Returns (turn start, largest error)
+    for every turn that holds a sample.
+    """
+    turns = {}
+    for channel, (times, values) in enumerate(samples):
+        values = np.asarray(values, dtype=float)
+        if values.size < tail + 1:
+            raise MeasureError(f"channel {channel} took {values.size} samples, more than {tail} needed")
+        errors = np.abs(values - np.mean(values[-tail:]))
+        for instant, error in zip(times, errors):
+            if instant < start - 1e-12:
+                raise MeasureError(f"channel {channel} samples at {instant * 1e9:.2f} ns, before the first turn")
+            turn = int((instant - start + 1e-12) // TURN)
+            turns[turn] = max(turns.get(turn, 0.0), float(error))
+    return [(start + turn * TURN, turns[turn]) for turn in sorted(turns)]
+
+
 def gate_pulses(time, gate, vdd, low=0.1, high=0.9):
     """Pulses of a switch gate above low * vdd, each as (rise, fall, peak); an open pulse ends at None."""
     time = np.asarray(time, dtype=float)

@@ -22,7 +22,7 @@ import numpy as np
 from . import handrun, post
 from .measure import MeasureError, crossings, read_table
 from .record import (CHANNELS, FIRST_SAMPLE, TURN, WHOLE_TONE, Tone, channel_samples, check_release, first_usable,
-                     gate_pulses)
+                     gate_pulses, turn_errors)
 from .trim import TesterError
 
 BUILD = handrun.ROOT / "build/sweeps"
@@ -30,6 +30,7 @@ RESULTS = handrun.ROOT / "doc/results"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 TOLERANCE = 0.05e-3
 MID_CHANNELS = 4
+FIRST_SAMPLE_STOP = "88n"
 
 # The tight reference. At the sign-off's settings a DC held sample wanders by up to 0.1 mV from one
 # turn to the next at ss_cold and ff_hot, which hides a 0.05 mV bias error. Gear at reltol 1e-4 wandered
@@ -178,36 +179,72 @@ def first_sample(arguments):
             log = kept.read_text()
         elif corner in START_FROM_OPERATING_POINT:
             states = operating_point(folder / "operating_point", "first_sample", corner)
-            log = run_from_operating_point(folder, "first_sample", corner, arguments.stop or "72n", TIGHT, states)
+            log = run_from_operating_point(folder, "first_sample", corner, arguments.stop or FIRST_SAMPLE_STOP,
+                                           TIGHT, states)
         else:
             log = run_deck(folder, "first_sample", corner, stop=arguments.stop, options=TIGHT)
         table = read_table(folder / "first_sample.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
         samples = channel_samples(table, first=0.0)
-        mid, _ = first_usable(samples[:MID_CHANNELS], TOLERANCE)
-        ends, _ = first_usable(samples[MID_CHANNELS:], TOLERANCE)
-        return mid, ends, cpu_seconds(log)
+        mid_samples, end_samples = samples[:MID_CHANNELS], samples[MID_CHANNELS:]
+
+        # Never before channel 0's second sample, whose first track is one period long
+        ring_start, second = samples[0][0][0], samples[0][0][1]
+        mid, _ = first_usable(mid_samples, TOLERANCE)
+        ends, _ = first_usable(end_samples, TOLERANCE)
+        first_track = abs(samples[0][1][0] - np.mean(samples[0][1][-3:]))
+        turns = list(zip(turn_errors(mid_samples, ring_start), turn_errors(end_samples, ring_start)))
+        return max(mid, second), max(ends, second), first_track, turns, cpu_seconds(log)
 
     results = parallel(corners, work, arguments.jobs)
-    rows, late = [], False
+    rows, turn_rows, late, failed = [], {}, False, False
     for corner, result in results.items():
         if isinstance(result, Exception):
-            rows.append([corner, "failed", str(result), ""])
-            late = True
+            rows.append([corner, "failed", str(result), "", ""])
+            failed = True
             continue
-        mid, ends, cpu = result
+        mid, ends, first_track, turns, cpu = result
         late |= mid > FIRST_SAMPLE
-        rows.append([corner, f"{mid * 1e9:.2f}", f"{ends * 1e9:.2f}", f"{cpu:.0f}"])
-        print(f"{corner}: first usable sample {mid * 1e9:.2f} ns at mid code, {ends * 1e9:.2f} ns at codes 0 and 127")
+        rows.append([corner, f"{mid * 1e9:.2f}", f"{ends * 1e9:.2f}", f"{first_track * 1e3:.2f}", f"{cpu:.0f}"])
+        print(f"{corner}: first usable sample {mid * 1e9:.2f} ns at mid code, {ends * 1e9:.2f} ns at codes 0 and 127, "
+              f"channel 0's first sample {first_track * 1e3:.2f} mV off")
+        for number, ((start, mid_error), (_, end_error)) in enumerate(turns, 1):
+            turn_rows.setdefault(number, {})[corner] = (start, mid_error, end_error)
+            print(f"{corner}: turn {number} from {start * 1e9:.2f} ns, largest error {mid_error * 1e3:.3f} mV at mid code, "
+                  f"{end_error * 1e3:.3f} mV at codes 0 and 127")
+
+    # One row a turn, two columns a corner
+    ran = [corner for corner in corners if not isinstance(results[corner], Exception)]
+    header = ["Turn"] + [f"{corner} {what}" for corner in ran for what in ("from (ns)", "mid (mV)", "0/127 (mV)")]
+    table = []
+    for number in sorted(turn_rows):
+        row = [str(number)]
+        for corner in ran:
+            start, mid_error, end_error = turn_rows[number].get(corner, (None, None, None))
+            row += ["", "", ""] if start is None else [f"{start * 1e9:.2f}", f"{mid_error * 1e3:.3f}",
+                                                       f"{end_error * 1e3:.3f}"]
+        table.append(row)
     write_results("first-sample", "First usable sample", ["Corner", "Mid code (ns)", "Codes 0 and 127 (ns)",
-                  "CPU (s)"], rows,
+                  "Channel 0's first sample (mV)", "CPU (s)"], rows,
                   ["Written by `make first-sample` from benches/first_sample.sp (DC input at +FS, power-down released",
-                   f"at 5 ns, {TIGHT}). A sample is usable from the instant after which no channel's held sample",
-                   f"moves by {TOLERANCE * 1e3:.2f} mV or more from its final value. Channels 0 to 3 hold mid code, as",
-                   f"every bench's first read does, and 4 to 7 the ends of the range. The benches use {FIRST_SAMPLE * 1e9:.0f} ns."])
-    if late:
+                   f"at 5 ns, {TIGHT}), on the macro with the drawn core's extraction in its four pairs. A sample is",
+                   f"usable from the instant after which no channel's held sample moves by {TOLERANCE * 1e3:.2f} mV or more",
+                   "from its final value, and never before channel 0's second sample, because its first track after the",
+                   "release is one clock period long. Channels 0 to 3 hold mid code, as every bench's first read does,",
+                   f"and 4 to 7 the ends of the range. The benches use {FIRST_SAMPLE * 1e9:.0f} ns. The first sample of",
+                   "channel 0 is given as its distance from the channel's final value."],
+                  ["The largest distance of any sample from its channel's final value, a ring turn at a time from",
+                   "channel 0's first sample:", "", *table_lines(header, table)])
+    if failed or late:
         print(f"a corner failed or settled after the benches' first sample at {FIRST_SAMPLE * 1e9:.0f} ns")
         return 1
     return 0
+
+
+def table_lines(header, rows):
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    return [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule,
+            *("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows), rule]
 
 
 # Trim read settling

@@ -77,12 +77,12 @@ def test_whole_needs_its_record(tmp_path, capsys):
     assert status == 1 and "cannot read" in err
 
 
-def wake_table(case, frozen=False, kick=20e-3, gain=0.9, runt=None, release=0, stop=80e-9):
+def wake_table(case, frozen=False, kick=20e-3, gain=0.9, runt=None, release=0, stop=80e-9, errors=None):
     """One wake run: power-down falls 0.8 ns before clock edge release (edge 0.24 ns into a period)."""
     level = 0.25 if case == "+FS" else -0.25
     offsets = [0.02 if code == 127 else -0.02 for code in post.WAKE_CODES]
     table, edges = macro_record(stop=stop, release=release, level=level, gain=gain, kick=kick, tau=4e-9,
-                                offsets=offsets, frozen=frozen, runt=runt)
+                                offsets=offsets, frozen=frozen, runt=runt, errors=errors)
     table["power_down"] = np.where(table["time"] < edges[release] - 0.8e-9, 1.2, 0.0)
     table["vbp"] = np.full_like(table["time"], 0.7)
     table["vbu"] = np.full_like(table["time"], 0.5)
@@ -104,6 +104,17 @@ def test_wake_time_of_a_known_decay(tmp_path, capsys):
     settled_edge = 0.24e-9 + (13 + 10) * 1e-9
     assert values["wake_ns"] == pytest.approx((settled_edge - release) * 1e9, abs=0.02)
     assert values["gain_min"] == pytest.approx(0.9, rel=1e-6)
+
+
+def test_wake_leaves_out_channel_zeros_first_sample(tmp_path, capsys):
+    wake_records(tmp_path, errors={(0, 0): 30e-3})
+    status, values, _ = figures(capsys, "wake", tmp_path)
+    assert status == 0
+    # the same settled edge as the known decay alone; the first sample carries 30 mV and its kick
+    release = 0.24e-9 + 13e-9 - 0.8e-9
+    settled_edge = 0.24e-9 + (13 + 10) * 1e-9
+    assert values["wake_ns"] == pytest.approx((settled_edge - release) * 1e9, abs=0.02)
+    assert values["first_track_error_mv"] == pytest.approx(30 + 20 * math.exp(-0.5), abs=0.01)
 
 
 def test_wake_refuses_a_frozen_ring(tmp_path, capsys):

@@ -144,3 +144,25 @@ def test_time_average_on_uneven_steps():
     assert record.time_average(time, value, 0.0, 1.0) == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         record.time_average(time, value, 0.0, 5.0)
+
+
+@pytest.mark.parametrize("slow, sign", [(3, 1), (6, -1)])
+def test_turn_errors_of_a_known_decay(slow, sign):
+    kick = [0.2e-3] * 8
+    kick[slow] = sign * 5e-3
+    samples = dc_samples(kick, 5e-9)
+    turns = record.turn_errors(samples, start=16e-9)
+    assert len(turns) == 10
+    assert turns[0][0] == pytest.approx(16e-9)
+    assert turns[1][0] == pytest.approx(24e-9)
+    # the slow channel samples slow ns into each turn, 2 + slow ns after the kick starts
+    for number in (0, 1, 2):
+        expected = 5e-3 * np.exp(-(2e-9 + slow * 1e-9 + number * 8e-9) / 5e-9)
+        assert turns[number][1] == pytest.approx(expected, rel=1e-3)
+
+
+def test_turn_errors_refuse_a_sample_before_the_first_turn():
+    with pytest.raises(MeasureError, match="before the first turn"):
+        record.turn_errors(dc_samples([1e-3] * 8, 5e-9), start=18e-9)
+    with pytest.raises(MeasureError, match="samples"):
+        record.turn_errors([(np.array([16e-9, 24e-9]), np.array([0.0, 0.0]))], start=16e-9)
