@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata bw.txt clk supply ck emf s0 s1 s2 s3 s4 s5 s6 s7 hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7
 * CPU time of the run
-rusage
+rusage all
 .endc
 
 .end

@@ -45,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata first_sample.txt clk s0 s1 s2 s3 s4 s5 s6 s7 out0 out1 out2 out3 out4 out5 out6 out7
 * CPU time of the run
-rusage
+rusage all
 .endc
 
 .end

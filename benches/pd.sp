@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata pd.txt idd
 * CPU time of the run
-rusage
+rusage all
 .endc
 
 .end

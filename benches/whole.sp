@@ -77,7 +77,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata whole.txt clk supply idd s0 s1 s2 s3 s4 s5 s6 s7 out0 out1 out2 out3 out4 out5 out6 out7 hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 vsd0 vsd1 vsd2 vsd3 vsd4 vsd5 vsd6 vsd7 vsd8 vsd9 vsd10 vsd11 vsd12 vsd13 vsd14 vsd15
 * CPU time of the run
-rusage
+rusage all
 .endc
 
 .end

@@ -5,6 +5,7 @@ Run as `python3 -m eskewsampler.post BENCH [FOLDER] [--cycles N]`; FOLDER defaul
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -44,6 +45,35 @@ STEP_SEEN = 5e-3
 
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
+
+
+SIMULATOR_LINES = {"sim_points": "Transient timepoints", "sim_iterations": "Transient iterations",
+                   "sim_cpu_s": "Total analysis time (seconds)"}
+
+
+def simulator_statistics(text):
+    """Time points, Newton iterations and analysis CPU time of the last transient in an ngspice log
+    that ran `rusage all`."""
+    found = {}
+    for name, label in SIMULATOR_LINES.items():
+        values = re.findall(rf"(?m)^{re.escape(label)}\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if not values:
+            raise MeasureError(f"the ngspice log has no '{label}' line")
+        found[name] = float(values[-1])
+    return found
+
+
+def report_simulator(folder, bench):
+    """Print the run's simulator statistics, from the sign-off's run.log or a hand run's BENCH.log."""
+    for name in ("run.log", f"{bench}.log"):
+        log = folder / name
+        if log.is_file():
+            for figure, value in simulator_statistics(log.read_text(errors="replace")).items():
+                report(figure, value, 6)
+            return
+    if os.environ.get("SIGNOFF_DIR"):
+        raise MeasureError(f"{folder} holds no ngspice log")
+    print(f"{bench}: no ngspice log in {folder}, so no simulator statistics", file=sys.stderr)
 
 
 def gate_figures(table, first):
@@ -111,6 +141,7 @@ def whole(folder, tone=WHOLE_TONE):
     report("s_dip_mv", dip * 1e3)
     late = table["time"] >= FIRST_SAMPLE
     report("vsd_min_mv", min(table[name][late].min() for name in SOURCES) * 1e3)
+    report_simulator(folder, "whole")
 
 
 def wake_record(table, name, settle_rounds=SETTLE_TURNS):
@@ -218,6 +249,7 @@ def bw(folder):
     corner = step_bandwidth(table["time"], table["emf"], table[f"hold{channel}"], start, BW_WINDOW)
     report("bw_ghz", corner / 1e9)
     report("bw_channel", channel)
+    report_simulator(folder, "bw")
 
 
 def pd(folder):
@@ -227,6 +259,7 @@ def pd(folder):
         raise MeasureError(f"the record ends before {PD_SETTLE * 1e9:.0f} ns and a clock period")
     stop = PD_SETTLE + turns * TURN / CHANNELS
     report("ipd_ua", time_average(table["time"], table["idd"], PD_SETTLE, stop) * 1e6)
+    report_simulator(folder, "pd")
 
 
 def core_bw(folder):

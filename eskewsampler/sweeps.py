@@ -38,6 +38,12 @@ FIRST_SAMPLE_STOP = "88n"
 TIGHT = "trtol=1 reltol=1e-4"
 START_FROM_OPERATING_POINT = {"ss_cold"}
 
+# At ss_cold the operating point fails at reltol 1e-4 and 2e-4, also from a .nodeset of the one found at the
+# configuration's settings, and a transient started from stored states (uic) starts the ring a clock period
+# late. The first-sample run there takes reltol 5e-4 from an ordinary start, and its tail check refuses it
+# if the samples wander.
+FIRST_SAMPLE_OPTIONS = {"ss_cold": "trtol=1 reltol=5e-4"}
+
 # Release phases after a rising clock edge at the pins (0.24 ns into every period), clock common modes.
 # Power-down falls in the ninth period, so it is held 8.37 to 9.13 ns from the start, no less than the
 # 8 ns minimum of the power-down port. The operating point already holds cell 0's token set.
@@ -177,12 +183,9 @@ def first_sample(arguments):
         kept = folder / "first_sample.log"
         if arguments.records and kept.exists() and not handrun.log_errors(kept.read_text()):
             log = kept.read_text()
-        elif corner in START_FROM_OPERATING_POINT:
-            states = operating_point(folder / "operating_point", "first_sample", corner)
-            log = run_from_operating_point(folder, "first_sample", corner, arguments.stop or FIRST_SAMPLE_STOP,
-                                           TIGHT, states)
         else:
-            log = run_deck(folder, "first_sample", corner, stop=arguments.stop, options=TIGHT)
+            log = run_deck(folder, "first_sample", corner, stop=arguments.stop,
+                           options=FIRST_SAMPLE_OPTIONS.get(corner, TIGHT))
         table = read_table(folder / "first_sample.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
         samples = channel_samples(table, first=0.0)
         mid_samples, end_samples = samples[:MID_CHANNELS], samples[MID_CHANNELS:]
@@ -226,7 +229,7 @@ def first_sample(arguments):
     write_results("first-sample", "First usable sample", ["Corner", "Mid code (ns)", "Codes 0 and 127 (ns)",
                   "Channel 0's first sample (mV)", "CPU (s)"], rows,
                   ["Written by `make first-sample` from benches/first_sample.sp (DC input at +FS, power-down released",
-                   f"at 5 ns, {TIGHT}), on the macro with the drawn core's extraction in its four pairs. A sample is",
+                   f"at 5 ns, {TIGHT}, at ss_cold {FIRST_SAMPLE_OPTIONS['ss_cold']}), on the macro with the drawn core's extraction in its four pairs. A sample is",
                    f"usable from the instant after which no channel's held sample moves by {TOLERANCE * 1e3:.2f} mV or more",
                    "from its final value, and never before channel 0's second sample, because its first track after the",
                    "release is one clock period long. Channels 0 to 3 hold mid code, as every bench's first read does,",

@@ -277,3 +277,38 @@ def test_whole_takes_another_tone(tmp_path, capsys):
     assert values["sfdr_db"] == pytest.approx(55.0, abs=0.1)
     assert post.main(["post", "whole", str(tmp_path), "--cycles", "12"]) == 2
     assert post.main(["post", "bw", str(tmp_path), "--cycles", "13"]) == 2
+
+
+RUSAGE = """Total iterations = 1131
+Transient iterations = 1128
+Transient timepoints = 565
+Accepted timepoints = 565
+Total analysis time (seconds) = 0.00291094
+"""
+
+
+def test_simulator_statistics_of_a_known_log():
+    found = post.simulator_statistics("Circuit: * t\n" + RUSAGE.replace("565", "400", 1) + RUSAGE)
+    assert found == {"sim_points": 565, "sim_iterations": 1128, "sim_cpu_s": pytest.approx(0.00291094)}
+
+
+@pytest.mark.parametrize("line", ["Transient iterations", "Transient timepoints", "Total analysis time"])
+def test_simulator_statistics_refuse_a_log_without_a_line(line):
+    text = "\n".join(entry for entry in RUSAGE.splitlines() if not entry.startswith(line))
+    with pytest.raises(MeasureError, match="no '"):
+        post.simulator_statistics(text)
+    with pytest.raises(MeasureError):
+        post.simulator_statistics(RUSAGE.replace("= 1128", "= many"))
+
+
+def test_bench_log_gives_its_statistics(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    post.report_simulator(tmp_path, "whole")
+    assert "no simulator statistics" in capsys.readouterr().err
+    (tmp_path / "whole.log").write_text(RUSAGE)
+    post.report_simulator(tmp_path, "whole")
+    assert "sim_points = 565" in capsys.readouterr().out
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "whole.log").unlink()
+    with pytest.raises(MeasureError, match="no ngspice log"):
+        post.report_simulator(tmp_path, "whole")
