@@ -38,11 +38,11 @@ FIRST_SAMPLE_STOP = "88n"
 TIGHT = "trtol=1 reltol=1e-4"
 START_FROM_OPERATING_POINT = {"ss_cold"}
 
-# At ss_cold the operating point fails at reltol 1e-4 and 2e-4, also from a .nodeset of the one found at the
-# configuration's settings, and a transient started from stored states (uic) starts the ring a clock period
-# late. The first-sample run there takes reltol 5e-4 from an ordinary start, and its tail check refuses it
-# if the samples wander.
-FIRST_SAMPLE_OPTIONS = {"ss_cold": "trtol=1 reltol=5e-4"}
+# At ss_cold the operating point fails at reltol 1e-4 and 2e-4, also from a .nodeset of the one found at
+# the configuration's settings, and at reltol 5e-4 a DC held sample still wanders by 0.036 mV over three
+# turns. The first-sample run there starts from stored states (uic), which starts the ring a clock period
+# late, so its instants are moved by the ring's start in a short ordinary run at the configuration's settings.
+RING_START_STOP = "24n"
 
 # Release phases after a rising clock edge at the pins (0.24 ns into every period), clock common modes.
 # Power-down falls in the ninth period, so it is held 8.37 to 9.13 ns from the start, no less than the
@@ -183,11 +183,24 @@ def first_sample(arguments):
         kept = folder / "first_sample.log"
         if arguments.records and kept.exists() and not handrun.log_errors(kept.read_text()):
             log = kept.read_text()
+        elif corner in START_FROM_OPERATING_POINT:
+            states = operating_point(folder / "operating_point", "first_sample", corner)
+            log = run_from_operating_point(folder, "first_sample", corner, arguments.stop or FIRST_SAMPLE_STOP,
+                                           TIGHT, states)
         else:
-            log = run_deck(folder, "first_sample", corner, stop=arguments.stop,
-                           options=FIRST_SAMPLE_OPTIONS.get(corner, TIGHT))
-        table = read_table(folder / "first_sample.txt", ["time", "clk"] + post.GATES + post.OUTPUTS)
-        samples = channel_samples(table, first=0.0)
+            log = run_deck(folder, "first_sample", corner, stop=arguments.stop, options=TIGHT)
+        columns = ["time", "clk"] + post.GATES + post.OUTPUTS
+        samples = channel_samples(read_table(folder / "first_sample.txt", columns), first=0.0)
+
+        # Move a run from stored states onto an ordinary start's ring
+        if corner in START_FROM_OPERATING_POINT:
+            ordinary = folder / "ring_start"
+            if not (arguments.records and (ordinary / "first_sample.txt").exists()):
+                run_deck(ordinary, "first_sample", corner, stop=RING_START_STOP)
+            start = channel_samples(read_table(ordinary / "first_sample.txt", columns), first=0.0, channels=1)[0][0][0]
+            shift = samples[0][0][0] - start
+            print(f"{corner}: the run from stored states starts the ring {shift * 1e9:.2f} ns late", flush=True)
+            samples = [(instants - shift, values) for instants, values in samples]
         mid_samples, end_samples = samples[:MID_CHANNELS], samples[MID_CHANNELS:]
 
         # Never before channel 0's second sample, whose first track is one period long
@@ -196,7 +209,9 @@ def first_sample(arguments):
         ends, _ = first_usable(end_samples, TOLERANCE)
         first_track = abs(samples[0][1][0] - np.mean(samples[0][1][-3:]))
         turns = list(zip(turn_errors(mid_samples, ring_start), turn_errors(end_samples, ring_start)))
-        return max(mid, second), max(ends, second), first_track, turns, cpu_seconds(log)
+        # The benches' first sample: the earliest instant from the fixture's tfirst on
+        used = min(instants[instants >= FIRST_SAMPLE][0] for instants, _ in samples)
+        return max(mid, second), max(ends, second), first_track, turns, cpu_seconds(log), used
 
     results = parallel(corners, work, arguments.jobs)
     rows, turn_rows, late, failed = [], {}, False, False
@@ -205,8 +220,8 @@ def first_sample(arguments):
             rows.append([corner, "failed", str(result), "", ""])
             failed = True
             continue
-        mid, ends, first_track, turns, cpu = result
-        late |= mid > FIRST_SAMPLE
+        mid, ends, first_track, turns, cpu, used = result
+        late |= mid > used + 1e-12
         rows.append([corner, f"{mid * 1e9:.2f}", f"{ends * 1e9:.2f}", f"{first_track * 1e3:.2f}", f"{cpu:.0f}"])
         print(f"{corner}: first usable sample {mid * 1e9:.2f} ns at mid code, {ends * 1e9:.2f} ns at codes 0 and 127, "
               f"channel 0's first sample {first_track * 1e3:.2f} mV off")
@@ -229,12 +244,15 @@ def first_sample(arguments):
     write_results("first-sample", "First usable sample", ["Corner", "Mid code (ns)", "Codes 0 and 127 (ns)",
                   "Channel 0's first sample (mV)", "CPU (s)"], rows,
                   ["Written by `make first-sample` from benches/first_sample.sp (DC input at +FS, power-down released",
-                   f"at 5 ns, {TIGHT}, at ss_cold {FIRST_SAMPLE_OPTIONS['ss_cold']}), on the macro with the drawn core's extraction in its four pairs. A sample is",
+                   f"at 5 ns, {TIGHT}), on the macro with the drawn core's extraction in its four pairs. A sample is",
                    f"usable from the instant after which no channel's held sample moves by {TOLERANCE * 1e3:.2f} mV or more",
                    "from its final value, and never before channel 0's second sample, because its first track after the",
                    "release is one clock period long. Channels 0 to 3 hold mid code, as every bench's first read does,",
                    f"and 4 to 7 the ends of the range. The benches use {FIRST_SAMPLE * 1e9:.0f} ns. The first sample of",
-                   "channel 0 is given as its distance from the channel's final value."],
+                   "channel 0 is given as its distance from the channel's final value. At ss_cold the operating point",
+                   "fails at reltol 1e-4, so that run starts from the one found at the configuration's settings (uic),",
+                   "which starts the ring a clock period late, and its instants are moved back onto the ring of an",
+                   f"ordinary {RING_START_STOP}s run at the configuration's settings."],
                   ["The largest distance of any sample from its channel's final value, a ring turn at a time from",
                    "channel 0's first sample:", "", *table_lines(header, table)])
     if failed or late:
