@@ -8,8 +8,7 @@ from .handrun import ROOT, RunError, require_drawn_core, signoff_paths
 from .measure import MeasureError, crossings, read_table
 from .post import SETTLE_TURNS, WAKE_CODES, WAKE_COLUMNS, WAKE_RUNS, wake_figures, wake_record
 from .record import CHANNELS, READ_DELAY, TURN, check_release
-from .trim import TesterError
-from .trimbench import STOP, Session
+from .session import STOP, Session, SessionError
 
 FULL_SCALE = 0.25
 
@@ -111,7 +110,7 @@ def main():
             results[case] = wake_run(Path(folder) / f"wake_{run}", f"wake_{run}", header, netlist,
                                      RELEASES[case], level)
         wake_figures(results)
-    except (MeasureError, TesterError) as error:
+    except (MeasureError, SessionError) as error:
         print(f"wake at {os.environ.get('SIGNOFF_CORNER', 'this corner')}: {error}", file=sys.stderr)
         return 1
     return 0
