@@ -45,8 +45,11 @@ def model_lines(corner, mismatch=False):
         [f".include {models}/sg13g2_bondpad.lib"]
 
 
-def prepare(folder, seed=None, corner="tt", options=None):
-    """Write the start-up file, header and cells into folder; returns the header and cells paths."""
+def prepare(folder, seed=None, corner="tt", options=None, temp=None, vdd=None):
+    """Write the start-up file, header and cells into folder; returns the header and cells paths.
+
+    temp and vdd replace the corner's own, with its process and passives kept.
+    """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     osdi = sorted((kit() / "libs.tech/ngspice/osdi").glob("*.osdi"))
@@ -55,7 +58,9 @@ def prepare(folder, seed=None, corner="tt", options=None):
     entry = corners()[corner]
     options = spice_options() if options is None else options
     lines = model_lines(entry, seed is not None)
-    lines += [f".option seed={seed or 1} {options}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    temp = entry["temp"] if temp is None else temp
+    vdd = entry["vdd"] if vdd is None else vdd
+    lines += [f".option seed={seed or 1} {options}", f".temp {temp}", f".param vdd={vdd}"]
     header = folder / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     stdcells = kit() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
