@@ -28,14 +28,14 @@ from .record import CHANNELS
 BUILD = ROOT / "build/skew-records"
 RESULTS = ROOT / "doc/results"
 PICTURES = ROOT / "doc"
-SAMPLES = {"tt": 30, "ss_cold": 8}
+SAMPLES = {"tt": 30, "ss_cold": 8, "ff_hot": 8}
 SEED = 1
 WIDTH = 110
 
 # What the trim bench prints for a finished sample
 FIGURES = ["offset_untrimmed_mv", "offset_trimmed_mv", "lsb_min_mv", "lsb_max_mv", "range_min_mv", "skew_rms_ps",
            "skew_max_ps"]
-CHANNEL_LINES = {"skew_ps": "trim skew (ps)", "offsets_mv": "trim offsets (mV)"}
+CHANNEL_LINES = {"skew_ps": "trim skew (ps)", "offsets_mv": "trim offsets (mV)", "untrimmed_mv": "trim untrimmed (mV)"}
 FAILURE = "trim: "
 
 
@@ -248,6 +248,20 @@ def sample_rows(record, offset_limit, skew_limit):
     return rows, failures
 
 
+def untrimmed_spread(record):
+    """Mean and sigma of the untrimmed offset over every channel of the finished samples, the smallest
+    trim range of any of them, and the range's cover in sigma, (range - |mean|) / sigma; None without
+    two channels."""
+    finished = [sample for sample in record if sample.finished]
+    values = [value for sample in finished for value in sample.channels["untrimmed_mv"]]
+    if len(values) < 2:
+        return None
+    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
+    reach = min(sample.figures["range_min_mv"] for sample in finished)
+    cover = (reach - abs(mean)) / sigma if sigma > 0 else math.inf
+    return mean, sigma, reach, cover
+
+
 def distribution_rows(record, offset_limit, skew_limit):
     """Mean, sigma, largest and how many samples meet each row, failed samples counted as missing."""
     finished = [sample for sample in record if sample.finished]
@@ -261,6 +275,7 @@ def distribution_rows(record, offset_limit, skew_limit):
         return [sample.figures[name] for sample in finished]
 
     every_offset = [value for sample in finished for value in sample.channels["offsets_mv"]]
+    every_untrimmed = [value for sample in finished for value in sample.channels["untrimmed_mv"]]
     every_skew = [value for sample in finished for value in sample.channels["skew_ps"]]
     largest_skew = [abs(sample.largest_skew()[1]) for sample in finished]
     return [
@@ -270,6 +285,7 @@ def distribution_rows(record, offset_limit, skew_limit):
         ["Skew RMS (ps)", *statistics(column("skew_rms_ps")), f"at most {skew_limit:g}", meeting(1)],
         ["Skew, largest channel (ps)", *statistics(largest_skew), "", ""],
         ["Trimmed offset of every channel (mV)", *statistics(every_offset, signed=True), "", ""],
+        ["Untrimmed offset of every channel (mV)", *statistics(every_untrimmed, signed=True), "printed", ""],
         ["Skew of every channel (ps)", *statistics(every_skew, signed=True), "", ""],
         ["Both rows", "", "", "", "", f"{sum(all(met) for met in judged)} of {count}"],
     ]
@@ -342,6 +358,17 @@ def write_record(record, corner, run, made_by, results=RESULTS, pictures=PICTURE
                             "magnitude, and the sigma is the sample standard deviation.", WIDTH), "",
               *table(["Figure", "Mean", "Sigma", "Largest", "Specification's row", "Samples meeting"],
                      distribution_rows(record, offset_limit, skew_limit)), ""]
+    spread = untrimmed_spread(record)
+    lines += ["Trim range", "----------", "",
+              textwrap.fill("The untrimmed offset's mean and sigma are taken over every channel of the samples that "
+                            "finished, with its sign, and the range is the smallest range_min_mv of those samples. The "
+                            "cover is (range - |mean|) / sigma.", WIDTH), ""]
+    if spread:
+        mean, sigma, reach, cover = spread
+        lines += [*table(["Channels", "Mean (mV)", "Sigma (mV)", "Range (mV)", "Cover (sigma)"],
+                         [[str(CHANNELS * finished), f"{mean:+.3f}", f"{sigma:.3f}", f"{reach:.3f}", f"{cover:.2f}"]]), ""]
+    else:
+        lines += ["No two channels finished, so the cover is not given.", ""]
     for path in (skew_path, offset_path):
         lines += [f".. image:: {os.path.relpath(path, results)}", ""]
     path = results / f"skew-records-{corner}.rst"
@@ -402,7 +429,7 @@ def kept_run(corner, samples, seed, folder):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m eskewsampler.records")
     parser.add_argument("corner", choices=SAMPLES)
-    parser.add_argument("--samples", type=int, help="mismatch samples (30 at tt, 8 at ss_cold)")
+    parser.add_argument("--samples", type=int, help="mismatch samples (30 at tt, 8 at ss_cold and ff_hot)")
     parser.add_argument("--seed", type=int, help=f"signoff's seed (default {SEED})")
     parser.add_argument("--jobs", type=int, default=2, help="samples at once, one ngspice thread each")
     parser.add_argument("--records", action="store_true", help="rewrite the table from the run already made")
@@ -431,13 +458,19 @@ def main(argv):
         print(f"records: {error}", file=sys.stderr)
         return 1
 
-    # Report each sample as the table has it
+    # Report each sample as the table has it, then the range's cover
     for sample in record:
         if sample.finished:
             print(f"sample {sample.number}: trimmed offset {sample.figures['offset_trimmed_mv']:.3f} mV, "
                   f"skew {sample.figures['skew_rms_ps']:.3f} ps RMS")
         else:
             print(f"sample {sample.number}: failed, {sample.failure}")
+    spread = untrimmed_spread(record)
+    if spread:
+        print(f"records: untrimmed offset mean {spread[0]:+.3f} mV, sigma {spread[1]:.3f} mV, range {spread[2]:.3f} mV, "
+              f"cover {spread[3]:.2f} sigma")
+    else:
+        print("records: fewer than two channels finished, no cover")
     print(f"records: wrote {shown(path)}")
     return 0 if met else 1
 

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import shutil
 import struct
@@ -84,7 +85,7 @@ def test_largest_skew_in_either_order():
 def test_failed_sample_is_kept_and_counts_against_the_rows(tmp_path):
     print("records: a trim error stays in the table as a failed sample")
     record = records.read_run(CASE, "tt", 3, 1)
-    assert record[2].failure == "read 2: channel 5 moved 0.134 mV between its last two rounds"
+    assert record[2].failure == "mid read: channel 5 moved 0.134 mV between its rounds, which must agree within 0.100 mV"
     run = {"command": "signoff sim (test case)", "revision": "test", "options": "trtol=1"}
     path, met = records.write_record(record, "tt", run, "test", tmp_path, tmp_path)
     assert not met
@@ -93,7 +94,7 @@ def test_failed_sample_is_kept_and_counts_against_the_rows(tmp_path):
     assert rows["10001"].endswith("met")
     assert rows["10002"].endswith("missed skew")
     assert rows["10003"].endswith("failed (1)")
-    assert "1. sample 10003: read 2: channel 5 moved 0.134 mV" in text
+    assert "1. sample 10003: mid read: channel 5 moved 0.134 mV" in text
     distribution = {line.split("  ")[0]: line for line in text.splitlines() if "  " in line}
     assert distribution["Trimmed offset, largest channel (mV)"].endswith("2 of 3")
     assert distribution["Skew RMS (ps)"].endswith("1 of 3")
@@ -127,7 +128,7 @@ def test_cut_log_is_a_failed_sample():
     text = "\n".join(FIRST.read_text().splitlines()[:4])
     sample = records.read_log(text, 10001)
     assert not sample.finished
-    assert "offset_untrimmed_mv" in sample.failure and "trim read 4" in sample.failure
+    assert "offset_untrimmed_mv" in sample.failure and "trim round 3" in sample.failure
 
 
 def test_missing_figure_and_crash_are_failed_samples():
@@ -207,7 +208,7 @@ def test_main_refuses_and_writes_nothing(tmp_path):
     assert records.main(arguments) == 1
     assert not (tmp_path / "results/skew-records-tt.rst").exists()
     with pytest.raises(SystemExit):
-        records.main(["records", "ff_hot", "--records"])
+        records.main(["records", "nocorner", "--records"])
 
 
 def test_main_writes_the_table_and_histograms(tmp_path):
@@ -312,3 +313,62 @@ def test_run_that_signoff_judged_nowhere_keeps_printed_figures(tmp_path):
     rows, failures = records.sample_rows(record, 1.0, 2.0)
     assert rows[0][-1] == "met, printed"
     assert len(failures) == 1
+
+
+def spread_sample(number, untrimmed, reach, failure=None):
+    return records.Sample(number, {"range_min_mv": reach}, {"untrimmed_mv": untrimmed}, failure)
+
+
+def test_untrimmed_spread_and_cover_known_answer():
+    print("records: untrimmed mean 4.5 mV, sigma 2.366 mV, range 18 mV, cover 5.70 sigma, in both orders")
+    values = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
+    for reaches in ((20.0, 18.0), (18.0, 20.0)):
+        record = [spread_sample(1, values, reaches[0]), spread_sample(2, values, reaches[1])]
+        mean, sigma, reach, cover = records.untrimmed_spread(record)
+        assert mean == pytest.approx(4.5)
+        assert sigma == pytest.approx(math.sqrt(84 / 15))
+        assert reach == 18.0
+        assert cover == pytest.approx((18.0 - 4.5) / math.sqrt(84 / 15))
+
+    # A negative mean costs cover as a positive one does
+    record = [spread_sample(1, [-value for value in values], 18.0), spread_sample(2, values[::-1], 20.0)]
+    assert records.untrimmed_spread(record)[0] == pytest.approx(0.0)
+    record = [spread_sample(1, [-value for value in values], 18.0)]
+    assert records.untrimmed_spread(record)[3] == pytest.approx((18.0 - 4.5) / np.std(values, ddof=1))
+
+
+def test_untrimmed_spread_leaves_out_failed_samples():
+    print("records: a failed sample's range and offsets stay out of the cover")
+    values = [1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0]
+    record = [spread_sample(1, values, 18.0), spread_sample(2, [40.0] * 8, 2.0, failure="mid read: channel 1 moved")]
+    mean, sigma, reach, _ = records.untrimmed_spread(record)
+    assert (mean, reach) == (pytest.approx(4.5), 18.0)
+    assert sigma == pytest.approx(np.std(values, ddof=1))
+    assert records.untrimmed_spread([spread_sample(2, [1.0] * 8, 18.0, failure="refused")]) is None
+
+
+def test_case_cover_in_table_and_output(tmp_path, capsys):
+    print("records: the case's cover written in the table and printed")
+    record = records.read_run(CASE, "tt", 3, 1)
+    untrimmed = [7.1, -4.6, 3.3, 1.2, -3.6, 4.5, -6.8, 1.2, 1.8, -1.8, -0.6, 0.3, 2.7, -2.1, 0.6, -0.9]
+    mean, sigma, reach, cover = records.untrimmed_spread(record)
+    assert mean == pytest.approx(np.mean(untrimmed))
+    assert sigma == pytest.approx(np.std(untrimmed, ddof=1))
+    assert reach == pytest.approx(18.92)
+    assert cover == pytest.approx((18.92 - abs(np.mean(untrimmed))) / np.std(untrimmed, ddof=1))
+    arguments = ["records", "tt", "--records", "--folder", str(CASE), "--samples", "3", "--seed", "1",
+                 "--results", str(tmp_path / "results"), "--pictures", str(tmp_path / "pictures")]
+    records.main(arguments)
+    text = (tmp_path / "results/skew-records-tt.rst").read_text()
+    row = [line for line in text.splitlines() if line.startswith("16 ")]
+    assert len(row) == 1
+    assert row[0].split() == ["16", f"{mean:+.3f}", f"{sigma:.3f}", "18.920", f"{cover:.2f}"]
+    assert f"cover {cover:.2f} sigma" in capsys.readouterr().out
+
+
+def test_missing_untrimmed_line_is_a_failed_sample():
+    print("records: a log without the untrimmed offsets is a failed sample")
+    text = FIRST.read_text()
+    line = [entry for entry in text.splitlines(keepends=True) if entry.startswith("trim untrimmed")][0]
+    sample = records.read_log(text.replace(line, ""), 1)
+    assert not sample.finished and "'trim untrimmed (mV)'" in sample.failure
