@@ -39,9 +39,10 @@ SWEEP_OPTIONS = --jobs $(SWEEP_JOBS) $(if $(STOP),--stop $(STOP)) $(if $(ONLY),-
 first-sample: netlist
 	python3 -m eskewsampler.sweeps first-sample $(SWEEP_OPTIONS)
 
-# Time a trim code change takes to settle
+# Time a trim code change takes to settle and the wander of settled reads, at the corners and at tt process
+# with -40 C and 1.08 V (tt_cold) and with 85 C and 1.32 V (tt_hot). RECORDS=1 rewrites the table from kept runs.
 trim-settle: netlist
-	python3 -m eskewsampler.sweeps trim-settle $(SWEEP_OPTIONS)
+	python3 -m eskewsampler.sweeps trim-settle $(SWEEP_OPTIONS) $(if $(RECORDS),--records)
 
 # Wake-up at four release phases and two clock common modes, ss_cold and ff_hot; RECORDS=1 keeps
 # the runs already finished and only rewrites the table
@@ -147,7 +148,7 @@ skew-sensitivity: netlist
 	  ss_cold=build/blocks/skew_sensitivity-ss_cold/run.log > doc/results/skew-sensitivity.rst
 	@cat doc/results/skew-sensitivity.rst
 
-# Mismatch records of trimmed offset and skew on the drawn core, RECORD=tt (30 samples) or RECORD=ss_cold (8),
+# Mismatch records of trimmed offset and skew on the drawn core, RECORD=tt (30 samples), ss_cold or ff_hot (8),
 # seed 1, a trim bench run with one ngspice thread a sample and RECORD_JOBS samples at once. RECORDS=1 only
 # rewrites the table and histograms from the run kept in build/skew-records; SAMPLES=N and SEED=S try others.
 RECORD ?= tt
@@ -156,3 +157,13 @@ RECORD_JOBS ?= 2
 skew-records: $(if $(RECORDS),,netlist core-extracted)
 	python3 -m eskewsampler.records $(RECORD) --jobs $(RECORD_JOBS) $(if $(SAMPLES),--samples $(SAMPLES)) \
 	  $(if $(SEED),--seed $(SEED)) $(if $(RECORDS),--records)
+
+# Trimmed offset at the ends of supply and temperature: the nominal die and DRIFT_DICE mismatch dice (seeds 1 to
+# N) are trimmed at tt, 27 C and 1.2 V, and their codes are held and read at -40 C, 1.08 V and at 85 C, 1.32 V.
+# DRIFT_JOBS sets the dice run at once, and RECORDS=1 rewrites the table from the runs kept in build/trim-drift.
+.PHONY: trim-drift
+DRIFT_DICE ?= 2
+DRIFT_JOBS ?= 2
+
+trim-drift: $(if $(RECORDS),,netlist core-extracted)
+	python3 -m eskewsampler.drift --dice $(DRIFT_DICE) --jobs $(DRIFT_JOBS) $(if $(RECORDS),--records)

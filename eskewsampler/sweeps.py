@@ -23,6 +23,7 @@ from . import handrun, post
 from .measure import MeasureError, crossings, read_table
 from .record import (CHANNELS, FIRST_SAMPLE, TURN, WHOLE_TONE, Tone, channel_samples, check_release, first_usable,
                      gate_pulses)
+from .session import SessionError
 from .trim import TesterError
 
 BUILD = handrun.ROOT / "build/sweeps"
@@ -129,7 +130,7 @@ def parallel(cases, work, jobs):
         for case, future in futures.items():
             try:
                 results[case] = future.result()
-            except (handrun.RunError, MeasureError, TesterError, OSError) as error:
+            except (handrun.RunError, MeasureError, TesterError, SessionError, OSError) as error:
                 results[case] = error
     return results
 
@@ -212,57 +213,123 @@ def first_sample(arguments):
 
 # Trim read settling
 
+# Conditions of the trim's reads: the corners, and tt process at the ends of supply and temperature
+TRIM_CONDITIONS = {"tt": ("tt", None, None), "ss_cold": ("ss_cold", None, None), "ff_hot": ("ff_hot", None, None),
+                   "tt_cold": ("tt", -40, 1.08), "tt_hot": ("tt", 85, 1.32)}
+
+# Largest steps on channels 0, 1, 4 and 5 (64 to 0 and to 127), a one-code step that toggles every bit
+# on the others (64 to 63)
+CODE_STEP = [0, 127, 63, 63, 0, 127, 63, 63]
+ONE_CODE = [channel for channel, code in enumerate(CODE_STEP) if code == 63]
+
+
+def trim_conditions(name):
+    """The corner, temperature and supply of a trim-settle case, and its conditions."""
+    from .trimbench import Conditions
+    corner, temp, vdd = TRIM_CONDITIONS[name]
+    base = Conditions.of(corner)
+    return corner, temp, vdd, Conditions(base.process, base.vdd if vdd is None else vdd,
+                                         base.temp if temp is None else temp)
+
+
+def settled_after(delays, errors):
+    """The first delay from which no error reaches the tolerance."""
+    order = np.argsort(delays)
+    delays, errors = np.asarray(delays)[order], np.abs(np.asarray(errors))[order]
+    outside = np.nonzero(errors >= TOLERANCE)[0]
+    if outside.size and outside[-1] + 1 >= delays.size:
+        raise MeasureError(f"a sample {delays[-1] * 1e9:.1f} ns after the write is still "
+                           f"{errors[-1] * 1e3:.3f} mV from its final value")
+    return float(delays[outside[-1] + 1] if outside.size else delays[0])
+
+
+def step_figures(samples, written, mid):
+    """Settling of the large and the one-code steps, and the largest change between consecutive settled
+    samples of a channel (the mid read's two rounds included).
+
+    A channel's final value is the mean of its last two samples.
+    """
+    large, one = ([], []), ([], [])
+    for channel, (instants, values) in enumerate(samples):
+        final = np.mean(values[-2:])
+        target = one if channel in ONE_CODE else large
+        target[0].extend(instants - written)
+        target[1].extend(values - final)
+    settle_large, settle_one = settled_after(*large), settled_after(*one)
+    wander = max(abs(second - first) for first, second in mid)
+    for instants, values in samples:
+        settled = values[instants - written >= max(settle_large, settle_one)]
+        if settled.size > 1:
+            wander = max(wander, float(np.max(np.abs(np.diff(settled)))))
+    return settle_large, settle_one, wander
+
+
 def trim_settle(arguments):
-    from .trimbench import SpiceTester, settle_at
-    corners = arguments.only or ["tt"]
+    from .trimbench import SpiceTester, read_timing
+    cases = arguments.only or list(TRIM_CONDITIONS)
+    unknown = [case for case in cases if case not in TRIM_CONDITIONS]
+    if unknown:
+        print(f"trim-settle: no case {unknown[0]}; the cases are {', '.join(TRIM_CONDITIONS)}", file=sys.stderr)
+        return 2
 
-    def work(corner):
-        folder = BUILD / "trim-settle" / corner
-        header, cells = handrun.prepare(folder, corner=corner)
-        tester = SpiceTester(folder / "session", header, cells, corner, startup=folder)
-        try:
-            tester.set_codes([64] * CHANNELS)
-            tester.read_offsets()
-            written = tester.stop
-            tester.set_codes(CODE_STEP)
-            tester.write_codes(tester.settle)
-            tester.stop = written + arguments.look * 1e-9
-            tester.session.command(f"delete all\nstop when time > {tester.stop:.4e}")
-            tester.session.command("resume")
-            record = tester.write_record("step.txt")
-        finally:
-            tester.close()
-        samples = channel_samples(read_table(record, ["time", "clk"]), first=written)
-        delays, errors = [], []
-        for instants, values in samples:
-            final = np.mean(values[-2:])
-            delays.extend(instants - written)
-            errors.extend(values - final)
-        order = np.argsort(delays)
-        delays, errors = np.array(delays)[order], np.abs(np.array(errors))[order]
-        outside = np.nonzero(errors >= TOLERANCE)[0]
-        needed = delays[outside[-1] + 1] if outside.size else delays[0]
-        return needed, delays, errors
+    def work(case):
+        corner, temp, vdd, conditions = trim_conditions(case)
+        folder = BUILD / "trim-settle" / case
+        kept = folder / "step.json"
+        if arguments.records and kept.exists():
+            print(f"{case}: kept run", flush=True)
+            run = json.loads(kept.read_text())
+        else:
+            header, cells = handrun.prepare(folder, corner=corner, temp=temp, vdd=vdd)
+            tester = SpiceTester(folder / "session", header, cells, conditions, startup=folder)
+            print(f"{case}: started ({conditions})", flush=True)
+            try:
+                tester.set_codes([64] * CHANNELS)
+                mid = list(zip(tester.read_offsets(), tester.read_offsets()))
+                written = tester.stop
+                tester.set_codes(CODE_STEP)
+                tester.write_codes(tester.settle)
+                tester.run_to(written + arguments.look * 1e-9)
+                record = tester.write_record("step.txt")
+                cost = tester.usage()
+            finally:
+                tester.close()
+            run = {"written": written, "mid_mv": mid, "record": str(record), "cost": cost}
+            kept.write_text(json.dumps(run) + "\n")
+            print(f"{case}: done, {cost['points']:.0f} time points, {cost['cpu']:.0f} s", flush=True)
+        samples = channel_samples(read_table(Path(run["record"]), ["time", "clk"]), first=run["written"])
+        mid = [(first * 1e-3, second * 1e-3) for first, second in run["mid_mv"]]
+        return conditions, run, step_figures(samples, run["written"], mid), samples
 
-    results = parallel(corners, work, arguments.jobs)
-    rows = []
-    for corner, result in results.items():
+    results = parallel(cases, work, arguments.jobs)
+    rows, failed = [], False
+    for case, result in results.items():
         if isinstance(result, Exception):
-            rows.append([corner, "failed", str(result)])
+            rows.append([case, "", "", "", "failed", str(result), "", "", ""])
+            failed = True
             continue
-        needed, delays, errors = result
-        rows.append([corner, f"{needed * 1e9:.1f}", f"{settle_at(corner) * 1e9:.1f}"])
-        for delay, error in zip(delays, errors):
-            print(f"{corner}: sample {delay * 1e9:5.1f} ns after the write, {error * 1e3:8.4f} mV from final")
-    write_results("trim-settle", "Trim read settling", ["Corner", "First settled sample after the write (ns)",
-                  "Trim bench's setting (ns)"], rows,
-                  ["Written by `make trim-settle`. After a mid-code read every code steps to 0 or 127 (the",
-                   f"largest change a read can see), and a sample is settled once no later one moves by {TOLERANCE * 1e3:.2f} mV",
-                   "or more from its channel's final value. The time counts from the code write to the sampling edge."])
-    return 0
-
-
-CODE_STEP = [0, 127] * (CHANNELS // 2)
+        conditions, run, (settle_large, settle_one, wander), samples = result
+        settle, agreement = read_timing(conditions)
+        rows.append([case, conditions.process, f"{conditions.vdd:g}", f"{conditions.temp:g}",
+                     f"{settle_large * 1e9:.1f}", f"{settle_one * 1e9:.1f}", f"{wander * 1e3:.3f}",
+                     f"{settle * 1e9:.1f}", f"{agreement:.3f}"])
+        for channel, (instants, values) in enumerate(samples):
+            final = np.mean(values[-2:])
+            for instant, value in zip(instants, values):
+                print(f"{case}: channel {channel} code {CODE_STEP[channel]}, sample {(instant - run['written']) * 1e9:5.1f} ns "
+                      f"after the write, {(value - final) * 1e3:+8.4f} mV from final")
+    write_results("trim-settle", "Trim read settling", ["Case", "Process", "Supply (V)", "Temperature (C)",
+                  "Settled, largest step (ns)", "Settled, one code (ns)", "Wander (mV)", "Bench's wait (ns)",
+                  "Bench's agreement (mV)"], rows,
+                  ["Written by `make trim-settle` on the drawn core's extraction without mismatch, each case a",
+                   "separate run with the corner's passives. After a mid-code read of two rounds the codes of channels",
+                   "0, 1, 4 and 5 step to 0 or 127 (the largest change a read can see) and those of the others to 63,",
+                   "one code that toggles every bit. A sample is settled once no later one moves by",
+                   f"{TOLERANCE * 1e3:.2f} mV or more from its channel's final value (the mean of its last two samples),",
+                   "and the time counts from the code write to the sampling edge. The wander is the largest change",
+                   "between consecutive settled samples of a channel, with the mid read's two rounds. The last two",
+                   "columns give the trim bench's rule at each case's conditions."])
+    return 1 if failed else 0
 
 
 # Wake-up at four release phases
@@ -697,7 +764,7 @@ def main(argv):
     parser.add_argument("--only", nargs="*", help="cases to run, as the table names them")
     parser.add_argument("--stop", help="a shorter transient, to try the plumbing")
     parser.add_argument("--settings", nargs="*", help="settings: candidates to compare with the reference")
-    parser.add_argument("--records", action="store_true", help="first-sample, settings, wake-phases, sfdr-sweep: keep runs already made")
+    parser.add_argument("--records", action="store_true", help="first-sample, trim-settle, settings, wake-phases, sfdr-sweep: keep runs already made")
     # a 40 ns look at ss_cold ended before the channels that step to 127 had reached their final values
     parser.add_argument("--look", type=float, default=80.0, help="trim-settle: ns run on after the code step")
     arguments = parser.parse_args(argv[1:])

@@ -1,36 +1,109 @@
 """Production trim on the transistor circuit"""
 
 import os
-import subprocess
+import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
-from .handrun import ROOT, RunError, log_errors, require_drawn_core, signoff_paths
+from .handrun import ROOT, RunError, corners, require_drawn_core, signoff_paths
 from .measure import MeasureError, read_table, rms, timing_skew
-from .record import CHANNELS, FIRST_SAMPLE, READ_DELAY, TRIM_TONE, TURN, channel_samples
+from .record import CHANNELS, FIRST_SAMPLE, READ_DELAY, TRIM_TONE, TURN, channel_samples, fixture_parameter
+from .session import STOP, Session, SessionError
 from .trim import CODE_MAX, CODE_MIN, TesterError, TrimError, trim
 
 BITS = 7
-ROUNDS = 2
-READS = 4
-# A read's two rounds must agree within a third of an LSB. The transient's own turn-to-turn wander of
-# a DC held sample at the configuration's settings reaches 0.063 mV on the drawn core's extraction
-# (largest of 224 channel reads in eight CI samples; median 0.002 mV), so the plan's 0.05 mV is
-# listed as open.
-AGREEMENT = 0.1e-3
-STOP = 2e-6
 TONE_AMPLITUDE = 0.125
 
-# A read takes its samples from this long after the write, at each corner. A step of every code from
-# 64 to 0 or 127 moves no sample by 0.05 mV from 8.5 ns after the write at tt and ff_hot, but at
-# ss_cold the channels that step to 127 take 26.5 ns (make trim-settle).
-SETTLE = {"tt": 10e-9, "ss_cold": 28e-9, "ff_hot": 10e-9}
+# Slowest process first; skewed corners count as slow as ss
+PROCESS_RANK = {"ff": 0, "tt": 1, "sf": 2, "fs": 2, "ss": 3}
 
-# The neighbour read waits as long, although it follows a step of one code. Such a step can toggle six
-# bits, and on the drawn core their write moved a held sample by 3 mV 3 ns after the write and
-# still by 0.15 mV a turn later.
+
+@dataclass(frozen=True)
+class Conditions:
+    process: str
+    vdd: float
+    temp: float
+
+    def __str__(self):
+        return f"{self.process}, {self.vdd:g} V, {self.temp:g} C"
+
+    @classmethod
+    def of(cls, value):
+        """Conditions as given, or those of a sign-off corner named by value."""
+        if isinstance(value, cls):
+            return value
+        entries = corners()
+        if value not in entries:
+            raise TesterError(f"no corner {value} in the sign-off's corners")
+        entry = entries[value]
+        return cls(entry["process"], float(entry["vdd"]), float(entry["temp"]))
+
+    @classmethod
+    def from_environment(cls, environment=os.environ):
+        """The conditions that signoff sets for a command bench, which hand runs set the same way."""
+        try:
+            process = environment["SIGNOFF_PROCESS"]
+            vdd, temp = float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"])
+        except KeyError as error:
+            raise TesterError(f"{error.args[0]} is not set") from None
+        except ValueError as error:
+            raise TesterError(f"SIGNOFF_VDD or SIGNOFF_TEMP is no number ({error})") from None
+        return cls(process, vdd, temp)
+
+
+@dataclass(frozen=True)
+class Measured:
+    conditions: Conditions
+    settle: float
+    wander_mv: float
+    run: str
+
+
+# Measured on the drawn core's extraction. settle is the first sampling edge after a code write from
+# which no sample moves by 0.05 mV (largest steps and a one-code step of seven bits), wander the largest
+# change between consecutive settled samples of a channel (trim-settle results, no mismatch).
+MEASURED = [
+    Measured(Conditions("tt", 1.2, 27), 8.5e-9, 0.063, "make trim-settle; sign-off trim, 224 channel reads"),
+    Measured(Conditions("ss", 1.08, -40), 26.5e-9, 0.125, "make trim-settle; ss_cold record, three dice"),
+    Measured(Conditions("ff", 1.32, 85), 8.5e-9, 0.063, "make trim-settle"),
+]
+
+# Margins over the covering measured point
+SETTLE_MARGIN = 1.5e-9
+AGREEMENT_FACTOR = 1.5
+AGREEMENT_LEAST = 0.1
+
+
+def covers(point, conditions):
+    """Whether a measured point is at least as slow as the conditions in process, supply and temperature."""
+    rank = PROCESS_RANK.get(conditions.process)
+    if rank is None:
+        raise TesterError(f"no process {conditions.process} is known to the trim's read timing")
+    return (PROCESS_RANK[point.process] >= rank and point.vdd <= conditions.vdd + 1e-9
+            and point.temp <= conditions.temp + 1e-9)
+
+
+def read_timing(conditions, measured=MEASURED):
+    """Each read's wait after a code write (s) and the agreement of its rounds (mV) at the conditions.
+
+    The conditions take the values of the nearest measured points that are no faster in process, supply
+    and temperature (those that cover them and cover no other such point), the larger where there are
+    several. Conditions between measured points so take a slower point's values, and conditions that no
+    measured point covers (colder than -40 C or under 1.08 V) are refused.
+    """
+    conditions = Conditions.of(conditions)
+    covering = [point for point in measured if covers(point.conditions, conditions)]
+    if not covering:
+        raise TesterError(f"no measured read settling covers {conditions}")
+    nearest = [point for point in covering
+               if not any(other is not point and other.conditions != point.conditions
+                          and covers(point.conditions, other.conditions) for other in covering)]
+    settle = max(point.settle for point in nearest) + SETTLE_MARGIN
+    agreement = max(AGREEMENT_LEAST, AGREEMENT_FACTOR * max(point.wander_mv for point in nearest))
+    return settle, agreement
+
+
 # The tone's codes differ from the last read's by one code at most and are used a turn later, so they
 # are written with a shorter wait, and a larger step there is refused.
 SETTLE_ONE_CODE = 3e-9
@@ -43,38 +116,17 @@ TONE_LEAD = TURN + 2e-9
 # Read out the last sample a little after its read time
 READ_OUT = READ_DELAY + 0.2e-9
 
+# The tone is held off until the reads end, when the session moves its start
 DECK = """* eskewsampler trim session
 .include {header}
 .include {netlist}
 .include {root}/spice/eskewsampler.spice
-.param tpd=5n pdop=1 vd=0 ain={amplitude} fin={frequency} ttone={tone_start} clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
+.param tpd=5n pdop=1 vd=0 ain={amplitude} fin={frequency} ttone={tone_off} clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
 .param {codes}
 .include {root}/benches/fixture.spice
 .save v(clkp) v(clkn) {saves}
 .end
 """
-
-
-def settle_at(corner):
-    if corner not in SETTLE:
-        raise TesterError(f"no settling time of a code write is known at corner {corner}")
-    return SETTLE[corner]
-
-
-def read_end(read, corner):
-    """End of a read: two rounds after the first usable sample or the settling of its codes, read out."""
-    if read == 1:
-        return FIRST_SAMPLE + ROUNDS * TURN + READ_OUT
-    return read_end(read - 1, corner) + settle_at(corner) + ROUNDS * TURN + READ_OUT
-
-
-def tone_start(corner):
-    """The tone starts as the last read ends, with the trimmed codes written at the same instant."""
-    return read_end(READS, corner)
-
-
-def tone_end(corner):
-    return tone_start(corner) + TONE_LEAD + TRIM_TONE.samples * TURN + READ_OUT
 
 
 def gate_nodes():
@@ -84,60 +136,40 @@ def gate_nodes():
         yield channel, f"xdut.xpair{channel // 2}.s{side}"
 
 
-class Session:
-    """An ngspice process in pipe mode, one command at a time."""
-
-    def __init__(self, folder, startup=None):
-        environment = dict(os.environ)
-        if startup is not None:
-            environment.update(SPICE_USERINIT_DIR=str(Path(startup).resolve()), PDK="ihp-sg13g2")
-        self.log = open(folder / "session.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", "session.sp"], cwd=folder, env=environment, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        self.count = 0
-
-    def command(self, text):
-        self.count += 1
-        marker = f"command {self.count} done"
-        self.process.stdin.write(f"{text}\necho {marker}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise TesterError(f"ngspice ended during '{text.splitlines()[0]}'")
-            self.log.write(line)
-            if line.strip() == marker:
-                break
-            lines.append(line)
-        failures = log_errors("".join(lines))
-        if failures:
-            raise TesterError(f"ngspice: {failures[0]}")
-        return lines
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
-        self.log.close()
+def usage(lines):
+    """Time points, Newton iterations and analysis CPU seconds from ngspice's 'rusage all'."""
+    text = "".join(lines)
+    found = {}
+    for key, label in (("points", "Transient timepoints"), ("iterations", "Transient iterations"),
+                       ("cpu", "Total analysis time \\(seconds\\)")):
+        match = re.search(rf"(?m)^{label}\s*=\s*([0-9.eE+-]+)", text)
+        if match is None:
+            raise TesterError(f"ngspice's rusage printed no '{label.replace(chr(92), '')}'")
+        found[key] = float(match[1])
+    return found
 
 
 class SpiceTester:
-    """The tester's side on ngspice: set eight codes, run on, return eight offsets in mV."""
+    """The tester's side on ngspice: set eight codes, run on a round, return eight offsets in mV.
 
-    def __init__(self, folder, header, netlist, corner, startup=None):
+    A round is one sample a channel, taken in the turn that starts at the window. After a code write the
+    window starts the conditions' settling later.
+    """
+
+    def __init__(self, folder, header, netlist, conditions, startup=None):
         self.folder = Path(folder)
-        self.corner = corner
-        self.settle = settle_at(corner)
+        self.conditions = Conditions.of(conditions)
+        self.settle, self.agreement_mv = read_timing(self.conditions)
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.startup = startup
         self.session = None
         self.codes = None
         self.written = None
-        self.round = 0
+        self.rounds = 0
         self.stop = 0.0
+        self.window = None
+        self.tone_start = None
 
     def set_codes(self, codes):
         if len(codes) != CHANNELS or any(not CODE_MIN <= code <= CODE_MAX for code in codes):
@@ -151,7 +183,7 @@ class SpiceTester:
             saves += [f"v({gate})", f"v(outp{channel})", f"v(outn{channel})"]
         (self.folder / "session.sp").write_text(DECK.format(
             header=self.header, netlist=self.netlist, root=ROOT, saves=" ".join(saves), amplitude=TONE_AMPLITUDE,
-            frequency=f"{TRIM_TONE.hz:.10g}", tone_start=f"{tone_start(self.corner):.6e}",
+            frequency=f"{TRIM_TONE.hz:.10g}", tone_off=f"{STOP:.4e}",
             codes=" ".join(f"code{channel}={code}" for channel, code in enumerate(self.codes))))
         self.session = Session(self.folder, self.startup)
         self.written = list(self.codes)
@@ -170,41 +202,46 @@ class SpiceTester:
                 lines.append(f"alter @v.xcode{channel}.vb{bit}[dc]={level}")
         self.session.command("let vdd_level = v(vdd)[0]\n" + "\n".join(lines))
 
+    def run_to(self, stop):
+        self.stop = stop
+        self.session.command(f"delete all\nstop when time > {stop:.4e}")
+        self.session.command("resume")
+
     def read_offsets(self):
         if self.codes is None:
             raise TesterError("no codes were set before a read")
-        self.round += 1
-        print(f"trim read {self.round}: codes {' '.join(map(str, self.codes))}", file=sys.stderr)
+        if self.tone_start is not None:
+            raise TesterError("no read follows the tone")
+        self.rounds += 1
+        print(f"trim round {self.rounds}: codes {' '.join(map(str, self.codes))}", file=sys.stderr, flush=True)
 
-        # Run on to the end of this read
+        # Start, write new codes and wait for them, or run on a turn
         if self.session is None:
             self.start()
-            first = FIRST_SAMPLE
-            self.stop = read_end(1, self.corner)
+            self.window = FIRST_SAMPLE
+            self.stop = self.window + TURN + READ_OUT
             self.session.command(f"stop when time > {self.stop:.4e}")
             self.session.command(f"tran 50p {STOP:.4e}")
         else:
-            self.write_codes(self.settle)
-            first = self.stop + self.settle
-            self.stop = read_end(self.round, self.corner)
-            self.session.command(f"delete all\nstop when time > {self.stop:.4e}")
-            self.session.command("resume")
+            if self.codes != self.written:
+                self.write_codes(self.settle)
+                self.window = self.stop + self.settle
+            else:
+                self.window += TURN
+            self.run_to(self.window + TURN + READ_OUT)
 
-        # Take each channel's last two samples, which must agree
-        record = self.write_record(f"read{self.round}.txt")
+        # Take each channel's one sample in the window
+        record = self.write_record(f"round{self.rounds}.txt")
         try:
-            samples = channel_samples(read_table(record, ["time", "clk"]), first=first)
+            samples = channel_samples(read_table(record, ["time", "clk"]), first=self.window)
         except MeasureError as error:
-            raise TesterError(f"read {self.round}: {error}") from error
+            raise TesterError(f"round {self.rounds}: {error}") from error
         offsets = []
-        for channel, (_, values) in enumerate(samples):
-            if values.size < ROUNDS:
-                raise TesterError(f"read {self.round}: channel {channel} took {values.size} samples in the read")
-            spread = np.ptp(values[-ROUNDS:])
-            if spread > AGREEMENT:
-                raise TesterError(f"read {self.round}: channel {channel} moved {spread * 1e3:.3f} mV "
-                                  f"between its last two rounds")
-            offsets.append(float(np.mean(values[-ROUNDS:])) * 1e3)
+        for channel, (instants, values) in enumerate(samples):
+            inside = values[instants < self.window + TURN]
+            if inside.size != 1:
+                raise TesterError(f"round {self.rounds}: channel {channel} took {inside.size} samples in its turn")
+            offsets.append(float(inside[0]) * 1e3)
         return offsets
 
     def write_record(self, name):
@@ -214,26 +251,33 @@ class SpiceTester:
         self.session.command("let clk = v(clkp) - v(clkn)\n" + "\n".join(lets) + f"\nwrdata {name} clk {columns}")
         return self.folder / name
 
+    def start_tone(self):
+        """Start the tone as the reads end, in the same transient."""
+        vcm = fixture_parameter("vcm")
+        self.tone_start = self.stop
+        for source, phase in (("vinp", 0), ("vinn", 180)):
+            self.session.command(f"alter @{source}[sin] = [ {vcm:g} {2 * TONE_AMPLITUDE:g} {TRIM_TONE.hz:.10g} "
+                                 f"{self.tone_start:.6e} 0 {phase} ]")
+
     def read_skew(self, codes):
         """Write the trimmed codes, run the tone on and fit each channel's sine; returns deviations in s."""
-        if self.session is None or self.round != READS:
-            raise TesterError(f"the tone follows the {READS} reads, not read {self.round}")
-        if abs(self.stop - tone_start(self.corner)) > 1e-12:
-            raise TesterError(f"the reads ended at {self.stop * 1e9:.2f} ns, not at the tone's "
-                              f"start {tone_start(self.corner) * 1e9:.2f} ns")
+        if self.session is None:
+            raise TesterError("the tone follows the reads, and none was made")
         self.set_codes(codes)
-        print(f"trim tone: codes {' '.join(map(str, self.codes))}", file=sys.stderr)
+        print(f"trim tone: codes {' '.join(map(str, self.codes))}", file=sys.stderr, flush=True)
         self.write_codes(SETTLE_ONE_CODE)
-        first = self.stop + TONE_LEAD
-        self.stop = tone_end(self.corner)
-        self.session.command(f"delete all\nstop when time > {self.stop:.4e}")
-        self.session.command("resume")
+        self.start_tone()
+        first = self.tone_start + TONE_LEAD
+        self.run_to(first + TRIM_TONE.samples * TURN + READ_OUT)
         record = self.write_record("tone.txt")
         try:
             samples = channel_samples(read_table(record, ["time", "clk"]), first=first, count=TRIM_TONE.samples)
             return timing_skew([pair[0] for pair in samples], [pair[1] for pair in samples], TRIM_TONE.hz)
         except MeasureError as error:
             raise TesterError(f"tone: {error}") from error
+
+    def usage(self):
+        return usage(self.session.command("rusage all"))
 
     def close(self):
         if self.session is not None:
@@ -247,22 +291,18 @@ def main():
     folder, header, netlist = paths
     try:
         require_drawn_core(netlist)
-    except RunError as error:
+        conditions = Conditions.from_environment()
+        tester = SpiceTester(Path(folder) / "session", header, netlist, conditions)
+    except (RunError, TesterError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner is None:
-        print("trim: SIGNOFF_CORNER is not set", file=sys.stderr)
-        return 1
+    print(f"trim at {conditions}: reads wait {tester.settle * 1e9:.1f} ns after a write, rounds agree within "
+          f"{tester.agreement_mv:.3f} mV", file=sys.stderr, flush=True)
     try:
-        tester = SpiceTester(Path(folder) / "session", header, netlist, corner)
-    except TesterError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    try:
-        result = trim(tester)
+        result = trim(tester, tester.agreement_mv)
         deviations = tester.read_skew(result.codes)
-    except (TesterError, TrimError) as error:
+        cost = tester.usage()
+    except (TesterError, TrimError, SessionError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     finally:
@@ -270,6 +310,10 @@ def main():
 
     print(f"trim codes: {' '.join(map(str, result.codes))}", file=sys.stderr)
     print(f"trim offsets (mV): {' '.join(f'{value:+.4f}' for value in result.offsets_mv)}", file=sys.stderr)
+    print(f"trim untrimmed (mV): {' '.join(f'{value:+.4f}' for value in result.untrimmed_mv)}", file=sys.stderr)
+    print(f"trim reads: {result.rounds} rounds, {result.neighbour_reads} neighbour reads, tone from "
+          f"{tester.tone_start * 1e9:.1f} ns, transient {tester.stop * 1e9:.1f} ns, {cost['points']:.0f} time "
+          f"points, {cost['iterations']:.0f} iterations, {cost['cpu']:.0f} s of analysis", file=sys.stderr)
     print(f"offset_untrimmed_mv = {max(abs(value) for value in result.untrimmed_mv):.4g}")
     print(f"offset_trimmed_mv = {max(abs(value) for value in result.offsets_mv):.4g}")
     print(f"lsb_min_mv = {min(abs(value) for value in result.lsb_mv):.4g}")
