@@ -288,7 +288,7 @@ def trim_settle(arguments):
                 mid = list(zip(tester.read_offsets(), tester.read_offsets()))
                 written = tester.stop
                 tester.set_codes(CODE_STEP)
-                tester.write_codes(tester.settle)
+                tester.write_codes()
                 tester.run_to(written + arguments.look * 1e-9)
                 record = tester.write_record("step.txt")
                 cost = tester.usage()
@@ -305,14 +305,15 @@ def trim_settle(arguments):
     rows, failed = [], False
     for case, result in results.items():
         if isinstance(result, Exception):
-            rows.append([case, "", "", "", "failed", str(result), "", "", ""])
+            rows.append([case, "", "", "", "failed", str(result), "", "", "", "", ""])
             failed = True
             continue
         conditions, run, (settle_large, settle_one, wander), samples = result
         settle, agreement = read_timing(conditions)
         rows.append([case, conditions.process, f"{conditions.vdd:g}", f"{conditions.temp:g}",
                      f"{settle_large * 1e9:.1f}", f"{settle_one * 1e9:.1f}", f"{wander * 1e3:.3f}",
-                     f"{settle * 1e9:.1f}", f"{agreement:.3f}"])
+                     f"{settle * 1e9:.1f}", f"{agreement:.3f}", f"{run['cost']['points']:.0f}",
+                     f"{run['cost']['cpu']:.0f}"])
         for channel, (instants, values) in enumerate(samples):
             final = np.mean(values[-2:])
             for instant, value in zip(instants, values):
@@ -320,15 +321,16 @@ def trim_settle(arguments):
                       f"after the write, {(value - final) * 1e3:+8.4f} mV from final")
     write_results("trim-settle", "Trim read settling", ["Case", "Process", "Supply (V)", "Temperature (C)",
                   "Settled, largest step (ns)", "Settled, one code (ns)", "Wander (mV)", "Bench's wait (ns)",
-                  "Bench's agreement (mV)"], rows,
+                  "Bench's agreement (mV)", "Time points", "CPU (s)"], rows,
                   ["Written by `make trim-settle` on the drawn core's extraction without mismatch, each case a",
                    "separate run with the corner's passives. After a mid-code read of two rounds the codes of channels",
                    "0, 1, 4 and 5 step to 0 or 127 (the largest change a read can see) and those of the others to 63,",
                    "one code that toggles every bit. A sample is settled once no later one moves by",
                    f"{TOLERANCE * 1e3:.2f} mV or more from its channel's final value (the mean of its last two samples),",
                    "and the time counts from the code write to the sampling edge. The wander is the largest change",
-                   "between consecutive settled samples of a channel, with the mid read's two rounds. The last two",
-                   "columns give the trim bench's rule at each case's conditions."])
+                   "between consecutive settled samples of a channel, with the mid read's two rounds. The bench's",
+                   "wait and agreement are the trim bench's rule at each case's conditions, and the CPU time is",
+                   f"ngspice's analysis time of the run ({arguments.look:.0f} ns after the write)."])
     return 1 if failed else 0
 
 

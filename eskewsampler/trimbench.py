@@ -1,5 +1,6 @@
 """Production trim on the transistor circuit"""
 
+import math
 import os
 import re
 import sys
@@ -60,17 +61,26 @@ class Measured:
     run: str
 
 
-# Measured on the drawn core's extraction. settle is the first sampling edge after a code write from
-# which no sample moves by 0.05 mV (largest steps and a one-code step of seven bits), wander the largest
-# change between consecutive settled samples of a channel (trim-settle results, no mismatch).
+# Measured on the drawn core's extraction without mismatch (make trim-settle). settle is the first
+# sampling edge after a code write from which no sample moves by 0.05 mV, the slower of the largest steps
+# and a one-code step that toggles every bit. wander is the largest change between consecutive settled
+# samples of a channel, at tt the larger one of the CI run's eight mismatch dice (224 channel reads).
+# Rounds that differed by 0.109 to 0.125 mV at ss_cold (28 ns waits) and 0.191 mV at tt, -40 C, 1.08 V
+# (10 ns waits) had not settled and are no wander.
 MEASURED = [
-    Measured(Conditions("tt", 1.2, 27), 8.5e-9, 0.063, "make trim-settle; sign-off trim, 224 channel reads"),
-    Measured(Conditions("ss", 1.08, -40), 26.5e-9, 0.125, "make trim-settle; ss_cold record, three dice"),
-    Measured(Conditions("ff", 1.32, 85), 8.5e-9, 0.063, "make trim-settle"),
+    Measured(Conditions("tt", 1.2, 27), 7.5e-9, 0.063, "trim-settle, CI trim dice"),
+    Measured(Conditions("ss", 1.08, -40), 33.5e-9, 0.030, "trim-settle"),
+    Measured(Conditions("ff", 1.32, 85), 7.5e-9, 0.038, "trim-settle"),
+    Measured(Conditions("tt", 1.08, -40), 24.5e-9, 0.028, "trim-settle"),
+    Measured(Conditions("tt", 1.32, 85), 7.5e-9, 0.043, "trim-settle"),
 ]
 
-# Margins over the covering measured point
-SETTLE_MARGIN = 1.5e-9
+# A read waits 1.4 times the measured settling, rounded up to 0.5 ns, because mismatch moves it: at
+# ss_cold the record's dice still stepped up to 45 ns after a write, against 33.5 ns without mismatch.
+SETTLE_FACTOR = 1.4
+SETTLE_GRID = 0.5e-9
+
+# Rounds agree within 1.5 times the wander, and never closer than the 0.1 mV that the CI dice met at tt
 AGREEMENT_FACTOR = 1.5
 AGREEMENT_LEAST = 0.1
 
@@ -99,14 +109,10 @@ def read_timing(conditions, measured=MEASURED):
     nearest = [point for point in covering
                if not any(other is not point and other.conditions != point.conditions
                           and covers(point.conditions, other.conditions) for other in covering)]
-    settle = max(point.settle for point in nearest) + SETTLE_MARGIN
+    settle = math.ceil(SETTLE_FACTOR * max(point.settle for point in nearest) / SETTLE_GRID - 1e-6) * SETTLE_GRID
     agreement = max(AGREEMENT_LEAST, AGREEMENT_FACTOR * max(point.wander_mv for point in nearest))
     return settle, agreement
 
-
-# The tone's codes differ from the last read's by one code at most and are used a turn later, so they
-# are written with a shorter wait, and a larger step there is refused.
-SETTLE_ONE_CODE = 3e-9
 
 # The tone's first sample of each channel follows a DC sample and lands off the fitted sine (0.72 ps
 # RMS of nominal skew with the tone used from 3 ns on), so the fit starts one turn and a track phase
@@ -189,11 +195,7 @@ class SpiceTester:
         self.written = list(self.codes)
         self.session.command("set norefvalue\nset wr_singlescale\nset wr_vecnames")
 
-    def write_codes(self, settle):
-        step = max(abs(new - old) for new, old in zip(self.codes, self.written))
-        if settle < self.settle and step > 1:
-            raise TesterError(f"a step of {step} codes is written with {settle * 1e9:.0f} ns to settle, "
-                              f"which holds for one code only")
+    def write_codes(self):
         self.written = list(self.codes)
         lines = []
         for channel, code in enumerate(self.codes):
@@ -224,7 +226,7 @@ class SpiceTester:
             self.session.command(f"tran 50p {STOP:.4e}")
         else:
             if self.codes != self.written:
-                self.write_codes(self.settle)
+                self.write_codes()
                 self.window = self.stop + self.settle
             else:
                 self.window += TURN
@@ -265,9 +267,14 @@ class SpiceTester:
             raise TesterError("the tone follows the reads, and none was made")
         self.set_codes(codes)
         print(f"trim tone: codes {' '.join(map(str, self.codes))}", file=sys.stderr, flush=True)
-        self.write_codes(SETTLE_ONE_CODE)
+
+        # A kept code one step from the last read's waits the settling like any other write
+        lead = TONE_LEAD
+        if self.codes != self.written:
+            self.write_codes()
+            lead = max(lead, self.settle)
         self.start_tone()
-        first = self.tone_start + TONE_LEAD
+        first = self.tone_start + lead
         self.run_to(first + TRIM_TONE.samples * TURN + READ_OUT)
         record = self.write_record("tone.txt")
         try:

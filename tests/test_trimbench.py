@@ -25,24 +25,24 @@ POINTS = [Measured(TT, 8.0e-9, 0.05, "test"), Measured(SS_COLD, 30.0e-9, 0.2, "t
 
 
 def test_read_timing_at_the_measured_points():
-    print("trim bench: each measured point takes its own settling with the margin")
-    for point in POINTS:
+    print("trim bench: each measured point waits 1.4 times its settling, on a 0.5 ns grid")
+    for point, wait in zip(POINTS, [11.5e-9, 42.0e-9, 28.0e-9, 10.0e-9]):
         settle, _ = trimbench.read_timing(point.conditions, POINTS)
-        assert settle == pytest.approx(point.settle + trimbench.SETTLE_MARGIN)
+        assert settle == pytest.approx(wait)
 
 
 def test_read_timing_between_points_takes_a_slower_one():
     print("trim bench: conditions between measured points wait as the slower covering point")
     settle, _ = trimbench.read_timing(Conditions("tt", 1.2, 0), POINTS)
-    assert settle == pytest.approx(20.0e-9 + trimbench.SETTLE_MARGIN)
+    assert settle == pytest.approx(28.0e-9)
     settle, _ = trimbench.read_timing(Conditions("tt", 1.32, 85), POINTS)
-    assert settle == pytest.approx(8.0e-9 + trimbench.SETTLE_MARGIN)
+    assert settle == pytest.approx(11.5e-9)
     settle, _ = trimbench.read_timing(Conditions("ss", 1.32, 85), POINTS)
-    assert settle == pytest.approx(30.0e-9 + trimbench.SETTLE_MARGIN)
+    assert settle == pytest.approx(42.0e-9)
     settle, _ = trimbench.read_timing(Conditions("sf", 1.2, 27), POINTS)
-    assert settle == pytest.approx(30.0e-9 + trimbench.SETTLE_MARGIN)
+    assert settle == pytest.approx(42.0e-9)
     settle, _ = trimbench.read_timing(Conditions("ff", 1.2, 27), POINTS)
-    assert settle == pytest.approx(8.0e-9 + trimbench.SETTLE_MARGIN)
+    assert settle == pytest.approx(11.5e-9)
 
 
 def test_read_timing_outside_the_points_is_refused():
@@ -213,30 +213,18 @@ def test_trim_and_tone_on_the_stand_in(tester):
     for channel, code in enumerate(result.codes):
         assert code == round(CODE_MID - OFFSETS[channel] / LSB) or abs(result.offsets_mv[channel]) <= 0.15 + 0.01
     stop = tester.stop
+    changed = result.codes != tester.written
     deviations = tester.read_skew(result.codes)
     alters = [text for text in tester.session.commands if text.startswith("alter @vin")]
     assert alters[0] == f"alter @vinp[sin] = [ 0.25 0.25 {TRIM_TONE.hz:.10g} {stop:.6e} 0 0 ]"
     assert alters[1].startswith("alter @vinn[sin] = [ 0.25 0.25 ") and alters[1].endswith(f"{stop:.6e} 0 180 ]")
     assert tester.tone_start == pytest.approx(stop)
-    assert tester.stop == pytest.approx(stop + trimbench.TONE_LEAD + TRIM_TONE.samples * TURN + trimbench.READ_OUT)
+    lead = max(trimbench.TONE_LEAD, tester.settle) if changed else trimbench.TONE_LEAD
+    assert tester.stop == pytest.approx(stop + lead + TRIM_TONE.samples * TURN + trimbench.READ_OUT)
     mean = sum(DELAYS) / 8
     assert deviations == pytest.approx([delay - mean for delay in DELAYS], abs=0.05e-12)
     with pytest.raises(trimbench.TesterError, match="no read follows the tone"):
         tester.read_offsets()
-
-
-@pytest.mark.parametrize("step, refused", [(1, False), (2, True), (-3, True)])
-def test_a_short_settle_takes_one_code_only(tester, step, refused):
-    print(f"trim bench: a step of {step} codes written with the tone's short wait, refused: {refused}")
-    tester.session = StandIn(tester.folder)
-    tester.written = [64] * 8
-    tester.set_codes([64] * 7 + [64 + step])
-    if refused:
-        with pytest.raises(trimbench.TesterError, match="one code only"):
-            tester.write_codes(trimbench.SETTLE_ONE_CODE)
-    else:
-        tester.write_codes(trimbench.SETTLE_ONE_CODE)
-        assert tester.written == [64] * 7 + [65]
 
 
 def test_codes_out_of_range_are_refused(tester):
@@ -254,5 +242,5 @@ def test_incomparable_nearest_points_take_the_larger_in_either_order():
     cold = Measured(Conditions("tt", 1.2, -40), 15.0e-9, 0.07, "test")
     for points in ([low, cold, POINTS[1]], [POINTS[1], cold, low]):
         settle, agreement = trimbench.read_timing(Conditions("tt", 1.2, 27), points)
-        assert settle == pytest.approx(15.0e-9 + trimbench.SETTLE_MARGIN)
+        assert settle == pytest.approx(21.0e-9)
         assert agreement == pytest.approx(max(trimbench.AGREEMENT_LEAST, trimbench.AGREEMENT_FACTOR * 0.09))
