@@ -16,6 +16,10 @@ LSB_LEAST = 0.25
 # A step below half the smallest LSB is a stuck DAC, not a weak one
 STEP_LEAST = LSB_LEAST / 2
 
+# A round on a tester averages this many samples of each ADC (8.2 us at 125 MS/s), which brings the
+# 0.29 mV RMS of kT/C noise of one held sample to 0.009 mV
+ROUND_SAMPLES = 1024
+
 # Rounds of each read
 MID_ROUNDS = 2
 PROBE_ROUNDS = 1
@@ -44,7 +48,7 @@ class TrimError(RuntimeError):
 class Tester(Protocol):
     """The tester's side: inputs shorted at common mode, one round of eight differential offsets in mV.
 
-    A round on a tester averages N samples of each ADC. The tester waits for a write of new codes to
+    A round averages ROUND_SAMPLES samples of each ADC. The tester waits for a write of new codes to
     settle before the round that follows it.
     """
 

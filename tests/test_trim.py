@@ -10,7 +10,6 @@ from eskewsampler.trim import CODE_MAX, CODE_MID, CODE_MIN, TrimError, trim
 from synth import macro_record
 
 AGREEMENT = 0.1
-ROUND_SAMPLES = 1024
 KT_C_NOISE = 0.29
 
 
@@ -360,7 +359,7 @@ def draw_die(random, mean, sigma):
 def test_1000_seeded_dice(corner):
     mean, sigma = DICE[corner]
     random = np.random.default_rng(2024 if corner == "tt" else 2025)
-    noise = KT_C_NOISE / math.sqrt(ROUND_SAMPLES)
+    noise = KT_C_NOISE / math.sqrt(trimming.ROUND_SAMPLES)
     counts = {"within 0.5 mV": 0, "within 1 mV": 0, "refused": 0}
     reasons = {}
     worst = 0.0
@@ -379,7 +378,7 @@ def test_1000_seeded_dice(corner):
         assert true <= 1.0, f"die {die} keeps {true:.3f} mV without an error"
         counts["within 0.5 mV"] += true <= 0.5
         counts["within 1 mV"] += true <= 1.0
-    print(f"trim: 1000 dice at {corner} (untrimmed {mean} mV, sigma {sigma} mV, {ROUND_SAMPLES} samples a round): "
+    print(f"trim: 1000 dice at {corner} (untrimmed {mean} mV, sigma {sigma} mV, {trimming.ROUND_SAMPLES} samples a round): "
           + ", ".join(f"{share} {count / 10:.1f} %" for share, count in counts.items())
           + f", largest kept {worst:.3f} mV, refused by " + (", ".join(f"{key} {value}" for key, value in reasons.items())
                                                             or "none"))
