@@ -16,7 +16,7 @@ from .trim import CODE_MAX, CODE_MIN, TesterError, TrimError, trim
 BITS = 7
 TONE_AMPLITUDE = 0.125
 
-# Slowest process first; skewed corners count as slow as ss
+# Process by speed, fastest lowest, with the skewed corners ranked as slow as ss
 PROCESS_RANK = {"ff": 0, "tt": 1, "sf": 2, "fs": 2, "ss": 3}
 
 
@@ -58,7 +58,7 @@ class Measured:
     conditions: Conditions
     settle: float
     wander_mv: float
-    run: str
+    source: str
 
 
 # Measured on the drawn core's extraction without mismatch (make trim-settle). settle is the first
@@ -85,13 +85,13 @@ AGREEMENT_FACTOR = 1.5
 AGREEMENT_LEAST = 0.1
 
 
-def covers(point, conditions):
-    """Whether a measured point is at least as slow as the conditions in process, supply and temperature."""
+def covers(slower, conditions):
+    """Whether slower is no faster than conditions in process, supply and temperature."""
     rank = PROCESS_RANK.get(conditions.process)
     if rank is None:
         raise TesterError(f"no process {conditions.process} is known to the trim's read timing")
-    return (PROCESS_RANK[point.process] >= rank and point.vdd <= conditions.vdd + 1e-9
-            and point.temp <= conditions.temp + 1e-9)
+    return (PROCESS_RANK[slower.process] >= rank and slower.vdd <= conditions.vdd + 1e-9
+            and slower.temp <= conditions.temp + 1e-9)
 
 
 def read_timing(conditions, measured=MEASURED):
