@@ -166,7 +166,7 @@ def write_table(results, made_by, timing, path):
              "trim's kept offsets within the agreement of a read's rounds.", ""]
     if timing:
         lines += [f"The runs took {timing['wall'] / 60:.0f} minutes of wall time and {timing['cpu'] / 60:.0f} CPU "
-                  f"minutes at {timing['jobs']} dice at once.", ""]
+                  f"minutes at {timing['jobs']} {'die' if timing['jobs'] == 1 else 'dice'} at once.", ""]
     lines += table(["Die", "Trimmed, largest (mV)", "Repeat, largest change (mV)", f"At {cold} (mV)",
                     f"At {hot} (mV)", "Analysis CPU, held and trim (s)"], dice)
     lines += [""]
