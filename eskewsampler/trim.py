@@ -10,10 +10,10 @@ CODE_MAX = 127
 CODE_MID = 64
 PROBE_STEP = 32
 
-# Smallest LSB that the trim DAC is designed for (mV a code)
-LSB_LEAST = 0.25
+# Smallest step a code that the probe allows for (mV), under the 0.240 mV of the ss_cold record's dice
+LSB_LEAST = 0.2
 
-# A step below half the smallest LSB is a stuck DAC, not a weak one
+# A step below half of that is a stuck DAC, not a weak one
 STEP_LEAST = LSB_LEAST / 2
 
 # A round on a tester averages this many samples of each ADC (8.2 us at 125 MS/s), which brings the
