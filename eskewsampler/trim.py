@@ -29,7 +29,7 @@ NEIGHBOUR_ROUNDS = 1
 # The computed code's read may lie this many LSB from the probe's prediction
 PREDICTION_LSB = 2.0
 
-# A step at a major carry can reach 1.34 LSB, so half an LSB is no pass mark
+# Largest kept offset (mV). A step at a major carry can reach 1.34 LSB, so half an LSB is no pass mark.
 KEPT_LIMIT = 0.5
 
 # Each neighbour read moves the channels that are not bracketed yet by one code. A computed read
