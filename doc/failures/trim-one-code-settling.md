@@ -30,5 +30,7 @@ rounds keep their 0.1 mV agreement.
 
 ## Run that covers it
 
-`make trim-settle`, and `make skew-records RECORD=ss_cold`, which has not been rerun with the new
-waits.
+`make trim-settle`, and `signoff sim signoff/eskewsampler.toml trim --corner ss_cold --samples 2`
+(extracted core), whose two dice finished every read with 47 ns waits (trimmed offset 0.114 and
+0.127 mV, skew 0.86 and 0.99 ps RMS, 356.5 ns of transient each). The eight-die record
+`make skew-records RECORD=ss_cold` has not been rerun with the new waits.
