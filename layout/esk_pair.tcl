@@ -818,16 +818,6 @@ foreach s $stubs {
 }
 if {$max_x > $slice_right - 0.5} { error "the slice's rows reach past its edge" }
 
-# Feed columns sit so that the pair's feeds meet on its centre line
-set feed_nets {INP INN CK CKB}
-set columns {}
-foreach net $feed_nets offset {-1.2 1.2 -2.4 2.4} {
-    set x [expr {$axis + $offset}]
-    dict set columns $net $x
-    set ys [dict get $net_tracks $net]
-    lappend occupied [list $x 0.0 [tcl::mathfunc::max {*}$ys]]
-}
-
 # The switch gate's column runs up the axis between the input feeds, so that both switches see the same wire
 proc place_axis {net} {
     global columns occupied axis
@@ -852,6 +842,29 @@ proc column_span {net} {
     set lo [expr {$net eq "VSS" ? 0.0 : [tcl::mathfunc::min {*}$ys]}]
     set hi [expr {$net in $external ? $slice_top : [tcl::mathfunc::max {*}$ys]}]
     return [list $lo $hi]
+}
+
+# Feed columns sit so that the pair's feeds meet on its centre line
+set feed_nets {INP INN CK CKB}
+set columns {}
+foreach net $feed_nets offset {-1.2 1.2 -3.6 3.6} {
+    set x [expr {$axis + $offset}]
+    if {![free $x 0.0 [tcl::mathfunc::max {*}[dict get $net_tracks $net]]]} { error "no room for the feed column of $net" }
+    dict set columns $net $x
+    set ys [dict get $net_tracks $net]
+    lappend occupied [list $x 0.0 [tcl::mathfunc::max {*}$ys]]
+}
+
+# A VSS column parts each clock feed from its input feed. Side by side, CK and CKB kicked INP and INN
+# in opposite directions at every clock edge, and the switch that opened during the kick held it as
+# an offset (4.4 mV at tt in the macro).
+set feed_shield_top [tcl::mathfunc::max {*}[dict get $net_tracks CK] {*}[dict get $net_tracks CKB]]
+set feed_shields {}
+foreach offset {-2.4 2.4} {
+    set x [expr {$axis + $offset}]
+    if {![free $x 0.0 $feed_shield_top]} { error "no room for the feed shield at x = [q $x] um" }
+    lappend feed_shields $x
+    lappend occupied [list $x 0.0 $feed_shield_top]
 }
 
 place_axis S
@@ -1095,6 +1108,15 @@ foreach offset [list 0.0 $slice_width] {
     foreach shield_y $shields {
         rect via3 [expr {$x - 0.1}] [expr {$shield_y - 0.1}] [expr {$x + 0.1}] [expr {$shield_y + 0.1}]
     }
+
+    # run the shields between clock and input columns from the lowest feed up past the clock tracks
+    foreach shield_x $feed_shields {
+        set x [expr {$offset + $shield_x}]
+        rect metal4 [expr {$x - 0.105}] [expr {[lindex $shields end] - 0.145}] [expr {$x + 0.105}] [expr {$feed_shield_top + 0.145}]
+        foreach shield_y $shields {
+            rect via3 [expr {$x - 0.1}] [expr {$shield_y - 0.1}] [expr {$x + 0.1}] [expr {$shield_y + 0.1}]
+        }
+    }
 }
 set top_edge [expr {$line_y + 1.0}]
 
@@ -1141,7 +1163,7 @@ foreach net $pair_ports {
     set found [expr {[dict exists $lines $net] || [dict exists $singles $net] || [dict exists $band_lines $net]}]
     if {!$found} { error "port $net is not drawn" }
 }
-puts "layout: pair pitch [q $slice_width] um, feeds enter at x = [q [expr {$axis + $pitch / 2.0 - 2.4}]] to [q [expr {$axis + $pitch / 2.0 + 2.4}]] um"
+puts "layout: pair pitch [q $slice_width] um, feeds enter at x = [q [expr {$axis + $pitch / 2.0 - 3.6}]] to [q [expr {$axis + $pitch / 2.0 + 3.6}]] um"
 
 # Write the GDS
 select top cell
