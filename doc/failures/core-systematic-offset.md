@@ -8,7 +8,7 @@ The macro with its inputs shorted at the common mode and every code at 64 gives 
 
 | Corner | Extracted core, before | Schematic core |
 |---|---|---|
-| ss_cold | 1.14 mV | not run |
+| ss_cold | 1.14 mV | 0.09 mV |
 | tt | 4.44 mV | 0.26 mV |
 | ff_hot | 10.53 mV | 0.35 mV |
 
@@ -30,6 +30,8 @@ Each slice now has a VSS column on Metal4 between each clock feed column and its
 | tt | 0.48 mV | 6.55 mV | 0.48 mV | 0.27 mV |
 | ff_hot | 0.60 mV | 10.66 mV | 0.58 mV | 0.38 mV |
 
+The core-alone columns come from `benches/blocks/core_offset.sp` (`make block-core_offset CORNER=...`), which drives the inputs through 100 ohm a side to stand for the four pairs on the pins. It overstates the kick before the fix but agrees with the macro after it.
+
 The nominal trim runs on the new extraction (`signoff sim signoff/eskewsampler.toml trim --corner C --samples 0 -j 1`) give the following. At ss_cold the run stopped at its third read on the read agreement that is already listed as open (channel 0 moved 0.122 mV between its last two rounds after its code stepped from 32 to 63), so its figures there come from the run's first two reads, computed as the procedure computes them.
 
 | Corner | offset_untrimmed_mv | LSB | range_min_mv | Codes | offset_trimmed_mv |
@@ -38,7 +40,13 @@ The nominal trim runs on the new extraction (`signoff sim signoff/eskewsampler.t
 | tt | 0.492 | 0.305 mV | 19.36 | 63 in every channel | 0.072 |
 | ff_hot | 0.607 | 0.348 mV | 22.12 | 63 in every channel | 0.120 |
 
-The core-alone column comes from `benches/blocks/core_offset.sp` (`make block-core_offset CORNER=...`), which drives the inputs through 100 ohm a side to stand for the four pairs on the pins. It overstates the kick before the fix but agrees with the macro after it.
+The fix removes the mean of the untrimmed offset but not its spread. Eight mismatch dice a corner (seeds 10001 to 10008, the same macro run with every code at 64, 64 channels a corner) give the figures below, and the same eight dice at tt on the layout before the fix gave a mean of +4.30 mV with the same sigma (2.37 mV). The cover is the trim range less the systematic offset, in sigmas of the untrimmed offset, and it must be at least 4.5.
+
+| Corner | Mean | Sigma | Largest channel a die | Cover |
+|---|---|---|---|---|
+| ss_cold | -0.08 mV | 1.34 mV | 1.55 to 3.25 mV | 11.5 sigma |
+| tt | +0.34 mV | 2.38 mV | 2.75 to 4.67 mV | 7.9 sigma |
+| ff_hot | +0.56 mV | 3.96 mV | 3.63 to 7.90 mV | 5.4 sigma |
 
 ## Run that covers it
 
