@@ -32,7 +32,9 @@ Each slice now has a VSS column on Metal4 between each clock feed column and its
 
 The core-alone columns come from `benches/blocks/core_offset.sp` (`make block-core_offset CORNER=...`), which drives the inputs through 100 ohm a side to stand for the four pairs on the pins. It overstates the kick before the fix but agrees with the macro after it.
 
-The nominal trim runs on the new extraction (`signoff sim signoff/eskewsampler.toml trim --corner C --samples 0 -j 1`) give the following. At ss_cold the run stopped at its third read on the read agreement that is already listed as open (channel 0 moved 0.122 mV between its last two rounds after its code stepped from 32 to 63), so its figures there come from the run's first two reads, computed as the procedure computes them.
+`whole` on the extraction, run before and after the fix on this machine, gives SFDR 62.5 and 58.4 dB at tt and 53.1 and 52.9 dB at ss_cold (63.3 dB at ff_hot after it). At tt the held node's change to the read grew from -63.5 to -59.2 dBc of third harmonic, which misses its -62 dBc design line, while the sum (-55.2 dBc) still meets -52 dBc. Why the kick's removal moves that term was not examined.
+
+The nominal trim runs on the new extraction (`signoff sim signoff/eskewsampler.toml trim --corner C --samples 0 -j 1`) give the following. At ss_cold the run stopped at its third read on the read agreement that is already listed as open (channel 0 moved 0.122 mV between its last two rounds after its code stepped from 32 to 63), so its figures there come from the run's first two reads, computed as the procedure computes them. The same run on the layout before the fix stopped the same way (0.125 mV after a step from 32 to 59).
 
 | Corner | offset_untrimmed_mv | LSB | range_min_mv | Codes | offset_trimmed_mv |
 |---|---|---|---|---|---|
