@@ -4,7 +4,7 @@
 
 The nominal trim run on the drawn core's extraction read 4.46 mV of offset at tt with no mismatch, so every channel trimmed to code 49 or 50 (LSB 0.305 mV). The offset grew from ss_cold to ff_hot, and with it the untrimmed offset of the mismatch dice, which left the trim range only 3.0 sigma of cover at ff_hot.
 
-The macro with its inputs shorted at the common mode and every code at 64 gives the figures below. Each is the largest of the eight channels, read 5.5 ns after the sampling edge in a 45 ns run (hand run, simulator options of the sign-off). Code 64 adds one DAC unit, about 0.3 mV at tt, to every figure.
+The macro with its inputs shorted at the common mode and every code at 64 gives the figures below. Each is the largest of the eight channels, read 5.5 ns after the sampling edge in a 45 ns run (hand run, simulator options of the sign-off). Code 64 lies half a code above the DAC's zero, which adds about 0.15 mV at tt to every figure.
 
 | Corner | Extracted core, before | Schematic core |
 |---|---|---|
