@@ -41,25 +41,14 @@ The model and the control logic (READY, SYNC) are not built yet, and `signoff/pe
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, xschem, ngspice 45, Magic, KLayout, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of this workplace, which judges every figure against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the open list in `signoff/pending`.
 
-Build the netlists, and draw and extract the core:
-
-```
-make netlist core-netlist layout core-extracted
-```
-
-Run the whole circuit at the typical corner (prints SFDR, hold error, power and the third-harmonic terms, among others):
+On a fresh clone two commands do everything, each building what it needs (the netlists from the schematics, the drawn core's layout and its extraction):
 
 ```
 make whole
+make test
 ```
 
-Run the tests:
-
-```
-python3 -m pytest -q tests
-```
-
-`make core` signs off the drawn core alone, `make signoff` runs every bench at every corner, and `.ci/run` does what CI does.
+`make whole` runs the whole circuit at the typical corner on the drawn core's extraction and prints its figures (SFDR, hold error, power, settling and the third-harmonic terms, among others). `make test` runs the tests, some of which simulate the netlists. `make core` signs off the drawn core alone, `make signoff` runs every bench at every corner, and `.ci/run` does what CI does.
 
 ## Ports
 
@@ -101,6 +90,29 @@ The sampling switches are 10 um wide, not wider. The channel charge and feedthro
 Each hold node also has a replica of its switch, gate on VSS, from the other input. A switch that is off still couples its input to its hold node through its own metal and wiring (about 1.6 fF on the drawn core), which moved the held voltage by 6 mV peak to peak during the hold. With the replica that coupling reaches both hold nodes from both inputs and is common mode.
 
 The trim DAC sinks its units from the follower sources rather than adding current to them, so it costs no headroom at the top of the follower stack. Its NMOS and PMOS steering switches share each bit's gate, so the DAC needs no inverters.
+
+## Trim
+
+Each channel's offset is trimmed once on the tester, with the inputs shorted at the 0.25 V common mode, by the production procedure in `eskewsampler/trim.py`. It writes all eight codes at once and reads all eight ADCs, and it needs no model of the DAC:
+
+1. Read every channel at mid code (64) in two rounds, which must agree.
+2. Read a probe code towards zero, at least 32 codes away and far enough to pass the channel's zero for a step of 0.2 mV a code, in one round. The two reads give the channel's step a code. A channel that moves the wrong way, or less than 0.1 mV a code (a stuck DAC), is refused by name.
+3. Read the code that the step predicts to be nearest zero in two rounds. A read more than 2 LSB from the prediction is refused by name, because a mid or probe read taken too early shows there.
+4. Step every channel that is not yet bracketed by one code towards zero, one round a read, until two adjacent codes read with opposite signs or the range ends. Bracketed channels hold their codes meanwhile. The code of the smaller offset is kept.
+5. Raise an error naming the channel, its best code and its offset where the kept offset exceeds 0.5 mV. The DAC's step at a major carry can reach 1.34 LSB, so half an LSB is no pass mark.
+
+A round on the tester averages 1024 samples of each ADC (8.2 us at 125 MS/s). One held sample carries 0.29 mV RMS of kT/C noise (differential, 100 fF), and the average brings it to 0.009 mV. Two rounds of a good channel then differ by 0.013 mV RMS, so the 0.1 mV agreement lies 7.8 sigma away, while 256 samples would refuse about one good die in 650. The noise left moves a kept offset by 2 % of the 0.5 mV pass mark, and a die's six or seven rounds take about 60 us of tester time.
+
+Each read waits for a code write to settle, and its rounds must agree, by amounts that follow the process, supply and temperature of the test, not a corner's name. The wait is 1.4 times the settling measured at the nearest measured conditions that are no faster (`make trim-settle`), and the agreement 1.5 times the wander measured there, at least 0.1 mV:
+
+| Conditions | Settled after a one-code write | Wait | Agreement |
+|---|---|---|---|
+| tt, 1.2 V, 27 C | 7.5 ns | 10.5 ns | 0.1 mV |
+| tt, 1.32 V, 85 C and ff, 1.32 V, 85 C | 7.5 ns | 10.5 ns | 0.1 mV |
+| tt, 1.08 V, -40 C | 24.5 ns | 34.5 ns | 0.1 mV |
+| ss, 1.08 V, -40 C | 33.5 ns | 47.0 ns | 0.1 mV |
+
+Conditions colder than -40 C or under 1.08 V are refused. The procedure's tests (`tests/test_trim.py`) hold it to known answers, among them a 1.34 LSB step at the 47/48 carry, a 3 mV step at mid code of either sign, a channel that moves the wrong way, a stuck channel, a mid read 1 mV off and reads with the noise of a single sample, and run it over 1000 seeded dice with the noise of 1024 samples a round.
 
 ## Layout
 
