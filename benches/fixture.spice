@@ -4,6 +4,10 @@
 * clock), clkdc (differential clock offset, V), clkpulses (clock periods before the clock stops high),
 * tstep and vstep (a differential input step and its time) and code0 to code7.
 
+* A square wave of asq a side at the pins (V), fsq, first edge starting at tsq with edges of tsqedge, rides
+* on the input. Decks that use it set these after including this file, because the last definition wins.
+.param asq=0 fsq=62.5meg tsq=0 tsqedge=50p
+
 .param vcm=0.25 vclkcm=0.7 vclkamp=0.3 iref=2u
 .param tclk=1n tclkedge=80p
 
@@ -50,8 +54,10 @@ rtclkn clkn clkcm 50
 vincm incm 0 {vcm}
 vinp inp_tone 0 dc {vcm+vd} sin({vcm+vd} {2*ain} {fin} {ttone} 0 0)
 vinn inn_tone 0 dc {vcm-vd} sin({vcm-vd} {2*ain} {fin} {ttone} 0 180)
-vstepp inp_emf inp_tone pwl(0 0 {tstep} 0 {tstep+1p} {vstep})
-vstepn inn_emf inn_tone pwl(0 0 {tstep} 0 {tstep+1p} {-vstep})
+vsquarep inp_square inp_tone pulse({-2*asq} {2*asq} {tsq} {tsqedge} {tsqedge} {0.5/fsq-tsqedge} {1/fsq})
+vsquaren inn_square inn_tone pulse({2*asq} {-2*asq} {tsq} {tsqedge} {tsqedge} {0.5/fsq-tsqedge} {1/fsq})
+vstepp inp_emf inp_square pwl(0 0 {tstep} 0 {tstep+1p} {vstep})
+vstepn inn_emf inn_square pwl(0 0 {tstep} 0 {tstep+1p} {-vstep})
 rinp inp_emf inp 50
 rinn inn_emf inn 50
 rtinp inp incm 50

@@ -36,6 +36,8 @@ STEADY_TURNS = 2
 PD_SETTLE = 20e-9
 HOLD_EARLY = 0.3e-9
 SETTLE_WINDOW = (5.0e-9, 6.0e-9)
+# Smallest output step that counts as full scale, 70 % of the 0.5 V step that the outputs repeat at a gain near 1
+FULL_STEP = 0.35
 H3_TERMS = ["held", "change", "follower", "sum"]
 BW_RAIL = 20e-3
 BW_WINDOW = 1e-9
@@ -96,9 +98,11 @@ def whole(folder, tone=WHOLE_TONE):
         for name, value in zip(H3_TERMS, values_of_channel):
             report(f"h3_{name}_dbc_ch{channel}", db(value))
 
-    # Outputs between 5 and 6 ns after each edge
+    # Outputs and held nodes between 5 and 6 ns after each edge
     report("settle_mv", max(window_change(table["time"], table[f"out{channel}"], edges, *SETTLE_WINDOW)
                             for channel, (edges, _) in enumerate(samples)) * 1e3)
+    report("hold_change_mv", max(window_change(table["time"], table[f"hold{channel}"], edges, *SETTLE_WINDOW)
+                                 for channel, (edges, _) in enumerate(samples)) * 1e3)
 
     # Supply power over whole turns
     start = instants.min()
@@ -111,6 +115,34 @@ def whole(folder, tone=WHOLE_TONE):
     report("s_dip_mv", dip * 1e3)
     late = table["time"] >= FIRST_SAMPLE
     report("vsd_min_mv", min(table[name][late].min() for name in SOURCES) * 1e3)
+
+
+def settle(folder):
+    table = read_table(folder / "settle.txt", ["time", "clk"] + GATES + OUTPUTS + HOLDS)
+    end = table["time"][-1]
+    outputs, holds = [], []
+    for channel, (instants, values) in enumerate(channel_samples(table, first=FIRST_SAMPLE - TURN)):
+        # The sample before the first usable one only sets the first step
+        if instants[0] >= FIRST_SAMPLE:
+            raise MeasureError(f"channel {channel} took no sample in the turn before {FIRST_SAMPLE * 1e9:.0f} ns")
+        inside = instants + SETTLE_WINDOW[1] <= end
+        usable = np.nonzero((instants >= FIRST_SAMPLE) & inside)[0]
+        if usable.size == 0:
+            raise MeasureError(f"channel {channel} took no sample from {FIRST_SAMPLE * 1e9:.0f} ns that the record "
+                               f"reads to {SETTLE_WINDOW[1] * 1e9:.0f} ns after its edge")
+
+        # Every channel must step by about full scale both ways
+        steps = values[usable] - values[usable - 1]
+        if not (np.any(steps >= FULL_STEP) and np.any(steps <= -FULL_STEP)):
+            shown = ", ".join(f"{step * 1e3:+.0f}" for step in steps)
+            raise MeasureError(f"channel {channel} steps by {shown} mV, not {FULL_STEP * 1e3:.0f} mV or more "
+                               f"each way")
+        outputs.append(window_change(table["time"], table[f"out{channel}"], instants[usable], *SETTLE_WINDOW))
+        holds.append(window_change(table["time"], table[f"hold{channel}"], instants[usable], *SETTLE_WINDOW))
+    worst = int(np.argmax(outputs))
+    report("settle_fs_mv", outputs[worst] * 1e3)
+    report("settle_fs_channel", worst)
+    report("hold_fs_mv", max(holds) * 1e3)
 
 
 def wake_record(table, name, settle_rounds=SETTLE_TURNS):
@@ -240,7 +272,7 @@ def core_bw(folder):
     report("sb_v", float(table["sb"][before]))
 
 
-BENCHES = {"whole": whole, "wake": wake, "bw": bw, "pd": pd, "core_bw": core_bw}
+BENCHES = {"whole": whole, "settle": settle, "wake": wake, "bw": bw, "pd": pd, "core_bw": core_bw}
 
 
 def main(argv):

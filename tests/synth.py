@@ -4,27 +4,29 @@ import math
 
 import numpy as np
 
-from eskewsampler.record import CHANNELS, FIRST_SAMPLE, WHOLE_TONE
+from eskewsampler.record import CHANNELS, FIRST_SAMPLE, TURN, WHOLE_TONE
 
 CLOCK_PHASE = 0.24e-9
 GATE_DELAY = 90e-12
 STEP = 20e-12
 WHOLE_STOP = FIRST_SAMPLE + 134e-9
+SETTLE_STOP = FIRST_SAMPLE + 22e-9
 
 
 def macro_record(stop=WHOLE_STOP, release=14, amplitude=0.25, gain=0.9, offsets=None, delays=None,
                  errors=None, harmonics=None, vdd=1.2, rise_delay=150e-12, dip=0.0, level=None,
                  kick=0.0, tau=5e-9, frozen=False, hz=WHOLE_TONE.hz, held_early=None, held_read=None,
-                 late=None, runt=None):
+                 late=None, held_late=None, runt=None):
     """Columns as the decks write them: clock, gates s0..s7, held outputs out0..out7, held nodes hold0..hold7.
 
     Channel k samples on clock edge n when the token leaves k+1, which is edge release + k + 2 + 8 m.
     Channel 0's first track is one period, every other track two. Its held output is
     gain * amplitude * sin(2 pi f (t_edge + delay_k)) + offset_k, plus a third harmonic of relative
     size harmonics[k] and the errors given by (channel, sample). The held node carries H3 of
-    held_early[k] from the gate's fall and held_read[k] from 1 ns after it. late gives (channel, sample)
-    steps of the output 5.5 ns after the edge. With level set, the input is DC at that level, and a kick
-    decays from the ring's release with time constant tau. A frozen ring samples once and never again.
+    held_early[k] from the gate's fall and held_read[k] from 1 ns after it. late and held_late give
+    (channel, sample) steps of the output and of the held node 5.5 ns after the edge. With level set,
+    the input is DC at that level, and a kick decays from the ring's release with time constant tau.
+    A frozen ring samples once and never again.
     runt (width, offset) adds a pulse to s0 that far after edge release.
     """
     harmonics = harmonics or [0.0] * CHANNELS
@@ -34,6 +36,7 @@ def macro_record(stop=WHOLE_STOP, release=14, amplitude=0.25, gain=0.9, offsets=
     delays = delays or [0.0] * CHANNELS
     errors = errors or {}
     late = late or {}
+    held_late = held_late or {}
     time = np.arange(0.0, stop, STEP)
     clock_edges = CLOCK_PHASE + np.arange(0, int(stop / 1e-9) + 1) * 1e-9
     table = {"time": time, "clk": 0.3 * np.sin(2 * math.pi * (time - CLOCK_PHASE) / 1e-9)}
@@ -73,6 +76,8 @@ def macro_record(stop=WHOLE_STOP, release=14, amplitude=0.25, gain=0.9, offsets=
             out[time >= fall + 1e-9] = held
             if (channel, count) in late:
                 out[time >= clock_edges[n] + 5.5e-9] = held + late[(channel, count)]
+            if (channel, count) in held_late:
+                hold[time >= clock_edges[n] + 5.5e-9] += held_late[(channel, count)]
         if channel == 0 and runt is not None:
             width, offset = runt
             start = clock_edges[release] + offset
@@ -83,6 +88,19 @@ def macro_record(stop=WHOLE_STOP, release=14, amplitude=0.25, gain=0.9, offsets=
     for index in range(2 * CHANNELS):
         table[f"vsd{index}"] = np.full_like(time, 0.2 + 0.001 * index)
     return table, clock_edges
+
+
+def square_record(stop=SETTLE_STOP, amplitude=0.25, gain=0.9, signs=None, **options):
+    """Held outputs of gain * amplitude that change sign from each sample of a channel to the next, as a
+    square wave at a sixteenth of the sample rate gives them, positive on even samples. signs gives
+    (channel, sample) another sign."""
+    signs = signs or {}
+    errors = {}
+    for channel in range(CHANNELS):
+        for count in range(int(stop / TURN) + 2):
+            sign = signs.get((channel, count), 1 if count % 2 == 0 else -1)
+            errors[(channel, count)] = (sign - 1) * gain * amplitude
+    return macro_record(stop=stop, level=amplitude, gain=gain, errors=errors, **options)
 
 
 def write_table(path, table):

@@ -8,7 +8,7 @@ import pytest
 from eskewsampler import post, record
 from eskewsampler.measure import MeasureError
 from eskewsampler.record import FIRST_SAMPLE, WHOLE_TONE
-from synth import macro_record, write_table
+from synth import macro_record, square_record, write_table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -255,6 +255,105 @@ def test_whole_settle_of_a_clean_record(tmp_path, capsys):
     write_table(tmp_path / "whole.txt", table)
     _, values, _ = figures(capsys, "whole", tmp_path)
     assert values["settle_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert values["hold_change_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("channel, sample", [(0, 0), (7, 15)])
+def test_whole_sees_the_held_node_move(tmp_path, capsys, channel, sample):
+    steps = {(channel, first_used(channel) + sample): -0.4e-3, (3, first_used(3) + 4): 0.15e-3}
+    table, _ = macro_record(held_late=steps)
+    write_table(tmp_path / "whole.txt", table)
+    status, values, _ = figures(capsys, "whole", tmp_path)
+    assert status == 0
+    assert values["hold_change_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert values["settle_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+# Full-scale steps
+
+def test_settle_of_a_known_record(tmp_path, capsys):
+    table, _ = square_record(late={(2, first_used(2)): 0.6e-3}, held_late={(5, first_used(5) + 1): 0.25e-3})
+    write_table(tmp_path / "settle.txt", table)
+    status, values, _ = figures(capsys, "settle", tmp_path)
+    assert status == 0
+    assert values["settle_fs_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert values["settle_fs_channel"] == 2
+    assert values["hold_fs_mv"] == pytest.approx(0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("worst, other", [(0, 7), (7, 0)])
+def test_settle_reports_the_worst_channel_in_either_place(tmp_path, capsys, worst, other):
+    steps = {(worst, first_used(worst) + 1): 0.8e-3, (other, first_used(other)): -0.3e-3}
+    table, _ = square_record(late=steps)
+    write_table(tmp_path / "settle.txt", table)
+    status, values, _ = figures(capsys, "settle", tmp_path)
+    assert status == 0
+    assert values["settle_fs_mv"] == pytest.approx(0.8, abs=1e-6)
+    assert values["settle_fs_channel"] == worst
+
+
+def test_settle_leaves_out_the_sample_before_the_first_usable_one(tmp_path, capsys):
+    table, _ = square_record(late={(4, first_used(4) - 1): 2e-3})
+    write_table(tmp_path / "settle.txt", table)
+    status, values, _ = figures(capsys, "settle", tmp_path)
+    assert status == 0
+    assert values["settle_fs_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settle_refuses_steps_of_half_scale(tmp_path, capsys):
+    table, _ = square_record(amplitude=0.125)
+    write_table(tmp_path / "settle.txt", table)
+    status, values, err = figures(capsys, "settle", tmp_path)
+    assert status == 1 and not values
+    assert "channel 0 steps by" in err
+
+
+def test_settle_refuses_a_channel_that_steps_one_way(tmp_path, capsys):
+    sample = first_used(3) + 1
+    table, _ = square_record(signs={(3, sample): 1 if sample % 2 else -1})
+    write_table(tmp_path / "settle.txt", table)
+    status, values, err = figures(capsys, "settle", tmp_path)
+    assert status == 1 and not values
+    assert "channel 3 steps by" in err
+
+
+def test_settle_refuses_a_record_that_ends_too_soon(tmp_path, capsys):
+    table, _ = square_record(stop=FIRST_SAMPLE + 14e-9)
+    write_table(tmp_path / "settle.txt", table)
+    status, values, _ = figures(capsys, "settle", tmp_path)
+    assert status == 1 and not values
+
+
+def test_settle_needs_the_sample_before_the_first_usable_one(tmp_path, capsys):
+    table, _ = square_record(release=22, stop=FIRST_SAMPLE + 30e-9)
+    write_table(tmp_path / "settle.txt", table)
+    status, values, err = figures(capsys, "settle", tmp_path)
+    assert status == 1 and not values
+    assert "turn before" in err
+
+
+def test_settle_refuses_a_garbled_record(tmp_path, capsys):
+    table, _ = square_record()
+    write_table(tmp_path / "settle.txt", table)
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    lines[900] = lines[900].replace("e", "x", 1)
+    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
+    status, values, err = figures(capsys, "settle", tmp_path)
+    assert status == 1 and not values
+    assert "not a number" in err
+
+
+def test_settle_refuses_a_record_without_its_held_nodes(tmp_path, capsys):
+    table, _ = square_record()
+    del table["hold6"]
+    write_table(tmp_path / "settle.txt", table)
+    status, values, err = figures(capsys, "settle", tmp_path)
+    assert status == 1 and "hold6" in err
+
+
+def test_settle_needs_its_record(tmp_path, capsys):
+    status, values, err = figures(capsys, "settle", tmp_path)
+    assert status == 1 and "cannot read" in err
 
 
 def test_whole_takes_another_tone(tmp_path, capsys):
