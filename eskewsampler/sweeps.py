@@ -381,10 +381,24 @@ def wake_phases(arguments):
 
 # Single-channel SFDR over the tone's range
 
+def tone_columns(figures):
+    """One tone's figures in the order of the sweep's table."""
+    return ([f"{figures['sfdr_db']:.1f}", "met" if figures["sfdr_db"] >= SFDR_TARGET else "missed"] +
+            [f"{figures[f'h3_{term}_dbc']:.1f}" for term in post.H3_TERMS] +
+            [f"{figures['h3_channel']:.0f}", f"{figures['hold_error_mv']:.2f}", f"{figures['settle_mv']:.3f}",
+             f"{figures['hold_change_mv']:.3f}"])
+
+
+# The sweep runs ss_cold and ff_hot; --only can name tt cases too
+SWEEP_CORNERS = ("ss_cold", "ff_hot")
+
+
 def sfdr_sweep(arguments):
-    cases = [(corner, cycles) for corner in ("ss_cold", "ff_hot") for cycles in SWEEP_CYCLES]
     if arguments.only:
-        cases = [case for case in cases if f"{case[0]}:{case[1]}" in arguments.only]
+        cases = [(corner, cycles) for corner in CORNERS for cycles in SWEEP_CYCLES
+                 if f"{corner}:{cycles}" in arguments.only]
+    else:
+        cases = [(corner, cycles) for corner in SWEEP_CORNERS for cycles in SWEEP_CYCLES]
 
     def work(case):
         corner, cycles = case
@@ -407,23 +421,22 @@ def sfdr_sweep(arguments):
         label = [corner, f"{Tone(cycles, WHOLE_TONE.samples).hz / 1e6:.1f}", str(cycles)]
         if isinstance(result, Exception):
             failures.append(f"{corner} {label[1]} MHz: the run failed, {result}")
-            rows.append(label + [f"failed ({len(failures)})", "", "", "", "", "", "", "", ""])
+            rows.append(label + [f"failed ({len(failures)})"] + [""] * 10)
             continue
         _, status, figures, refusal, run_cpu = result
         if status != 0:
             failures.append(f"{corner} {label[1]} MHz: {refusal}")
-            rows.append(label + [f"refused ({len(failures)})", "", "", "", "", "", "", "", f"{run_cpu / 60:.1f}"])
+            rows.append(label + [f"refused ({len(failures)})"] + [""] * 9 + [f"{run_cpu / 60:.1f}"])
             continue
-        worst = f"{figures['h3_channel']:.0f}"
         if figures["sfdr_db"] < SFDR_TARGET:
             missed.append(f"{corner} {label[1]} MHz")
-        rows.append(label + [f"{figures['sfdr_db']:.1f}", "met" if figures["sfdr_db"] >= SFDR_TARGET else "missed"] +
-                    [f"{figures[f'h3_{term}_dbc']:.1f}" for term in post.H3_TERMS] +
-                    [worst, f"{figures['hold_error_mv']:.2f}", f"{run_cpu / 60:.1f}"])
-        print(f"{corner} {label[1]} MHz: SFDR {figures['sfdr_db']:.1f} dB, H3 sum {figures['h3_sum_dbc']:.1f} dBc")
+        rows.append(label + tone_columns(figures) + [f"{run_cpu / 60:.1f}"])
+        print(f"{corner} {label[1]} MHz: SFDR {figures['sfdr_db']:.1f} dB, H3 sum {figures['h3_sum_dbc']:.1f} dBc, "
+              f"output change {figures['settle_mv']:.3f} mV, held change {figures['hold_change_mv']:.3f} mV")
     write_results("sfdr-sweep", "Single-channel SFDR over the input band",
                   ["Corner", "Tone (MHz)", "Cycles", "SFDR (dB)", "52 dB", "H3 held (dBc)", "H3 change (dBc)",
-                   "H3 follower (dBc)", "H3 sum (dBc)", "H3 channel", "Hold error (mV)", "CPU (min)"], rows,
+                   "H3 follower (dBc)", "H3 sum (dBc)", "H3 channel", "Hold error (mV)", "Output change (mV)",
+                   "Held change (mV)", "CPU (min)"], rows,
                   ["Written by `make sfdr-sweep` (eskewsampler.sweeps) from the whole bench on the macro with the",
                    "drawn core's extraction in its four pairs, its tone changed to an odd number of cycles in the 16 samples",
                    f"of each channel, simulator options {handrun.spice_options()}. Nine tones from 101.6 to 476.6 MHz are run,",
@@ -431,7 +444,9 @@ def sfdr_sweep(arguments):
                    "0.3 ns after the edge, its change to the read at 5.5 ns, the follower from held node to pin and",
                    "their amplitude sum) are those of the channel with the largest sum. The schematic target is",
                    "52 dB of SFDR at every corner and tone from 100 to 480 MHz (48 dB after extraction), and the",
-                   "design budget is -62 dBc for each H3 term and -52 dBc for their sum.", *timing],
+                   "design budget is -62 dBc for each H3 term and -52 dBc for their sum. The output and held",
+                   "changes are the largest change of any output and of any differential held node from 5 to 6 ns",
+                   "after its sampling edge, which the output port holds within 0.5 mV.", *timing],
                   (["Failures:", ""] + [f"{number}. {text}" for number, text in enumerate(failures, 1)] + [""]
                    if failures else []) +
                   ([f"SFDR is below 52 dB at {len(missed)} of {len(rows)} runs. The failure note SFDR falls with the tone",

@@ -77,3 +77,14 @@ def test_post_figures_gives_the_refusal(tmp_path):
     status, figures, refusal = sweeps.post_figures("whole", tmp_path)
     assert status == 1 and not figures
     assert "whole.txt" in refusal
+
+
+def test_tone_columns_carry_the_output_and_held_changes(tmp_path):
+    tone = sweeps.Tone(61, 16)
+    table, _ = macro_record(hz=tone.hz, late={(2, 5): 0.3e-3}, held_late={(6, 9): -0.2e-3})
+    write_table(tmp_path / "whole.txt", table)
+    status, figures, _ = sweeps.post_figures("whole", tmp_path, "--cycles", "61")
+    assert status == 0
+    columns = sweeps.tone_columns(figures)
+    assert columns[-2:] == ["0.300", "0.200"]
+    assert columns[1] == "met"
