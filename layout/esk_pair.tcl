@@ -927,6 +927,26 @@ foreach s $stubs {
     lassign [dict get $spans $key] a b
     dict set spans $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
 }
+# Run both input tracks of a channel over the same span. A track that stops at its last stub passes
+# under one half's hold-node stubs and not the other's, which leaves a differential feed-through from
+# the input to the held voltage.
+set crossing_span {}
+dict for {key span} $spans {
+    lassign $key channel ty net
+    if {$net ni $crossing} continue
+    lassign $span a b
+    if {[dict exists $crossing_span $channel]} {
+        lassign [dict get $crossing_span $channel] lo hi
+        set a [expr {min($a, $lo)}]
+        set b [expr {max($b, $hi)}]
+    }
+    dict set crossing_span $channel [list $a $b]
+}
+foreach key [dict keys $spans] {
+    lassign $key channel ty net
+    if {$net in $crossing} { dict set spans $key [dict get $crossing_span $channel] }
+}
+
 set column_span {}
 dict for {key span} $spans {
     lassign $key channel ty net
