@@ -23,14 +23,14 @@ C {lab_pin.sym} 640 -130 0 1 {name=p11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 600 -100 0 0 {name=p12 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 640 -70 0 1 {name=p13 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 640 -100 0 1 {name=p14 sig_type=std_logic lab=VDD}
-T {30 VBP units (187.5 uA) for the follower and half the DAC, slew 0.2 V/ns} 560 -50 0 0 0.25 0.25 {}
+T {30 VBP units (187.5 uA) for the follower and half the DAC, slew 0.25 V/ns, VSD 132 mV at +FS with full current at ss_cold} 560 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -100 0 0 {name=MPD l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -130 0 1 {name=p15 sig_type=std_logic lab=drain}
 C {lab_pin.sym} 1020 -100 0 0 {name=p16 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1060 -70 0 1 {name=p17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 -100 0 1 {name=p18 sig_type=std_logic lab=VSS}
 T {power-down in the drain, off the headroom path} 980 -50 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1460 -100 0 0 {name=RS w=1u l=2.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1460 -100 0 0 {name=RS w=1u l=0.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1460 -130 0 0 {name=p19 sig_type=std_logic lab=SRC}
 C {lab_pin.sym} 1460 -70 0 0 {name=p20 sig_type=std_logic lab=OUT}
-T {710 ohm lets SRC follow IN, Rs + 1/gm 1.1 kohm at wcs} 1400 -50 0 0 0.25 0.25 {}
+T {276 ohm (296 at wcs), Rs + 1/gm 0.68 kohm at wcs: a full-scale step moves the output 0.35 mV from 5 to 6 ns at ss, 1.08 V, 85 C} 1400 -50 0 0 0.25 0.25 {}
