@@ -1,6 +1,8 @@
 * eskewsampler output settling: a full-scale square wave steps every channel at each sample
 
 .param tpd=5n pdop=1 vd=0 ain=0 fin=242.1875meg ttone=0 clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
+* Mid code, as in whole. At codes 0 and 127 the DAC's own node settles more slowly behind the follower
+* source that carries every unit.
 .param code0=64 code1=64 code2=64 code3=64 code4=64 code5=64 code6=64 code7=64
 
 .include ../spice/eskewsampler.spice
