@@ -122,7 +122,7 @@ def settle(folder):
     end = table["time"][-1]
     outputs, holds = [], []
     for channel, (instants, values) in enumerate(channel_samples(table, first=FIRST_SAMPLE - TURN)):
-        # The sample before the first usable one only sets the first step
+        # Keep the sample before the first usable one for the first step alone
         if instants[0] >= FIRST_SAMPLE:
             raise MeasureError(f"channel {channel} took no sample in the turn before {FIRST_SAMPLE * 1e9:.0f} ns")
         inside = instants + SETTLE_WINDOW[1] <= end
@@ -131,7 +131,7 @@ def settle(folder):
             raise MeasureError(f"channel {channel} took no sample from {FIRST_SAMPLE * 1e9:.0f} ns that the record "
                                f"reads to {SETTLE_WINDOW[1] * 1e9:.0f} ns after its edge")
 
-        # Every channel must step by about full scale both ways
+        # Require a full-scale step each way in every channel
         steps = values[usable] - values[usable - 1]
         if not (np.any(steps >= FULL_STEP) and np.any(steps <= -FULL_STEP)):
             shown = ", ".join(f"{step * 1e3:+.0f}" for step in steps)

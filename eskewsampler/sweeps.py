@@ -389,7 +389,7 @@ def tone_columns(figures):
              f"{figures['hold_change_mv']:.3f}"])
 
 
-# The sweep runs ss_cold and ff_hot; --only can name tt cases too
+# Corners of a full sweep. --only can name tt cases as well.
 SWEEP_CORNERS = ("ss_cold", "ff_hot")
 
 
