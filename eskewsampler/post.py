@@ -213,7 +213,8 @@ def wake_record(table, name, settle_rounds=SETTLE_TURNS):
     index = np.searchsorted(table["time"], first)
     vbp_error = abs(table["vbp"][index] - table["vbp"][-1])
     vbu_error = abs(table["vbu"][index] - table["vbu"][-1])
-    late = table["time"] >= settled
+    # Headroom once every channel has tracked, because a follower that has not is still cut off
+    late = table["time"] >= max(settled, max(pair[0][0] for pair in samples))
     headroom = min(table[name][late].min() for name in SOURCES)
     return {"wake": settled - release, "steady": steady, "vbp": vbp_error, "vbu": vbu_error, "vsd": headroom,
             "first_track": first_track}

@@ -117,6 +117,17 @@ def test_wake_leaves_out_channel_zeros_first_sample(tmp_path, capsys):
     assert values["first_track_error_mv"] == pytest.approx(30 + 20 * math.exp(-0.5), abs=0.01)
 
 
+def test_wake_headroom_waits_for_every_channel_to_track():
+    table, edges = wake_table("+FS", release=13, kick=0.0)
+    # channel 7's first sample is on edge 13 + 9; its follower is cut off until its track begins
+    table["vsd15"] = np.where(table["time"] < edges[13 + 8], -1e-3, 0.2)
+    result = post.wake_record(table, "headroom")
+    assert result["wake"] < edges[13 + 9] - edges[13]
+    assert result["vsd"] == pytest.approx(0.2)
+    table["vsd15"] = np.where(table["time"] < edges[13 + 10], -1e-3, 0.2)
+    assert post.wake_record(table, "headroom")["vsd"] == pytest.approx(-1e-3)
+
+
 def test_wake_refuses_a_frozen_ring(tmp_path, capsys):
     wake_records(tmp_path, frozen=True)
     status, values, err = figures(capsys, "wake", tmp_path)
