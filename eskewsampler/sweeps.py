@@ -90,8 +90,6 @@ def operating_point(folder, name, corner):
     """
     folder.mkdir(parents=True, exist_ok=True)
     states = folder / "operating_point.ic"
-    if states.exists():
-        return states
     header, cells = handrun.prepare(folder, corner=corner)
     deck = handrun.bench_deck(name, header, cells)
     deck = re.sub(r"(?ms)^\.tran .*?^\.endc", "", deck)
