@@ -150,7 +150,7 @@ def write_table(results, made_by, timing, path):
         dice.append([name, f"{max(map(abs, trimmed)):.3f}", f"{result['moved']:.3f}",
                      f"{min(runs[cold]['offsets_mv']):+.3f} to {max(runs[cold]['offsets_mv']):+.3f}",
                      f"{min(runs[hot]['offsets_mv']):+.3f} to {max(runs[hot]['offsets_mv']):+.3f}",
-                     f"{max(run['cost']['cpu'] for run in runs.values()):.0f}, {result['trim']['cost']['cpu']:.0f}"])
+                     f"{max(run['cost']['sim_cpu_s'] for run in runs.values()):.0f}, {result['trim']['cost']['sim_cpu_s']:.0f}"])
         for channel in range(CHANNELS):
             channels.append([name, str(channel), str(result["trim"]["codes"][channel]),
                              f"{result['trim']['untrimmed_mv'][channel]:+.3f}", f"{trimmed[channel]:+.3f}",

@@ -174,6 +174,7 @@ def settle(folder):
     report("settle_fs_mv", outputs[worst] * 1e3)
     report("settle_fs_channel", worst)
     report("hold_fs_mv", max(holds) * 1e3)
+    report_simulator(folder, "settle")
 
 
 def wake_record(table, name, settle_rounds=SETTLE_TURNS):

@@ -352,7 +352,7 @@ def trim_settle(arguments):
                 tester.close()
             run = {"written": written, "mid_mv": mid, "record": str(record), "cost": cost}
             kept.write_text(json.dumps(run) + "\n")
-            print(f"{case}: done, {cost['points']:.0f} time points, {cost['cpu']:.0f} s", flush=True)
+            print(f"{case}: done, {cost['sim_points']:.0f} time points, {cost['sim_cpu_s']:.0f} s", flush=True)
         samples = channel_samples(read_table(Path(run["record"]), ["time", "clk"]), first=run["written"])
         mid = [(first * 1e-3, second * 1e-3) for first, second in run["mid_mv"]]
         return conditions, run, step_figures(samples, run["written"], mid), samples
@@ -368,8 +368,8 @@ def trim_settle(arguments):
         settle, agreement = read_timing(conditions)
         rows.append([case, conditions.process, f"{conditions.vdd:g}", f"{conditions.temp:g}",
                      f"{settle_large * 1e9:.1f}", f"{settle_one * 1e9:.1f}", f"{wander * 1e3:.3f}",
-                     f"{settle * 1e9:.1f}", f"{agreement:.3f}", f"{run['cost']['points']:.0f}",
-                     f"{run['cost']['cpu']:.0f}"])
+                     f"{settle * 1e9:.1f}", f"{agreement:.3f}", f"{run['cost']['sim_points']:.0f}",
+                     f"{run['cost']['sim_cpu_s']:.0f}"])
         for channel, (instants, values) in enumerate(samples):
             final = np.mean(values[-2:])
             for instant, value in zip(instants, values):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from .handrun import ROOT, RunError, corners, require_drawn_core, signoff_paths
 from .measure import MeasureError, read_table, rms, timing_skew
+from .post import simulator_statistics
 from .record import CHANNELS, FIRST_SAMPLE, READ_DELAY, TRIM_TONE, TURN, channel_samples, fixture_parameter
 from .session import STOP, Session, SessionError
 from .trim import CODE_MAX, CODE_MIN, TesterError, TrimError, trim
@@ -144,15 +145,10 @@ def gate_nodes():
 
 def usage(lines):
     """Time points, Newton iterations and analysis CPU seconds from ngspice's 'rusage all'."""
-    text = "".join(lines)
-    found = {}
-    for key, label in (("points", "Transient timepoints"), ("iterations", "Transient iterations"),
-                       ("cpu", "Total analysis time \\(seconds\\)")):
-        match = re.search(rf"(?m)^{label}\s*=\s*([0-9.eE+-]+)", text)
-        if match is None:
-            raise TesterError(f"ngspice's rusage printed no '{label.replace(chr(92), '')}'")
-        found[key] = float(match[1])
-    return found
+    try:
+        return simulator_statistics("".join(lines))
+    except MeasureError as error:
+        raise TesterError(f"ngspice's rusage: {error}") from error
 
 
 class SpiceTester:
@@ -319,8 +315,7 @@ def main():
     print(f"trim offsets (mV): {' '.join(f'{value:+.4f}' for value in result.offsets_mv)}", file=sys.stderr)
     print(f"trim untrimmed (mV): {' '.join(f'{value:+.4f}' for value in result.untrimmed_mv)}", file=sys.stderr)
     print(f"trim reads: {result.rounds} rounds, {result.neighbour_reads} neighbour reads, tone from "
-          f"{tester.tone_start * 1e9:.1f} ns, transient {tester.stop * 1e9:.1f} ns, {cost['points']:.0f} time "
-          f"points, {cost['iterations']:.0f} iterations, {cost['cpu']:.0f} s of analysis", file=sys.stderr)
+          f"{tester.tone_start * 1e9:.1f} ns, transient {tester.stop * 1e9:.1f} ns", file=sys.stderr)
     print(f"offset_untrimmed_mv = {max(abs(value) for value in result.untrimmed_mv):.4g}")
     print(f"offset_trimmed_mv = {max(abs(value) for value in result.offsets_mv):.4g}")
     print(f"lsb_min_mv = {min(abs(value) for value in result.lsb_mv):.4g}")
@@ -329,6 +324,9 @@ def main():
     print(f"trim skew (ps): {' '.join(f'{value * 1e12:+.3f}' for value in deviations)}", file=sys.stderr)
     print(f"skew_rms_ps = {rms(deviations) * 1e12:.4g}")
     print(f"skew_max_ps = {max(abs(value) for value in deviations) * 1e12:.4g}")
+    print(f"sim_ns = {tester.stop * 1e9:.6g}")
+    for name, value in cost.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

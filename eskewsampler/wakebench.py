@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .handrun import ROOT, RunError, require_drawn_core, signoff_paths
 from .measure import MeasureError, crossings, read_table
-from .post import SETTLE_TURNS, WAKE_CODES, WAKE_COLUMNS, WAKE_RUNS, wake_figures, wake_record
+from .post import SETTLE_TURNS, WAKE_CODES, WAKE_COLUMNS, WAKE_RUNS, simulator_statistics, wake_figures, wake_record
 from .record import CHANNELS, READ_DELAY, TURN, check_release
 from .session import STOP, Session, SessionError
 
@@ -87,6 +87,8 @@ def wake_run(folder, name, header, netlist, release, level, fixture=ROOT / "benc
                 continue
             print(f"wake {name}: settled {result['wake'] * 1e9:.2f} ns after the release, "
                   f"run ended {look} turns after it", file=sys.stderr)
+            result["cost"] = simulator_statistics("".join(session.command("rusage all")))
+            result["cost"]["sim_ns"] = stop * 1e9
             return result
         raise MeasureError(f"{name}: not settled for {SETTLE_TURNS} turns within {LAST_LOOK} turns of the release")
     finally:
@@ -110,6 +112,10 @@ def main():
             results[case] = wake_run(Path(folder) / f"wake_{run}", f"wake_{run}", header, netlist,
                                      RELEASES[case], level)
         wake_figures(results)
+
+        # Simulator cost of both releases together
+        for figure in ("sim_ns", "sim_points", "sim_iterations", "sim_cpu_s"):
+            print(f"{figure} = {sum(result['cost'][figure] for result in results.values()):.6g}")
     except (MeasureError, SessionError) as error:
         print(f"wake at {os.environ.get('SIGNOFF_CORNER', 'this corner')}: {error}", file=sys.stderr)
         return 1

@@ -23,9 +23,9 @@ def kept_result(offsets=None, spread=0.01, same=True):
         "seed": 1,
         "draw": {"@n.x[l]": "1.3e-07"},
         "trim": {"codes": [50] * 8, "offsets_mv": [0.1 * channel for channel in range(8)],
-                 "untrimmed_mv": [4.0] * 8, "cost": {"cpu": 600.0, "points": 1, "iterations": 1}, "stop": 1e-7},
+                 "untrimmed_mv": [4.0] * 8, "cost": {"sim_cpu_s": 600.0, "sim_points": 1, "sim_iterations": 1}, "stop": 1e-7},
         "runs": {label: {"offsets_mv": values, "spread_mv": spread, "agreement_mv": 0.1, "same_draw": same,
-                         "cost": {"cpu": 300.0, "points": 1, "iterations": 1}} for label, values in offsets.items()},
+                         "cost": {"sim_cpu_s": 300.0, "sim_points": 1, "sim_iterations": 1}} for label, values in offsets.items()},
     }
 
 

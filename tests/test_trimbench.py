@@ -85,7 +85,7 @@ def test_conditions_from_the_environment():
 def test_usage_from_rusage():
     print("trim bench: time points, iterations and CPU from rusage, refused when missing")
     lines = ["Transient iterations = 61530\n", "Transient timepoints = 24061\n", "Total analysis time (seconds) = 1167.5\n"]
-    assert trimbench.usage(lines) == {"points": 24061, "iterations": 61530, "cpu": 1167.5}
+    assert trimbench.usage(lines) == {"sim_points": 24061, "sim_iterations": 61530, "sim_cpu_s": 1167.5}
     with pytest.raises(trimbench.TesterError, match="Transient timepoints"):
         trimbench.usage(lines[:1] + lines[2:])
 

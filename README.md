@@ -87,7 +87,9 @@ While RST is high every switch gate is held low through the driver's output stag
 
 The sampling switches are 10 um wide, not wider. The channel charge and feedthrough that a switch leaves on its hold capacitor at the sampling edge is a step of about 100 mV at 1.32 V, which the follower must slew after the edge, and the follower's Cgs then drags the floating hold node. The step grows with the gate drive and depends on the input, so a wider switch costs third harmonic at the high supply, and a narrower one costs track linearity at ss_cold.
 
-Each hold node also has a replica of its switch, gate on VSS, from the other input. A switch that is off still couples its input to its hold node through its own metal and wiring (about 1.6 fF on the drawn core), which moved the held voltage by 6 mV peak to peak during the hold. With the replica that coupling reaches both hold nodes from both inputs and is common mode.
+Each hold node also has a replica of its switch, gate on VSS, from the other input. A switch that is off still couples its input to its hold node through its own metal and wiring (about 1.6 fF on the drawn core), which moved the held voltage by 6 mV peak to peak during the hold. With the replica, and with both input tracks of a channel drawn over the same span, that coupling reaches both hold nodes from both inputs and is common mode: 0.03 fF of differential coupling is left.
+
+The follower drives its pin through a 276 ohm rppd resistor (296 ohm at wcs) into the ADC's 0.5 pF. With 1/gm that is 0.77 kohm, so an output that steps by full scale between a channel's consecutive samples settles within 0.5 mV by 5 ns after the edge, also at ss, 1.08 V and 85 C. The resistor sets no operating point, so it leaves the trim step, the headroom and the power as they were.
 
 The trim DAC sinks its units from the follower sources rather than adding current to them, so it costs no headroom at the top of the follower stack. Its NMOS and PMOS steering switches share each bit's gate, so the DAC needs no inverters.
 
@@ -118,18 +120,18 @@ Conditions colder than -40 C or under 1.08 V are refused. The procedure's tests 
 
 ![esk_pair layout](doc/esk_pair_layout.png)
 
-The drawn core esk_pair (135.38 um by 214.65 um, 29,059 um²) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches and their cross-coupled replicas sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. The ring's nets (TIN, TPREV, CLRA, RST, RSTB and the tokens TA and TB) cross the pair on a band of Metal3 lines between the driver's NMOS and PMOS rows. Channel A's inputs leave on the left edge and channel B's token on the right edge at the height of TIN, so the pairs abut in a row at a 136 um pitch. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
+The drawn core esk_pair (135.38 um by 214.65 um, 29,060 um²) is made by one Magic script, `layout/esk_pair.tcl`, which reads every device size from the netlists and places the kit's PCells (made by KLayout one at a time, `layout/pcell.py`) before it draws the wires. Channel B is a translated copy of channel A, so the four placements in the macro are translations too. Within a channel the P and N halves are mirror images about the channel's axis: the switches and their cross-coupled replicas sit next to the input pair inside a guard ring with the hold capacitors, the followers and their current sources lie above with dummies at the row ends, and the DAC is on top. The drivers sit below the switches, with the output stage centred under them so that the S wire is short. INP, INN, CK and CKB enter on the core's centre line, and each branches to the two channels in mirror-image feeds behind VSS shields. Within each slice the feeds rise on Metal4 columns about the channel's axis, with a VSS column between each clock column and its input column: without it CK coupled 4.8 fF into INP and CKB 5.3 fF into INN, so every clock edge kicked the inputs differentially and each switch held part of the kick (4.4 mV of offset at tt). Both input tracks of a channel run over the same span, so that the off switches' feed-through reaches both hold nodes alike. The ring's nets (TIN, TPREV, CLRA, RST, RSTB and the tokens TA and TB) cross the pair on a band of Metal3 lines between the driver's NMOS and PMOS rows. Channel A's inputs leave on the left edge and channel B's token on the right edge at the height of TIN, so the pairs abut in a row at a 136 um pitch. `make layout-feeds` prints the feeds' capacitance to each channel and the P and N halves' capacitance, from flat extractions.
 
 | Net (extracted, `make layout-feeds`) | Channel A | Channel B |
 |---|---|---|
-| INP feed | 15.80 fF | 15.81 fF |
-| INN feed | 16.95 fF | 16.97 fF |
-| CK feed | 17.50 fF | 17.52 fF |
-| CKB feed | 17.85 fF | 17.77 fF |
-| HP / HN (hold nodes) | 11.27 / 11.20 fF | 11.27 / 11.20 fF |
-| SP / SN (follower sources) | 36.01 / 35.60 fF | 36.01 / 35.60 fF |
-| OUTP / OUTN | 21.46 / 21.47 fF | 21.48 / 21.48 fF |
-| S (switch gate) | 18.32 fF | 18.29 fF |
+| INP feed | 16.42 fF | 16.43 fF |
+| INN feed | 17.58 fF | 17.60 fF |
+| CK feed | 17.59 fF | 17.55 fF |
+| CKB feed | 18.12 fF | 18.04 fF |
+| HP / HN (hold nodes) | 11.30 / 11.26 fF | 11.30 / 11.26 fF |
+| SP / SN (follower sources) | 36.02 / 35.61 fF | 36.02 / 35.61 fF |
+| OUTP / OUTN | 21.60 / 21.61 fF | 21.62 / 21.62 fF |
+| S (switch gate) | 18.34 fF | 18.31 fF |
 
 The extraction gives the token nets TA and TB 53 and 32 fF of wire. The top level adds its own estimate, the wires to the token repair at the macro's centre and T7's return from pair 3 to pair 0, so each token net carries 31 to 79 fF, and `benches/blocks/ring.sp` loads each token net with that (`doc/failures/core-token-wire-load.md`).
 
