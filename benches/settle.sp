@@ -1,9 +1,9 @@
 * eskewsampler output settling: a full-scale square wave steps every channel at each sample
 
 .param tpd=5n pdop=1 vd=0 ain=0 fin=242.1875meg ttone=0 clkrun=1 clkdc=0 clkpulses=1e6 tstep=1 vstep=0
-* Mid code, as in whole. At codes 0 and 127 the DAC's own node settles more slowly behind the follower
-* source that carries every unit.
-.param code0=64 code1=64 code2=64 code3=64 code4=64 code5=64 code6=64 code7=64
+* The ends of the range on alternate channels, because the DAC's own node behind the follower source
+* that carries every unit settles most slowly there
+.param code0=0 code1=127 code2=0 code3=127 code4=0 code5=127 code6=0 code7=127
 
 .include ../spice/eskewsampler.spice
 .include fixture.spice

@@ -143,9 +143,10 @@ Each bench is a plain ngspice deck in `benches/` around the whole macro (`benche
 
 | Bench | Figures | Method |
 |---|---|---|
-| whole | hold_error_mv, sfdr_db, power_mw; also sndr_db, gain, bbm_ps, s_dip_mv, vsd_min_mv, settle_mv and the third-harmonic terms | Tone of 242.1875 MHz (31 cycles in 16 samples of a channel), 0.5 Vpp differential, 16 samples a channel from the first usable sample, outputs read 5.5 ns after each sampling edge. One gain, delay and offset are fitted to all channels. The H3 terms are the held node 0.3 ns after the gate falls, its change to the read (a vector difference of the complex H3 bins) and the follower from held node to pin, each in dBc, with their amplitude sum. |
-| trim | offset_untrimmed_mv, offset_trimmed_mv, skew_rms_ps; also skew_max_ps, the LSB and range, and on stderr each channel's code, trimmed offset and skew | One transient a die: the production procedure (`eskewsampler/trim.py`) with the inputs shorted at 0.25 V makes four reads of two rounds (mid code, a probe code, the computed code, its neighbour), writing the codes through 10 kohm as a tester does. A 234.375 MHz tone (15 cycles in 8 samples of a channel) follows at the trimmed codes, and a sine fit per channel gives the timing deviations. |
-| wake | wake_ns; also the bias errors at the first sample and the smallest gain | +FS and -FS, released at 5.0 and 5.5 ns, trim code 0 on even channels and 127 on odd ones, run a turn at a time until the samples have held within 2 mV for three turns. The run fails unless the two full scales differ by a gain of 0.75 to 1 in every channel, every gate pulses once every 8 ns, and no pulse but the ring's follows the release (channel 0's first track one period long). |
+| whole | hold_error_mv, sfdr_db, power_mw, settle_mv; also sndr_db, gain, bbm_ps, s_dip_mv, vsd_min_mv, hold_change_mv and the third-harmonic terms | Tone of 242.1875 MHz (31 cycles in 16 samples of a channel), 0.5 Vpp differential, 16 samples a channel from the first usable sample, outputs read 5.5 ns after each sampling edge. One gain, delay and offset are fitted to all channels. settle_mv is the largest change of any output from 5 to 6 ns after its sampling edge, and hold_change_mv that of the differential held node. The H3 terms are the held node 0.3 ns after the gate falls, its change to the read (a vector difference of the complex H3 bins) and the follower from held node to pin, each in dBc, with their amplitude sum. |
+| settle | settle_fs_mv; also hold_fs_mv | A 62.5 MHz square wave of 0.5 V differential with 50 ps edges, so that every channel steps by full scale between consecutive samples, both ways. Each edge crosses 0.1 ns after a rising clock crossing at the pins, so it reaches one channel 0.2 to 0.5 ns before its switch opens and another inside its window from 5 to 6 ns. settle_fs_mv is the largest change of any output in that window over two samples a channel from the first usable sample, and the run is refused unless every channel steps by full scale each way. Trim codes 0 and 127 on alternate channels, where the DAC's node behind the follower source settles most slowly. |
+| trim | offset_untrimmed_mv, offset_trimmed_mv, skew_rms_ps; also skew_max_ps, the LSB and range, and on stderr each channel's code, trimmed offset and skew | One transient a die: the production procedure (see Trim) with the inputs shorted at 0.25 V, a round being one sample of each channel, writing the codes through 10 kohm as a tester does, with the read wait and agreement of the corner's conditions. A 234.375 MHz tone (15 cycles in 8 samples of a channel) follows at the trimmed codes, and a sine fit per channel gives the timing deviations. |
+| wake | wake_ns; also the bias errors at the first sample, the smallest gain, the followers' headroom and channel 0's first-sample error | +FS and -FS, released at 5.0 and 5.5 ns, trim code 0 on even channels and 127 on odd ones, run a turn at a time until the samples have held within 2 mV for three turns. Channel 0's first sample, after a one-period track, is left out of the wake-up and printed as first_track_error_mv. The run fails unless the two full scales differ by a gain of 0.75 to 1 in every channel, every gate pulses once every 8 ns, and no pulse but the ring's follows the release (channel 0's first track one period long). |
 | bw | bw_ghz | The clock stops high after 20 periods, so that the ring's static latches hold two adjacent channels in track. A 1 ps differential input step follows, and the bandwidth comes from the impulse responses of the tracking channel's hold capacitors and the source EMF. The run fails unless exactly two adjacent gates are within 20 mV of VDD, the rest within 20 mV of VSS and CK within 20 mV of a rail. |
 | pd | ipd_ua | PD held, clock running, supply and reference current averaged over eight clock periods after 20 ns. |
 | core bw (`signoff/core.toml`) | bw_ghz | The extracted core alone, a token clocked in and the clock stopped high, the same step response. |

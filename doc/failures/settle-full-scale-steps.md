@@ -22,14 +22,14 @@ Both input tracks of a channel run over the same span (the other note), and the 
 | 1.0 um (327 ohm) | 0.413 |
 | 0.8 um (276 ohm) | 0.353 |
 
-Codes 0 and 127 are not met. A fourth attempt added follower current to cover them: 40 VBP units (250 uA) and a 60 um follower for the headroom gave 0.324 mV at ss, 85 C with codes 0 and 127 on alternate pairs of channels. It was dropped for what it cost elsewhere:
+A fourth attempt added follower current for codes 0 and 127: 40 VBP units (250 uA) and a 60 um follower for the headroom gave 0.324 mV at ss, 85 C with codes 0 and 127 on alternate pairs of channels. It was dropped for what it cost elsewhere:
 
 - The follower's gm rose by about a quarter, so the trim LSB fell to 0.248 mV at tt and 0.215 mV at ss_cold (benches/blocks/channel.sp, schematic), below its lower bound of 0.25 mV, and the trim range fell with it.
 - VBP carried a third more gate, so the bias's disturbance at the ring's start lasted longer. At tt, 28 ns after the release, VBP was 2.3 mV and VBU 8.1 mV from their final values against 1.0 and 5.8 mV with 30 units. Under the whole bench's tone the first usable sample then lay 1.25 mV off the fit at tt (0.63 mV on the landed core) and 1.83 mV at ss_cold, and SFDR at tt fell from 61.8 to 58.2 dB.
 - 1.2 mW more for the macro at tt, and 112 mV of headroom at +FS in wake at ss_cold.
 
-An enable switch in the DAC that stays saturated down to the lowest follower source would remove the slow node at every code. That is a change to esk_tdac and is not made here.
+The core alone overstates the DAC's share. On the macro with the 276 ohm resistor and codes 0 and 127 on alternate channels (`signoff sim ... settle --at code0=0 --at code1=127 ...`, extracted core, with the VSS columns of the systematic offset's note), settle_fs_mv is 0.255, 0.216 and 0.258 mV at tt, ss_cold and ff_hot and 0.384 mV at ss, 1.08 V, 85 C, so the end codes meet the output port too. Widening the DAC's enable switches three times, or narrowing them to a half or a quarter, on the extracted core alone at ss, 85 C and code 0 moved the window change from 0.40 mV to 0.51, 0.41 and 0.55 mV, so the switches keep their size. The settle bench now runs at codes 0 and 127 on alternate channels.
 
 ## Run that covers it
 
-`settle` at every corner (row settle_fs) and at ss_cold with 85 C (row settle_fs_ss_hot), at code 64: 0.191, 0.073, 0.268 and 0.353 mV at tt, ss_cold, ff_hot and ss, 1.08 V, 85 C. Codes 0 and 127 have no bench.
+`settle` at every corner (row settle_fs) and at ss_cold with 85 C (row settle_fs_ss_hot), at codes 0 and 127 on alternate channels. At code 64 it gave 0.191, 0.073, 0.268 and 0.353 mV at tt, ss_cold, ff_hot and ss, 1.08 V, 85 C, before the VSS columns.
