@@ -14,6 +14,10 @@ A read waits the settling of its corner: 10 ns at tt and ff_hot and 28 ns at ss_
 
 The record at ss_cold then finished 5 of its 8 samples, each meeting both rows (trimmed offset 0.10 to 0.13 mV, skew 0.64 to 1.69 ps RMS). Three still stopped on the agreement, one channel moving 0.109 to 0.125 mV between its last two rounds of the third or fourth read. In one of them several channels' samples moved in steps of 0.1 to 0.15 mV between 20 and 45 ns after the write, at different instants in different channels, which a single settling time constant does not explain. Whether that is the circuit or the transient's own wander at ss_cold (see the simulator settings in the bench times) is not found, and the difference stays listed.
 
+## Later finding
+
+The three stopped samples had not settled. A write of one code that toggles every bit settles in 33.5 ns at ss_cold, later than the largest step, and the wait is now 47 ns there, taken from the conditions rather than the corner's name (failure note on cold trim reads and one-code settling).
+
 ## Run that covers it
 
 `make skew-records RECORD=ss_cold` and `make trim-settle`.
