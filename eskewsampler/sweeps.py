@@ -541,6 +541,7 @@ def sfdr_sweep(arguments):
     started = time.time()
     results = parallel(cases, work, arguments.jobs)
     timing = sweep_time("sfdr-sweep", arguments, time.time() - started)
+    command = "make sfdr-sweep" + (f" ONLY='{' '.join(arguments.only)}'" if arguments.only else "")
     rows, failures, missed = [], [], []
     for (corner, cycles), result in results.items():
         label = [corner, f"{Tone(cycles, WHOLE_TONE.samples).hz / 1e6:.1f}", str(cycles)]
@@ -562,10 +563,12 @@ def sfdr_sweep(arguments):
                   ["Corner", "Tone (MHz)", "Cycles", "SFDR (dB)", "52 dB", "H3 held (dBc)", "H3 change (dBc)",
                    "H3 follower (dBc)", "H3 sum (dBc)", "H3 channel", "Hold error (mV)", "Output change (mV)",
                    "Held change (mV)", "CPU (min)"], rows,
-                  ["Written by `make sfdr-sweep` (eskewsampler.sweeps) from the whole bench on the macro with the",
+                  [f"Written by `{command}` (eskewsampler.sweeps) from the whole bench on the macro with the",
                    "drawn core's extraction in its four pairs, its tone changed to an odd number of cycles in the 16 samples",
-                   f"of each channel, simulator options {handrun.spice_options()}. Nine tones from 101.6 to 476.6 MHz are run,",
-                   "one of them the bench's own 242.2 MHz. SFDR is the worst channel's, and the H3 terms (held node",
+                   f"of each channel, simulator options {handrun.spice_options()}. The whole sweep runs nine tones from 101.6",
+                   "to 476.6 MHz at ss_cold and ff_hot, one of them the bench's own 242.2 MHz"
+                   + (", and this table holds the cases that --only chose." if arguments.only else ".") +
+                   " SFDR is the worst channel's, and the H3 terms (held node",
                    "0.3 ns after the edge, its change to the read at 5.5 ns, the follower from held node to pin and",
                    "their amplitude sum) are those of the channel with the largest sum. The schematic target is",
                    "52 dB of SFDR at every corner and tone from 100 to 480 MHz (48 dB after extraction), and the",
