@@ -342,8 +342,12 @@ def test_garbled_tester_data_raises(garble, message):
 
 # Seeded dice
 
-# Untrimmed offset over the channels (mean, sigma in mV) as measured on the drawn core
-DICE = {"tt": (5.0, 3.5), "ff_hot": (10.7, 3.8)}
+# Untrimmed offset over the channels (mean, sigma in mV) as measured on the drawn core: before the feed
+# shields (CI dice at tt, four held-out dice at ff_hot), and after them (eight hand-run dice at tt, the
+# 8-die records at ss_cold and ff_hot)
+DICE = {"tt, first drawn core": (5.0, 3.5), "ff_hot, first drawn core": (10.7, 3.8), "tt, shielded feeds": (0.34, 2.38),
+        "ss_cold, shielded feeds": (-0.10, 1.35), "ff_hot, shielded feeds": (0.55, 3.95)}
+SEEDS = {corner: 2024 + index for index, corner in enumerate(DICE)}
 
 
 def draw_die(random, mean, sigma):
@@ -358,7 +362,7 @@ def draw_die(random, mean, sigma):
 @pytest.mark.parametrize("corner", DICE)
 def test_1000_seeded_dice(corner):
     mean, sigma = DICE[corner]
-    random = np.random.default_rng(2024 if corner == "tt" else 2025)
+    random = np.random.default_rng(SEEDS[corner])
     noise = KT_C_NOISE / math.sqrt(trimming.ROUND_SAMPLES)
     counts = {"within 0.5 mV": 0, "within 1 mV": 0, "refused": 0}
     reasons = {}
@@ -383,7 +387,7 @@ def test_1000_seeded_dice(corner):
           + f", largest kept {worst:.3f} mV, refused by " + (", ".join(f"{key} {value}" for key, value in reasons.items())
                                                             or "none"))
     assert counts["within 1 mV"] + counts["refused"] == 1000
-    if corner == "tt":
+    if corner != "ff_hot, first drawn core":
         assert counts["refused"] <= 10
 
 
