@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases through it and reported only faults that they could show. The plan carries each
 fix. A second reading of the plan and the specification added R2-1 and R2-2, and a reading of the
 revised plan against the first cut's corner runs added R3-1 to R3-6. Rows C-1 to C-6 are faults
-that the drawn core's extraction showed in the circuit itself. The table keeps each case, its
+that the drawn core's extraction showed in the circuit itself, and R4-1 to R4-7 come from a review
+of the drawn core against the specification and its landed records. The table keeps each case, its
 severity, the fix, and the run that covers it with its latest result. Figures come from the
 drawn core's extraction in the CI run of this revision unless a row says otherwise.
 
@@ -24,7 +25,7 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        neighbour's gate dips by about 0.3 V at ss_cold and kicks 25 to 50 mV into the input.
      - A one-hot token ring T, and per channel a master/slave driver whose D is T[k] or
        T[k-1]. Its own output inverters drive the switch, and no gate follows it.
-     - ``whole`` prints ``s_dip_mv`` and ``bbm_ps`` at every corner. At tt, ss_cold and ff_hot the neighbour's dip was 5.2, 5.1 and 7.7 mV (limit 50) and break-before-make 251, 447 and 164 ps (limit 15).
+     - ``whole`` prints ``s_dip_mv`` and ``bbm_ps`` at every corner. At tt, ss_cold and ff_hot the neighbour's dip was 4.8, 4.5 and 6.9 mV (limit 50) and break-before-make 239, 432 and 153 ps (limit 15).
    * - DR-2
      - serious
      - The ring left reset two edges after power-down fell, inside the receiver's start-up. A
@@ -41,7 +42,7 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        full-strength diode branch with bypass capacitance is on while PD is low.
      - ``wake`` at both full scales, every corner, with code 0 on even channels and 127 on odd
        ones (the DAC's total, and so its load on VBU, is the same at every code), prints
-       ``vbp_error_mv`` and ``vbu_error_mv`` at the first sampling edge. VBP and VBU were 8.7 and 0.2 mV off at tt, 1.9 and 3.8 mV at ss_cold and 7.4 and 9.5 mV at ff_hot, and the samples settled within 2 mV 18.2, 18.2 and 17.7 ns after the release.
+       ``vbp_error_mv`` and ``vbu_error_mv`` at the first sampling edge. VBP and VBU were 5.0 and 2.1 mV off at tt, 1.5 and 2.9 mV at ss_cold and 1.6 and 11.7 mV at ff_hot, and the samples settled within 2 mV 18.2, 19.7 and 17.7 ns after the release.
    * - DR-4
      - serious
      - Follower headroom at ss_cold and +FS summed to 1.075 V of 1.08 V, so the current source
@@ -50,17 +51,17 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        follower source, so it costs no headroom. VSD,sat of the source at most 0.10 V, VSG at
        most 0.60 V, sampled-node capacitance at most 160 fF, Ron at most 225 ohm.
      - ``whole`` prints ``vsd_min_mv`` and ``sfdr_db``, and ``wake`` prints ``vsd_min_mv`` at
-       +FS with codes 0 and 127. ``whole`` gave 369, 155 and 584 mV of VSD at tt, ss_cold and ff_hot, ``wake`` 338, 122 and 542 mV at +FS with both end codes, and the SFDR was 60.6, 52.6 and 62.0 dB.
+       +FS with codes 0 and 127. ``whole`` gave 369, 155 and 586 mV of VSD at tt, ss_cold and ff_hot, ``wake`` 340, 130 and 556 mV at +FS with both end codes (measured once every channel has tracked), and the SFDR was 61.4, 54.1 and 64.5 dB.
    * - DR-5
      - serious
      - A skew budget of 1.44 ps RMS a channel exceeds the 2 ps row in 22 % of 8-sample runs.
      - Driver at most 1.0 ps and switch bandwidth at most 0.6 ps, 1.17 ps in all.
-     - ``trim`` with 8 mismatch samples prints ``skew_rms_ps`` from its tone. The 8 samples gave 0.40 to 1.20 ps RMS; the largest single channel was 2.09 ps from the mean. The longer records are not built yet (listed, ``skew_records``).
+     - ``trim`` with 8 mismatch samples prints ``skew_rms_ps`` from its tone. The 8 samples gave 0.55 to 1.39 ps RMS; the largest single channel was 2.60 ps from the mean. The 8-die records gave 0.70 to 1.91 ps RMS at ss_cold and 0.69 to 1.62 ps at ff_hot, every die within the row; the 30-die record at tt is not run yet (listed, ``skew_records``).
    * - DR-6
      - serious
      - Six trim bits cannot hold both the step and the range over the follower's gm spread.
      - Seven bits a channel (TRIM[55:0]), LSB 0.25 to 0.5 mV, range at least +-12 mV.
-     - ``trim`` prints ``lsb_min_mv``, ``lsb_max_mv`` and ``range_min_mv``. The 8 mismatch samples gave LSBs of 0.29 to 0.32 mV and ranges of at least +-18.2 mV. ``make trim-codes`` (codes 0, 1, 126 and 127 at both ends of the swing) gave LSBs of 0.28, 0.33 and 0.36 mV and ranges of at least +-17.8, +-20.8 and +-22.6 mV at ss_cold, tt and ff_hot, every step positive. The channel testbench at the crossings gave LSBs of 0.28 to 0.37 mV and ranges of at least +-17.9 mV.
+     - ``trim`` prints ``lsb_min_mv``, ``lsb_max_mv`` and ``range_min_mv``. The 8 mismatch samples gave LSBs of 0.29 to 0.33 mV and ranges of at least +-18.5 mV at tt, and the records 0.237 to 0.264 mV at ss_cold (under the 0.25 mV bound in some channels, listed, ``trim_lsb_ss_cold``) and 0.341 to 0.367 mV at ff_hot. ``make trim-codes`` (codes 0, 1, 126 and 127 at both ends of the swing) gave LSBs of 0.28, 0.33 and 0.36 mV and ranges of at least +-17.8, +-20.8 and +-22.6 mV at ss_cold, tt and ff_hot, every step positive. The channel testbench at the crossings gave LSBs of 0.28 to 0.37 mV and ranges of at least +-17.9 mV.
    * - DR-7
      - serious
      - Runs shorter than wake-up read samples while the bias settled, which moved a sine fit by
@@ -68,8 +69,10 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
      - Every transient releases PD at 5 ns and no figure uses a sample before the first usable
        sample, after which the bias moves a held sample by less than 0.05 mV (28 ns, measured at
        every corner). A trim read fails unless its two rounds agree within 0.05 mV.
-     - ``make first-sample`` gave 23.2 ns at tt and ff_hot and 28.2 ns at ss_cold (mid code).
-       The nominal trim run (tt, no mismatch) gave a skew floor of 0.059 ps RMS.
+     - ``make first-sample`` gave 23.24, 28.24 and 24.24 ns at tt, ss_cold and ff_hot (mid code,
+       see R4-1). The nominal trim run on the schematic core (tt, no mismatch) gave a skew floor
+       of 0.059 ps RMS. The rounds agree within 0.1 mV, not 0.05 mV (listed,
+       ``trim_read_agreement``).
    * - DR-8
      - serious
      - In the bandwidth bench a stopped clock leaves CK mid-rail and the latches half open, so a
@@ -79,21 +82,23 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        at a rail. The .nodeset of the plan did not hold in the whole macro, whose operating point
        needs gmin stepping, so the bandwidth comes from a step response on the held state.
      - ``bw``. The test ``test_bw_check_on_the_transistor_ring`` runs the bench with CLKP = CLKN
-       (refused) and with the clock stopped high (accepted). ``bw`` gave 4.63 GHz at ss_cold (10 um switches), and the drawn core's own bench 4.80 GHz extracted.
+       (refused) and with the clock stopped high (accepted). ``bw`` gave 4.63 GHz at ss_cold on the schematic (10 um switches), and 4.00 GHz on the macro with the drawn core's extraction in the CI run (4.40 GHz on the core alone).
    * - DR-9
      - serious
      - An 8-read trim search took CI to about 50 minutes before faults.
      - Four reads a channel, faults aimed at short benches, each bench timed.
      - The bench times (a document of this project) record each bench's CPU time. The trim
-       makes its four reads and its skew tone in one transient of 224.5 ns a sample. See R3-1.
+       makes its reads (six rounds with one neighbour read in every CI die) and its skew tone in
+       one transient of 210.5 ns a die at tt. See R3-1 and R4-4.
    * - DR-10
      - minor
      - Outputs were promised 3 ns after the sampling edge, when a 0.25 V step is still 2 to
        8 mV off.
      - Outputs settle within 0.5 mV from 5 ns, and ``whole`` reads them 5.5 ns after the edge.
      - ``whole`` prints ``settle_mv``, the largest change of any output from 5.0 to 6.0 ns after
-       its sampling edge, at every corner. On the extraction it gave 0.31, 0.23 and 0.21 mV at tt,
-       ss_cold and ff_hot (limit 0.5), after C-5 (2.62, 2.56 and 2.95 mV before).
+       its sampling edge, at every corner. On the extraction it gave 0.08, 0.04 and 0.17 mV at tt,
+       ss_cold and ff_hot (limit 0.5), after C-5 and R4-7 (2.62, 2.56 and 2.95 mV before C-5).
+       Full-scale steps are covered by R4-7.
    * - DR-11
      - minor
      - ``wake_ns`` compared each channel with its own late samples, so a frozen ring would pass.
@@ -115,9 +120,9 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        at every corner and fails when that netlist is missing. Until then the sfdr figure is
        a schematic one and says so.
      - ``whole``, ``bw``, ``wake`` and ``trim`` simulate the drawn core's extraction in all four
-       placements, and the trim and wake benches refuse a netlist without it. In the CI run SFDR
-       was 62.5, 53.1 and 61.9 dB at tt, ss_cold and ff_hot, and the bandwidth 4.16 GHz at ss_cold
-       (4.54 GHz on the core alone in ``signoff/core.toml``, with zero DRC errors and an LVS match).
+       placements, and the trim, wake and settle benches use it too. In the CI run SFDR
+       was 61.4, 54.1 and 64.5 dB at tt, ss_cold and ff_hot, and the bandwidth 4.00 GHz at ss_cold
+       (4.40 GHz on the core alone in ``signoff/core.toml``, with zero DRC errors and an LVS match).
    * - R2-2
      - serious
      - SYNC had no defined phase or source. Pulsed while T[0] is high, it would come 2 ns before
@@ -136,9 +141,12 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        measured first usable sample (28 ns), and simulator settings were compared with a tight
        reference at tt and ss_cold.
      - The bench times (a document of this project) keep each bench's CPU time, and ``.ci/run``
-       prints the sum. The CI run of this revision took 273.1 CPU minutes for the whole sign-off (272.2 for ``signoff/eskewsampler.toml`` on the drawn core's extraction, 0.9 for ``signoff/core.toml``) and 50.3 minutes of wall time on 8 cores, with the trim's eight samples about two thirds of it. Every whole-circuit run took about 20 % longer than in the previous revision's CI run, which paired runs with and without the circuit changes of C-5 and C-6 do not explain (bench times). The budget is not met and is listed in ``signoff/pending``
-       (``ci_time``, with the attempts: KLU, a trtol change within a stopped transient,
-       breakpoints around the sampling instants, and the record cuts).
+       prints the sum. The CI run of this revision took 117.2 CPU minutes for the whole sign-off
+       (116.8 for ``signoff/eskewsampler.toml`` on the drawn core's extraction, 0.4 for
+       ``signoff/core.toml``) and 20.4 minutes of wall time on 8 cores, the trim's eight dice 62 %
+       of it. The earlier revision's runs took 201.6 and 273.1 CPU minutes on a machine that
+       carried other work, so each bench now also prints its time points and iterations, which
+       do not move with the load (R4-4).
    * - R3-2
      - serious
      - At ss_cold S[0] rose with S[1] at the release and was cut 0.6 ns later, because the
@@ -146,7 +154,7 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
      - RST holds the driver's master output low (a series PMOS in its pull-up and an NMOS to
        VSS), so every CK-high phase under RST clears the slave.
      - ``wake`` at every corner, released at 5.0 ns (+FS) and 5.5 ns (-FS), refuses any switch
-       pulse but the ring's own. On the extraction it settled 18.2, 19.2 and 18.2 ns after the
+       pulse but the ring's own. On the extraction it settled 18.2, 19.7 and 17.7 ns after the
        release at tt, ss_cold and ff_hot in the CI run. ``make wake-phases``, before C-5 and C-6, released the extracted
        macro at 0.13, 0.37, 0.61 and 0.89 ns into a period at clock common modes 0.6 and 0.8 V at
        ss_cold and ff_hot: all 16 runs gave no pulse but the ring's and a one-period first track.
@@ -160,14 +168,16 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        The sampling switches are 10 um wide instead of 16 um (twice the follower current moved
        the term by 0.5 dB, the switch width by 15 to 20 dB).
      - ``whole`` prints the three terms and their sum at every corner. On the extraction in the
-       CI run SFDR was 62.5, 53.1 and 61.9 dB at tt, ss_cold and ff_hot, and the terms (held node,
-       change, follower, sum) -66.5, -63.5, -76.2 and -57.7 dBc at tt, -50.1, -57.0, -65.6 and
-       -45.9 dBc at ss_cold, -73.6, -63.4, -80.6 and -60.2 dBc at ff_hot. At ss_cold the held-node
+       CI run SFDR was 61.4, 54.1 and 64.5 dB at tt, ss_cold and ff_hot, and the terms (held node,
+       change, follower, sum) -66.8, -60.5, -75.7 and -56.1 dBc at tt, -50.0, -55.9, -65.7 and
+       -45.5 dBc at ss_cold, -74.2, -71.0, -78.2 and -64.4 dBc at ff_hot. At ss_cold the held-node
        term (the switch's track linearity at 1.08 V and -40 C), the change term and the sum miss
-       their budget, and no switch width that keeps ff_hot above 52 dB meets them; they are listed
-       (``h3_terms_ss_cold``). ``make sfdr-sweep`` (schematic, before the reset and driver changes)
-       gave 47.9 to 58.9 dB at ss_cold over 101.6 to 476.6 MHz and at least 57.2 dB at ff_hot
-       (listed, ``sfdr_band_ss_cold``).
+       their budget, and no switch width that keeps ff_hot above 52 dB meets them. At tt the change
+       term misses -62 dBc since the feed shields of R4-6 (-63.5 dBc before), while the sum meets
+       -52 dBc. Both are listed (``h3_terms``). ``make sfdr-sweep`` (schematic, before the reset and
+       driver changes) gave 47.9 to 58.9 dB at ss_cold over 101.6 to 476.6 MHz and at least
+       57.2 dB at ff_hot; on the present extraction the 476.6 MHz tone gives 48.0 dB at ss_cold and
+       57.9 dB at tt (listed, ``sfdr_band_ss_cold``).
    * - R3-4
      - serious
      - A model fitted on schematic blocks and compared with an extracted reference misses its
@@ -219,7 +229,7 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        receiver row still says that power-down holds CK low; the design holds it high.
      - The ring testbench gives no one-hot error and no pulse at the release at every corner,
        and ``wake`` on the extraction checks channel 0's one-period first track at every corner
-       (19.2, 18.2 and 18.2 ns to the settled sample at ss_cold, tt and ff_hot in the CI run of
+       (19.7, 18.2 and 17.7 ns to the settled sample at ss_cold, tt and ff_hot in the CI run of
        this revision). ``make wake-phases`` repeats the release at four phases.
    * - C-3
      - serious
@@ -254,5 +264,93 @@ drawn core's extraction in the CI run of this revision unless a row says otherwi
        40.2 dB.
      - The NOR's series PMOS are 6 um and TG3 is 5 um, so that DN rises before CK falls and DM
        settles 272 ps before the edge (failure note on the sampling phases at ss_cold).
-     - ``whole`` at ss_cold: phases within 0.45 ps, SNDR 52.8 dB and held-sample error 0.91 mV on
-       the extraction. The ring testbench gives no one-hot error at every corner.
+     - ``whole`` at ss_cold on the extraction: SNDR 54.2 dB and held-sample error 0.70 mV in the
+       CI run (the phases lay within 0.45 ps in the run that checked the fix). The ring testbench
+       gives no one-hot error at every corner.
+   * - R4-1
+     - serious
+     - A faster bias wake was to move the first usable sample from 28 to about 15 ns, but channel
+       0's first sample after the release (a one-period track) lies 4 to 37 mV off, and the ring's
+       start pulls VBP and VBU for about 10 ns after the first gate rises.
+     - The first usable sample is measured on the macro at every corner and is never before
+       channel 0's second sample. No bench uses channel 0's first sample: the wake bench leaves it
+       out of the wake-up and prints its error.
+     - ``make first-sample`` at tt, ss_cold and ff_hot prints each ring turn's largest error at mid
+       code and at codes 0 and 127. The first usable sample is 23.24, 28.24 and 24.24 ns at mid code
+       (the benches' first sample is the one at 28.24 ns) and 35.24, 34.24 and 30.24 ns at codes 0
+       and 127. ``wake`` prints ``first_track_error_mv``: 5.7, 40 and 16.8 mV at tt, ss_cold and ff_hot
+       in the CI run.
+   * - R4-2
+     - serious
+     - With half an LSB as the trim's pass mark, a channel at a major carry of the DAC (a step of
+       1.34 LSB) cannot pass, and the local search raises errors on dice that meet the 1 mV row.
+     - Neighbour reads continue until two adjacent codes read with opposite signs or the range
+       ends, the smaller is kept, and an error names the channel, its best code and offset only
+       where the kept offset exceeds 0.5 mV.
+     - ``tests/test_trim.py`` with a 1.34 LSB step at the 47/48 carry (finishes) and a wider step
+       (raises only beyond 0.5 mV). Every die finished in the CI run (8 at tt) and in the records
+       at ss_cold and ff_hot (8 each), with trimmed offsets of at most 0.222, 0.151 and
+       0.244 mV.
+   * - R4-3
+     - serious
+     - One-round mid and probe reads remove the agreement check, and a mid read 1 mV off moves the
+       computed code by 2 to 4 codes, past the neighbour read.
+     - The mid read keeps two rounds. The probe read takes one, and the computed read (two rounds)
+       is refused, naming the channel, where it lies more than 2 LSB from the probe's prediction.
+     - Procedure tests with a mid read 1 mV off in one channel and in every channel (brackets or
+       raises, never a silent wrong code), and with rounds that disagree (refused, naming each
+       channel).
+   * - R4-4
+     - serious
+     - The CPU plan did not add up: a trim die with neighbour reads takes about 205 ns, esk_ctrl as
+       kit cells adds about a fifth to every transistor bench, and the same revision measured 201.6
+       and 273 CPU minutes in two runs.
+     - The bench times keep the plan's CPU table, with each bench's simulated ns, runs, CPU of
+       the CI run, and ngspice's time points and iterations, which every bench now prints
+       (``sim_points``, ``sim_iterations``, ``sim_cpu_s``). The trim die is 210.5 ns at tt. The
+       levers of the next step (esk_ctrl co-simulated, the model's one-core run) are costed there.
+     - The CI run took 117.2 CPU minutes for the whole sign-off and 20.4 minutes of wall time on
+       8 cores, against the budget of 200 (the earlier revision's runs took 201.6 and 273 CPU
+       minutes on a loaded machine). The bench times give each bench's share.
+   * - R4-5
+     - serious
+     - Tests with 0.29 mV of read noise cannot pass reads whose rounds must agree within 0.1 mV.
+     - A tester round averages 1024 samples of each ADC (0.009 mV of noise a round), and the
+       procedure's tests use that noise.
+     - ``test_1000_seeded_dice`` over 1000 dice drawn from the untrimmed distribution at tt
+       (mean 5.0 mV, sigma 3.5 mV) and ff_hot (10.7 mV, 3.8 mV) of the core before the feed
+       shields: at tt all within 0.5 mV and none refused, at ff_hot 95.9 % within 0.5 and 1 mV and
+       4.1 % refused for an offset beyond the range, and no code leaves more than 1 mV without an
+       error. ``test_single_sample_noise_is_refused`` reads with 0.29 mV of noise a round and is
+       refused, naming the channel.
+   * - R4-6
+     - serious
+     - The untrimmed offset grew with the corner (mean 5.0 mV at tt and 10.7 mV at ff_hot), so the
+       trim range covered only 3.0 sigma beyond the mean at ff_hot, and a room trim did not hold
+       1 mV over supply and temperature. The drawn core left 4.46 mV without mismatch at tt.
+     - The cause was the clock feeds' coupling to the inputs: CK ran beside INP and CKB beside INN
+       on Metal4 (4.8 and 5.3 fF), so every clock edge kicked the inputs differentially and each
+       switch held part of the kick, more where the driver is faster. A VSS column between each
+       clock and input column cuts that coupling to 0.09 to 0.14 fF (failure note on the drawn
+       core's systematic offset).
+     - The nominal trim run at each corner: 0.196, 0.481 and 0.594 mV at ss_cold, tt and ff_hot
+       at mid code, which itself adds half an LSB (0.12 to 0.17 mV). Records: untrimmed offset mean
+       -0.10 mV and sigma 1.35 mV at ss_cold (cover 11.1 sigma), +0.55 and 3.95 mV at ff_hot
+       (5.3 sigma), and +1.08 and 3.47 mV over the CI run's 64 channels at tt
+       (5.0 sigma). ``make trim-drift``: after a trim at 27 C and 1.2 V with its codes held,
+       the nominal die reads -0.071 to +0.065 mV at -40 C, 1.08 V and 85 C, 1.32 V (-2.10 to
+       +2.56 mV before the shields), and two mismatch dice -0.96 to +1.08 mV.
+   * - R4-7
+     - serious
+     - The outputs were promised settled within 0.5 mV from 5 ns, but only a 242 MHz tone was run,
+       whose steps stay under 0.1 V. A full-scale step settled to 0.67 mV at ss, 1.08 V, 85 C, and a
+       476.6 MHz input moved the held node 0.39 mV and the outputs 0.55 mV from 5 to 6 ns.
+     - Both input tracks of a channel run over the same span, so that the off switches'
+       feed-through is common mode (0.03 fF differential), and the follower's series resistor is
+       276 ohm instead of 710 ohm (failure notes on full-scale steps and on the outputs' settling).
+     - ``settle`` (a full-scale square wave, codes 0 and 127) at every corner (row ``settle_fs``)
+       and at ss, 1.08 V, 85 C (row ``settle_fs_ss_hot``): 0.25, 0.22 and 0.26 mV at tt, ss_cold
+       and ff_hot and 0.38 mV at ss, 1.08 V, 85 C in the CI run (limit 0.5).
+       The tone sweep prints the outputs' and the held node's change at every tone: at 476.6 MHz
+       the outputs moved 0.167 and 0.046 mV and the held node 0.045 and 0.044 mV at tt and
+       ss_cold (``make sfdr-sweep ONLY='tt:61 ss_cold:61'``).
