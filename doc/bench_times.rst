@@ -1,13 +1,119 @@
 Bench times
 ===========
 
-The CI run of this revision took 273 CPU minutes for the whole sign-off and 50.3 minutes of wall
-time on 8 cores (see CI run below), with the drawn core's extraction in every whole-circuit bench.
-The budget is 200 CPU-minutes and 30 minutes of wall time on 8 cores, with the Python model bench
-and the control logic still to come, so the budget is not met. A simulated nanosecond of the whole
-macro (about 760 transistors, one ngspice thread) costs 5 to 8 s of CPU at the configuration's
-settings, so the benches are cut to what their figures need and no bench uses a sample before the
-bias has settled.
+The whole sign-off, with the model and the control logic that are still to come, must fit 200 CPU
+minutes and should aim at 170, because CI may run on 2 cores within 120 minutes. CPU time on these
+machines moves by a third with their load, so every bench also prints ngspice's time points and
+Newton iterations for its run (``sim_points``, ``sim_iterations``), which do not move with the load,
+beside ngspice's analysis time (``sim_cpu_s``); the command benches print their simulated time
+(``sim_ns``) too. Cost in ngspice is the device count times the time points, because every device is
+evaluated at every step.
+
+The CI run of this revision on a clean clone (8 cores, no other work on the machine) took
+117.2 CPU minutes for the whole sign-off and 20.4 minutes of wall time (1223 s with installs,
+netlists, the core's layout and extraction and the tests). The earlier revision's CI runs took
+201.6 and 273.1 CPU minutes on a machine that carried other work. Allowing a third for the load,
+this revision's sign-off would take about 156 CPU minutes.
+
+CPU table
+---------
+
+Each row is one bench of the CI run, the drawn core's extraction in all four pairs. Time points and
+iterations are those of one run (the range over the runs), and the CPU is the sum of ngspice's
+analysis time over the bench's runs. The command benches' own Python, the netlist reading and the
+post scripts take the rest of the 116.8 CPU minutes that ``/usr/bin/time`` measured over
+``signoff run signoff/eskewsampler.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated a run
+     - Runs
+     - Time points a run
+     - Iterations a run
+     - CPU, CI run
+     - After the next step's levers
+   * - trim
+     - 210.5 ns (six rounds and one neighbour read, then the tone)
+     - 8 dice at tt
+     - 31,089 to 32,606
+     - 107,932 to 113,168
+     - 71.5 min
+     - about 59 min (esk_ctrl co-simulated)
+   * - whole
+     - 162 ns
+     - 3 corners
+     - 20,861 to 25,956
+     - 71,938 to 89,881
+     - 20.7 min
+     - about 17 min (esk_ctrl co-simulated)
+   * - wake
+     - 117.5 ns (both releases)
+     - 3 corners
+     - 14,414 to 17,703
+     - 49,419 to 61,298
+     - 14.4 min
+     - about 20 min (esk_ctrl as kit-cell transistors)
+   * - settle
+     - 50 ns
+     - 3 corners and ss, 1.08 V, 85 C
+     - 5,789 to 7,478
+     - 19,845 to 25,850
+     - 7.6 min
+     - about 6 min (esk_ctrl co-simulated)
+   * - bw
+     - 23.2 ns
+     - ss_cold, and again for the fault feed_trunk_ohms
+     - 2,314 to 2,342
+     - 7,701 to 7,762
+     - 1.4 min
+     - about 1.2 min
+   * - pd
+     - 28.2 ns
+     - tt
+     - 1,429
+     - 3,825
+     - 0.3 min
+     - 0.3 min
+   * - core (``signoff/core.toml``)
+     - 
+     - DRC, LVS, the core's bandwidth and the layout fault
+     - 
+     - 
+     - 0.4 min
+     - 0.4 min
+   * - model
+     - one core, receiver and bias, 16 samples a channel
+     - 3 corners and its fault
+     - not built
+     - 
+     - 
+     - about 10 min
+   * - logic and flow
+     - 
+     - 1
+     - not built
+     - 
+     - 
+     - about 3 min
+   * - sum
+     - 
+     - 
+     - 
+     - 
+     - 117.2 CPU minutes (115.9 of analysis)
+     - about 117
+
+The levers of the next step are costed from this run. esk_ctrl co-simulated through d_cosim, where
+only its function acts (whole, trim, settle, bw, pd), removes the reset release's 158 of the macro's
+791 transistors, about 18 % of those benches' device evaluations. In wake its flow's gate-level
+netlist runs as kit-cell transistors, which adds about 318 transistors (an earlier trial of esk_ctrl
+gave about 476 against the reset release's 158), about 37 % more for that bench. The model's
+reference run of one core (about 190 transistors) for 16 samples a channel from the first usable
+sample costs about 1.6 CPU minutes a corner at this run's rate of 3.2 ms a transistor and simulated
+ns, six runs with its fault. The logic's bench and flow take the plan's estimate. The trim's new
+procedure saved 14 ns a die against the 224.5 ns of the earlier schedule (6 % of its transient).
 
 Records
 -------
@@ -22,38 +128,39 @@ fixture, which the post scripts and the trim bench read from there too.
    * - Bench
      - Record
      - Simulated time a run
-     - Runs in the sign-off
    * - whole
      - 16 samples a channel of a 242.1875 MHz tone from the first usable sample, read 5.5 ns after each
        edge, the last one read out to 6 ns
      - tfirst + 134 ns = 162 ns
-     - 3 corners
+   * - settle
+     - a 62.5 MHz square wave, one sample a channel before the first usable one and two from it on,
+       read out to 6 ns after the edge
+     - tfirst + 22 ns = 50 ns
    * - trim
-     - four reads of two rounds, then the trimmed codes and a 234.375 MHz tone, 8 samples a channel
-     - 224.5 ns
-     - 8 mismatch samples at tt
+     - a mid read of two rounds, a probe read of one, a computed read of two and one-round neighbour
+       reads until each channel is bracketed, each waiting for its codes to settle, then the trimmed
+       codes and a 234.375 MHz tone, 8 samples a channel
+     - 210.5 ns at tt with one neighbour read (each further one adds 24.2 ns), 356.5 ns at ss_cold
    * - wake
      - +FS and -FS, each run on a turn at a time until its samples have held within 2 mV for three
        turns (12 turns at most)
-     - 58.5 ns (+FS) and 59 ns (-FS) at tt and ss_cold: the release, six turns and a read
-     - 3 corners
+     - 58.5 ns (+FS) and 59 ns (-FS)
    * - bw
      - clock stopped high after 20 periods, 1 ns of step response
      - 23.2 ns
-     - ss_cold, and again for the fault feed_trunk_ohms
    * - pd
      - 20 ns of settling, then eight clock periods averaged
      - 28.2 ns
-     - tt
 
 First usable sample
 -------------------
 
-A held sample is usable once the bias moves it by less than 0.05 mV. `make first-sample` runs
-``benches/first_sample.sp`` at every corner with a DC input at +FS, channels 0 to 3 at mid code (as
-every bench's first read) and 4 to 7 at codes 0 and 127, and writes its table to the first-sample
-results in ``doc/results``. The instant it gives is the one after the last sample of any channel that
-still lies 0.05 mV or more from its channel's final value.
+A held sample is usable once the bias and the ring's start move it by less than 0.05 mV, and never
+before channel 0's second sample, because its first track after the release is one clock period
+long. `make first-sample` runs ``benches/first_sample.sp`` at every corner with a DC input at +FS,
+channels 0 to 3 at mid code (as every bench's first read) and 4 to 7 at codes 0 and 127, at
+trtol 1 and reltol 1e-4, and writes each ring turn's largest error to the first-sample results in
+``doc/results``.
 
 .. list-table::
    :header-rows: 1
@@ -61,29 +168,32 @@ still lies 0.05 mV or more from its channel's final value.
    * - Corner
      - Mid code
      - Codes 0 and 127
-     - Run
+     - Channel 0's first sample
+     - CPU
    * - tt
      - 23.24 ns
-     - 30.24 ns
-     - `make first-sample`, trtol 1 and reltol 1e-4
+     - 35.24 ns
+     - 3.41 mV off
+     - 458 s
    * - ss_cold
      - 28.24 ns
      - 34.24 ns
-     - the same deck and settings, started from the operating point found at trtol 1 (see below)
+     - 0.17 mV off (started from stored states, below)
+     - 377 s
    * - ff_hot
-     - 23.24 ns
-     - 34.24 ns
-     - `make first-sample`, trtol 1 and reltol 1e-4
+     - 24.24 ns
+     - 30.24 ns
+     - 14.06 mV off
+     - 451 s
 
-At ss_cold the operating point fails at reltol 1e-4 (timestep too small at node ``iref``), so
-`make first-sample` finds it at the configuration's settings and starts the transient from it. The
-ring then starts 3 ns later than from an ordinary start. The last mid-code sample that still lies
-0.05 mV or more from its final value is channel 1's at 27.24 ns (0.061 mV), so every sample from
-28 ns on is usable. The results table refuses that run anyway, because channel 1's last three samples
-spread by 0.028 mV, more than the half tolerance that the table asks of a final value. At the
-configuration's settings a DC held sample wanders by up to 0.1 mV from one turn to the next at
-ss_cold and ff_hot, which would hide a 0.05 mV bias error, so the measurement uses the tight settings.
-The benches use ``tfirst`` = 28 ns, which leaves 0.76 ns at ss_cold and 4.76 ns at tt and ff_hot.
+At ss_cold the operating point fails at reltol 1e-4 and 2e-4, also from a ``.nodeset`` of the one
+found at the configuration's settings, and at reltol 5e-4 a DC held sample still wanders by 0.036 mV
+over three turns. The run therefore starts from the operating point found at the configuration's
+settings (``uic``), which starts the ring a clock period late, and its instants are moved back by the
+ring's start in a 24 ns ordinary run at the configuration's settings. The benches use ``tfirst`` =
+28 ns, so their first sample is the one at 28.24 ns at every corner, the first usable one at
+ss_cold. The wake bench prints channel 0's first-sample error from an ordinary start: 5.7, 40 and
+16.8 mV at tt, ss_cold and ff_hot in the CI run.
 
 Simulator settings
 ------------------
@@ -146,171 +256,94 @@ Three other levers were measured and left out:
 Trim reads
 ----------
 
-The trim writes each code as a tester does, through 10 kohm into each bit pin, and a read must agree
-with itself within 0.1 mV over its two rounds. The plan asks for 0.05 mV, but on the drawn core's
-extraction the transient's own turn-to-turn wander of a DC held sample reached 0.063 mV (two of the
-eight samples of a CI run stopped on it), so 0.1 mV is used and the difference is listed as open. `make trim-settle` steps every code from 64 to 0
-or 127 after a mid-code read (the largest step that a read can see) and follows the samples for
-80 ns. At tt and ff_hot a sample whose edge lies 8.5 ns or more after the write is within 0.05 mV of
-its final value (the trim-settle results). The probe and computed reads
-take their samples from 10 ns after the write, and so does the neighbour read, although it follows a
-step of one code. At ss_cold the channels that step to 127 need 26.5 ns, so a read there waits 28 ns
-(the trim-settle results). The sign-off runs the trim at tt alone, and only the mismatch record at
-ss_cold pays for the longer wait. On the drawn core a step of one code that toggles six bits moved a held sample by
-3 mV 3 ns after the write and still by 0.155 mV a turn later (a nominal run of the trim bench with
-the neighbour read 3 ns after its write, refused). A read of two rounds then ends 31.7 ns after the
-previous one. The tone and the trimmed codes start as the last read ends, and the fit takes each
-channel's eight samples from 10 ns later, because a channel's first tone sample follows a DC sample
-and lies up to 3.9 mV off its sine. The transient ends at 224.5 ns.
-
-The nominal trim run (`signoff sim signoff/eskewsampler.toml trim --corner tt --samples 0`, no
-mismatch) gives the skew that is left without mismatch. On the schematic core this is the numerical
-floor, which must stay below 0.2 ps. On the drawn core's extraction it adds the skew that the wiring
-leaves between channels.
+The trim writes each code as a tester does, through 10 kohm into each bit pin. A round is one sample
+of each channel, and the rounds of a read must agree within 0.1 mV. The plan asks for 0.05 mV, but
+on the drawn core's extraction the transient's own turn-to-turn wander of a DC held sample reached
+0.063 mV at tt (largest of 224 channel reads in a CI run), so 0.1 mV is used and the difference is
+listed as open. Each read waits for its codes to settle by a time taken from the process, supply and
+temperature of the run: 1.4 times the settling that `make trim-settle` measured at the nearest
+measured conditions that are no faster, for the largest step (every code to 0 or 127) or a step of
+one code that toggles every bit, whichever is slower.
 
 .. list-table::
    :header-rows: 1
 
-   * - Core and schedule
+   * - Conditions
+     - Settled, largest step
+     - Settled, one code
+     - Wander
+     - Wait
+   * - tt, 1.2 V, 27 C
+     - 6.5 ns
+     - 7.5 ns
+     - 0.039 mV
+     - 10.5 ns
+   * - ss, 1.08 V, -40 C
+     - 26.5 ns
+     - 33.5 ns
+     - 0.030 mV
+     - 47.0 ns
+   * - ff, 1.32 V, 85 C
+     - 6.5 ns
+     - 7.5 ns
+     - 0.038 mV
+     - 10.5 ns
+   * - tt, 1.08 V, -40 C
+     - 18.5 ns
+     - 24.5 ns
+     - 0.028 mV
+     - 34.5 ns
+   * - tt, 1.32 V, 85 C
+     - 6.5 ns
+     - 7.5 ns
+     - 0.043 mV
+     - 10.5 ns
+
+The sign-off runs the trim at tt alone, and only the records at ss_cold and the drift at -40 C pay for
+the longer waits. The tone and the trimmed codes start as the last read ends, and the fit takes each
+channel's eight samples from 10 ns later, because a channel's first tone sample follows a DC sample
+and lies up to 3.9 mV off its sine. Every CI die took six rounds and one neighbour read, 210.5 ns.
+
+The nominal trim run (`signoff sim signoff/eskewsampler.toml trim --corner C --samples 0`, no
+mismatch) gives the offset and the skew that are left without mismatch. On the schematic core the
+skew is the numerical floor, which must stay below 0.2 ps. On the drawn core's extraction it adds
+the skew that the wiring leaves between channels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core, corner and schedule
      - Skew RMS
      - Skew at most
-   * - schematic, tone fitted from 10 ns after its start, every read 10 ns after its write (228.5 ns)
+   * - schematic, tt, tone fitted from 10 ns after its start, every read 10 ns after its write
      - 0.045 ps
      - 0.086 ps
-   * - schematic, tone fitted from 3 ns after its start, neighbour read 3 ns after its write (210.5 ns)
-     - 0.72 ps
-     - 1.43 ps
-   * - schematic, neighbour read 3 ns after its write (217.5 ns)
+   * - schematic, tt, neighbour read 3 ns after its write
      - 0.059 ps
      - 0.112 ps
-   * - drawn core's extraction, before the replica switches and the wider driver master (224.5 ns)
-     - 0.143 ps
-     - 0.238 ps
-   * - drawn core's extraction, the bench as it stands (224.5 ns)
+   * - drawn core's extraction, tt, before the feed shields and the 276 ohm resistor (224.5 ns)
      - 0.173 ps
      - 0.250 ps
+   * - drawn core's extraction, tt, the bench as it stands (210 ns)
+     - 0.179 ps
+     - 0.303 ps
+   * - drawn core's extraction, ss_cold, the bench as it stands (356.5 ns)
+     - 0.321 ps
+     - 0.733 ps
+   * - drawn core's extraction, ff_hot, the bench as it stands (210 ns)
+     - 0.168 ps
+     - 0.286 ps
 
-On the present extraction the channels' deviations are -0.157, +0.184, -0.101, +0.212, -0.137,
--0.046, -0.205 and +0.250 ps (channels 0 to 7). All eight codes trim to 50 or 49 there, because the
-drawn core leaves 4.46 mV of offset without mismatch, and the trimmed offset is 0.160 mV with an LSB
-of 0.305 mV.
-
-CPU time
---------
-
-Each figure below is the CPU time of one run made with `signoff sim` on the schematic netlists.
-Decks print ngspice's own analysis time (``rusage``), and for the command benches the figure is the
-user time of the whole command (ngspice, with a few seconds of Python). These runs shared the
-8 cores with two other runs of the same kind and with other work (a load of about 8), so they are
-no quiet-machine figures, and the real sign-off has not been run on these benches yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - Simulated
-     - CPU
-     - Runs in the sign-off
-     - Sign-off CPU
-   * - whole
-     - tt
-     - 162 ns
-     - 1065 s
-     - 3
-     - 52 min
-   * - whole
-     - ss_cold
-     - 162 ns
-     - 895 s
-     -
-     -
-   * - trim
-     - tt, no mismatch
-     - 217.5 ns
-     - 1462 s
-     - 8
-     - 195 min
-   * - wake
-     - tt
-     - 117.5 ns
-     - 743 s
-     - 3
-     - 37 min
-   * - wake
-     - ss_cold
-     - 117.5 ns
-     - 658 s
-     -
-     -
-   * - bw
-     - ss_cold
-     - 23.2 ns
-     - 100 s
-     - 1, and 1 for the fault
-     - 3.3 min
-   * - pd
-     - tt
-     - 28.2 ns
-     - 64 s
-     - 1
-     - 1.1 min
-
-The ff_hot runs were not made. Their rows count ff_hot at 1.08 times tt, the ratio of the two
-corners' first-sample runs at the configuration's settings (581 s and 537 s for 100 ns). The fault
-feed_trunk_ohms reruns its row, bandwidth, at ss_cold, the one corner that the row names.
-
-The sum is 288 CPU minutes, against the 200-minute bound and the 140-minute aim, so the budget
-is not met. The trim's eight mismatch samples take two thirds of it. Its transient cannot be
-shortened further without breaking a rule of the procedure (four reads of two rounds, the settling
-above, eight tone samples a channel), and its DC reads cannot run at cheaper settings within the
-transient that carries the tone.
-
-`.ci/run` prints the CPU time of every ``signoff run`` in minutes (``CPU time of signoff run``),
-measured by ``/usr/bin/time`` over the command and every process that it starts.
-It also prints their sum (``CPU time of the whole sign-off``) and the run's wall time.
+In those runs every channel trims to code 63, and the offset at mid code is 0.196, 0.481 and
+0.594 mV at ss_cold, tt and ff_hot (the drawn core left 4.46 mV at tt before the feed shields). The
+runs took 862, 472 and 504 s of analysis.
 
 Mismatch records
 ----------------
 
 `make skew-records` runs the trim bench once a mismatch sample, outside CI, and keeps the 30-sample
-record at tt and the 8-sample one at ss_cold. A trial of two samples at tt (seed 1, two samples at
-once, on a machine that carried other work at a load of 5 to 7) took 42 CPU minutes and 21 minutes
-of wall time, 20.8 CPU minutes a sample with signoff's LVS of the core included. At that rate the
-record at tt costs about 10.5 CPU hours, or 5 hours of wall time at the target's two samples at once.
-The record at ss_cold, whose reads wait 28 ns after a write, took 178 CPU minutes and 33 minutes of
-wall time at eight samples at once (22.2 CPU minutes a sample, three of them stopped at their third
-or fourth read).
-
-CI run
-------
-
-The CI run of this revision on a clean clone, 8 cores, measured:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Configuration
-     - CPU
-   * - ``signoff/core.toml`` (DRC, LVS, the extracted core's bandwidth, the layout fault)
-     - 0.9 min
-   * - ``signoff/eskewsampler.toml`` (whole 3, trim 8, wake 3, bw 1, pd 1, the circuit fault), on
-       the drawn core's extraction
-     - 272.2 min
-   * - whole sign-off
-     - 273.1 CPU minutes, 50.3 min of wall time (3020 s) with installs, netlists, the core's layout
-       and extraction and the tests
-
-The sum misses the 200-minute budget by 37 %, and the wall time the 30-minute aim by 20 minutes;
-both stay listed in ``signoff/pending`` (``ci_time``). The previous revision's CI run took 230.0 CPU
-minutes (229.2 for ``signoff/eskewsampler.toml``), and every whole-circuit run took longer in this
-one: ``whole`` 1005, 948 and 934 s of analysis at tt, ss_cold and ff_hot against 816, 743 and 859 s,
-and ``bw`` 153 s against about 100 s. The circuit changes of this revision do not explain it. The
-first 50 ns of the CI run's ``whole`` deck at tt (drawn core's extraction) took 297.4 s as it stands and 297.1 s with the driver's NOR and TG3
-at their earlier sizes, run side by side, and 260.5 s as it stands and 263.3 s without the replica
-switches in another pair of runs. The same deck thus took 260 s in one run and 297 s in another on
-this machine, so the CPU time of a run varies by more than 10 % with the machine's state, and the
-cause of the rise is not found. An earlier run on the drawn core, with the trim's
-neighbour read 3 ns after its write, stopped in two of the eight trim samples on the read agreement
-and took 214.2 CPU minutes for ``signoff/eskewsampler.toml``. The per-bench figures
-above were measured on the schematic core before the extraction entered the benches.
+record at tt and the 8-sample ones at ss_cold and ff_hot. On this revision the record at ss_cold took
+111 CPU minutes and 41 minutes of wall time at three samples at once (13.9 a sample, 356.5 ns each),
+and the one at ff_hot 72 CPU minutes and 27 minutes of wall time (9.0 a sample), both while the
+machine ran other work. At the CI run's rate the 30-sample record at tt would take about 5 CPU
+hours.
