@@ -19,23 +19,24 @@ drawn core (esk_pair) = 2 x esk_drv + 2 x esk_ch, placed four times in the macro
 
 ## Results
 
-The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml` and `signoff/core.toml` on this revision, each with the bench named in its row. The whole-circuit benches simulate the drawn core's extraction in all four placements, with the receiver, bias, token repair and reset release as schematics (see Verification). A figure over mismatch samples gives the range of the eight samples' worst channels. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
+The figures come from the CI run's whole sign-off of `signoff/eskewsampler.toml` and `signoff/core.toml` on this revision, each with the bench named in its row. The whole-circuit benches simulate the drawn core's extraction in all four placements, with the receiver, bias, token repair and reset release as schematics (see Verification), which is why signoff's own table says "met on the schematic". A figure over mismatch samples gives the range of the eight samples' worst channels. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 85 C, passives bcs).
 
 | Row | Specification's limit | Bench | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Held-sample error (function) | at most 8 mV | whole | 0.57 mV | 0.91 mV | 0.41 mV | met (extracted) |
-| Single-channel SFDR | at least 48 dB, extracted | whole | 62.5 dB | 53.1 dB | 61.9 dB | met (extracted) |
-| Offset after trim | at most 1 mV, 8 samples | trim | 0.10 to 0.21 mV | | | met (extracted) |
-| Offset before trim (printed) | | trim | 8.2 to 13.7 mV | | | printed |
-| RMS skew | at most 2 ps, 8 samples | trim | 0.77 to 1.23 ps | | | met (extracted) |
-| Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | 19.2 ns | 18.2 ns | met (extracted) |
-| Track bandwidth | at least 1.5 GHz, extracted, ss_cold | bw, core bw | | 4.16 GHz (whole macro), 4.54 GHz (core alone) | | met (extracted) |
+| Held-sample error (function) | at most 8 mV | whole | 0.43 mV | 0.70 mV | 0.34 mV | met (extracted) |
+| Single-channel SFDR | at least 48 dB, extracted | whole | 61.4 dB | 54.1 dB | 64.5 dB | met (extracted) |
+| Offset after trim | at most 1 mV, 8 samples | trim | 0.09 to 0.22 mV | | | met (extracted) |
+| Offset before trim (printed) | | trim | 3.8 to 9.9 mV | | | printed |
+| RMS skew | at most 2 ps, 8 samples | trim | 0.55 to 1.39 ps | | | met (extracted) |
+| Wake-up to a settled sample | at most 40 ns | wake | 18.2 ns | 19.7 ns | 17.7 ns | met (extracted) |
+| Track bandwidth | at least 1.5 GHz, extracted, ss_cold | bw, core bw | | 4.00 GHz (whole macro), 4.40 GHz (core alone) | | met (extracted) |
 | Active power | at most 30 mW | whole | 8.69 mW | | | met (extracted) |
 | Interleaved SNDR (stretch) | at least 44 dB, model | model | | | | model not built |
 | Power-down current (stretch) | at most 10 uA | pd | 4.31 uA | | | met (extracted) |
-| Output settling, 5 to 6 ns after the edge | at most 0.5 mV (output port) | whole | 0.31 mV | 0.23 mV | 0.21 mV | met (extracted) |
+| Output settling, 5 to 6 ns after the edge, 242 MHz tone | at most 0.5 mV (output port) | whole | 0.08 mV | 0.04 mV | 0.17 mV | met (extracted) |
+| Output settling, full-scale steps both ways | at most 0.5 mV (output port) | settle | 0.25 mV | 0.22 mV, and 0.38 mV at ss, 1.08 V, 85 C | 0.26 mV | met (extracted) |
 
-The model and the control logic (READY, SYNC) are not built yet, and `signoff/pending` lists them with every other open item. The CI run's whole sign-off took 273 CPU minutes against the 200 that it must fit, so that budget is open too. The trim measured an LSB of 0.29 to 0.33 mV and a range of at least +-18.3 mV in every sample, and the largest single channel's skew was 2.72 ps. The offset before trim includes 4.5 mV that the drawn core leaves without mismatch at tt. The nominal trim run on the extraction (no mismatch) leaves 0.173 ps RMS of skew from the wiring. The whole bench also prints, at tt, ss_cold and ff_hot: the held node's H3 0.3 ns after the edge -66.5, -50.1 and -73.6 dBc, its change to the read -63.5, -57.0 and -63.4 dBc, the follower's -76.2, -65.6 and -80.6 dBc, and their sum -57.7, -45.9 and -60.2 dBc (design budget -62 each and -52 in sum, missed at ss_cold); break-before-make 239, 431 and 153 ps (at least 15 ps); the tracking neighbour's dip 4.8, 4.7 and 6.7 mV (at most 50 mV); the smallest VSD of a follower current source 370, 154 and 587 mV (at least 100 mV); and the interleaved SNDR of the record 60.3, 52.8 and 60.4 dB. The wake bench's smallest VSD at +FS with codes 0 and 127 is 338, 125 and 553 mV.
+The model and the control logic (READY, SYNC) are not built yet, and `signoff/pending` lists them with every other open item. The whole sign-off took 117.2 CPU minutes against its budget of 200, and 20.4 minutes of wall time on 8 cores. The trim measured an LSB of 0.29 to 0.33 mV and a range of at least +-18.5 mV in every sample, and the largest single channel's skew was 2.60 ps. Over the 64 channels the offset before trim has a mean of +1.08 mV and a sigma of 3.47 mV, so the trim range covers 5.0 sigma beyond the mean (the mismatch records below give 11.1 sigma at ss_cold and 5.3 sigma at ff_hot). Without mismatch the drawn core leaves 0.20, 0.48 and 0.59 mV of offset at ss_cold, tt and ff_hot at mid code, which adds half an LSB itself, and 0.18 ps RMS of skew at tt (nominal trim runs). The whole bench also prints, at tt, ss_cold and ff_hot: the held node's H3 0.3 ns after the edge -66.8, -50.0 and -74.2 dBc, its change to the read -60.5, -55.9 and -71.0 dBc, the follower's -75.7, -65.7 and -78.2 dBc, and their sum -56.1, -45.5 and -64.4 dBc (design budget -62 each and -52 in sum, missed at ss_cold and by the change term at tt); break-before-make 239, 432 and 153 ps (at least 15 ps); the tracking neighbour's dip 4.8, 4.5 and 6.9 mV (at most 50 mV); the smallest VSD of a follower current source 369, 155 and 586 mV (at least 100 mV); the held node's own change from 5 to 6 ns 0.03, 0.03 and 0.20 mV; and the interleaved SNDR of the record 61.5, 54.2 and 63.3 dB. The wake bench's smallest VSD at +FS with codes 0 and 127 is 340, 130 and 556 mV, and channel 0's first sample after the release, which no bench uses, lies 5.7, 40 and 16.8 mV from its steady state.
 
 ## Getting started
 
@@ -60,7 +61,7 @@ make test
 | PD | in | Power-down, active high, asynchronous CMOS level. The benches hold it for 5 ns before each release. |
 | IREF | in | 2 uA reference current sunk by the macro. It flows in power-down too. |
 | TRIM[55:0] | in | Offset trim codes, seven bits a channel (TRIM[7k+6:7k] for channel k), static CMOS levels. Code 63 or 64 is nearest zero, and a higher code raises OUTP - OUTN. |
-| OUTP[7:0], OUTN[7:0] | out | Held outputs, one pair per ADC, each for a 0.5 pF load. Settled within 0.5 mV from 5 ns after the channel's sampling edge until its next track begins, 6 ns after it. |
+| OUTP[7:0], OUTN[7:0] | out | Held outputs, one pair per ADC, each for a 0.5 pF load. Settled within 0.5 mV from 5 ns after the channel's sampling edge until its next track begins, 6 ns after it, for any step between a channel's consecutive samples up to full scale (either direction) and any input up to the aggregate Nyquist. |
 | READY, SYNC | out | Not built yet (esk_ctrl). SYNC will be one pulse per ring turn taken from a ring token and re-clocked, so that its rising edge follows channel 0's sampling edge by a fixed delay with a stated range, and it will be checked against S[0] in a transistor run that includes esk_ctrl. READY will rise a fixed number of cycles after wake-up, no earlier than the measured wake-up time. |
 
 Channel k samples on the rising CK edge that moves the token from k+1 to k+2, and tracks again six edges later. Channel 0's first track after the release is one clock period long, because the token starts at T[0], and every later track lasts two. In power-down every switch holds and no DC current flows but the reference and the bias replicas. In SPICE the buses are flat names (TRIM0 to TRIM55, OUTP0 to OUTP7, OUTN0 to OUTN7).
@@ -151,11 +152,35 @@ Each bench is a plain ngspice deck in `benches/` around the whole macro (`benche
 | pd | ipd_ua | PD held, clock running, supply and reference current averaged over eight clock periods after 20 ns. |
 | core bw (`signoff/core.toml`) | bw_ghz | The extracted core alone, a token clocked in and the clock stopped high, the same step response. |
 
-No bench uses a sample taken before the first usable sample, 28 ns, after which the bias moves a held sample by less than 0.05 mV (`make first-sample`). The planted faults are `tests/faults/feed_trunk_ohms.patch` (a circuit slip, caught on the bandwidth row) and `tests/faults/layout_hold_cap_size.patch` (a layout slip, caught by LVS).
+No bench uses a sample taken before the first usable sample, 28 ns, after which the bias and the ring's start move a held sample by less than 0.05 mV at every corner, and no bench uses channel 0's first sample after the release, whose track is one clock period long (`make first-sample`, below). The planted faults are `tests/faults/feed_trunk_ohms.patch` (a circuit slip, caught on the bandwidth row) and `tests/faults/layout_hold_cap_size.patch` (a layout slip, caught by LVS).
 
-Make targets that run outside CI write their tables to `doc/results/`: `first-sample`, `trim-settle`, `trim-codes` (codes 0, 1, 126 and 127 at both ends of the swing), `crossings` (each block's testbench at the crossings of the specification's ranges), `wake-phases`, `sfdr-sweep` and `skew-sensitivity` (each driver and switch device's share of the sampling-instant sigma). The simulator settings comparison is `python3 -m eskewsampler.sweeps settings`.
+Every bench also prints ngspice's time points, Newton iterations and analysis CPU time of its run (`sim_points`, `sim_iterations`, `sim_cpu_s`), and the command benches their simulated time (`sim_ns`), for the CPU table in the bench times.
 
-`make skew-records RECORD=tt` (30 mismatch samples) and `make skew-records RECORD=ss_cold` (8) keep the mismatch records of trimmed offset and skew, a trim bench run a sample through `signoff sim` at seed 1 (other dice than the sign-off's eight), with their tables in `doc/results/` and histograms in `doc/`. `RECORD_JOBS` sets the samples run at once (2 by default), and `RECORDS=1` rewrites the table and histograms from the run kept in `build/skew-records/` without simulating. The record at ss_cold is in the results (5 of 8 samples finished, each meeting both rows); the record at tt has not been run yet (`signoff/pending`, `skew_records`).
+Make targets that run outside CI write their tables to `doc/results/`:
+
+| Target | What it runs |
+|---|---|
+| `first-sample` | A DC input at +FS from the release, at every corner at reltol 1e-4, and each ring turn's largest distance from the final values at mid code and at codes 0 and 127. The first usable sample is 23.24, 28.24 and 24.24 ns at tt, ss_cold and ff_hot at mid code, and 35.24, 34.24 and 30.24 ns at codes 0 and 127. |
+| `trim-settle` | The settling of a code write (every code to 0 or 127, and one code that toggles every bit) and the turn-to-turn wander of the reads, at the three corners and at tt process with -40 C, 1.08 V and with 85 C, 1.32 V. The trim's read timing is taken from it. |
+| `trim-drift` | The nominal die and `DRIFT_DICE` mismatch dice trimmed at tt, 27 C, 1.2 V, then read with their codes held at -40 C, 1.08 V and at 85 C, 1.32 V. |
+| `trim-codes` | Codes 0, 1, 126 and 127 at both ends of the swing. |
+| `crossings` | Each block's testbench at the crossings of the specification's ranges. |
+| `wake-phases` | The wake-up released at four phases of the clock and at two clock common modes, at ss_cold and ff_hot. |
+| `sfdr-sweep` | Single-channel SFDR, the third-harmonic terms and the outputs' and held node's change from 5 to 6 ns, at nine tones from 101.6 to 476.6 MHz at ss_cold and ff_hot (`ONLY` picks cases, tt among them). |
+| `skew-sensitivity` | Each driver and switch device's share of the sampling-instant sigma. |
+| `skew-records` | The mismatch records, below. |
+
+The simulator settings comparison is `python3 -m eskewsampler.sweeps settings`.
+
+`make skew-records RECORD=tt` (30 mismatch samples), `RECORD=ss_cold` and `RECORD=ff_hot` (8 each) keep the mismatch records of trimmed offset and skew, a trim bench run a sample through `signoff sim` at seed 1 (other dice than the sign-off's eight), with their tables in `doc/results/` and histograms in `doc/`. Each record also gives the untrimmed offset's mean and sigma over every channel and the trim range's cover in sigma, (range - |mean|) / sigma, which the trim budget wants at 4.5 or more. `RECORD_JOBS` sets the samples run at once (2 by default), and `RECORDS=1` rewrites the table and histograms from the run kept in `build/skew-records/` without simulating.
+
+| Record (extracted) | Dice finished | Trimmed offset, largest | Skew RMS | Untrimmed mean, sigma | Cover |
+|---|---|---|---|---|---|
+| ss_cold | 8 of 8 | 0.151 mV | 0.70 to 1.91 ps | -0.10 mV, 1.35 mV | 11.1 sigma |
+| ff_hot | 8 of 8 | 0.244 mV | 0.69 to 1.62 ps | +0.55 mV, 3.95 mV | 5.3 sigma |
+| tt (the CI run's eight dice) | 8 of 8 | 0.222 mV | 0.55 to 1.39 ps | +1.08 mV, 3.47 mV | 5.0 sigma |
+
+The 30-sample record at tt has not been run yet, because it must include the control logic that replaces the reset release (`signoff/pending`, `skew_records`).
 
 A mismatch sample is one draw of the kit's mismatch models at a fixed seed. `make trim-repeat` runs the mid-code read twice, as two ngspice processes with one header, and the two sets of offsets must be equal.
 
