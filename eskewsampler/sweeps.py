@@ -160,12 +160,7 @@ def sweep_time(name, arguments, wall):
 def write_results(name, title, header, rows, notes, footer=()):
     RESULTS.mkdir(parents=True, exist_ok=True)
     path = RESULTS / f"{name}.rst"
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [title, "=" * len(title), "", *notes, "", rule,
-             "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines += [rule, ""]
+    lines = [title, "=" * len(title), "", *notes, "", *table_lines(header, rows), ""]
     if footer:
         lines += [*footer, ""]
     path.write_text("\n".join(lines))

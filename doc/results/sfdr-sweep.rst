@@ -17,8 +17,8 @@ The sweep took 6 minutes of wall time and 12 CPU minutes at 2 runs at once.
 =======  ==========  ======  =========  ======  =============  ===============  =================  ============  ==========  ===============  ==================  ================  =========
 Corner   Tone (MHz)  Cycles  SFDR (dB)  52 dB   H3 held (dBc)  H3 change (dBc)  H3 follower (dBc)  H3 sum (dBc)  H3 channel  Hold error (mV)  Output change (mV)  Held change (mV)  CPU (min)
 =======  ==========  ======  =========  ======  =============  ===============  =================  ============  ==========  ===============  ==================  ================  =========
-tt       476.6       61      57.9       met     -58.0          -61.4            -78.6              -53.0         5           0.87             0.167               0.045             6.0      
-ss_cold  476.6       61      48.0       missed  -46.0          -54.7            -64.5              -42.6         1           1.35             0.046               0.044             6.1      
+tt       476.6       61      57.9       met     -58.0          -61.4            -78.6              -53.0         5           0.87             0.167               0.045             6.0
+ss_cold  476.6       61      48.0       missed  -46.0          -54.7            -64.5              -42.6         1           1.35             0.046               0.044             6.1
 =======  ==========  ======  =========  ======  =============  ===============  =================  ============  ==========  ===============  ==================  ================  =========
 
 SFDR is below 52 dB at 1 of 2 runs. The failure note SFDR falls with the tone
